@@ -1,0 +1,17 @@
+* bench sources
+
+* 8 MHz clock through a kit buffer
+.subckt bench_clock CLK VDDD VSS
+VCLK CLKSRC VSS PULSE(0 {vddd} 20n 2n 2n 60.5n 125n)
+RCLK CLKSRC CLKIN 50
+Xbuf CLKIN VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
+.ends bench_clock
+
+* chip reference, asleep with its own supply
+* The reference current follows REFSUP so that nothing is forced into IBIAS while the bench
+* supply is down.
+.subckt bench_reference IBIAS REFSUP VSS
+BREF GATE VSS I = {1u} * max(min(v(REFSUP)/{vdd}, 1), 0)
+XMD GATE GATE REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO IBIAS GATE REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bench_reference

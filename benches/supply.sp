@@ -1,0 +1,23 @@
+nepconveyorfilter active supply current
+.include benches/include/sources.spice
+.include circuits/conveyor_a.spice
+.include circuits/filter_core.spice
+.include circuits/control_logic.spice
+.include circuits/nepconveyorfilter.spice
+.param t_en=2u ncode=7 qcode=7 test_pin=0
+.include benches/include/harness.spice
+VIN INSRC 0 {vdd/2}
+
+.control
+save i(vdda) i(vddd)
+tran 10n 25u
+
+* average over 10 us once the wake is over
+meas tran iavg avg i(vdda) from=15u to=25u
+meas tran idavg avg i(vddd) from=15u to=25u
+let idd_ua = -iavg*1e6
+let iddd_ua = -idavg*1e6
+echo "idd_ua = $&idd_ua"
+echo "iddd_ua = $&iddd_ua"
+.endc
+.end

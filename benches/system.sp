@@ -1,0 +1,38 @@
+nepconveyorfilter whole IP with its logic, woken from sleep, tone at f0/10
+.include benches/include/sources.spice
+.include circuits/conveyor_a.spice
+.include circuits/filter_core.spice
+.include circuits/control_logic.spice
+.include circuits/nepconveyorfilter.spice
+.param t_en=2u ncode=7 qcode=7 test_pin=0 ftone=20k
+.include benches/include/harness.spice
+VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
+
+.control
+save v(out) v(in) v(vdda) v(xdut.xcore.vdda_sw) v(xdut.hold)
+tran 10n 150u 50u
+
+* header drop at the class-AB peaks
+let drop = v(vdda) - v(xdut.xcore.vdda_sw)
+let header_drop_mv = 1000*vecmax(drop)
+echo "header_drop_mv = $&header_drop_mv"
+
+* fundamental of OUT and IN over two whole periods
+linearize v(out) v(in)
+let w = 2*pi*20e3
+let vo = v(out) - mean(v(out))
+let vi = v(in) - mean(v(in))
+let out_re = mean(vo*cos(w*time))
+let out_im = mean(vo*sin(w*time))
+let in_re = mean(vi*cos(w*time))
+let in_im = mean(vi*sin(w*time))
+let aout = 2*sqrt(out_re^2 + out_im^2)
+let ain = 2*sqrt(in_re^2 + in_im^2)
+let passband_gain_db = 20*log10(aout/ain)
+let passband_phase_deg = (180/pi)*cph((out_im + j(out_re))/(in_im + j(in_re)))
+let out_amplitude_v = aout
+echo "passband_gain_db = $&passband_gain_db"
+echo "passband_phase_deg = $&passband_phase_deg"
+echo "out_amplitude_v = $&out_amplitude_v"
+.endc
+.end

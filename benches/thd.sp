@@ -1,0 +1,19 @@
+nepconveyorfilter distortion, 1 Vpp at f0/10
+.include benches/include/sources.spice
+.include circuits/conveyor_a.spice
+.include circuits/filter_core.spice
+.include circuits/control_logic.spice
+.include circuits/nepconveyorfilter.spice
+.param t_en=2u ncode=7 qcode=7 test_pin=0 ftone=20k
+.include benches/include/harness.spice
+VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
+
+.control
+save v(out)
+tran 10n 150u 50u
+
+* two whole periods of OUT for the spectrum
+linearize v(out)
+wrdata thd_out.txt v(out)
+.endc
+.end

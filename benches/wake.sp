@@ -1,0 +1,56 @@
+nepconveyorfilter wake from sleep with a 0.4 V input step
+.include benches/include/sources.spice
+.include circuits/conveyor_a.spice
+.include circuits/filter_core.spice
+.include circuits/control_logic.spice
+.include circuits/nepconveyorfilter.spice
+.param t_en=2u ncode=7 qcode=7 test_pin=0
+.include benches/include/harness.spice
+VIN INSRC 0 {vdd/2 + 0.4}
+
+.control
+save v(out) v(in) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
++ @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
+tran 5n 30u
+
+* final output, then the last time it is outside 1% of the 0.4 V step
+meas tran vfinal avg v(out) from=25u to=30u
+let outerr = abs(v(out) - vfinal) - 4e-3
+meas tran tsettle when outerr=0 cross=last
+let settle_us = (tsettle - 2e-6)*1e6
+
+* bias branches of the conveyors (the comparator's branch is off outside self-test)
+let iba = @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
+let ibb = @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
+meas tran iba_final avg iba from=25u to=30u
+meas tran ibb_final avg ibb from=25u to=30u
+let erra = abs(iba/iba_final - 1)/0.05
+let errb = abs(ibb/ibb_final - 1)/0.05
+let biaserr = (erra + errb + abs(erra - errb))/2
+
+* follower tracking error, each X against its own Y
+let tracka = abs(v(xdut.xcore.xa) - v(out))/5e-3
+let trackb = abs(v(xdut.xcore.xb) - v(xdut.xcore.bp))/5e-3
+let trackerr = (tracka + trackb + abs(tracka - trackb))/2
+let startbad = (trackerr + biaserr + abs(trackerr - biaserr))/2 - 1
+
+* last miss before the hold release, or after it where the release finds the IP not ready
+meas tran trelease when v(xdut.hold)=0.9 fall=1
+meas tran bad_at_release find startbad at=$&trelease
+if bad_at_release < 0
+  meas tran tstart when startbad=0 cross=last from=2u to=$&trelease
+else
+  meas tran tstart when startbad=0 cross=last
+end
+let start_us = (tstart - 2e-6)*1e6
+let release_us = (trelease - 2e-6)*1e6
+meas tran vout_final avg v(out) from=25u to=30u
+meas tran vin_final avg v(in) from=25u to=30u
+let out_in_offset_mv = 1000*(vout_final - vin_final)
+echo "settle_us = $&settle_us"
+echo "start_us = $&start_us"
+echo "release_us = $&release_us"
+echo "out_in_offset_mv = $&out_in_offset_mv"
+.endc
+.end

@@ -1,0 +1,98 @@
+* Binary Z mirror with buffered input diodes
+
+.subckt zmirror VDD VDDA VSS INP INN DN SN DP SP ZP ZN C2 C1 C0 CB2 CB1 CB0 IBN VBN ACT SLP
+
+* NMOS input diode, takes the PMOS copy current
+* The cascode gates of the legs hang on INP, so every leg drain sits at the diode drain
+* voltage at any current.
+XNC0 INP INP DN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode-connected, biases the leg cascodes at the diode current
+XNS0 DN VDD EN0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the leg switches
+XND0 EN0 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 12 um2 unit for matching, VGS near 0.76 V
+
+* NMOS gate line buffer, 3 uA
+* SN is tied to DN outside, so that the loop can be broken for a loop-gain run.
+XNFB GN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA puts the gate line pole above the loop crossover
+XNF VSS SN GN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the diode drain about 0.35 V above VSS
+
+* Leg switches sit below the cascodes, L 0.5 um to keep off-leg leakage out of the gain at 125 C.
+
+* NMOS leg U
+XNLUD0 ENU GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNLUS DNU VDD ENU VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLUC ZN INP DNU VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS leg 1
+XNL1D0 EN1 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL1S DN1 C0 EN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNL1C ZN INP DN1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS leg 2
+XNL2D0 EN2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL2D1 EN2 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL2S DN2 C1 EN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNL2C ZN INP DN2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NMOS leg 4
+XNL4D0 EN4 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL4D1 EN4 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL4D2 EN4 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL4D3 EN4 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNL4S DN4 C2 EN4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL4C ZN INP DN4 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* PMOS input diode, takes the NMOS copy current
+XPC0 INN INN DP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode-connected, biases the leg cascodes at the diode current
+XPS0 DP VSS EP0 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the leg switches
+XPD0 EP0 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ VGS near 0.9 V leaves about 0.27 V across it
+
+* PMOS gate line buffer, 1 uA
+XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the diode drain about 0.4 V below VDD
+
+* PMOS leg U
+XPLUD0 EPU GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPLUS DPU VSS EPU VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLUC ZP INN DPU VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS leg 1
+XPL1D0 EP1 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL1S DP1 CB0 EP1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPL1C ZP INN DP1 VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS leg 2
+XPL2D0 EP2 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL2D1 EP2 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL2S DP2 CB1 EP2 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPL2C ZP INN DP2 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* PMOS leg 4
+XPL4D0 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL4D1 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL4D2 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL4D3 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL4S DP4 CB2 EP4 VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPL4C ZP INN DP4 VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* loop compensation
+* The diode drains are the integrating nodes of the two loops. These capacitors set the
+* crossover near 5 MHz, below the gate line poles, for 60 degrees at the 2 uA input of the n3
+* mirror (ss_cold sets the PMOS side).
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.16 pF
+XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF
+
+* sleep clamps
+XSP0 GP ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP1 INN ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN0 GN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN1 INP SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Pull DP low as well. Otherwise XPF conducts from the clamped GP into VDDA_SW in sleep.
+XSN2 DP SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire load estimate
+CwGN GN VSS 10f
+CwGP GP VSS 10f
+CwINP INP VSS 3f
+CwINN INN VSS 3f
+CwZN ZN VSS 10f
+CwZP ZP VSS 10f
+.ends zmirror

@@ -1,0 +1,43 @@
+"""Run a bench's own .control measurement on a stand-in circuit with a known answer."""
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def control_block(bench):
+    """Return the .control to .endc section of a bench deck."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    start = text.index(".control")
+    end = text.index(".endc", start) + len(".endc")
+    return text[start:end]
+
+
+def run_measure(bench, case, params=None):
+    """Run the bench's measurement on tests/cases/CASE.cir; return (figures, ok, log)."""
+    circuit = (CASES / f"{case}.cir").read_text()
+    for name, value in (params or {}).items():
+        circuit, count = re.subn(rf"(?m)^(\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", circuit)
+        if count != 1:
+            raise KeyError(f"{case} has no parameter {name}")
+    deck = circuit + "\n" + control_block(bench) + "\n.end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        (Path(folder) / "deck.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    failed = result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) is not None
+    return figures, not failed, log

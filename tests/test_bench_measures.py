@@ -1,0 +1,124 @@
+"""Known answers for the measurements written into the bench decks."""
+import math
+
+import pytest
+
+from benchmeasure import run_measure
+
+
+def figures_of(bench, case, **params):
+    figures, ok, log = run_measure(bench, case, params)
+    print(f"{bench} on {case} {params}: {figures}")
+    assert ok, log[-2000:]
+    return figures
+
+
+# response: f0 ratio, Q and attenuation
+def test_response_ideal():
+    fig = figures_of("response", "response_standin")
+    assert fig["ratio_error_pct"] < 0.05
+    assert fig["q_error_pct"] < 0.05
+    assert fig["atten_10f0_db"] == pytest.approx(40.0, abs=0.1)
+    assert fig["f0_n8"] == pytest.approx(200e3, rel=1e-3)
+
+
+def test_response_planted_f0_error():
+    fig = figures_of("response", "response_standin", f0_code=3, f0_pct=1)
+    assert fig["ratio_error_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(2, 1), (1, 2)])
+def test_response_worst_f0_in_both_orders(first, second):
+    fig = figures_of("response", "response_standin",
+                     f0_code=1, f0_pct=first, f0_code2=6, f0_pct2=-second)
+    assert fig["ratio_error_pct"] == pytest.approx(2.0, abs=0.06)
+
+
+@pytest.mark.parametrize("first, second", [(5, 3), (3, 5)])
+def test_response_worst_q_in_both_orders(first, second):
+    fig = figures_of("response", "response_standin",
+                     q_code=2, q_pct=first, q_code2=5, q_pct2=-second)
+    assert fig["q_error_pct"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_response_f0_at_one_reads_in_every_ratio():
+    fig = figures_of("response", "response_standin", f0_code=0, f0_pct=-3)
+    assert fig["ratio_error_pct"] == pytest.approx(100 * (1 / 0.97 - 1), abs=0.06)
+
+
+def test_response_fails_without_a_minus_90_degree_point():
+    figures, ok, _ = run_measure("response", "response_first_order")
+    print(f"first-order stand-in: ok={ok} {figures}")
+    assert not ok or "ratio_error_pct" not in figures
+
+
+# system: passband gain
+@pytest.mark.parametrize("gain, expected_db", [(1.0, 0.0), (0.5, -6.0206), (0.97, -0.2646)])
+def test_system_gain(gain, expected_db):
+    fig = figures_of("system", "system_standin", gain=gain)
+    assert fig["passband_gain_db"] == pytest.approx(expected_db, abs=0.005)
+    assert fig["header_drop_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_system_inverted_output_shows_in_phase():
+    fig = figures_of("system", "system_standin", gain=-1)
+    assert abs(fig["passband_phase_deg"]) == pytest.approx(180.0, abs=0.5)
+    fig = figures_of("system", "system_standin", gain=1)
+    assert fig["passband_phase_deg"] == pytest.approx(0.0, abs=0.5)
+
+
+# wake: settling and start-up
+def test_wake_known_times():
+    fig = figures_of("wake", "wake_standin")
+    assert fig["settle_us"] == pytest.approx(1.0 + math.log(100), abs=0.02)
+    assert fig["start_us"] == pytest.approx(0.3 * math.log(6), abs=0.01)
+    assert fig["release_us"] == pytest.approx(1.0025, abs=0.005)
+
+
+@pytest.mark.parametrize("err_a, tau_a, err_b, tau_b",
+                         [("30m", "0.3u", "20m", "0.2u"), ("20m", "0.2u", "30m", "0.3u")])
+def test_wake_worst_follower_in_both_orders(err_a, tau_a, err_b, tau_b):
+    fig = figures_of("wake", "wake_standin", err_a=err_a, tau_a=tau_a, err_b=err_b, tau_b=tau_b)
+    assert fig["start_us"] == pytest.approx(0.3 * math.log(6), abs=0.01)
+
+
+def test_wake_slow_bias_sets_start():
+    fig = figures_of("wake", "wake_standin", tau_bias="0.25u")
+    assert fig["start_us"] == pytest.approx(0.25 * math.log(20), abs=0.01)
+
+
+def test_wake_not_ready_at_release_reads_past_it():
+    fig = figures_of("wake", "wake_standin", err_b="100m", tau_b="0.6u")
+    assert fig["start_us"] == pytest.approx(0.6 * math.log(20), abs=0.01)
+
+
+def test_wake_slow_settling_scales():
+    fig = figures_of("wake", "wake_standin", tau="2u")
+    assert fig["settle_us"] == pytest.approx(1.0 + 2 * math.log(100), abs=0.04)
+
+
+# selftest: code to frequency against the AC f0
+def test_selftest_known_code():
+    fig = figures_of("selftest", "selftest_standin")
+    assert fig["code"] == 320
+    assert fig["f_osc_hz"] == pytest.approx(200e3, rel=1e-6)
+    assert fig["f0_ac_hz"] == pytest.approx(205e3, rel=2e-3)
+    assert fig["freq_error_pct"] == pytest.approx(100 * (1 - 200 / 205), abs=0.05)
+
+
+def test_selftest_doubled_code_halves_frequency():
+    fig = figures_of("selftest", "selftest_standin", code=640)
+    assert fig["f_osc_hz"] == pytest.approx(100e3, rel=1e-6)
+
+
+def test_selftest_fails_when_done_never_rises():
+    figures, ok, _ = run_measure("selftest", "selftest_standin", {"done_at": "1"})
+    print(f"no DONE: ok={ok} {figures}")
+    assert not ok and "freq_error_pct" not in figures
+
+
+# supply: average current, sign included
+def test_supply_average_current():
+    fig = figures_of("supply", "supply_standin", iload="50u", idload="3u")
+    assert fig["idd_ua"] == pytest.approx(50.0, rel=1e-3)
+    assert fig["iddd_ua"] == pytest.approx(3.0, rel=1e-3)

@@ -1,0 +1,139 @@
+"""Known answers of the THD measurement."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "thd.py"
+TONE = 20e3
+
+
+def write_wrdata(folder, time, value):
+    # Write two column pairs as wrdata does for two vectors
+    with open(folder / "thd_out.txt", "w", encoding="ascii") as handle:
+        for point, level in zip(time, value):
+            handle.write(f" {point:.10e}  {level:.10e}  {point:.10e}  {0.9:.10e} \n")
+
+
+def simulator_grid(periods, points_per_period=300, seed=1):
+    # Jitter the steps and repeat a point, like a transient with breakpoints
+    rng = np.random.default_rng(seed)
+    steps = (1 + 0.5 * rng.uniform(-1, 1, int(periods * points_per_period))) / (TONE * points_per_period)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= periods / TONE]
+    return np.insert(time, len(time) // 2, time[len(time) // 2])
+
+
+def tone(time, harmonics):
+    phase = 2 * math.pi * TONE * time
+    value = 0.9 + 0.5 * np.sin(phase + 0.3)
+    for order, ratio in harmonics.items():
+        value += 0.5 * ratio * np.sin(order * phase + 0.7 * order)
+    return value
+
+
+def run_thd(folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT), *args], env=env,
+                            capture_output=True, text=True, check=False)
+    print(result.stdout.strip(), result.stderr.strip(), sep="\n")
+    return result
+
+
+def measured(folder, *args):
+    result = run_thd(folder, *args)
+    assert result.returncode == 0
+    match = re.fullmatch(r"thd_dbc = (\S+)", result.stdout.strip())
+    assert match, result.stdout
+    return float(match.group(1))
+
+
+def expected_dbc(harmonics):
+    return 10 * math.log10(sum(ratio ** 2 for ratio in harmonics.values()))
+
+
+def test_pure_sine(tmp_path):
+    print("checking a pure sine")
+    time = simulator_grid(5.3)
+    write_wrdata(tmp_path, time, tone(time, {}))
+    assert measured(tmp_path) < -100
+
+
+@pytest.mark.parametrize("harmonics, tolerance", [
+    ({2: 0.01}, 0.1),
+    ({3: 0.001}, 0.2),
+    ({2: 0.02, 3: 0.005}, 0.1),
+    ({2: 0.005, 3: 0.02}, 0.1),
+    ({4: 0.003, 9: 0.01}, 0.1),
+])
+def test_known_harmonics(tmp_path, harmonics, tolerance):
+    target = expected_dbc(harmonics)
+    print(f"checking harmonics {harmonics} against {target:.3f} dBc")
+    time = simulator_grid(6.7)
+    write_wrdata(tmp_path, time, tone(time, harmonics))
+    assert abs(measured(tmp_path) - target) < tolerance
+
+
+def test_harmonic_outside_range_ignored(tmp_path):
+    print("checking that the 10th harmonic is left out")
+    time = simulator_grid(4.0, points_per_period=600)
+    write_wrdata(tmp_path, time, tone(time, {2: 0.01, 10: 0.05}))
+    assert abs(measured(tmp_path) - (-40.0)) < 0.1
+
+
+def test_fundamental_argument(tmp_path):
+    print("checking the fundamental argument at 25 kHz")
+    time = simulator_grid(5.0) * TONE / 25e3
+    phase = 2 * math.pi * 25e3 * time
+    write_wrdata(tmp_path, time, np.sin(phase) + 0.01 * np.sin(2 * phase))
+    assert abs(measured(tmp_path, "--fundamental", "25e3") - (-40.0)) < 0.1
+
+
+def test_missing_file(tmp_path):
+    print("checking a missing file")
+    result = run_thd(tmp_path)
+    assert result.returncode != 0
+    assert "no data file" in result.stderr
+
+
+def test_empty_file(tmp_path):
+    print("checking an empty file")
+    (tmp_path / "thd_out.txt").write_text("")
+    result = run_thd(tmp_path)
+    assert result.returncode != 0
+    assert "no data" in result.stderr
+
+
+def test_garbled_file(tmp_path):
+    print("checking a garbled file")
+    time = simulator_grid(3.0)
+    write_wrdata(tmp_path, time, tone(time, {}))
+    with open(tmp_path / "thd_out.txt", "a", encoding="ascii") as handle:
+        handle.write(" 1.5e-04 nan?x\n")
+    result = run_thd(tmp_path)
+    assert result.returncode != 0
+    assert "not numeric" in result.stderr
+
+
+def test_short_record(tmp_path):
+    print("checking a record of 1.8 periods")
+    time = simulator_grid(1.8)
+    write_wrdata(tmp_path, time, tone(time, {2: 0.01}))
+    result = run_thd(tmp_path)
+    assert result.returncode != 0
+    assert "at least 2" in result.stderr
+
+
+def test_no_fundamental(tmp_path):
+    print("checking a flat record")
+    time = simulator_grid(3.0)
+    write_wrdata(tmp_path, time, np.full_like(time, 0.9))
+    result = run_thd(tmp_path)
+    assert result.returncode != 0
+    assert "no signal" in result.stderr
