@@ -1,5 +1,5 @@
 Loop gain of the conveyor feedback loops
-.param vddd=1.8
+.include circuits/conveyor_a.spice
 
 * supplies and controls
 VDD vdd 0 {vdd}
@@ -44,7 +44,7 @@ XR1 xb vmid 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
 VPB fbb xb dc 0 ac 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
-XB vdd vdd 0 yb xb fbb zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibb act slp conveyor_b
+XB vdd vdd 0 yb xb fbb zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibb act slp vmid conveyor_b
 
 * follower and n1 mirror as wired in conveyor A, mirror loops opened at the buffer inputs
 XRM ym xm 0 sky130_fd_pr__res_high_po W=1.41 L=120.8
@@ -140,7 +140,9 @@ while ncase < 4
     ac dec 40 1k 1g
 
 * return ratio from the voltage probe, the forward input being a gate
-    let t = -v(xa)/v(fba)
+    if probe = 0
+      let t = -v(xa)/v(fba)
+    end
     if probe = 1
       let t = -v(xb)/v(fbb)
     end
@@ -158,16 +160,17 @@ while ncase < 4
     end
     let mg = abs(t)
     let ph = 180/pi*cph(t)
-    let above = mg ge 1
-    let cnt = mean(above)*length(above)
+
+* unity-gain crossing interpolated, margin read there
 * A loop whose gain stays below 1 at every frequency is counted as 180 degrees.
-    if cnt > 0
-      let idx = cnt - 1
-      let pm[probe] = 180 + ph[$&idx]
-      let fuv[probe] = real(frequency[$&idx])
+    let mg0 = mg[0]
+    if mg0 gt 1
+      meas ac fu when mg=1 fall=last
+      meas ac phu find ph at=$&fu
+      let pm[probe] = 180 + phu
+      let fuv[probe] = fu
       let p = pm[probe]
-      let f = fuv[probe]
-      echo "loop: case $&ncase probe $&probe unity gain at $&f Hz, margin $&p deg"
+      echo "loop: case $&ncase probe $&probe unity gain at $&fu Hz, margin $&p deg"
     else
       let pm[probe] = 180
       let fuv[probe] = 0

@@ -4,9 +4,9 @@ nepconveyorfilter self-test oscillation against the AC f0
 .include circuits/filter_core.spice
 .include circuits/control_logic.spice
 .include circuits/nepconveyorfilter.spice
-.param t_en=2u ncode=7 qcode=7 test_pin=1
+.param t_en=2u ncode=7 qcode=7 test_pin=1 test_in_offset=0.1
 .include benches/include/harness.spice
-VIN INSRC 0 {vdd/2 + 0.1}
+VIN INSRC 0 {vdd/2 + test_in_offset}
 
 * second core in normal use, static controls, for the AC reference
 Xrefac IBIASAC REFAC 0 bench_reference

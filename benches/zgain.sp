@@ -1,5 +1,4 @@
 Conveyor B Z gain against code
-.param vddd=1.8
 
 * supplies and controls
 VDD vdd 0 {vdd}
@@ -40,7 +39,7 @@ XR1 xr xm 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
 VXM xm vmid 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
-XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibn act slp conveyor_b
+XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibn act slp vmid conveyor_b
 
 .control
 set noaskquit

@@ -122,3 +122,63 @@ def test_supply_average_current():
     fig = figures_of("supply", "supply_standin", iload="50u", idload="3u")
     assert fig["idd_ua"] == pytest.approx(50.0, rel=1e-3)
     assert fig["iddd_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+# loop: phase margin at the interpolated unity-gain crossing
+def two_pole_margin(second_pole_hz):
+    """Margin of 1000 / ((1 + s/1 kHz) (1 + s/p2)), found on a fine grid."""
+    import numpy as np
+    frequency = np.logspace(3, 9, 400001)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / second_pole_hz))
+    crossing = np.argmin(abs(abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[crossing]))
+
+
+def test_loop_known_margin():
+    fig = figures_of("loop", "loop_standin")
+    assert fig["pm_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    assert fig["pm_follower_a_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+
+
+@pytest.mark.parametrize("first, last", [("0.5e6", "0.7e6"), ("0.7e6", "0.5e6")])
+def test_loop_worst_in_both_orders(first, last):
+    fig = figures_of("loop", "loop_standin", p2_0=first, p2_5=last)
+    assert fig["pm_deg"] == pytest.approx(two_pole_margin(0.5e6), abs=0.2)
+    assert fig["pm_mirror_n3_pmos_deg"] == pytest.approx(two_pole_margin(float(last)), abs=0.2)
+
+
+def test_loop_fails_without_a_probe():
+    figures, ok, _ = run_measure("loop", "loop_missing_probe")
+    print(f"missing probe: ok={ok} {figures}")
+    assert not ok
+
+
+# zgain: Z gain against code, signs
+def test_zgain_ideal():
+    fig = figures_of("zgain", "zgain_standin")
+    assert fig["ratio_error_pct"] < 1e-6
+    assert fig["zout_sign"] == 1 and fig["zbp_sign"] == -1
+    assert fig["zout_gain_over_nominal_n8"] == pytest.approx(1.0, abs=1e-6)
+    assert fig["zbp_gain_over_nominal_n8"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2, 1), (1, 2)])
+def test_zgain_worst_in_both_orders(first, second):
+    fig = figures_of("zgain", "zgain_standin", err_code=1, err=first, err_code2=6, err2=-second)
+    assert fig["ratio_error_pct"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_zgain_error_at_one_reads_in_every_ratio():
+    fig = figures_of("zgain", "zgain_standin", err_code=0, err=-3)
+    assert fig["ratio_error_pct"] == pytest.approx(100 * (1 / 0.97 - 1), abs=1e-3)
+
+
+def test_zgain_swapped_sign_shows():
+    fig = figures_of("zgain", "zgain_standin", zout_sign=-1)
+    assert fig["zout_sign"] == -1
+
+
+def test_zgain_fails_without_the_damping_output():
+    figures, ok, _ = run_measure("zgain", "zgain_missing_output")
+    print(f"missing output: ok={ok} {figures}")
+    assert not ok

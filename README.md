@@ -1,0 +1,91 @@
+# nepconveyorfilter
+
+nepconveyorfilter is a programmable second-order Butterworth low-pass filter for the sensor ADC of an industrial transmitter chip on SKY130. Its pole frequency is f0 = n × 25 kHz, with n = 1 to 8 set by a 3-bit code, and its Q is 0.707. It is powered only for each conversion, so it wakes within 10 us and sleeps at leakage. A built-in self-test turns the biquad into an oscillator near f0 and counts its period against the 8 MHz clock.
+
+The filter is a two-integrator loop of two second-generation current conveyors (CCII). Each conveyor is a rail-to-rail class-AB follower from Y to X whose output current is copied, through regulated low-impedance mirrors, into binary-weighted Z arrays with a gain of n/k. The loop is derived by the signal-flow-graph method, so its characteristic polynomial is D = n1 n2 G1' G2' + n2 n3 p C1 G1' + p² C1 C2. With n1 = n2 = n, f0 scales by n while Q = sqrt(G2' C2 / (G1' C1)) / n3 holds, with n3 = 8 in normal use.
+
+```
+          R2 28.1 k                                                   R1 56.2 k
+  IN ---/\/\/--- X_A [conveyor_a, Y_A = OUT]      [conveyor_b, Y_B = BP] X_B ---/\/\/--- VMID
+                     Z_A- (n/4) -------------> BP <---- damping Z- (n n3/16)
+                                                OUT <-- Z_B+ (n/16)
+  OUT: C1 = 9 pF MIM + 1 pF ADC load to VSS      BP: C2 = 40 pF MIM to VSS
+  powerdown: two pfet_01v8 headers VDDA -> VDDA_SW, hold gates OUT/BP -> VMID while HOLD
+  bias: IBIAS mirrored to each block   comparator: BP against VMID in self-test
+  control (SystemVerilog): wake sequencer, code paths, self-test counter
+```
+
+## Results at the typical corner
+
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` (tt, 1.8 V, 27 °C) during this cut. The extracted layout and the Verilog-A model have not been simulated yet. The corner and mismatch figures are in the sign-off report of the CI run (`build/signoff/nepconveyorfilter/report.json`), and every limit that is not met there is listed in `signoff/pending`.
+
+| Figure | Specification's limit | tt, schematic | Bench |
+|---|---|---|---|
+| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 1.45 % | response |
+| f0(n)/f0(1) error, 20 mismatch samples | ≤ 3 % | 2.42 % worst | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 7.9 % (Q = 0.763 at n = 8) | response |
+| Q error, 20 mismatch samples | ≤ 10 % | 15.1 % worst, 10 samples outside | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 38.4 dB | response |
+| f0 at n = 1 and n = 8 | 25 kHz, 200 kHz (absolute f0 is not trimmed) | 24.7 kHz, 194.8 kHz | response |
+| Analog supply current, n = 8 | ≤ 120 uA | 92.9 uA | supply |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.1 us | wake |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | system |
+| Power-down analog supply current, VDDD 1.62 V and 1.98 V | ≤ 1 uA | 0.001 uA | sleep |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | thd |
+
+The start-up, self-test and stability figures are given in the sign-off report together with the rows that are still open.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog supply, 1.62 V to 1.98 V |
+| VSS | supply | Ground |
+| VDDD | supply | Logic supply, 1.62 V to 1.98 V |
+| IN | input | Filter input. Its DC level must stay within VMID ± 0.5 V, because OUT tracks it. During TEST, hold IN at VMID + 0.1 V ± 0.05 V |
+| OUT | output | Low-pass output, a capacitor node with no buffer. The ADC's sampling capacitor (1 pF) must be connected and tracking from EN, because it is part of C1 |
+| VMID | input | Mid-supply reference, VDDA/2 through at most 100 Ω |
+| IBIAS | input | 1 uA reference current into the pin, switched off with EN by the chip's reference. The IP clamps the pin to VSS in sleep |
+| CLK | input | 8 MHz clock, VDDD levels |
+| RST_N | input | Active-low reset of the logic |
+| EN | input | High to wake the filter. Low puts it to sleep at once |
+| TEST | input | High at wake to start the self-test |
+| N[2:0] | input | f0 code, n = N + 1 |
+| Q[2:0] | input | Damping code, n3 = Q + 1 (7 in normal use) |
+| CODE[11:0] | output | Self-test count, f_osc = 64 MHz / CODE. 4095 flags an overflow |
+| DONE | output | High when CODE is valid, until EN falls |
+
+## Operation
+
+EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID for 8 clock cycles (1 us), so the followers and bias are running when the filter is released. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
+
+For the self-test, hold TEST high at wake. The logic sets n3 to 1 and the conveyor adds a reversed, limited damping path, so the biquad oscillates near f0. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
+
+## Building and testing
+
+The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the logic and runs every bench of the whole IP at the typical corner, printing its figures |
+| `make test` | Builds the logic, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs what the build uses and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit a block, the top wiring (`filter_core.spice`, `nepconveyorfilter.spice`) and the logic's co-simulation view (`control_logic.spice`) |
+| rtl/ | The control logic in SystemVerilog and its d_cosim wrapper |
+| benches/ | One ngspice deck a bench, with the shared bench sources in `benches/include/` |
+| scripts/ | Measurements run after a bench (`thd.py`) |
+| signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
+| tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
+| doc/ | The design review table and the design notes |
+
+## References
+
+- Z. Omasta, Selected Methods of Frequency Filter Design with Innovative Active Elements, master's thesis, Brno University of Technology, 2009: section 7 (signal-flow-graph design, characteristic equation 7.7) and section 3 (CCII and its variable-gain forms).
+- Electronically controlled analogue filters with modern active elements, doctoral thesis summary, Brno University of Technology: section 4.1 (dynamic range of the internal nodes, which sets C2/C1 = 4).
+- D. Yu. Denisenko, N. N. Prokopenko, Yu. I. Ivanov, Functional Properties and Frequency Characteristics of Low-Sensitivity Active RC Filters on Micropower Operational Amplifiers, Mikroelektronika, 2019: section 2 (how an integrator's finite gain-bandwidth moves f0 and Q).

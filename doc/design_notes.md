@@ -1,0 +1,35 @@
+# Design notes
+
+Each note gives a failure met while designing the first transistor cut, its cause and the fix. Block figures come from plain ngspice runs of the block alone at the corner named, made while designing. Whole-IP figures come from `signoff sim` on the schematic.
+
+## Conveyors
+
+- **Second stable state in the Z mirror diode.** The input sense follower had a fixed-bias cascode in the diode branch, and the DC solution found the follower off, the NMOS gate line at VDD and the diode in triode. The cascode was removed from the diode branch, the follower now senses the diode drain, and a diode-connected cascode in the input branch biases the leg cascodes.
+- **Z legs in triode.** Units at 1.09 V of VGS needed more than 0.55 V across them but got 0.17 V, so the gain was 0.61 of nominal and the f0 ratio error 4.6 %. The units were made 12 um² at about 0.2 V overdrive, with leg cascodes that track the diode.
+- **Quarter mirrors in triode.** At W 1 um and L 2 um they carried 2.7 uA in triode and gave a 5.4 % ratio error. They were widened to W 4 um (NMOS) and W 8 um (PMOS), which gave 0.53 % at tt.
+- **Conveyor B over its current budget.** The follower rested at 5.5 uA a side, which put conveyor B at 83 uA. The class-AB replica units were widened to set 4 uA at rest (conveyor B 64.7 uA at tt, still 6.7 uA over its share, the IP at 92.9 uA within the 120 uA limit).
+- **Low margin of the NMOS mirror loops.** The regulation loops had 34° to 43°. The buffer was run at 3 uA and widened, with 0.16 pF on DN, and 0.13 pF on DP fixed the n3 PMOS half at ss_cold (55.7° before).
+- **Follower loop gain meaningless inside the biquad.** The filter loop forces the X current of conveyor A to zero at low frequency, so a probe inside the biquad reads the filter, not the follower. The loop bench runs each conveyor alone with its own resistor and its Z outputs held.
+- **Leakage of the off leg switches at ff_hot.** Switches at L 0.15 um leaked enough at 125 °C to give a 4.0 % ratio error. Every leg switch and dummy is at L 0.5 um (0.97 % at ff_hot).
+- **Q high at n = 8.** Follower and mirror lags gave +7.9 % at tt and +10.2 % at ff_hot. A Miller capacitance of 0.8 pF from X to each gate line of conveyor B leads in its Z currents and offsets the loop's lags (+9.2 % at ff_hot from the block biquad run). A larger capacitance brought Q closer to 0.707 but slowed the follower, so it was not taken.
+- **Sleep path through the PMOS buffer.** With VDDA_SW held at 0 V, the PMOS-half buffer conducted 258 uA from the clamped gate line into VDDA_SW. DP is now clamped low in sleep (2.3 nA at tt).
+- **Self-test oscillation not limited.** The reversed test legs of the first cut carried about 4 uA of class-AB quiescent current a half at n = 8, while the amplitude target needs a net limit of about 2 uA, so a series limiter on each half either cut the small-signal gain or let the amplitude run. Its gate was also referred to the rail while its source sat above a cascode, so the limit rose as the legs saturated. In a static run of the core at tt, BP grew until it clipped at 0.03 V and 1.62 V, and the oscillation ran at 174.5 kHz against an AC f0 of 195 kHz. The reversed path is now a differential pair in weak inversion that senses BP against VMID and sources into BP through a PMOS mirror. Its tail is n units of about 0.11 uA switched by the N code, so its gm scales with n and its tanh limit sets the amplitude independently of n. In the same static run BP settles at 0.184 V with the oscillation at 198.9 kHz (tt, n = 8), and at 0.152 V and 24.65 kHz at n = 1.
+- **Reversed gain set too high.** A tail unit of 0.17 uA left the amplitude at 0.34 V and still growing, because the loop lags at n3 = 1 remove part of the normal damping, so the effective reversed-to-normal ratio was about 3 rather than 2. The unit was cut to 0.11 uA (L 18 um).
+- **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
+
+## Power-down, bias, shifters and comparator
+
+- **Hysteresis too small.** A cross-coupled to diode load ratio of 1.5 gave ±3.7 mV. A ratio of 4 gives ±20.5 mV at tt.
+- **PMOS leakage on the ungated supply.** pfet_01v8 at L 0.15 um leaks 0.2 uA/um at ff_hot and pfet_01v8_lvt at L 0.35 um 1 uA/um, so every PMOS on VDDA is at L 0.35 um or more. Low-VT devices are used only in the hold gates, whose off gates are reverse-biased by at least 0.5 V.
+- **Regular-VT hold gates too weak.** At mid-rail they measured 12 kΩ (NMOS) and 1.8 MΩ (PMOS) for 10 um at ss_cold, so the hold gates are low-VT.
+- **Charge injection at hold release.** The 48 um OUT gate injected −3.0 mV into 10 pF. At 24 um it injects −1.4 mV.
+- **Header inrush.** A header gate pull-down of W 2 um at L 0.15 um turned VDDA_SW on in 4 ns and drew several mA. W 0.42 um at L 1 um gives 40 ns to 52 ns.
+- **Level-shifter wells.** The shifters on VDDA_SW have their PMOS bodies at VDDA_SW, not at VDDA, because the cell has no VDDA pin. No node of a shifter is driven from outside the gated domain, so nothing forward-biases in sleep (checked in a sleep run of the blocks at ff_hot).
+
+## Logic and benches
+
+- **Logic dead after an AC analysis.** In the selftest bench an AC analysis ran before the transient, and d_cosim then reported "mismatched XSPICE/co-simulator input counts: 11/0", so DONE never rose. The transient now runs first and the AC reference second.
+- **Comparator branch in the start-up reading.** The comparator's bias branch is off outside self-test (5 pA), so its relative error never settled and the start-up read 4.3 us. The start-up reads the conveyor branches only, up to the hold release, because once the hold is released X follows the signal.
+- **Worst-of tracking started at 1.** `vector(4)` holds 0, 1, 2 and 3, so the worst Q error started at 1 % and hid smaller errors. The response bench now starts from `0*vector(4)`, and the known-answer tests in `tests/` catch it.
+- **Control-language traps.** In `let`, `>` is read as an output redirect (use `gt`), unit suffixes such as `5m` are not accepted, and `j()` is a function. A vector made in one plot is lost once `linearize` or a new analysis makes another, so the benches print it at once or keep it in a vector made before the first analysis.
+- **Missing compiled logic.** Without `build/control.vvp`, ngspice only warns and runs with the logic dead. The Makefile builds it before every simulation target, and the benches fail when DONE or the hold release never comes.
