@@ -6,6 +6,7 @@ nepconveyorfilter active supply current
 .include circuits/nepconveyorfilter.spice
 .param t_en=2u ncode=7 qcode=7 test_pin=0
 .include benches/include/harness.spice
+.model control_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
 VIN INSRC 0 {vdd/2}
 
 .control

@@ -6,6 +6,7 @@ nepconveyorfilter distortion, 1 Vpp at f0/10
 .include circuits/nepconveyorfilter.spice
 .param t_en=2u ncode=7 qcode=7 test_pin=0 ftone=20k
 .include benches/include/harness.spice
+.model control_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
 VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
 
 .control

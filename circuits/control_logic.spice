@@ -1,7 +1,7 @@
 * Control logic through d_cosim
 
-* The compiled logic is loaded through the model control_vvp, which the bench
-* harness defines, because the run folder holds the
+* The compiled logic is loaded through the model control_vvp, which every deck
+* that runs the logic defines, because the run folder holds the
 * compiled file under a path that only the deck knows:
 *   .model control_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
 * NB2 to NB0 carry n_bits and QB2 to QB0 carry q_bits. The deck must define

@@ -1,6 +1,6 @@
 // Filter control logic
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module control (
     input  logic        clk,

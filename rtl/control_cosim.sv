@@ -1,6 +1,9 @@
 // Control logic for d_cosim
 
-`timescale 1ns / 1ps
+// Keep the precision at 1 ns. ngspice can step back by about 80 ps after a
+// rejected time step, and the co-simulation shim reports every step back
+// longer than one time unit as a time reversal.
+`timescale 1ns / 1ns
 
 // Icarus maps the first node of the d_cosim instance to the most significant
 // bit, so both vectors run from bit 10 and bit 22 downwards in the pin order

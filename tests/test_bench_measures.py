@@ -97,24 +97,32 @@ def test_wake_slow_settling_scales():
     assert fig["settle_us"] == pytest.approx(1.0 + 2 * math.log(100), abs=0.04)
 
 
-# selftest: code to frequency against the AC f0
+# selftest: the code read at DONE, and the AC reference
 def test_selftest_known_code():
-    fig = figures_of("selftest", "selftest_standin")
+    fig = figures_of("selftest_run", "selftest_standin")
     assert fig["code"] == 320
     assert fig["f_osc_hz"] == pytest.approx(200e3, rel=1e-6)
-    assert fig["f0_ac_hz"] == pytest.approx(205e3, rel=2e-3)
-    assert fig["freq_error_pct"] == pytest.approx(100 * (1 - 200 / 205), abs=0.05)
 
 
 def test_selftest_doubled_code_halves_frequency():
-    fig = figures_of("selftest", "selftest_standin", code=640)
+    fig = figures_of("selftest_run", "selftest_standin", code=640)
     assert fig["f_osc_hz"] == pytest.approx(100e3, rel=1e-6)
 
 
 def test_selftest_fails_when_done_never_rises():
-    figures, ok, _ = run_measure("selftest", "selftest_standin", {"done_at": "1"})
+    figures, ok, _ = run_measure("selftest_run", "selftest_standin", {"done_at": "1"})
     print(f"no DONE: ok={ok} {figures}")
-    assert not ok and "freq_error_pct" not in figures
+    assert not ok and "code" not in figures
+
+
+def test_selftest_ac_reference():
+    fig = figures_of("selftest_ac", "response_standin", f0_code=7, f0_pct=2.5)
+    assert fig["f0_ac_hz"] == pytest.approx(205e3, rel=2e-3)
+
+
+def test_selftest_ac_fails_without_a_minus_90_degree_point():
+    figures, ok, _ = run_measure("selftest_ac", "response_first_order")
+    assert not ok
 
 
 # supply: average current, sign included

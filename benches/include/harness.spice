@@ -1,8 +1,6 @@
 * whole IP with its logic, bench side
-* The deck sets t_en, ncode, qcode and test_pin, drives node INSRC and loads its own analysis.
-
-* compiled logic for the co-simulation
-.model control_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
+* The deck sets t_en, ncode, qcode and test_pin, defines the model control_vvp of the compiled
+* logic, drives node INSRC and loads its own analysis.
 
 * supplies and mid-supply
 VDDA VDDA 0 {vdd}

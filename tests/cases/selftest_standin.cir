@@ -1,12 +1,6 @@
-selftest measurement stand-in: known AC f0 and a fixed count
-* The AC reference is an ideal low-pass at f0ac. The self-test part holds the code bits at
-* the value given and raises DONE at 50 us.
-.param f0ac=205k code=320 vdd=1.8 done_at=50u
-.param cval=1n lval={1/((2*3.14159265*f0ac)**2*cval)} rval={sqrt(lval/cval)/0.70711}
-VINAC inac 0 dc 0.9 ac 1
-R1 inac a {rval}
-L1 a outac {lval}
-C1 outac 0 {cval}
+selftest measurement stand-in: a fixed count
+* The code bits hold the value given and DONE rises at done_at.
+.param code=320 vdd=1.8 done_at=50u
 VDONE done 0 PWL(0 0 {done_at} 0 {done_at+5n} 1.8)
 VC11 code11 0 {1.8*(floor(code/2048)-2*floor(code/4096))}
 VC10 code10 0 {1.8*(floor(code/1024)-2*floor(code/2048))}

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Self-test frequency against the AC f0 of the same corner."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+AC_DECK = "benches/selftest_ac.sp"
+RUN_DECK = "benches/selftest_run.sp"
+VVP = "build/control.vvp"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+PARAMETERS = ("vddd", "test_in_offset")
+
+# ngspice lines that mean a run cannot be trusted although it went on
+FATAL = (
+    re.compile(r"^\s*Error\b"),
+    re.compile(r"mismatched XSPICE/co-simulator"),
+    re.compile(r"can not be reused"),
+    re.compile(r"selftest_error"),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"selftest: {message}", file=sys.stderr, flush=True)
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    path = Path(value)
+    if not path.is_file() and name != "SIGNOFF_DIR":
+        raise BenchError(f"{name} names no file: {value}")
+    return path
+
+
+def parameter_lines(header):
+    """Return the corner's own values of the parameters that the decks set."""
+    lines = []
+    for name in PARAMETERS:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", header, re.MULTILINE | re.IGNORECASE)
+        value = match.group(1) if match else os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            lines.append(f".param {name}={value}")
+    return lines
+
+
+def compose(deck_path, header_path, netlist_path):
+    """Return the deck with the corner header, the cells and absolute paths."""
+    text = (ROOT / deck_path).read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT/" + VVP, "./control.vvp").replace("$ROOT", str(ROOT))
+    body = re.sub(r"^\.include\s+(?!/)(\S+)", lambda m: f".include {ROOT / m.group(1)}",
+                  body, flags=re.MULTILINE)
+    # Restate the corner's parameters after the deck's defaults, because the last
+    # .param of a name is the one that ngspice keeps.
+    overrides = "\n".join(parameter_lines(header_path.read_text()))
+    body, count = re.subn(r"^\.end\s*$", overrides + "\n.end", body.rstrip() + "\n", flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{deck_path} has no single .end line")
+    return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
+
+
+def run(name, deck_text, folder, ngspice):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    progress(f"running {name}")
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=3600)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if any(pattern.search(line) for pattern in FATAL):
+            raise BenchError(f"{name}: {line.strip()}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name}: figure {match.group(1)} is not a number: {match.group(2)}")
+    return figures
+
+
+def measure(ac_figures, run_figures):
+    """Return the self-test figures from the two runs."""
+    for figures, name in ((ac_figures, "f0_ac_hz"), (run_figures, "code")):
+        if name not in figures:
+            raise BenchError(f"no {name} in the output")
+    f0_ac = ac_figures["f0_ac_hz"]
+    code = run_figures["code"]
+    if not 0 < code < 4095:
+        raise BenchError(f"code {code:g} is no valid count")
+    if not f0_ac > 0:
+        raise BenchError(f"AC f0 {f0_ac:g} Hz is not positive")
+    f_osc = 64e6 / code
+    result = {"f0_ac_hz": f0_ac, "code": code, "f_osc_hz": f_osc,
+              "freq_error_pct": abs(f_osc / f0_ac - 1) * 100}
+    for key, value in sorted(run_figures.items()):
+        if key.startswith("bp_peak_mv_"):
+            result[key] = value
+    return result
+
+
+def main():
+    try:
+        header = environment_path("SIGNOFF_HEADER")
+        netlist = environment_path("SIGNOFF_NETLIST")
+        folder = environment_path("SIGNOFF_DIR")
+        vvp = ROOT / VVP
+        if not vvp.is_file():
+            raise BenchError(f"{VVP} is not built")
+        ngspice = os.environ.get("NGSPICE", "ngspice")
+
+        # Give ngspice its settings and the compiled logic under a lower-case name
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        link = folder / "control.vvp"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(vvp)
+
+        # Run the AC reference and the self-test in separate processes, because the
+        # co-simulation cannot run a second analysis in one ngspice process.
+        ac_figures = run("selftest_ac", compose(AC_DECK, header, netlist), folder, ngspice)
+        run_figures = run("selftest_run", compose(RUN_DECK, header, netlist), folder, ngspice)
+        result = measure(ac_figures, run_figures)
+    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        print(f"selftest: error: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
