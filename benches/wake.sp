@@ -37,13 +37,21 @@ let trackerr = (tracka + trackb + abs(tracka - trackb))/2
 let startbad = (trackerr + biaserr + abs(trackerr - biaserr))/2 - 1
 
 * last miss before the hold release, or after it where the release finds the IP not ready
+* The state is read 10 ns ahead of the release, because the release itself kicks both followers.
 meas tran trelease when v(xdut.hold)=0.9 fall=1
-meas tran bad_at_release find startbad at=$&trelease
+let tready = trelease - 10e-9
+meas tran bad_at_release find startbad at=$&tready
+meas tran track_a_at_release find tracka at=$&tready
+meas tran track_b_at_release find trackb at=$&tready
+meas tran bias_at_release find biaserr at=$&tready
 if bad_at_release < 0
-  meas tran tstart when startbad=0 cross=last from=2u to=$&trelease
+  meas tran tstart when startbad=0 cross=last from=2u to=$&tready
 else
   meas tran tstart when startbad=0 cross=last
 end
+let track_a_mv = 5*track_a_at_release
+let track_b_mv = 5*track_b_at_release
+let bias_error_pct = 5*bias_at_release
 let start_us = (tstart - 2e-6)*1e6
 let release_us = (trelease - 2e-6)*1e6
 meas tran vout_final avg v(out) from=25u to=30u
@@ -52,6 +60,9 @@ let out_in_offset_mv = 1000*(vout_final - vin_final)
 echo "settle_us = $&settle_us"
 echo "start_us = $&start_us"
 echo "release_us = $&release_us"
+echo "track_a_mv = $&track_a_mv"
+echo "track_b_mv = $&track_b_mv"
+echo "bias_error_pct = $&bias_error_pct"
 echo "out_in_offset_mv = $&out_in_offset_mv"
 .endc
 .end

@@ -82,11 +82,13 @@ XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF
 
 * sleep clamps
 XSP0 GP ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSP1 INN ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN0 GN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN1 INP SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Pull DP low as well. Otherwise XPF conducts from the clamped GP into VDDA_SW in sleep.
 XSN2 DP SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Pull INN low with DP, not to VDDA. With INN high the low-VT diode XPC0 stands off the whole
+* supply at VGS = 0 and leaks 0.5 uA at ff_hot. The PMOS legs stay off through GP.
+XSN3 INN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire load estimate
 CwGN GN VSS 10f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. The runs named here were made at the typical corner with ``signoff sim`` on the schematic unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - Binary Z arrays hung on the follower's gate lines carry 5 to 9 pF, so the follower reaches only 1 to 3 MHz and Q at n = 8 is 15 % to 18 % high. Arrays sized for speed mismatch by about 3 %.
      - High
      - Small fixed copies (one quarter) of the output devices feed regulated low-impedance mirror inputs, and the arrays hang on those mirrors. Unit legs of 12 um² at about 0.2 V overdrive.
-     - response at n = 1 to 8 (tt: ratio 1.45 %, 20 mismatch samples 2.42 % worst), loop at n = 8, wake start-up (tt: 0.70 us).
+     - response at n = 1 to 8 (ratio 1.27 % at tt, 1.82 % worst corner, and 4.38 % worst of 20 mismatch samples, so f0_ratio_mismatch is open), loop at n = 8 (61.5° worst corner), wake start-up.
    * - DR2
      - The Z current copies the current into the X node's capacitance, a lead of ωR·C_X, which with the follower's lag sets Q at n = 8.
      - High
      - f0 is read at −90° of OUT/IN and Q as \|H(f0)\|/\|H(0)\|. The lead of a Miller capacitance on conveyor B (0.8 pF from X to each gate line) is used to offset the loop's lags. The ±0.7° phase budget for each conveyor is not met yet (tt: Z_A −3.8°, Z_B +1.1°, damping −1.2° at 200 kHz, from a block run while designing).
-     - q row (tt: 7.9 % at n = 8, and 15.1 % worst of the mismatch samples, so q_mismatch is open).
+     - q row (4.95 % at tt, 9.97 % at ff_hot, and 12.9 % worst of the mismatch samples, so q_mismatch is open).
    * - DR3
      - A direct copy used as Z_B− is Z+, which puts a real pole at +0.52 ω0 and latches OUT to a rail at release.
      - High
      - Mirror stages are counted: Z_A− through one mirror, Z_B+ through two, the damping path through three (see R1). Separate PMOS and NMOS halves everywhere.
-     - zgain prints the sign of each Z current (zout_sign +1, zbp_sign −1). response DC gain (tt: −0.09 dB) and wake OUT against IN after release (tt: −6.2 mV).
+     - zgain prints the sign of each Z current (zout_sign +1, zbp_sign −1). response DC gain (−0.15 dB worst, ff_hot) and wake OUT against IN after release (−8.6 mV worst, ss_cold).
    * - DR4
      - In self-test a reversed, current-limited leg alone turns the growth linear, so BP reaches the rails and clipping pulls the frequency 3 % to 30 % low.
      - High
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - A delay in the damping path moves the AC f0 by ω0τ/(2Q) but hardly moves the oscillation, so a slow n3 mirror gives a self-test error of 2 % to 18 %.
      - Medium
      - The damping path has the same number of mirror stages as the loop (R1). Its delay still moves the AC f0 by 1.8 % at tt and 2.5 % at ff_hot against the oscillation (static runs of the core), over the 2 % budget line at ff_hot. Faster damping-path poles are not built yet.
-     - selftest at ff_hot, in the sign-off run.
+     - selftest at every corner (2.14 % worst, ff_hot).
    * - DR6
      - Speed lines were set at ss_cold, but f0(8) is highest at ff_hot (248 kHz) where the input pairs' gm is lowest.
      - Medium
@@ -46,32 +46,32 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The follower's output devices see a VDS that follows OUT while the cascoded Z copies do not, so the DC gain is 1/(1 + R2·Σgds), about −0.64 dB.
      - High
      - The output devices are cascoded from the Z legs' cascode bias.
-     - zgain sweeps V_X over VMID ± 0.5 V at fixed I_X (dr7_gain_change_pct). system and function_typical (tt: −0.078 dB).
+     - zgain sweeps V_X over VMID ± 0.5 V at fixed I_X (dr7_gain_change_pct, 1.5 % at tt). function at every corner (−0.147 dB worst, ff_hot).
    * - DR8
      - At 1.62 V the headroom line had no margin, and it was taken at quiescent current while the class-AB peaks reach 4 times that.
      - Medium
      - Cascode biases track the leg current, and the headers are sized for 10 mV each at 150 uA (a block run while designing gave 7.6 mV each at ss_cold).
-     - system prints header_drop_mv (tt: 7.7 mV for the pair at the 1 Vpp tone). The least saturation margin of the Z-leg devices is not printed yet.
+     - system prints header_drop_mv (9.1 mV for the pair at ff_hot, the worst corner). The least saturation margin of the Z-leg devices is not printed yet.
    * - DR9
      - In sleep the 1 uA reference had nowhere to go: clamped to VSS it counts as supply current, left open it drives the pin until a junction conducts.
      - High
      - The bench's reference is switched by EN, and the bias block clamps IBIAS to VSS in sleep.
-     - sleep (tt: 0.001 uA), at every corner in the sign-off run. wake counts the reference's own turn-on.
+     - sleep at every corner (0.49 uA at ff_hot). wake counts the reference's own turn-on.
    * - DR10
      - A start-up figure read as the followers' distance to their final value is a second settling time, because X follows the signal once the hold is released.
      - Medium
      - start_us reads the tracking error \|V(X) − V(Y)\| of each follower and the current of every conveyor bias branch, up to the hold release.
-     - wake prints start_us (tt: 0.70 us) and release_us (tt: 0.90 us).
+     - wake prints start_us, release_us (tt: 0.90 us) and each follower's error 10 ns before the release. The row is open: follower B is 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y at the release.
    * - DR11
      - A pfet_01v8 header wide enough for 20 mV leaks 0.34 to 0.7 uA at ff_hot, and ten shifters on the ungated supply add more.
      - High
      - Two pfet_01v8 headers in series at L = 0.5 um, and only the EN and HOLD shifters on VDDA. A run of the header pair alone at ff_hot gave 2 nA while designing.
-     - sleep at ff_hot with VDDD at 1.62 V and 1.98 V, in the sign-off run.
+     - sleep at ff_hot with VDDD at 1.62 V and 1.98 V (0.49 uA after the Z mirror clamp fix in the design notes).
    * - R1
      - The loop has three mirror stages and the damping path had one, so the uncancelled mirror lags shift the −90° f0 reading by −(φA + φB − φd)/(2Q), about −3 % at n = 8 at ff_hot.
      - High
      - The n3 mirror is fed from behind the n2 mirror through a 1:1 quarter mirror, so both paths have three stages.
-     - response f0 ratio at every corner (tt: 1.45 %).
+     - response f0 ratio at every corner (1.82 % worst, ss_cold).
    * - R2
      - A mirror loop that is unstable at low n would pass every row, because only n = 8 gets a loop run and a transient.
      - Medium
@@ -86,4 +86,4 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The self-test reads a good filter as slow when IN is away from mid-supply, because OUT oscillates about IN and clips.
      - Medium
      - The IN pin's description requires VMID + 0.1 V ± 0.05 V during TEST.
-     - selftest runs at VMID + 0.1 V. The runs at both ends of the tolerance are not made yet.
+     - selftest runs at VMID + 0.1 V, and the project row selftest_input_range at VMID + 0.05 V and + 0.15 V (1.78 % at tt).

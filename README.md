@@ -15,25 +15,32 @@ The filter is a two-integrator loop of two second-generation current conveyors (
   control (SystemVerilog): wake sequencer, code paths, self-test counter
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice by `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` (tt, 1.8 V, 27 °C) during this cut. The extracted layout and the Verilog-A model have not been simulated yet. The corner and mismatch figures are in the sign-off report of the CI run (`build/signoff/nepconveyorfilter/report.json`), and every limit that is not met there is listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice. The extracted layout and the Verilog-A model have not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on this revision. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
 
-| Figure | Specification's limit | tt, schematic | Bench |
-|---|---|---|---|
-| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 1.45 % | response |
-| f0(n)/f0(1) error, 20 mismatch samples | ≤ 3 % | 2.42 % worst | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 7.9 % (Q = 0.763 at n = 8) | response |
-| Q error, 20 mismatch samples | ≤ 10 % | 15.1 % worst, 10 samples outside | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 38.4 dB | response |
-| f0 at n = 1 and n = 8 | 25 kHz, 200 kHz (absolute f0 is not trimmed) | 24.7 kHz, 194.8 kHz | response |
-| Analog supply current, n = 8 | ≤ 120 uA | 92.9 uA | supply |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.1 us | wake |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | system |
-| Power-down analog supply current, VDDD 1.62 V and 1.98 V | ≤ 1 uA | 0.001 uA | sleep |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | thd |
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 1.27 % | 1.82 % | 1.33 % | response |
+| f0 ratio error, 20 mismatch samples at tt | ≤ 3 % | 4.38 % worst, 1 sample outside | | | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 4.95 % | 4.33 % | 9.97 % | response |
+| Q error, 20 mismatch samples at tt | ≤ 10 % | 12.9 % worst, 3 samples outside | | | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 37.3 dB | 37.7 dB | 38.9 dB | response |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.7 kHz, 195.3 kHz | 20.4 kHz, 160.0 kHz | 30.0 kHz, 236.5 kHz | response |
+| Analog supply current, n = 8 | ≤ 120 uA | 92.9 uA | | | supply |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.1 us | 7.7 us | 5.0 us | wake |
+| Start-up (bias within 5 %, each X within 5 mV of Y) | ≤ 3 us | 4.4 us | 0.83 us | 4.2 us | wake |
+| Power-down analog supply current, VDDD 1.62 V and 1.98 V | ≤ 1 uA | | | 0.49 uA | sleep |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.10 % (code 321) | 1.26 % (code 395) | 2.14 % (code 265) | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 1.78 %, 1.78 % | | | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 63.3° | 61.5° | 62.7° | loop |
+| Phase margin, worst loop, n = 1 | ≥ 60° | 70.2° | 64.7° | | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | −0.038 dB | −0.147 dB | system |
+| Header drop at the class-AB peaks, 1 Vpp tone | | 7.7 mV | 6.8 mV | 9.1 mV | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
+| Loop Z gain g(n)/g(1) against n, conveyor B alone | ≤ 3 % | 0.49 % | 0.38 % | 0.97 % | zgain (`signoff run signoff/conveyor_b.toml`) |
 
-The start-up, self-test and stability figures are given in the sign-off report together with the rows that are still open.
+The sleep figures at tt and ss_cold and the n = 1 margin at ff_hot are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
 
 ## Pins
 

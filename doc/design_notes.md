@@ -16,6 +16,8 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Self-test oscillation not limited.** The reversed test legs of the first cut carried about 4 uA of class-AB quiescent current a half at n = 8, while the amplitude target needs a net limit of about 2 uA, so a series limiter on each half either cut the small-signal gain or let the amplitude run. Its gate was also referred to the rail while its source sat above a cascode, so the limit rose as the legs saturated. In a static run of the core at tt, BP grew until it clipped at 0.03 V and 1.62 V, and the oscillation ran at 174.5 kHz against an AC f0 of 195 kHz. The reversed path is now a differential pair in weak inversion that senses BP against VMID and sources into BP through a PMOS mirror. Its tail is n units of about 0.11 uA switched by the N code, so its gm scales with n and its tanh limit sets the amplitude independently of n. In the same static run BP settles at 0.184 V with the oscillation at 198.9 kHz (tt, n = 8), and at 0.152 V and 24.65 kHz at n = 1.
 - **Reversed gain set too high.** A tail unit of 0.17 uA left the amplitude at 0.34 V and still growing, because the loop lags at n3 = 1 remove part of the normal damping, so the effective reversed-to-normal ratio was about 3 rather than 2. The unit was cut to 0.11 uA (L 18 um).
 - **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
+- **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
+- **Follower B off its Y at the hold release.** Before the release, follower B sits 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. The cause is not found yet. The row is open.
 
 ## Power-down, bias, shifters and comparator
 
