@@ -81,6 +81,11 @@ def run(name, deck_text, folder, ngspice):
     for line in log.splitlines():
         if any(pattern.search(line) for pattern in FATAL):
             raise BenchError(f"{name}: {line.strip()}")
+    return parse_figures(log, name)
+
+
+def parse_figures(log, name="ngspice"):
+    """Return every 'name = number' line of an ngspice log."""
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())

@@ -1,12 +1,15 @@
 """Run a bench's own .control measurement on a stand-in circuit with a known answer."""
 import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from selftest_bench import BenchError, parse_figures  # noqa: E402
 
 
 def control_block(bench):
@@ -31,13 +34,9 @@ def run_measure(bench, case, params=None):
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                 capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
     failed = result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) is not None
+    try:
+        figures = parse_figures(log)
+    except BenchError:
+        figures, failed = {}, True
     return figures, not failed, log
