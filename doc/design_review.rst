@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - A start-up figure read as the followers' distance to their final value is a second settling time, because X follows the signal once the hold is released.
      - Medium
      - start_us reads the tracking error \|V(X) − V(Y)\| of each follower and the current of every conveyor bias branch, up to the hold release.
-     - wake prints start_us, release_us (tt: 0.90 us) and each follower's error 10 ns before the release. The row is open: follower B is 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y at the release.
+     - wake prints start_us, release_us (tt: 0.90 us) and each follower's error 10 ns before the release. The row is open: follower B is still settling at the release, 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y (design notes).
    * - DR11
      - A pfet_01v8 header wide enough for 20 mV leaks 0.34 to 0.7 uA at ff_hot, and ten shifters on the ungated supply add more.
      - High

@@ -17,7 +17,7 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Reversed gain set too high.** A tail unit of 0.17 uA left the amplitude at 0.34 V and still growing, because the loop lags at n3 = 1 remove part of the normal damping, so the effective reversed-to-normal ratio was about 3 rather than 2. The unit was cut to 0.11 uA (L 18 um).
 - **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
 - **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
-- **Follower B off its Y at the hold release.** Before the release, follower B sits 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. The cause is not found yet. The row is open.
+- **Follower B not settled at the hold release.** When the hold is released 0.9 us after EN, follower B is still 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. It settles to 1.5 mV at tt, so this is slow start-up, not offset. Its gate lines start from the sleep clamps at the rails and slew into the follower's 0.4 pF Miller capacitors plus the 0.8 pF added on conveyor B for Q, with a few uA of summing-stage current. The error still falls with a time constant of about 0.1 us at the release, so it misses by about 0.1 us at tt. Not fixed yet: a start-up boost of the summing stage, or a smaller lead capacitance with the lag removed elsewhere, would close it. The row is open.
 
 ## Power-down, bias, shifters and comparator
 
