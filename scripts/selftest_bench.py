@@ -31,13 +31,13 @@ def progress(message):
     print(f"selftest: {message}", file=sys.stderr, flush=True)
 
 
-def environment_path(name):
+def environment_path(name, folder=False):
     value = os.environ.get(name)
     if not value:
         raise BenchError(f"{name} is not set")
     path = Path(value)
-    if not path.is_file() and name != "SIGNOFF_DIR":
-        raise BenchError(f"{name} names no file: {value}")
+    if not (path.is_dir() if folder else path.is_file()):
+        raise BenchError(f"{name} names no {'folder' if folder else 'file'}: {value}")
     return path
 
 
@@ -121,7 +121,7 @@ def main():
     try:
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
-        folder = environment_path("SIGNOFF_DIR")
+        folder = environment_path("SIGNOFF_DIR", folder=True)
         vvp = ROOT / VVP
         if not vvp.is_file():
             raise BenchError(f"{VVP} is not built")

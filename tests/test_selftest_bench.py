@@ -106,3 +106,12 @@ def test_missing_logic_fails(bench):
     (root / "build" / "control.vvp").unlink()
     code, fig, _ = run_bench(bench, "f0_ac_hz = 205000\n", "code = 320\n")
     assert code != 0
+
+
+def test_missing_run_folder_fails(bench):
+    root, run_folder, env = bench
+    env["SIGNOFF_DIR"] = str(run_folder / "absent")
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=root, env=env,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode != 0 and "names no folder" in result.stderr
