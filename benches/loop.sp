@@ -8,7 +8,6 @@ VSLP slp 0 0
 VMIDS vmids 0 {vdd/2}
 RMID vmids vmid 100
 VTEST test 0 0
-VTESTB testb 0 {vdd}
 
 * N and Q codes, set per run
 VN2 n2 0 {vdd}
@@ -38,13 +37,14 @@ VYA ya 0 {vdd/2}
 XR2 xa vmid 0 sky130_fd_pr__res_high_po W=1.41 L=120.8
 VPA fba xa dc 0 ac 0
 VZA za 0 {vdd/2}
-XA vdd vdd 0 ya xa fba za n2 n1 n0 nb2 nb1 nb0 iba act slp conveyor_a
+XA vdd vdd 0 ya xa fba za n2 n1 n0 nb2 nb1 nb0 iba act slp adn adn adp adp conveyor_a
 VYB yb 0 {vdd/2}
 XR1 xb vmid 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
 VPB fbb xb dc 0 ac 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
-XB vdd vdd 0 yb xb fbb zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibb act slp vmid conveyor_b
+XB vdd vdd 0 yb xb fbb zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibb act slp vmid
++ bdn2 bdn2 bdp2 bdp2 bdn3 bdn3 bdp3 bdp3 conveyor_b
 
 * follower and n1 mirror as wired in conveyor A, mirror loops opened at the buffer inputs
 XRM ym xm 0 sky130_fd_pr__res_high_po W=1.41 L=120.8

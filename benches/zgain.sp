@@ -6,7 +6,6 @@ VACT act 0 {vdd}
 VSLP slp 0 0
 VMID vmid 0 {vdd/2}
 VTEST test 0 0
-VTESTB testb 0 {vdd}
 
 * N and Q codes, n = 8 and n3 = 8 to start
 VN2 n2 0 {vdd}
@@ -39,7 +38,8 @@ XR1 xr xm 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
 VXM xm vmid 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
-XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test testb ibn act slp vmid conveyor_b
+XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibn act slp vmid
++ dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 conveyor_b
 
 .control
 set noaskquit
@@ -170,7 +170,6 @@ dc VY 0.85 0.95 0.1
 let gq1 = (i(vzbp)[1] - i(vzbp)[0])/(i(vix)[1] - i(vix)[0])
 echo "zbp_gain_q1_n8 = $&gq1"
 alter VTEST dc = $&vs
-alter VTESTB dc = 0
 dc VY 0.85 0.95 0.1
 let gtest = (i(vzbp)[1] - i(vzbp)[0])/(i(vix)[1] - i(vix)[0])
 echo "zbp_gain_test_n8 = $&gtest"

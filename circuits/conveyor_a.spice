@@ -1,14 +1,21 @@
 * Conveyor A, Z sinking n/4 of the X current
 
-.subckt conveyor_a VDDA_SW VDDA VSS Y X FB Z N2 N1 N0 NB2 NB1 NB0 IBN ACT SLP
+.subckt conveyor_a VDDA_SW VDDA VSS Y X FB Z N2 N1 N0 NB2 NB1 NB0 IBN ACT SLP DN SN DP SP
 
 * follower with quarter copies
 XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 
 * n1 mirror, both halves onto Z
-XZ VDDA_SW VDDA VSS CP CN DN DN DP DP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
+XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 
-* wire load estimate
-CwCP CP VSS 5f
-CwCN CN VSS 5f
+* wire load estimate of the follower and mirror
+* The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.
+CwGP GP VSS 5f
+CwGN GN VSS 5f
+CwX X VSS 10f
+CwCP CP VSS 13f
+CwCN CN VSS 13f
+CwZ Z VSS 20f
+CwDN DN VSS 3f
+CwDP DP VSS 3f
 .ends conveyor_a

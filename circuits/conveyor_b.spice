@@ -1,12 +1,15 @@
 * Conveyor B, loop and damping outputs
 
-.subckt conveyor_b VDDA_SW VDDA VSS Y X FB ZOUT ZBP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST TESTB IBN ACT SLP VMID
+.subckt conveyor_b VDDA_SW VDDA VSS Y X FB ZOUT ZBP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBN ACT SLP VMID
++ DN2 SN2 DP2 SP2 DN3 SN3 DP3 SP3
 
 * follower with quarter copies
 XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 
 * n2 mirror, halves kept apart
-XZ2 VDDA_SW VDDA VSS CP CN DN2 DN2 DP2 DP2 ZP2 ZN2 N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
+* Each regulation loop is closed outside the cell (DN2 to SN2, DP2 to SP2), so that a loop-gain
+* run can open it in place.
+XZ2 VDDA_SW VDDA VSS CP CN DN2 SN2 DP2 SP2 ZP2 ZN2 N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 
 * NMOS quarter mirror on the PMOS half of n2
 XRND0 RND0 ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input side four units
@@ -31,7 +34,7 @@ XRPQ RPDQ ZN2 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 p
 XRPQC INP3 VCASP RPDQ VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * n3 mirror, both halves onto ZBP
-XZ3 VDDA_SW VDDA VSS INP3 INN3 DN3 DN3 DP3 DP3 ZBP ZBP Q2 Q1 Q0 QB2 QB1 QB0 IBN VBN ACT SLP zmirror
+XZ3 VDDA_SW VDDA VSS INP3 INN3 DN3 SN3 DP3 SP3 ZBP ZBP Q2 Q1 Q0 QB2 QB1 QB0 IBN VBN ACT SLP zmirror
 
 * test transconductor, BP against VMID, on only in test
 * The weak-inversion pair sources current into BP above VMID at about 1.7 times the n3 = 1
@@ -69,14 +72,4 @@ XSP1 TD1 ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XSP2 TD1 TEST VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ also off in normal use
 XSN0 ZP2 SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimate
-CwCP CP VSS 5f
-CwCN CN VSS 5f
-CwZP2 ZP2 VSS 10f
-CwZN2 ZN2 VSS 10f
-CwINP3 INP3 VSS 5f
-CwINN3 INN3 VSS 5f
-CwTD1 TD1 VSS 3f
-CwTS TS VSS 3f
-CwTL TL VSS 3f
 .ends conveyor_b

@@ -25,12 +25,13 @@ XlsT  VDDD VDDA_SW VSS TEST_MODE TEST TESTB level_shifter
 XlsC  VDDD VDDA_SW VSS CMP_EN CEN CENB level_shifter
 
 * conveyor A: Y = OUT, X through R2 to IN, Z_A- into BP
-Xconva VDDA_SW VDDA VSS OUT XA XA BP N2 N1 N0 NB2 NB1 NB0 IBA ACT SLP conveyor_a
+Xconva VDDA_SW VDDA VSS OUT XA XA BP N2 N1 N0 NB2 NB1 NB0 IBA ACT SLP ADN ADN ADP ADP conveyor_a
 XR2a IN R2M VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; two 14.05 k segments, R2 = 28.1 k
 XR2b R2M XA VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 
 * conveyor B: Y = BP, X through R1 to VMID, Z_B+ into OUT, damping into BP
-Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST TESTB IBB ACT SLP VMID conveyor_b
+Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBB ACT SLP VMID
++ BDN2 BDN2 BDP2 BDP2 BDN3 BDN3 BDP3 BDP3 conveyor_b
 XR1a VMID R1M1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; four 14.05 k segments, R1 = 56.2 k
 XR1b R1M1 R1M2 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1c R1M2 R1M3 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8

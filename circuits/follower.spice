@@ -88,11 +88,4 @@ XSN2 VCN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 XSN3 GN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN4 B1 SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimate
-CwGP GP VSS 5f
-CwGN GN VSS 5f
-CwX X VSS 10f
-CwCP CP VSS 5f
-CwCN CN VSS 5f
-CwB1 B1 VSS 3f
 .ends follower

@@ -90,11 +90,4 @@ XSN2 DP SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.
 * supply at VGS = 0 and leaks 0.5 uA at ff_hot. The PMOS legs stay off through GP.
 XSN3 INN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load estimate
-CwGN GN VSS 10f
-CwGP GP VSS 10f
-CwINP INP VSS 3f
-CwINN INN VSS 3f
-CwZN ZN VSS 10f
-CwZP ZP VSS 10f
 .ends zmirror
