@@ -11,6 +11,9 @@ XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 * run can open it in place.
 XZ2 VDDA_SW VDDA VSS CP CN DN2 SN2 DP2 SP2 ZP2 ZN2 N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 
+* n2 mirror loop compensation, as for n1
+XCDN2 DN2 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF
+
 * NMOS quarter mirror on the PMOS half of n2
 XRND0 RND0 ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input side four units
 XRND1 RND0 ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,6 +39,12 @@ XRPQC INP3 VCASP RPDQ VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32
 * n3 mirror, both halves onto ZBP
 XZ3 VDDA_SW VDDA VSS INP3 INN3 DN3 SN3 DP3 SP3 ZBP ZBP Q2 Q1 Q0 QB2 QB1 QB0 IBN VBN ACT SLP zmirror
 
+* n3 mirror loop compensation
+* Its input runs from 0.25 uA (n = 1) to 2 uA, so both halves need a capacitor on the diode
+* drain for 60 degrees at the low end (ss_cold sets the PMOS half).
+XCDN3 DN3 VSS sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.16 pF
+XCDP3 DP3 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF
+
 * test transconductor, BP against VMID, on only in test
 * The weak-inversion pair sources current into BP above VMID at about 1.7 times the n3 = 1
 * damping (about twice the damping left at f0 after the loop lags). Its tail scales with n,
@@ -60,11 +69,16 @@ XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 p
 XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* extra Miller capacitance on the follower of B
-* With R1 above 1/gm of the input stage, the capacitor current copied into the Z outputs
-* leads. This lead offsets the mirror and follower lags of the loop at f0(8).
-XCMB1 GP X sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF
-XCMB2 GN X sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF
+* lead capacitance at X
+* The follower copies the current into this capacitor with the resistor current, so the loop
+* gets a lead of w R1 CX. Both are the kit's passives and f0 scales as 1/(R C), so the lead at
+* f0(8) is the same at every corner and offsets the typical mirror and follower delay.
+* The series resistor puts the pole and zero of this branch close together, so the follower
+* keeps its margin and the lead stops rising above about 1 MHz, where it would cost attenuation.
+XRX X XS VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 k
+XCX XS VSS sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 $ 0.7 pF
+
+
 
 * sleep clamps
 XSP0 ZN2 ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

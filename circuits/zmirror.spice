@@ -46,7 +46,7 @@ XPS0 DP VSS EP0 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XPD0 EP0 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ VGS near 0.9 V leaves about 0.27 V across it
 
 * PMOS gate line buffer, 1 uA
-XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the diode drain about 0.4 V below VDD
 
 * PMOS leg U
@@ -72,13 +72,6 @@ XPL4D2 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435
 XPL4D3 EP4 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPL4S DP4 CB2 EP4 VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPL4C ZP INN DP4 VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-
-* loop compensation
-* The diode drains are the integrating nodes of the two loops. These capacitors set the
-* crossover near 5 MHz, below the gate line poles, for 60 degrees at the 2 uA input of the n3
-* mirror (ss_cold sets the PMOS side).
-XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.16 pF
-XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF
 
 * sleep clamps
 XSP0 GP ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
