@@ -2,11 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build sim test unit signoff clean
+.PHONY: all build layout layout-plot sim test unit signoff clean
 
 all: build
 
@@ -17,20 +20,27 @@ build/control.vvp: rtl/control.sv rtl/control_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s control_cosim -o $@ rtl/control_cosim.sv rtl/control.sv
 
+# drawn conveyor B, sized from the schematic decks
+layout: build/layout/conveyor_b.gds
+
+build/layout/conveyor_b.gds: layout/conveyor_b.tcl circuits/conveyor_b.spice circuits/follower.spice circuits/zmirror.spice
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor_b.tcl
+
 # every bench of the whole IP at the typical corner
-sim: build
+sim: build layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench (tt)"; \
 	  $(SIGNOFF) sim signoff/nepconveyorfilter.toml $$bench --corner tt || exit 1; \
 	done
 
 # project tests, then sign-off on every configuration
-test: build unit signoff
+test: build layout unit signoff
 
 unit: build
 	$(PYTHON) -m pytest -v tests
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,612 @@
+# Conveyor B layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+
+# Layout parameters, um
+set row_width 130.0
+set finger_max 8.0
+set device_gap 1.2
+set track_pitch 0.8
+set trunk_pitch 0.8
+set row_gap 1.5
+set cap_gap 3.0
+
+# Read the schematic decks
+proc read_deck {path} {
+    global ports body
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set cut [string first "\$" $line]
+        if {$cut >= 0} {
+            set line [string trim [string range $line 0 [expr {$cut - 1}]]]
+        }
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cell ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set cell [lindex $words 1]
+            set ports($cell) [lrange $words 2 end]
+            set body($cell) {}
+        } elseif {$keyword eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string index $keyword 0] eq "x"} {
+            lappend body($cell) $words
+        }
+    }
+}
+
+# Flatten a subcircuit into device records
+proc flatten {cell prefix map} {
+    global ports body devices
+    foreach words $body($cell) {
+        set name [lindex $words 0]
+        set nodes {}
+        set params [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] > 0} {
+                lassign [split $word "="] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nets {}
+        foreach node [lrange $nodes 0 end-1] {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } else {
+                lappend nets $prefix$node
+            }
+        }
+        if {[info exists ports($model)]} {
+            set child [dict create]
+            foreach port $ports($model) net $nets {
+                dict set child $port $net
+            }
+            flatten $model "$prefix$name/" $child
+            continue
+        }
+        set record [dict create name $prefix$name base $name prefix $prefix model $model nets $nets]
+        dict set record w [dict get $params w]
+        dict set record l [dict get $params l]
+        if {[string match *cap_mim* $model]} {
+            dict set record kind c
+        } elseif {[string match *nfet* $model]} {
+            dict set record kind n
+        } elseif {[string match *pfet* $model]} {
+            dict set record kind p
+        } else {
+            error "no layout for $model ($prefix$name)"
+        }
+        lappend devices $record
+    }
+}
+
+foreach deck {conveyor_b follower zmirror} {
+    read_deck [file join $root circuits $deck.spice]
+}
+set devices {}
+set topmap [dict create]
+foreach port $ports(conveyor_b) {
+    dict set topmap $port $port
+}
+flatten conveyor_b "" $topmap
+puts "conveyor_b: [llength $devices] devices from the schematic"
+
+# Check the bodies against the row taps
+foreach device $devices {
+    set kind [dict get $device kind]
+    if {$kind eq "c"} continue
+    set bulk [lindex [dict get $device nets] 3]
+    if {($kind eq "n" && $bulk ne "VSS") || ($kind eq "p" && $bulk ne "VDDA")} {
+        error "[dict get $device name]: body on $bulk, rows tap only VSS and VDDA"
+    }
+}
+
+# Split wide devices into parallel fingers
+proc fingers {device} {
+    global finger_max
+    set w [dict get $device w]
+    if {[dict get $device kind] eq "c" || $w <= $finger_max} {
+        return [list $device]
+    }
+    set count [expr {int(ceil($w / $finger_max))}]
+    set parts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set part $device
+        dict set part w [expr {double($w) / $count}]
+        dict set part name "[dict get $device name].$i"
+        lappend parts $part
+    }
+    return $parts
+}
+
+# Make a shorted dummy like a unit
+proc dummy {unit} {
+    set rail [expr {[dict get $unit kind] eq "n" ? "VSS" : "VDDA"}]
+    set record $unit
+    dict set record name "dummy"
+    dict set record nets [list $rail $rail $rail $rail]
+    return $record
+}
+
+# Order legs in a common centroid
+# Pairs of units of every leg are dealt out from the centre, the larger legs first, and the odd
+# units sit in the middle with the first leg listed at the centre.
+proc centroid {legs} {
+    set half {}
+    set middle {}
+    set pairs {}
+    foreach {leg units} $legs {
+        set count [llength $units]
+        set taken 0
+        if {$count % 2} {
+            set single [lindex $units 0]
+            if {[llength $middle] % 2} {
+                set middle [linsert $middle 0 $single]
+            } else {
+                lappend middle $single
+            }
+            set taken 1
+        }
+        lappend pairs [lrange $units $taken end]
+    }
+    set left {}
+    set right {}
+    set sorted [lsort -command {apply {{a b} {expr {[llength $b] - [llength $a]}}}} $pairs]
+    set more 1
+    while {$more} {
+        set more 0
+        set next {}
+        foreach units $sorted {
+            if {[llength $units] >= 2} {
+                lappend left [lindex $units 0]
+                lappend right [lindex $units 1]
+                set units [lrange $units 2 end]
+                set more 1
+            }
+            lappend next $units
+        }
+        set sorted $next
+    }
+    return [concat [lreverse $left] $middle $right]
+}
+
+# Interleave copies between halves of the output units
+proc interleave {outer inner} {
+    set count [llength $outer]
+    set split [expr {$count / 2}]
+    return [concat [lrange $outer 0 [expr {$split - 1}]] $inner [lrange $outer $split end]]
+}
+
+proc pick {pattern} {
+    global devices placed
+    set found {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[regexp $pattern $name] && ![info exists placed($name)]} {
+            lappend found $device
+            set placed($name) 1
+        }
+    }
+    return [lsort -dictionary -index 1 $found]
+}
+
+proc with_dummies {units} {
+    return [concat [list [dummy [lindex $units 0]]] $units [list [dummy [lindex $units end]]]]
+}
+
+# Z mirror legs in common-centroid rows
+proc leg_array {prefix side} {
+    set legs {}
+    set units [pick "^[string map {/ \\/} $prefix]X${side}(L\[U0-9\]+|)D\[0-9\]+\$"]
+    if {![llength $units]} {
+        return {}
+    }
+    set keys {}
+    foreach unit $units {
+        regexp "X${side}(L(\[U0-9\]+)|)D\[0-9\]+\$" [dict get $unit name] -> -> leg
+        if {$leg eq ""} {
+            set leg in
+        }
+        dict lappend byleg $leg $unit
+    }
+    # unit leg at the centre, then the input unit, then the binary legs
+    foreach leg [concat U in [lsort -integer [lsearch -all -inline -regexp [dict keys $byleg] {^[0-9]+$}]]] {
+        if {[dict exists $byleg $leg]} {
+            lappend legs $leg [dict get $byleg $leg]
+        }
+    }
+    return [with_dummies [centroid $legs]]
+}
+
+# Pairs as ABBA, each side in two fingers
+proc pair_array {first second} {
+    set a [pick $first]
+    set b [pick $second]
+    if {![llength $a] || ![llength $b]} {
+        return [concat $a $b]
+    }
+    set parts {}
+    foreach device [list [lindex $a 0] [lindex $b 0]] {
+        set half $device
+        dict set half w [expr {[dict get $device w] / 2.0}]
+        set one $half
+        dict set one name "[dict get $device name].0"
+        dict set half name "[dict get $device name].1"
+        lappend parts $one $half
+    }
+    lassign $parts a0 a1 b0 b1
+    return [with_dummies [list $a0 $b0 $b1 $a1]]
+}
+
+# Output units around their copies
+proc copy_array {outer inner} {
+    set units [pick $outer]
+    set copies [pick $inner]
+    if {![llength $units]} {
+        return $copies
+    }
+    return [with_dummies [interleave $units $copies]]
+}
+
+# Quarter mirrors, feeds in the middle
+proc quarter_array {units feeds} {
+    return [copy_array $units $feeds]
+}
+
+proc rest {prefix kind} {
+    global devices placed
+    set found {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[dict get $device prefix] eq $prefix && [dict get $device kind] eq $kind && ![info exists placed($name)]} {
+            set placed($name) 1
+            foreach part [fingers $device] {
+                lappend found $part
+            }
+        }
+    }
+    return $found
+}
+
+# Placement groups in order, matched groups first
+set groups {}
+foreach side {P N} kind {p n} {
+    lappend groups [list $kind 1 [pair_array "^XF/X${side}1\$" "^XF/X${side}2\$"]]
+    lappend groups [list $kind 1 [copy_array "^XF/XO${side}\[0-9\]+\$" "^XF/XC${side}\[0-9\]+\$"]]
+    lappend groups [list $kind 0 [rest XF/ $kind]]
+    lappend groups [list $kind 1 [quarter_array "^XR${side}D\[0-9\]+\$" "^XR${side}\[OQ\]\$"]]
+    if {$kind eq "n"} {
+        set tail {}
+        set units [pick {^XT(U|[0-9]+)D[0-9]+$}]
+        foreach unit $units {
+            regexp {^XT(U|[0-9]+)D} [dict get $unit name] -> leg
+            dict lappend tails $leg $unit
+        }
+        foreach leg {U 1 2 4} {
+            if {[dict exists $tails $leg]} {
+                lappend tail $leg [dict get $tails $leg]
+            }
+        }
+        lappend groups [list n 1 [with_dummies [centroid $tail]]]
+    }
+    lappend groups [list $kind 0 [rest "" $kind]]
+    foreach mirror {XZ2/ XZ3/} {
+        lappend groups [list $kind 1 [leg_array $mirror $side]]
+        lappend groups [list $kind 0 [rest $mirror $kind]]
+    }
+}
+set capacitors {}
+foreach device $devices {
+    if {[dict get $device kind] eq "c"} {
+        lappend capacitors $device
+        set placed([dict get $device name]) 1
+    }
+}
+foreach device $devices {
+    if {![info exists placed([dict get $device name])]} {
+        error "[dict get $device name] has no place"
+    }
+}
+
+# Drawing helpers
+proc snap5 {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1_stack {x y} {
+    square metal1 $x $y 0.19
+    square via1 $x $y 0.13
+    square metal2 $x $y 0.19
+}
+
+proc via2_pad {x y} {
+    square metal2 $x $y 0.2
+    square via2 $x $y 0.14
+    square metal3 $x $y 0.2
+}
+
+# Device outline along x
+proc mos_width {device} {
+    set l [dict get $device l]
+    set reach [expr {max(0.15, 0.575 - $l / 2.0)}]
+    return [expr {$l + 2 * ($reach + 0.145)}]
+}
+
+proc cap_width {device} {
+    return [expr {[dict get $device w] + 0.6}]
+}
+
+# Draw one transistor, return its terminals as {net x y}
+proc draw_mos {device left base} {
+    set kind [dict get $device kind]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    lassign [dict get $device nets] drain gate source
+    set reach [expr {max(0.15, 0.575 - $l / 2.0)}]
+    set xg [expr {$left + $reach + 0.145 + $l / 2.0}]
+    set xs [expr {$xg - $l / 2.0 - $reach}]
+    set xd [expr {$xg + $l / 2.0 + $reach}]
+    set right [expr {$xd + 0.145}]
+    set top [expr {$base + $w}]
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+
+    # channel and gate
+    rect $diff $left $base $right $top
+    rect poly [expr {$xg - $l / 2.0}] [expr {$base - 0.6}] [expr {$xg + $l / 2.0}] [expr {$top + 0.13}]
+    if {[string match *lvt* [dict get $device model]]} {
+        rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] [expr {$xg - $l / 2.0}] $base [expr {$xg + $l / 2.0}] $top
+    }
+
+    # gate contact below the channel
+    rect poly [expr {$xg - 0.165}] [expr {$base - 0.6}] [expr {$xg + 0.165}] [expr {$base - 0.27}]
+    rect pc [expr {$xg - 0.085}] [expr {$base - 0.52}] [expr {$xg + 0.085}] [expr {$base - 0.35}]
+    rect locali [expr {$xg - 0.165}] [expr {$base - 0.6}] [expr {$xg + 0.165}] [expr {$base - 0.27}]
+    rect mcon [expr {$xg - 0.085}] [expr {$base - 0.52}] [expr {$xg + 0.085}] [expr {$base - 0.35}]
+    via1_stack $xg [expr {$base - 0.435}]
+
+    # source and drain columns
+    foreach x [list $xs $xd] {
+        rect $contact [expr {$x - 0.085}] [expr {$base + 0.06}] [expr {$x + 0.085}] [expr {$top - 0.06}]
+        rect locali [expr {$x - 0.085}] [expr {$base - 0.02}] [expr {$x + 0.085}] [expr {$top + 0.02}]
+        rect mcon [expr {$x - 0.085}] [expr {$base + 0.06}] [expr {$x + 0.085}] [expr {$base + 0.23}]
+        via1_stack $x [expr {$base + 0.145}]
+    }
+    return [list [list $source $xs [expr {$base + 0.145}]] [list $gate $xg [expr {$base - 0.435}]] \
+        [list $drain $xd [expr {$base + 0.145}]]]
+}
+
+# Draw one MIM capacitor, top plate on metal4, both plates brought down to metal2
+proc draw_cap {device left base} {
+    set w [dict get $device w]
+    set l [dict get $device l]
+    lassign [dict get $device nets] plate bottom
+    set x0 [expr {$left + 0.3}]
+    set x1 [expr {$x0 + $w}]
+    set y1 [expr {$base + $l}]
+
+    # bottom plate and its tab
+    rect metal3 [expr {$x0 - 0.3}] [expr {$base - 0.3}] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+    rect metal3 [expr {$x0 - 0.3}] [expr {$base - 3.2}] [expr {$x0 + 0.6}] [expr {$base - 0.3}]
+    set xb [expr {$x0 + 0.15}]
+    via2_pad $xb [expr {$base - 2.9}]
+
+    # top plate, contact and tab
+    rect mimcap $x0 $base $x1 $y1
+    rect mimcc [expr {$x0 + 0.2}] [expr {$base + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect metal4 [expr {$x0 + 0.1}] [expr {$base + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect metal4 [expr {$x1 - 1.0}] [expr {$base - 2.6}] [expr {$x1 - 0.1}] [expr {$base + 0.1}]
+    rect metal3 [expr {$x1 - 1.0}] [expr {$base - 3.2}] [expr {$x1 - 0.1}] [expr {$base - 1.6}]
+    rect via3 [expr {$x1 - 0.71}] [expr {$base - 2.26}] [expr {$x1 - 0.39}] [expr {$base - 1.94}]
+    set xt [expr {$x1 - 0.55}]
+    via2_pad $xt [expr {$base - 2.9}]
+    return [list [list $plate $xt [expr {$base - 2.9}]] [list $bottom $xb [expr {$base - 2.9}]]]
+}
+
+# Pack the groups into rows
+set rows {}
+foreach kind {p n} {
+    set row {}
+    set used 0.0
+    foreach group $groups {
+        lassign $group gkind matched members
+        if {$gkind ne $kind || ![llength $members]} continue
+        set width 0.0
+        foreach device $members {
+            set width [expr {$width + [mos_width $device] + $device_gap}]
+        }
+        if {$matched && $used > 0 && $used + $width > $row_width} {
+            lappend rows [list $kind $row]
+            set row {}
+            set used 0.0
+        }
+        foreach device $members {
+            set step [expr {[mos_width $device] + $device_gap}]
+            if {!$matched && $used > 0 && $used + $step > $row_width} {
+                lappend rows [list $kind $row]
+                set row {}
+                set used 0.0
+            }
+            lappend row $device
+            set used [expr {$used + $step}]
+        }
+    }
+    if {[llength $row]} {
+        lappend rows [list $kind $row]
+    }
+}
+lappend rows [list c $capacitors]
+
+# Draw rows from the top down, each with its routing channel below
+drc off
+load conveyor_b
+select top cell
+set channels {}
+set y 0.0
+set index 0
+foreach entry $rows {
+    lassign $entry kind members
+    set terminals {}
+    set x 1.0
+    if {$kind eq "c"} {
+        set height 0.0
+        foreach device $members {
+            set height [expr {max($height, [dict get $device l])}]
+        }
+        set base [expr {$y - $height - 1.0}]
+        foreach device $members {
+            set terminals [concat $terminals [draw_cap $device $x $base]]
+            set x [expr {$x + [cap_width $device] + $cap_gap}]
+        }
+        set bottom [expr {$base - 3.5}]
+    } else {
+        set height 0.0
+        foreach device $members {
+            set height [expr {max($height, [dict get $device w])}]
+        }
+        # body tap strip above the row, strapped down its left end
+        set tap_top [expr {$y - 0.6}]
+        set base [expr {$tap_top - 0.5 - 0.6 - $height}]
+        foreach device $members {
+            set terminals [concat $terminals [draw_mos $device $x $base]]
+            set x [expr {$x + [mos_width $device] + $device_gap}]
+        }
+        set right [expr {$x - $device_gap + 0.3}]
+        set tap_bottom [expr {$tap_top - 0.5}]
+        set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
+        set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
+        set rail [expr {$kind eq "n" ? "VSS" : "VDDA"}]
+        rect $tap 0.0 $tap_bottom $right $tap_top
+        rect $tapc 0.15 [expr {$tap_bottom + 0.165}] [expr {$right - 0.15}] [expr {$tap_top - 0.165}]
+        rect locali 0.15 [expr {$tap_bottom + 0.085}] [expr {$right - 0.15}] [expr {$tap_top - 0.085}]
+        rect mcon 0.15 [expr {$tap_bottom + 0.165}] [expr {$right - 0.15}] [expr {$tap_top - 0.165}]
+        rect metal1 0.0 [expr {$tap_bottom + 0.05}] $right [expr {$tap_top - 0.05}]
+        rect metal1 0.0 [expr {$base - 0.625}] 0.4 [expr {$tap_top - 0.05}]
+        via1_stack 0.2 [expr {$base - 0.435}]
+        lappend terminals [list $rail 0.2 [expr {$base - 0.435}]]
+        if {$kind eq "p"} {
+            rect nwell -0.5 [expr {$base - 0.35}] [expr {$right + 0.5}] [expr {$tap_top + 0.5}]
+        }
+        set bottom [expr {$base - 0.9}]
+    }
+
+    # tracks in the channel, one a net
+    set nets {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {[lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    set track_y [dict create]
+    set yt [expr {$bottom - 0.5}]
+    foreach net $nets {
+        dict set track_y $net $yt
+        set yt [expr {$yt - $track_pitch}]
+    }
+    set xmin [dict create]
+    set xmax [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net xp yp
+        set yn [dict get $track_y $net]
+        rect metal2 [expr {$xp - 0.1}] $yn [expr {$xp + 0.1}] $yp
+        via2_pad $xp $yn
+        if {![dict exists $xmin $net] || $xp < [dict get $xmin $net]} {
+            dict set xmin $net $xp
+        }
+        if {![dict exists $xmax $net] || $xp > [dict get $xmax $net]} {
+            dict set xmax $net $xp
+        }
+    }
+    lappend channels [list $track_y $xmin $xmax]
+    set y [expr {$yt + $track_pitch - 0.4 - ($kind eq "c" ? $cap_gap : $row_gap)}]
+    incr index
+}
+
+# Trunks on metal2 for nets in more than one channel
+set seen [dict create]
+foreach channel $channels {
+    foreach net [dict keys [lindex $channel 0]] {
+        dict incr seen $net
+    }
+}
+set trunk_x [dict create]
+set column 0
+foreach net [dict keys $seen] {
+    if {[dict get $seen $net] > 1} {
+        dict set trunk_x $net [expr {-2.0 - $column * $trunk_pitch}]
+        incr column
+    }
+}
+set trunk_top [dict create]
+set trunk_bottom [dict create]
+foreach channel $channels {
+    lassign $channel track_y xmin xmax
+    dict for {net yt} $track_y {
+        set x1 [dict get $xmin $net]
+        set x2 [dict get $xmax $net]
+        if {[dict exists $trunk_x $net]} {
+            set x1 [dict get $trunk_x $net]
+            via2_pad $x1 $yt
+            if {![dict exists $trunk_top $net]} {
+                dict set trunk_top $net $yt
+            }
+            dict set trunk_bottom $net $yt
+        }
+        if {$x2 - $x1 < 0.6} {
+            set x2 [expr {$x1 + 0.6}]
+        }
+        rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x2 + 0.2}] [expr {$yt + 0.2}]
+    }
+}
+dict for {net x} $trunk_x {
+    rect metal2 [expr {$x - 0.15}] [dict get $trunk_bottom $net] [expr {$x + 0.15}] [dict get $trunk_top $net]
+}
+
+# Label the ports on their first track
+foreach port $ports(conveyor_b) {
+    foreach channel $channels {
+        lassign $channel track_y xmin xmax
+        if {[dict exists $track_y $port]} {
+            set yt [dict get $track_y $port]
+            set x1 [expr {[dict exists $trunk_x $port] ? [dict get $trunk_x $port] : [dict get $xmin $port]}]
+            rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x1 + 0.4}] [expr {$yt + 0.2}]
+            label $port center metal3
+            break
+        }
+    }
+}
+
+# Write the layout
+select top cell
+set bbox [box values]
+puts "conveyor_b: [llength $rows] rows, [dict size $trunk_x] trunks"
+gds write [file join $out conveyor_b.gds]
+puts "conveyor_b: wrote [file join $out conveyor_b.gds]"
+quit -noprompt
