@@ -27,6 +27,12 @@ build/layout/conveyor_b.gds: layout/conveyor_b.tcl circuits/conveyor_b.spice cir
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/conveyor_b.tcl
 
+# picture of the drawn conveyor for the documents
+layout-plot: doc/conveyor_b.png
+
+doc/conveyor_b.png: build/layout/conveyor_b.gds scripts/plot_layout.py
+	$(KLAYOUT) -zz -rd gds=build/layout/conveyor_b.gds -rd png=$@ -r scripts/plot_layout.py
+
 # every bench of the whole IP at the typical corner
 sim: build layout
 	@for bench in $(BENCHES); do \
