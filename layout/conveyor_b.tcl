@@ -5,7 +5,7 @@ set out [file join $root build layout]
 file mkdir $out
 
 # Layout parameters, um
-set row_width 130.0
+set row_width 170.0
 set finger_max 8.0
 set device_gap 1.2
 set track_pitch 0.8
@@ -288,10 +288,10 @@ proc rest {prefix kind} {
 # Placement groups in order, matched groups first
 set groups {}
 foreach side {P N} kind {p n} {
-    lappend groups [list $kind 1 [pair_array "^XF/X${side}1\$" "^XF/X${side}2\$"]]
-    lappend groups [list $kind 1 [copy_array "^XF/XO${side}\[0-9\]+\$" "^XF/XC${side}\[0-9\]+\$"]]
-    lappend groups [list $kind 0 [rest XF/ $kind]]
-    lappend groups [list $kind 1 [quarter_array "^XR${side}D\[0-9\]+\$" "^XR${side}\[OQ\]\$"]]
+    lappend groups [list XF/ $kind 1 [pair_array "^XF/X${side}1\$" "^XF/X${side}2\$"]]
+    lappend groups [list XF/ $kind 1 [copy_array "^XF/XO${side}\[0-9\]+\$" "^XF/XC${side}\[0-9\]+\$"]]
+    lappend groups [list XF/ $kind 0 [rest XF/ $kind]]
+    lappend groups [list "" $kind 1 [quarter_array "^XR${side}D\[0-9\]+\$" "^XR${side}\[OQ\]\$"]]
     if {$kind eq "n"} {
         set tail {}
         set units [pick {^XT(U|[0-9]+)D[0-9]+$}]
@@ -304,12 +304,12 @@ foreach side {P N} kind {p n} {
                 lappend tail $leg [dict get $tails $leg]
             }
         }
-        lappend groups [list n 1 [with_dummies [centroid $tail]]]
+        lappend groups [list "" n 1 [with_dummies [centroid $tail]]]
     }
-    lappend groups [list $kind 0 [rest "" $kind]]
+    lappend groups [list "" $kind 0 [rest "" $kind]]
     foreach mirror {XZ2/ XZ3/} {
-        lappend groups [list $kind 1 [leg_array $mirror $side]]
-        lappend groups [list $kind 0 [rest $mirror $kind]]
+        lappend groups [list $mirror $kind 1 [leg_array $mirror $side]]
+        lappend groups [list $mirror $kind 0 [rest $mirror $kind]]
     }
 }
 set capacitors {}
@@ -429,36 +429,38 @@ proc draw_cap {device left base} {
     return [list [list $plate $xt [expr {$base - 2.9}]] [list $bottom $xb [expr {$base - 2.9}]]]
 }
 
-# Pack the groups into rows
+# Pack the groups into rows, a block and a well type at a time
 set rows {}
-foreach kind {p n} {
-    set row {}
-    set used 0.0
-    foreach group $groups {
-        lassign $group gkind matched members
-        if {$gkind ne $kind || ![llength $members]} continue
-        set width 0.0
-        foreach device $members {
-            set width [expr {$width + [mos_width $device] + $device_gap}]
-        }
-        if {$matched && $used > 0 && $used + $width > $row_width} {
-            lappend rows [list $kind $row]
-            set row {}
-            set used 0.0
-        }
-        foreach device $members {
-            set step [expr {[mos_width $device] + $device_gap}]
-            if {!$matched && $used > 0 && $used + $step > $row_width} {
+foreach block {XF/ "" XZ2/ XZ3/} {
+    foreach kind {p n} {
+        set row {}
+        set used 0.0
+        foreach group $groups {
+            lassign $group gblock gkind matched members
+            if {$gblock ne $block || $gkind ne $kind || ![llength $members]} continue
+            set width 0.0
+            foreach device $members {
+                set width [expr {$width + [mos_width $device] + $device_gap}]
+            }
+            if {$matched && $used > 0 && $used + $width > $row_width} {
                 lappend rows [list $kind $row]
                 set row {}
                 set used 0.0
             }
-            lappend row $device
-            set used [expr {$used + $step}]
+            foreach device $members {
+                set step [expr {[mos_width $device] + $device_gap}]
+                if {!$matched && $used > 0 && $used + $step > $row_width} {
+                    lappend rows [list $kind $row]
+                    set row {}
+                    set used 0.0
+                }
+                lappend row $device
+                set used [expr {$used + $step}]
+            }
         }
-    }
-    if {[llength $row]} {
-        lappend rows [list $kind $row]
+        if {[llength $row]} {
+            lappend rows [list $kind $row]
+        }
     }
 }
 lappend rows [list c $capacitors]
