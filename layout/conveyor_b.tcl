@@ -438,6 +438,9 @@ foreach block {XF/ "" XZ2/ XZ3/} {
         foreach group $groups {
             lassign $group gblock gkind matched members
             if {$gblock ne $block || $gkind ne $kind || ![llength $members]} continue
+            if {$matched} {
+                puts "conveyor_b: array [join [lmap device $members {dict get $device name}]]"
+            }
             set width 0.0
             foreach device $members {
                 set width [expr {$width + [mos_width $device] + $device_gap}]

@@ -17,7 +17,7 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice. The extracted layout and the Verilog-A model have not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on this revision. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
+Every figure below except the Z gain row comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice, and the Verilog-A model has not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on the schematic. Conveyor B is now drawn, and that configuration simulates its extracted netlist (capacitance only) in every bench of the filter. So far only the response bench has been run on it, at tt: the f0 ratio error reads 0.35 %, the Q error 5.37 % and the attenuation at 10 f0 39.5 dB, against 1.41 %, 4.86 % and 37.1 dB with the schematic of conveyor B on the same revision. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | −0.038 dB | −0.147 dB | system |
 | Header drop at the class-AB peaks, 1 Vpp tone | | 7.7 mV | 6.8 mV | 9.1 mV | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
-| Loop Z gain g(n)/g(1) against n, conveyor B alone | ≤ 3 % | 0.49 % | 0.38 % | 0.97 % | zgain (`signoff run signoff/conveyor_b.toml`) |
+| Loop Z gain g(n)/g(1) against n, conveyor B alone, extracted layout | ≤ 3 % | 0.50 % | 0.21 % | 0.89 % | zgain (`signoff run signoff/conveyor_b.toml`) |
 
 The sleep figures at tt and ss_cold and the n = 1 margin at ff_hot are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
 
@@ -75,7 +75,9 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic and runs every bench of the whole IP at the typical corner, printing its figures |
-| `make test` | Builds the logic, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
+| `make layout` | Draws conveyor B in Magic from the schematic decks into `build/layout/conveyor_b.gds` |
+| `make layout-plot` | Redraws the picture of the layout in `doc/` with KLayout |
+| `make test` | Builds the logic and the layout, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -86,10 +88,11 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | circuits/ | One SPICE subcircuit a block, the top wiring (`filter_core.spice`, `nepconveyorfilter.spice`) and the logic's co-simulation view (`control_logic.spice`) |
 | rtl/ | The control logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | One ngspice deck a bench, with the shared bench sources in `benches/include/` |
-| scripts/ | Measurements run after a bench (`thd.py`) |
+| scripts/ | Measurements run after a bench (`thd.py`) and the layout picture (`plot_layout.py`) |
+| layout/ | The Magic script that draws conveyor B |
 | signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
 | tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
-| doc/ | The design review table and the design notes |
+| doc/ | The design review table, the design notes, the layout notes and the layout picture |
 
 ## References
 
