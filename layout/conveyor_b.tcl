@@ -93,7 +93,13 @@ proc flatten {cell prefix map} {
         } else {
             error "no layout for $model ($prefix$name)"
         }
-        lappend devices $record
+        set copies [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            if {$copies > 1} {
+                dict set record name "$prefix$name.m$copy"
+            }
+            lappend devices $record
+        }
     }
 }
 
@@ -149,7 +155,6 @@ proc dummy {unit} {
 # Pairs of units of every leg are dealt out from the centre, the larger legs first, and the odd
 # units sit in the middle with the first leg listed at the centre.
 proc centroid {legs} {
-    set half {}
     set middle {}
     set pairs {}
     foreach {leg units} $legs {
@@ -194,12 +199,18 @@ proc interleave {outer inner} {
     return [concat [lrange $outer 0 [expr {$split - 1}]] $inner [lrange $outer $split end]]
 }
 
+# Drop the copy suffix of an m= instance
+proc plain {name} {
+    regsub {\.m[0-9]+$} $name "" name
+    return $name
+}
+
 proc pick {pattern} {
     global devices placed
     set found {}
     foreach device $devices {
         set name [dict get $device name]
-        if {[regexp $pattern $name] && ![info exists placed($name)]} {
+        if {[regexp $pattern [plain $name]] && ![info exists placed($name)]} {
             lappend found $device
             set placed($name) 1
         }
@@ -220,7 +231,7 @@ proc leg_array {prefix side} {
     }
     set keys {}
     foreach unit $units {
-        regexp "X${side}(L(\[U0-9\]+)|)D\[0-9\]+\$" [dict get $unit name] -> -> leg
+        regexp "X${side}(L(\[U0-9\]+)|)D\[0-9\]+\$" [plain [dict get $unit name]] -> -> leg
         if {$leg eq ""} {
             set leg in
         }
@@ -296,7 +307,7 @@ foreach side {P N} kind {p n} {
         set tail {}
         set units [pick {^XT(U|[0-9]+)D[0-9]+$}]
         foreach unit $units {
-            regexp {^XT(U|[0-9]+)D} [dict get $unit name] -> leg
+            regexp {^XT(U|[0-9]+)D} [plain [dict get $unit name]] -> leg
             dict lappend tails $leg $unit
         }
         foreach leg {U 1 2 4} {
@@ -471,10 +482,8 @@ lappend rows [list c $capacitors]
 # Draw rows from the top down, each with its routing channel below
 drc off
 load conveyor_b
-select top cell
 set channels {}
 set y 0.0
-set index 0
 foreach entry $rows {
     lassign $entry kind members
     set terminals {}
@@ -551,7 +560,6 @@ foreach entry $rows {
     }
     lappend channels [list $track_y $xmin $xmax]
     set y [expr {$yt + $track_pitch - 0.4 - ($kind eq "c" ? $cap_gap : $row_gap)}]
-    incr index
 }
 
 # Trunks on metal2 for nets in more than one channel
@@ -609,8 +617,6 @@ foreach port $ports(conveyor_b) {
 }
 
 # Write the layout
-select top cell
-set bbox [box values]
 puts "conveyor_b: [llength $rows] rows, [dict size $trunk_x] trunks"
 gds write [file join $out conveyor_b.gds]
 puts "conveyor_b: wrote [file join $out conveyor_b.gds]"
