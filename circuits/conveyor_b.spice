@@ -69,15 +69,6 @@ XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 p
 XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* lead capacitance at X
-* The follower copies the current into this capacitor with the resistor current, so the loop
-* gets a lead of w R1 CX. Both are the kit's passives and f0 scales as 1/(R C), so the lead at
-* f0(8) is the same at every corner and offsets the typical mirror and follower delay.
-* The series resistor puts the pole and zero of this branch close together, so the follower
-* keeps its margin and the lead stops rising above about 1 MHz, where it would cost attenuation.
-XRX X XS VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ about 200 k
-XCX XS VSS sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 $ 0.7 pF
-
 
 
 * sleep clamps

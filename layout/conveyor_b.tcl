@@ -253,8 +253,14 @@ proc pair_array {first second} {
     if {![llength $a] || ![llength $b]} {
         return [concat $a $b]
     }
+    # Take the two fingers of each side from the schematic, or split a lone device in two
     set parts {}
-    foreach device [list [lindex $a 0] [lindex $b 0]] {
+    foreach side [list $a $b] {
+        if {[llength $side] == 2} {
+            lappend parts {*}$side
+            continue
+        }
+        set device [lindex $side 0]
         set half $device
         dict set half w [expr {[dict get $device w] / 2.0}]
         set one $half
@@ -299,7 +305,7 @@ proc rest {prefix kind} {
 # Placement groups in order, matched groups first
 set groups {}
 foreach side {P N} kind {p n} {
-    lappend groups [list XF/ $kind 1 [pair_array "^XF/X${side}1\$" "^XF/X${side}2\$"]]
+    lappend groups [list XF/ $kind 1 [pair_array "^XF/X${side}1\[AB\]?\$" "^XF/X${side}2\[AB\]?\$"]]
     lappend groups [list XF/ $kind 1 [copy_array "^XF/XO${side}\[0-9\]+\$" "^XF/XC${side}\[0-9\]+\$"]]
     lappend groups [list XF/ $kind 0 [rest XF/ $kind]]
     lappend groups [list "" $kind 1 [quarter_array "^XR${side}D\[0-9\]+\$" "^XR${side}\[OQ\]\$"]]
