@@ -10,13 +10,33 @@ nepconveyorfilter whole IP with its logic, woken from sleep, tone at f0/10
 VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
 
 .control
-save v(out) v(in) v(vdda) v(xdut.xcore.vdda_sw) v(xdut.hold)
+save v(out) v(in) v(vdda) v(xdut.xcore.vdda_sw) v(xdut.hold) v(xdut.xcore.bp)
++ v(xdut.xcore.adn) v(xdut.xcore.adp) v(xdut.xcore.bdn3) v(xdut.xcore.bdp3)
++ v(xdut.xcore.xconvb.rndo) v(xdut.xcore.xconvb.rpdo)
 tran 10n 150u 50u
 
 * header drop at the class-AB peaks
 let drop = v(vdda) - v(xdut.xcore.vdda_sw)
 let header_drop_mv = 1000*vecmax(drop)
 echo "header_drop_mv = $&header_drop_mv"
+
+* least voltage across the Z-leg cascodes at the class-AB peaks
+* Every leg unit sits at its mirror's diode drain, so what is left for the cascode is the
+* output node less that drain: n1 and n3 legs into BP, the quarter-mirror legs into OUT.
+let head_n1_nmos = 1000*vecmin(v(xdut.xcore.bp) - v(xdut.xcore.adn))
+let head_n1_pmos = 1000*vecmin(v(xdut.xcore.adp) - v(xdut.xcore.bp))
+let head_n3_nmos = 1000*vecmin(v(xdut.xcore.bp) - v(xdut.xcore.bdn3))
+let head_n3_pmos = 1000*vecmin(v(xdut.xcore.bdp3) - v(xdut.xcore.bp))
+let head_out_nmos = 1000*vecmin(v(out) - v(xdut.xcore.xconvb.rndo))
+let head_out_pmos = 1000*vecmin(v(xdut.xcore.xconvb.rpdo) - v(out))
+let zleg_headroom_mv = min(min(min(head_n1_nmos, head_n1_pmos), min(head_n3_nmos, head_n3_pmos)), min(head_out_nmos, head_out_pmos))
+echo "head_n1_nmos_mv = $&head_n1_nmos"
+echo "head_n1_pmos_mv = $&head_n1_pmos"
+echo "head_n3_nmos_mv = $&head_n3_nmos"
+echo "head_n3_pmos_mv = $&head_n3_pmos"
+echo "head_out_nmos_mv = $&head_out_nmos"
+echo "head_out_pmos_mv = $&head_out_pmos"
+echo "zleg_headroom_mv = $&zleg_headroom_mv"
 
 * fundamental of OUT and IN over two whole periods
 linearize v(out) v(in)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from benchmeasure import run_measure
+from benchmeasure import CASES, run_measure
 
 
 def figures_of(bench, case, **params):
@@ -65,6 +65,29 @@ def test_system_inverted_output_shows_in_phase():
     assert abs(fig["passband_phase_deg"]) == pytest.approx(180.0, abs=0.5)
     fig = figures_of("system", "system_standin", gain=1)
     assert fig["passband_phase_deg"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_system_headroom_known_answer():
+    fig = figures_of("system", "system_standin")
+    for half in ("n1_nmos", "n1_pmos", "n3_nmos", "n3_pmos"):
+        assert fig[f"head_{half}_mv"] == pytest.approx(500.0, abs=1.0)
+    assert fig["head_out_nmos_mv"] == pytest.approx(150.0, abs=1.0)
+    assert fig["head_out_pmos_mv"] == pytest.approx(150.0, abs=1.0)
+    assert fig["zleg_headroom_mv"] == pytest.approx(150.0, abs=1.0)
+
+
+@pytest.mark.parametrize("nlow, plow, expected", [(0.7, 1.05, 50.0), (0.75, 1.1, 50.0)])
+def test_system_headroom_worst_in_both_orders(nlow, plow, expected):
+    fig = figures_of("system", "system_standin", nlow=nlow, plow=plow)
+    assert fig["zleg_headroom_mv"] == pytest.approx(expected, abs=1.0)
+
+
+def test_system_headroom_fails_without_a_mirror_drain():
+    circuit = (CASES / "system_standin.cir").read_text()
+    assert "VBDN3 BDN3" in circuit
+    figures, ok, _ = run_measure("system", "system_no_drain")
+    print(f"system without a mirror drain: ok={ok} {figures}")
+    assert not ok or "zleg_headroom_mv" not in figures
 
 
 # wake: settling and start-up
