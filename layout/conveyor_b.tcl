@@ -10,6 +10,7 @@ set finger_max 8.0
 set device_gap 1.2
 set track_pitch 0.8
 set trunk_pitch 0.8
+set track_space 1.0
 set row_gap 1.5
 set cap_gap 3.0
 
@@ -348,6 +349,8 @@ proc snap5 {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
     box values [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
     paint $layer
 }
@@ -446,9 +449,33 @@ proc draw_cap {device left base} {
     return [list [list $plate $xt [expr {$base - 2.9}]] [list $bottom $xb [expr {$base - 2.9}]]]
 }
 
-# Pack the groups into rows, a block and a well type at a time
+# Assign each capacitor to the block that holds most of its nets
+set blocks {XF/ XZ2/ "" XZ3/}
+set cap_block [dict create]
+foreach device $capacitors {
+    set votes [dict create]
+    foreach net [dict get $device nets] {
+        if {$net eq "VSS"} continue
+        foreach other $devices {
+            if {[dict get $other kind] ne "c" && [lsearch -exact [dict get $other nets] $net] >= 0} {
+                dict incr votes [dict get $other prefix]
+            }
+        }
+    }
+    set best [dict get $device prefix]
+    set most 0
+    dict for {block count} $votes {
+        if {$count > $most} {
+            set best $block
+            set most $count
+        }
+    }
+    dict lappend cap_block $best $device
+}
+
+# Pack the groups into rows in signal-flow order, each block's capacitors below its rows
 set rows {}
-foreach block {XF/ "" XZ2/ XZ3/} {
+foreach block $blocks {
     foreach kind {p n} {
         set row {}
         set used 0.0
@@ -482,17 +509,16 @@ foreach block {XF/ "" XZ2/ XZ3/} {
             lappend rows [list $kind $row]
         }
     }
+    if {[dict exists $cap_block $block]} {
+        lappend rows [list c [dict get $cap_block $block]]
+    }
 }
-lappend rows [list c $capacitors]
 
-# Draw rows from the top down, each with its routing channel below
-drc off
-load conveyor_b
-set channels {}
-set y 0.0
-foreach entry $rows {
-    lassign $entry kind members
+# Draw one row of devices with its top at y, return its terminals and capacitor outlines
+proc draw_row {kind members y} {
+    global device_gap cap_gap
     set terminals {}
+    set outlines {}
     set x 1.0
     if {$kind eq "c"} {
         set height 0.0
@@ -502,6 +528,7 @@ foreach entry $rows {
         set base [expr {$y - $height - 1.0}]
         foreach device $members {
             set terminals [concat $terminals [draw_cap $device $x $base]]
+            lappend outlines [list $x [expr {$x + [cap_width $device]}]]
             set x [expr {$x + [cap_width $device] + $cap_gap}]
         }
         set bottom [expr {$base - 3.5}]
@@ -535,95 +562,225 @@ foreach entry $rows {
         }
         set bottom [expr {$base - 0.9}]
     }
+    return [list $terminals $outlines $bottom]
+}
 
-    # tracks in the channel, one a net
-    set nets {}
+# Find the terminals of every row without drawing
+set drawing 0
+set row_terminals {}
+set row_outlines {}
+foreach entry $rows {
+    lassign [draw_row {*}$entry 0.0] terminals outlines
+    lappend row_terminals $terminals
+    lappend row_outlines $outlines
+}
+
+# Span of each net in each channel
+set spans [dict create]
+set index 0
+foreach terminals $row_terminals {
     foreach terminal $terminals {
-        set net [lindex $terminal 0]
-        if {[lsearch -exact $nets $net] < 0} {
-            lappend nets $net
+        lassign $terminal net x
+        if {[dict exists $spans $net $index]} {
+            lassign [dict get $spans $net $index] low high
+            dict set spans $net $index [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net $index [list $x $x]
         }
     }
-    set track_y [dict create]
-    set yt [expr {$bottom - 0.5}]
-    foreach net $nets {
-        dict set track_y $net $yt
-        set yt [expr {$yt - $track_pitch}]
+    incr index
+}
+
+# Pick a metal4 trunk for every net in more than one channel
+# A trunk stands where the net's tracks need the least extension, so short local nets are placed
+# first, and it keeps clear of other trunks over the channels it shares and of the capacitors it crosses.
+proc extension {channels x} {
+    set total 0.0
+    dict for {index span} $channels {
+        lassign $span low high
+        set total [expr {$total + max(0.0, $low - $x) + max(0.0, $x - $high)}]
     }
-    set xmin [dict create]
-    set xmax [dict create]
+    return $total
+}
+
+proc trunk_free {x first last} {
+    global trunks trunk_pitch row_outlines
+    dict for {net trunk} $trunks {
+        lassign $trunk tx tfirst tlast
+        if {abs($x - $tx) < $trunk_pitch && $first <= $tlast && $tfirst <= $last} {
+            return 0
+        }
+    }
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        foreach outline [lindex $row_outlines $index] {
+            lassign $outline left right
+            if {$x > $left - 1.0 && $x < $right + 1.0} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+set order {}
+dict for {net channels} $spans {
+    if {[dict size $channels] < 2} continue
+    set indices [lsort -integer [dict keys $channels]]
+    set reach [expr {[lindex $indices end] - [lindex $indices 0]}]
+    lappend order [list $net $reach $indices]
+}
+set trunks [dict create]
+foreach item [lsort -integer -index 1 $order] {
+    lassign $item net reach indices
+    set channels [dict get $spans $net]
+    set first [lindex $indices 0]
+    set last [lindex $indices end]
+    set candidates {}
+    dict for {index span} $channels {
+        foreach x $span {
+            foreach shift {0.0 -0.6 0.6 -1.2 1.2 -2.4 2.4} {
+                set candidate [expr {$x + $shift}]
+                lappend candidates [list $candidate [extension $channels $candidate]]
+            }
+        }
+    }
+    set chosen ""
+    foreach candidate [lsort -real -index 1 $candidates] {
+        set x [lindex $candidate 0]
+        if {$x > 0.8 && [trunk_free $x $first $last]} {
+            set chosen $x
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        set x [lindex [lsort -real -index 1 $candidates] 0 0]
+        for {set step 1} {$chosen eq ""} {incr step} {
+            foreach candidate [list [expr {$x + $step * $trunk_pitch}] [expr {$x - $step * $trunk_pitch}]] {
+                if {$candidate > 0.8 && [trunk_free $candidate $first $last]} {
+                    set chosen $candidate
+                    break
+                }
+            }
+        }
+    }
+    dict set trunks $net [list $chosen $first $last]
+    dict for {index span} $channels {
+        lassign $span low high
+        dict set spans $net $index [list [expr {min($low, $chosen)}] [expr {max($high, $chosen)}]]
+    }
+}
+
+# Share tracks between nets that do not overlap along the channel
+set channel_tracks {}
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    set items {}
+    dict for {net channels} $spans {
+        if {[dict exists $channels $index]} {
+            lassign [dict get $channels $index] low high
+            if {$high - $low < 0.6} {
+                set high [expr {$low + 0.6}]
+                dict set spans $net $index [list $low $high]
+            }
+            lappend items [list $net $low $high]
+        }
+    }
+    set ends {}
+    set track_of [dict create]
+    foreach item [lsort -real -index 1 $items] {
+        lassign $item net low high
+        set track -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + $track_space <= $low} {
+                set track $k
+                break
+            }
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set track_of $net $track
+    }
+    lappend channel_tracks [list $track_of [llength $ends]]
+}
+
+# Draw rows from the top down, each with its routing channel below
+drc off
+load conveyor_b
+set drawing 1
+set channels {}
+set y 0.0
+set index 0
+foreach entry $rows {
+    lassign [draw_row {*}$entry $y] terminals outlines bottom
+    lassign [lindex $channel_tracks $index] track_of count
+    set track_y [dict create]
+    dict for {net track} $track_of {
+        dict set track_y $net [expr {$bottom - 0.5 - $track * $track_pitch}]
+    }
+
+    # stubs down to the tracks
     foreach terminal $terminals {
         lassign $terminal net xp yp
         set yn [dict get $track_y $net]
         rect metal2 [expr {$xp - 0.1}] $yn [expr {$xp + 0.1}] $yp
         via2_pad $xp $yn
-        if {![dict exists $xmin $net] || $xp < [dict get $xmin $net]} {
-            dict set xmin $net $xp
-        }
-        if {![dict exists $xmax $net] || $xp > [dict get $xmax $net]} {
-            dict set xmax $net $xp
-        }
     }
-    lappend channels [list $track_y $xmin $xmax]
-    set y [expr {$yt + $track_pitch - 0.4 - ($kind eq "c" ? $cap_gap : $row_gap)}]
-}
 
-# Trunks on metal2 for nets in more than one channel
-set seen [dict create]
-foreach channel $channels {
-    foreach net [dict keys [lindex $channel 0]] {
-        dict incr seen $net
-    }
-}
-set trunk_x [dict create]
-set column 0
-foreach net [dict keys $seen] {
-    if {[dict get $seen $net] > 1} {
-        dict set trunk_x $net [expr {-2.0 - $column * $trunk_pitch}]
-        incr column
-    }
-}
-set trunk_top [dict create]
-set trunk_bottom [dict create]
-foreach channel $channels {
-    lassign $channel track_y xmin xmax
+    # tracks on metal3
     dict for {net yt} $track_y {
-        set x1 [dict get $xmin $net]
-        set x2 [dict get $xmax $net]
-        if {[dict exists $trunk_x $net]} {
-            set x1 [dict get $trunk_x $net]
-            via2_pad $x1 $yt
-            if {![dict exists $trunk_top $net]} {
-                dict set trunk_top $net $yt
-            }
-            dict set trunk_bottom $net $yt
-        }
-        if {$x2 - $x1 < 0.6} {
-            set x2 [expr {$x1 + 0.6}]
-        }
+        lassign [dict get $spans $net $index] x1 x2
         rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x2 + 0.2}] [expr {$yt + 0.2}]
     }
+    lappend channels $track_y
+    set yt [expr {$bottom - 0.5 - ($count - 1) * $track_pitch}]
+    set y [expr {$yt - 0.4 - ([lindex $entry 0] eq "c" ? $cap_gap : $row_gap)}]
+    incr index
 }
-dict for {net x} $trunk_x {
-    rect metal2 [expr {$x - 0.15}] [dict get $trunk_bottom $net] [expr {$x + 0.15}] [dict get $trunk_top $net]
+
+# Trunks on metal4, a via3 on each track of their net
+proc via3_pad {x y} {
+    square metal3 $x $y 0.2
+    square via3 $x $y 0.16
+    square metal4 $x $y 0.2
+}
+
+dict for {net trunk} $trunks {
+    lassign $trunk x first last
+    set top ""
+    for {set index $first} {$index <= $last} {incr index} {
+        set track_y [lindex $channels $index]
+        if {[dict exists $track_y $net]} {
+            set yt [dict get $track_y $net]
+            via3_pad $x $yt
+            if {$top eq ""} {
+                set top $yt
+            }
+            set bottom $yt
+        }
+    }
+    rect metal4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
 }
 
 # Label the ports on their first track
 foreach port $ports(conveyor_b) {
-    foreach channel $channels {
-        lassign $channel track_y xmin xmax
+    set index 0
+    foreach track_y $channels {
         if {[dict exists $track_y $port]} {
             set yt [dict get $track_y $port]
-            set x1 [expr {[dict exists $trunk_x $port] ? [dict get $trunk_x $port] : [dict get $xmin $port]}]
+            set x1 [lindex [dict get $spans $port $index] 0]
             rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x1 + 0.4}] [expr {$yt + 0.2}]
             label $port center metal3
             break
         }
+        incr index
     }
 }
 
 # Write the layout
-puts "conveyor_b: [llength $rows] rows, [dict size $trunk_x] trunks"
+puts "conveyor_b: [llength $rows] rows, [dict size $trunks] trunks"
 gds write [file join $out conveyor_b.gds]
 puts "conveyor_b: wrote [file join $out conveyor_b.gds]"
 quit -noprompt
