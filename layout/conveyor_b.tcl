@@ -439,8 +439,8 @@ proc draw_cap {device left base} {
 
     # top plate, contact and tab
     rect mimcap $x0 $base $x1 $y1
-    rect mimcc [expr {$x0 + 0.2}] [expr {$base + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    rect metal4 [expr {$x0 + 0.1}] [expr {$base + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    rect mimcc [expr {$x0 + 0.2}] [expr {$base + 0.2}] [expr {$x1 - 0.2}] [expr {$base + 1.0}]
+    rect metal4 [expr {$x0 + 0.1}] [expr {$base + 0.1}] [expr {$x1 - 0.1}] [expr {$base + 1.1}]
     rect metal4 [expr {$x1 - 1.0}] [expr {$base - 2.6}] [expr {$x1 - 0.1}] [expr {$base + 0.1}]
     rect metal3 [expr {$x1 - 1.0}] [expr {$base - 3.2}] [expr {$x1 - 0.1}] [expr {$base - 1.6}]
     rect via3 [expr {$x1 - 0.71}] [expr {$base - 2.26}] [expr {$x1 - 0.39}] [expr {$base - 1.94}]
