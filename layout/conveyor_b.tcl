@@ -479,7 +479,8 @@ foreach block $blocks {
     foreach kind {p n} {
         set row {}
         set used 0.0
-        foreach group $groups {
+        set ordered [concat [lsearch -all -inline -index 2 $groups 0] [lsearch -all -inline -index 2 $groups 1]]
+        foreach group $ordered {
             lassign $group gblock gkind matched members
             if {$gblock ne $block || $gkind ne $kind || ![llength $members]} continue
             if {$matched} {
@@ -516,7 +517,7 @@ foreach block $blocks {
 
 # Draw one row of devices with its top at y, return its terminals and capacitor outlines
 proc draw_row {kind members y} {
-    global device_gap cap_gap
+    global device_gap cap_gap cap_left
     set terminals {}
     set outlines {}
     set x 1.0
@@ -526,7 +527,11 @@ proc draw_row {kind members y} {
             set height [expr {max($height, [dict get $device l])}]
         }
         set base [expr {$y - $height - 1.0}]
-        foreach device $members {
+        foreach device [lsort -real -command {apply {{a b} {
+            global cap_left
+            expr {[dict get $cap_left [dict get $a name]] < [dict get $cap_left [dict get $b name]] ? -1 : 1}
+        }}} $members] {
+            set x [expr {max($x, [dict get $cap_left [dict get $device name]])}]
             set terminals [concat $terminals [draw_cap $device $x $base]]
             lappend outlines [list $x [expr {$x + [cap_width $device]}]]
             set x [expr {$x + [cap_width $device] + $cap_gap}]
@@ -567,6 +572,29 @@ proc draw_row {kind members y} {
 
 # Find the terminals of every row without drawing
 set drawing 0
+set found [dict create]
+foreach entry $rows {
+    lassign $entry kind members
+    if {$kind eq "c"} continue
+    foreach terminal [lindex [draw_row {*}$entry 0.0] 0] {
+        lassign $terminal net x
+        dict lappend found $net $x
+    }
+}
+
+# Centre each capacitor under the devices on its nets
+set cap_left [dict create]
+foreach device $capacitors {
+    set places {}
+    foreach net [dict get $device nets] {
+        if {$net ne "VSS" && [dict exists $found $net]} {
+            lappend places {*}[dict get $found $net]
+        }
+    }
+    set centre [expr {[llength $places] ? [tcl::mathop::+ {*}$places] / [llength $places] : 0.0}]
+    dict set cap_left [dict get $device name] [expr {max(1.0, $centre - [cap_width $device] / 2.0)}]
+}
+
 set row_terminals {}
 set row_outlines {}
 foreach entry $rows {
@@ -670,6 +698,9 @@ foreach item [lsort -integer -index 1 $order] {
     }
 }
 
+if {[info exists env(DEBUG_SPANS)]} {
+    dict for {net channels} $spans { puts "SPAN $net [expr {[dict exists $trunks $net] ? [dict get $trunks $net] : "-"}] $channels" }
+}
 # Share tracks between nets that do not overlap along the channel
 set channel_tracks {}
 for {set index 0} {$index < [llength $rows]} {incr index} {
