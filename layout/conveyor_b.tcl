@@ -399,7 +399,14 @@ proc draw_mos {device left base} {
 
     # channel and gate
     rect $diff $left $base $right $top
-    rect poly [expr {$xg - $l / 2.0}] [expr {$base - 0.6}] [expr {$xg + $l / 2.0}] [expr {$top + 0.13}]
+    # long gates end 0.13 um below the channel and reach the contact through a narrow neck, which
+    # keeps poly off the field where the gate net would see the substrate
+    if {$l > 0.5} {
+        rect poly [expr {$xg - $l / 2.0}] [expr {$base - 0.13}] [expr {$xg + $l / 2.0}] [expr {$top + 0.13}]
+        rect poly [expr {$xg - 0.165}] [expr {$base - 0.6}] [expr {$xg + 0.165}] [expr {$base - 0.13}]
+    } else {
+        rect poly [expr {$xg - $l / 2.0}] [expr {$base - 0.6}] [expr {$xg + $l / 2.0}] [expr {$top + 0.13}]
+    }
     if {[string match *lvt* [dict get $device model]]} {
         rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] [expr {$xg - $l / 2.0}] $base [expr {$xg + $l / 2.0}] $top
     }
