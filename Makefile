@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build layout layout-plot sim test unit signoff clean
+.PHONY: all build layout layout-plot wiring sim test unit signoff clean
 
 all: build
 
@@ -32,6 +32,11 @@ layout-plot: doc/conveyor_b.png
 
 doc/conveyor_b.png: build/layout/conveyor_b.gds scripts/plot_layout.py
 	$(KLAYOUT) -zz -rd gds=build/layout/conveyor_b.gds -rd png=$@ -r scripts/plot_layout.py
+
+# wiring capacitance of the drawn conveyor's signal nets
+wiring: layout
+	$(SIGNOFF) extract signoff/conveyor_b.toml conveyor_b
+	$(PYTHON) scripts/wiring_table.py build/extracted/conveyor_b.spice
 
 # every bench of the whole IP at the typical corner
 sim: build layout

@@ -399,8 +399,7 @@ proc draw_mos {device left base} {
 
     # channel and gate
     rect $diff $left $base $right $top
-    # long gates end 0.13 um below the channel and reach the contact through a narrow neck, which
-    # keeps poly off the field where the gate net would see the substrate
+    # Long gates reach their contact through a narrow neck, to keep poly of the gate net off the field
     if {$l > 0.5} {
         rect poly [expr {$xg - $l / 2.0}] [expr {$base - 0.13}] [expr {$xg + $l / 2.0}] [expr {$top + 0.13}]
         rect poly [expr {$xg - 0.165}] [expr {$base - 0.6}] [expr {$xg + 0.165}] [expr {$base - 0.13}]
@@ -445,6 +444,8 @@ proc draw_cap {device left base} {
     via2_pad $xb [expr {$base - 2.9}]
 
     # top plate, contact and tab
+    # Contact the top plate along one edge only. Magic extracts metal4 over the plate as a
+    # capacitance in parallel with the MIM, about 4 % of its value when metal4 covers it.
     rect mimcap $x0 $base $x1 $y1
     rect mimcc [expr {$x0 + 0.2}] [expr {$base + 0.2}] [expr {$x1 - 0.2}] [expr {$base + 1.0}]
     rect metal4 [expr {$x0 + 0.1}] [expr {$base + 0.1}] [expr {$x1 - 0.1}] [expr {$base + 1.1}]
@@ -456,7 +457,7 @@ proc draw_cap {device left base} {
     return [list [list $plate $xt [expr {$base - 2.9}]] [list $bottom $xb [expr {$base - 2.9}]]]
 }
 
-# Assign each capacitor to the block that holds most of its nets
+# Give each capacitor to the block with most of its nets
 set blocks {XF/ XZ2/ "" XZ3/}
 set cap_block [dict create]
 foreach device $capacitors {
@@ -480,7 +481,9 @@ foreach device $capacitors {
     dict lappend cap_block $best $device
 }
 
-# Pack the groups into rows in signal-flow order, each block's capacitors below its rows
+# Pack the groups into rows in signal-flow order
+# Plain devices go ahead of the arrays, so the signal devices of every block sit near the left
+# edge and their nets meet in short trunks. Each block's capacitors get a row below it.
 set rows {}
 foreach block $blocks {
     foreach kind {p n} {
@@ -522,7 +525,7 @@ foreach block $blocks {
     }
 }
 
-# Draw one row of devices with its top at y, return its terminals and capacitor outlines
+# Draw one row below y
 proc draw_row {kind members y} {
     global device_gap cap_gap cap_left
     set terminals {}
@@ -610,7 +613,7 @@ foreach entry $rows {
     lappend row_outlines $outlines
 }
 
-# Span of each net in each channel
+# Measure each net along each channel
 set spans [dict create]
 set index 0
 foreach terminals $row_terminals {
@@ -626,9 +629,9 @@ foreach terminals $row_terminals {
     incr index
 }
 
-# Pick a metal4 trunk for every net in more than one channel
-# A trunk stands where the net's tracks need the least extension, so short local nets are placed
-# first, and it keeps clear of other trunks over the channels it shares and of the capacitors it crosses.
+# Place metal4 trunks
+# A trunk stands where its net's tracks need the least extension and keeps clear of the other
+# trunks and of any capacitor it crosses. Nets that span fewest rows are placed first.
 proc extension {channels x} {
     set total 0.0
     dict for {index span} $channels {
@@ -705,10 +708,7 @@ foreach item [lsort -integer -index 1 $order] {
     }
 }
 
-if {[info exists env(DEBUG_SPANS)]} {
-    dict for {net channels} $spans { puts "SPAN $net [expr {[dict exists $trunks $net] ? [dict get $trunks $net] : "-"}] $channels" }
-}
-# Share tracks between nets that do not overlap along the channel
+# Share tracks between nets that do not overlap
 set channel_tracks {}
 for {set index 0} {$index < [llength $rows]} {incr index} {
     set items {}
@@ -778,7 +778,7 @@ foreach entry $rows {
     incr index
 }
 
-# Trunks on metal4, a via3 on each track of their net
+# Draw the trunks
 proc via3_pad {x y} {
     square metal3 $x $y 0.2
     square via3 $x $y 0.16

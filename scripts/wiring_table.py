@@ -85,7 +85,7 @@ def main():
         print(f"{net:<8} {total:>9.1f} {ground[net]:>8.1f} {signal[net]:>10.1f}{flag}")
     for first, second in PAIRS:
         print(f"{first + '-' + second:<8} {coupling(pairs, first, second):>9.1f}")
-    print(f"{'all nets':<8} {sum(pairs.values()):>9.1f}")
+    print(f"{'all':<8} {sum(pairs.values()):>9.1f}")
     print(f"wiring_table: {over} of {len(SIGNAL_NETS)} nets over {options.limit:g} fF", file=sys.stderr)
     return 0
 

@@ -12,13 +12,17 @@ To check the layout alone, run `signoff extract signoff/conveyor_b.toml conveyor
 
 ## Floorplan
 
-Devices are placed in rows, one block and one well type a row: the follower, the top level of the conveyor (quarter mirrors and test pair with its tail), then the n2 and n3 mirrors, PMOS rows above NMOS rows. The MIM capacitors have their own row at the bottom, away from the metal3 tracks.
+The blocks are placed from the top down in signal-flow order: the follower, the n2 mirror, the top level of the conveyor (quarter mirrors and test pair with its tail), then the n3 mirror. Each block has a PMOS row above an NMOS row, and its MIM capacitors have a row of their own below it, each centred under the devices on its nets. In every row the plain devices come first from the left edge and the matched arrays follow, so the signal devices of all blocks are stacked near the left edge.
 
-Every device is drawn as one finger with its gate contact below the channel. A device wider than 8 um is split into equal parallel fingers, which LVS merges. Each NMOS row has a substrate tap strip to VSS along its top. Each PMOS row sits in one n-well with a tap strip to VDDA, the ungated supply. VSS is the only net that taps the substrate.
+Every device is drawn as one finger with its gate contact below the channel. A device wider than 8 um is split into equal parallel fingers, which LVS merges. A gate longer than 0.5 um ends 0.13 um below the channel and reaches its contact through a poly neck as wide as the contact. Each NMOS row has a substrate tap strip to VSS along its top. Each PMOS row sits in one n-well with a tap strip to VDDA, the ungated supply. VSS is the only net that taps the substrate.
 
-Each terminal is taken down on its own metal2 stub into the channel below its row. The channel holds one metal3 track for each net of the row, and a via is placed only where a stub meets the track of its own net. Nets that appear in more than one channel are joined by metal2 trunks on the left edge. Every port of conveyor_b is labelled on metal3 in the top cell, on the first track of its net.
+## Routing
 
-The top plate of each MIM is on metal4 and is taken down through via3 and via2 to its stub. The bottom plate is brought out on a metal3 tab.
+Each terminal is taken down on its own metal2 stub into the channel below its row. Each net of the row has a metal3 track in the channel that spans only its own terminals, and nets that do not overlap along the channel share a track. A via is placed only where a stub meets the track of its own net.
+
+A net that appears in more than one channel gets one vertical metal4 trunk, with a via3 on each of its tracks. The trunk is placed where the net's tracks need the least extension, which is usually over one of its own stubs. Trunks keep 0.8 um apart where they share channels and never cross a MIM capacitor. Every port of conveyor_b is labelled on metal3 in the top cell, on the first track of its net.
+
+The top plate of each MIM is contacted on metal4 along its lower edge only and is taken down through via3 and via2 to its stub. Magic extracts metal4 over the plate as a capacitance in parallel with the MIM (35 fF for a 20 um square when metal4 covers it, read from an extraction of one capacitor alone), so the rest of the plate is left uncovered. The bottom plate is brought out on a metal3 tab.
 
 ## Matched arrays
 
@@ -36,28 +40,47 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
+These figures come from `signoff run signoff/conveyor_b.toml` and `make wiring` on this revision of the script.
+
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 193 devices and 33 ports match |
-| Area (bounding box) | 69,732 um² |
-| Wiring capacitance | 3,289 fF, of which 1,529 fF on VSS and 749 fF on VDDA |
-| Z gain ratio error, worst of n = 2 to 8 | 0.50 % (tt), 0.21 % (ss_cold), 0.89 % (ff_hot) |
+| LVS | 194 devices and 33 ports match |
+| Area (bounding box) | 48,524 um² |
+| Wiring capacitance | 2,107 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.47 % (tt), 0.21 % (ss_cold), 0.85 % (ff_hot) |
 | Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
-The filter's response bench at tt gives these figures with the extracted conveyor B and with its schematic, on the same revision:
+`make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with the previous script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (69,700 um² and 3,135 fF in all on the same schematic).
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| f0 ratio error | 0.35 % | 1.41 % |
-| Q error | 5.37 % | 4.86 % |
-| Attenuation at 10 f0, n = 8 | 39.5 dB | 37.1 dB |
-| f0 at n = 8 | 198.1 kHz | 194.9 kHz |
+| Net | Previous (fF) | Now (fF) | Now, to VSS (fF) |
+|---|---|---|---|
+| X | 145.4 | 44.2 | 13.1 |
+| gp | 112.3 | 38.7 | 6.6 |
+| gn | 108.8 | 40.9 | 9.4 |
+| cp | 93.5 | 32.2 | 5.8 |
+| cn | 122.2 | 36.4 | 5.3 |
+| inp3 | 80.4 | 27.6 | 5.2 |
+| inn3 | 102.6 | 39.5 | 6.7 |
+| zp2 | 80.4 | 53.2 | 13.2 |
+| zn2 | 81.7 | 46.2 | 7.1 |
+| xz2_gp | 89.3 | 48.0 | 16.0 |
+| xz2_gn | 82.6 | 47.9 | 23.9 |
+| xz3_gp | 89.0 | 47.2 | 14.6 |
+| xz3_gn | 82.4 | 47.3 | 23.4 |
+| DN2 | 56.1 | 9.4 | 5.3 |
+| DP2 | 75.8 | 15.0 | 3.8 |
+| DN3 | 58.6 | 10.1 | 6.7 |
+| DP3 | 102.3 | 20.2 | 9.0 |
+| ZBP | 109.7 | 51.1 | 7.4 |
+| ZOUT | 28.9 | 6.7 | 1.5 |
+| X to gp | 28.4 | 3.8 | |
+| X to gn | 45.9 | 4.9 | |
 
-The loop bench at tt reads a worst phase margin of 63.2° with the extracted conveyor B. The other benches of the filter have not been run on it yet.
+About 13 fF of X is the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
 
 ## Differences from the schematic
 
-The extracted X node carries about 250 fF of wiring, and GN and GP each see about 90 fF and 73 fF more to X than their Miller capacitors. Part of that is a plate-to-plate capacitance that Magic extracts in parallel with every MIM device (35 fF for a 20 um square, 4.4 % of its value, read from an extraction of one capacitor alone). Because the Miller current at X is copied into the Z outputs, this extra capacitance adds lead in the loop. No run has yet separated how much of the higher f0 at n = 8 and the higher Q above it accounts for.
+The extracted Miller capacitors at X carry about 4 fF of wiring to GP and 5 fF to GN in parallel, against about 26 fF and 18 fF with the previous script. Because the Miller current at X is copied into the Z outputs, that extra capacitance adds lead in the loop.
 
 The input pairs are simulated as fingers of W 1 um (NMOS) and W 2 um (PMOS). A response run with the input pairs and the wide devices drawn whole gave the same f0 at n = 8 (198.0 kHz), so the finger split is not what moves it.
