@@ -17,7 +17,7 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-Every figure below except the Z gain row comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice, and the Verilog-A model has not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on the schematic. Conveyor B is now drawn, and that configuration simulates its extracted netlist (capacitance only) in every bench of the filter. So far only the response bench has been run on it, at tt: the f0 ratio error reads 0.35 %, the Q error 5.37 % and the attenuation at 10 f0 39.5 dB, against 1.41 %, 4.86 % and 37.1 dB with the schematic of conveyor B on the same revision. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
+Every figure below except the Z gain row comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice, and the Verilog-A model has not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on the schematic. Conveyor B is now drawn, and that configuration simulates its extracted netlist (capacitance only) in every bench of the filter. So far only the response bench has been run on its current layout, at tt: the f0 ratio error reads 0.86 %, the Q error 3.95 % and the attenuation at 10 f0 37.2 dB. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below except the Z gain row comes from the schematic (transistor ne
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | −0.038 dB | −0.147 dB | system |
 | Header drop at the class-AB peaks, 1 Vpp tone | | 7.7 mV | 6.8 mV | 9.1 mV | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
-| Loop Z gain g(n)/g(1) against n, conveyor B alone, extracted layout | ≤ 3 % | 0.50 % | 0.21 % | 0.89 % | zgain (`signoff run signoff/conveyor_b.toml`) |
+| Loop Z gain g(n)/g(1) against n, conveyor B alone, extracted layout | ≤ 3 % | 0.47 % | 0.21 % | 0.85 % | zgain (`signoff run signoff/conveyor_b.toml`) |
 
 The sleep figures at tt and ss_cold and the n = 1 margin at ff_hot are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
 

@@ -51,7 +51,7 @@ These figures come from `signoff run signoff/conveyor_b.toml` and `make wiring` 
 | Z gain ratio error, worst of n = 2 to 8 | 0.47 % (tt), 0.21 % (ss_cold), 0.85 % (ff_hot) |
 | Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
-`make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with the previous script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (69,700 um² and 3,135 fF in all on the same schematic).
+`make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with the previous script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all, on the same schematic decks).
 
 | Net | Previous (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
@@ -78,6 +78,16 @@ These figures come from `signoff run signoff/conveyor_b.toml` and `make wiring` 
 | X to gn | 45.9 | 4.9 | |
 
 About 13 fF of X is the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
+
+The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`) gives these figures with this layout of conveyor B. The other benches of the filter have not been run on it, and the schematic of conveyor B has not been simulated on this revision.
+
+| Figure | Extracted |
+|---|---|
+| f0 ratio error | 0.86 % |
+| Q error | 3.95 % |
+| Attenuation at 10 f0, n = 8 | 37.2 dB |
+| f0 at n = 8 | 198.8 kHz |
+| Q error, 20 mismatch samples | 11.4 % worst, 2 samples over 10 % |
 
 ## Differences from the schematic
 
