@@ -57,17 +57,17 @@ XTP2 ZBP TD1 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd
 * tail, one unit of 1/9 of VBN per leg of the N code
 XTS TS TEST TL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ test switch
 XTUS TL VDDA_SW TUS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the code switches
-XTUD0 TUS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 18 um against the W 1 L 2 VBN diode, 0.11 uA
+XTUD0 TUS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/18 against the W 1 L 2 VBN diode, 0.11 uA, at a quarter of the gate area so VBN starts quickly
 XT1S TL N0 T1S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1D0 T1S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1D0 T1S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT2S TL N1 T2S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2D0 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2D1 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2D0 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT2D1 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT4S TL N2 T4S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4D0 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4D0 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 
 
