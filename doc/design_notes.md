@@ -19,6 +19,57 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
 - **Follower B not settled at the hold release.** When the hold is released 0.9 us after EN, follower B is still 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. It settles to 1.5 mV at tt, so this is slow start-up, not offset. Its gate lines start from the sleep clamps at the rails and slew into the follower's 0.4 pF Miller capacitors plus the 0.8 pF added on conveyor B for Q, with a few uA of summing-stage current. The error still falls with a time constant of about 0.1 us at the release, so it misses by about 0.1 us at tt. Not fixed yet: a start-up boost of the summing stage, or a smaller lead capacitance with the lag removed elsewhere, would close it. The row is open.
 
+## Mismatch
+
+**Q and f0 ratio spread over mismatch.** The first cut missed both mismatch rows. In the response bench at tt with its 20 fixed-seed samples, q_error_pct reached 12.7 % (3 samples over 10 %) and ratio_error_pct 4.52 % (1 sample over 3 %). Q spread about its own nominal by 3.4 % to 3.6 % (one sigma) at every n, which is far more than the damping-array and n3 mismatch line of the budget allows. To find the cause, one device group at a time was enlarged 4 times in area at the same W/L (W and L both doubled, junction areas scaled), and the response bench was run again with the same seeds. The table gives the spread of Q about each n's nominal, the spread of f0(n)/f0(1) about its nominal, and the absolute worst figures that the rows read (response bench, tt, schematic, 20 samples).
+
+| Group enlarged 4 times | sigma Q, n = 1 and 8 | worst Q from nominal | worst q_error_pct | sigma f0 ratio, n = 8 | worst f0 ratio from nominal | worst ratio_error_pct |
+|---|---|---|---|---|---|---|
+| none (first cut) | 3.6 %, 3.4 % | 7.5 % | 12.7 % | 1.12 % | 3.16 % | 4.52 % |
+| follower output units and quarter copies, both halves | 2.9 %, 2.2 % | 6.7 % | 10.2 % | 1.09 % | 2.40 % | 3.65 % |
+| the same, PMOS half only | 3.4 %, 3.4 % | 7.3 % | 13.1 % | 1.30 % | 3.50 % | 5.12 % |
+| Z mirror input and leg units (n1, n2 and n3) | 3.5 %, 3.4 % | 7.9 % | 13.1 % | 1.13 % | 3.28 % | 4.39 % |
+| the same, n3 mirror only | 3.5 %, 3.4 % | 7.7 % | 12.6 % | 1.11 % | 3.13 % | 4.56 % |
+| quarter mirrors of conveyor B | 3.3 %, 3.4 % | 7.8 % | 13.7 % | 0.80 % | 1.99 % | 3.42 % |
+| follower bias mirrors, tails and the bias block units | 3.8 %, 3.8 % | 8.5 % | 14.1 % | 1.06 % | 2.83 % | 4.20 % |
+| the same with the class-AB replica stacks (1) | 4.0 %, 3.8 % | 9.6 % | 16.0 % | 1.06 % | 2.51 % | 2.38 % |
+| Z mirror cascodes, switches and buffers (2) | 3.6 %, 3.6 % | 8.0 % | 23.5 % | 1.40 % | 3.95 % | 6.85 % |
+| follower input pairs, summing stage and class-AB control (1) | 4.1 %, 3.8 % | 10.2 % | 13.6 % | 1.42 % | 2.97 % | 3.49 % |
+
+(1) The rest current of the followers moved, so the spread is not a clean comparison, but the per-sample f0 ratio errors changed sign and size, which the other runs did not do. (2) The mirror loops slowed and nominal Q rose 9.6 % at n = 8.
+
+The NMOS output units and their quarter copy (W 1 um L 1 um) set the spread of Q. The copy ratio sets kA and kB, which cancel in f0(n)/f0(1) but not in Q, and enlarging the PMOS half alone changed nothing. The 12 um² Z mirror units hardly matter for either row, n3 included. The f0 ratio is set first by the quarter mirrors of conveyor B. Their input current follows n, so the VT mismatch of their units gives a gain error that changes with n instead of cancelling in the ratio. Next come the class-AB replica stacks, the floating class-AB devices and their bias. Their mismatch moves the rest current and with it the follower lag, which shifts the −90° reading of f0 in proportion to n. Poly and MIM mismatch, from the kit's coefficients (0.22 % for a 14.05 kΩ segment, 0.02 % for a 1 pF unit), add about 0.1 % to Q and nothing to the ratio, and were not simulated on their own.
+
+The sizes below were chosen from four combined runs. The devices keep their W/L, so the operating point and the saturation margins stay as they were. XRN1 and XRP1 were then widened until the IP drew its old current again, because the longer devices raised the rest current of the output units by 24 % at the old replica ratio. Note that every Z mirror gate line is unchanged.
+
+| Cell | Devices | Before | After | Gate capacitance added (per conveyor) |
+|---|---|---|---|---|
+| follower | XOP1 to XOP4, XCP0 | W 2 L 1 | W 4 L 2 | 0.12 pF on GP |
+| follower | XON1 to XON4, XCN0 | W 1 L 1 | W 2 L 2 | 0.08 pF on GN |
+| follower | XFP, XFN | W 1 L 0.5 | W 2 L 1 | about 0.01 pF on each of GP and GN |
+| follower | XRN1, XRP1 | W 2 L 1, W 4 L 1 | W 5.3 L 2, W 10.6 L 2 | none, bias only |
+| follower | XRN2, XRP2 | W 2 L 0.5 | W 4 L 1 | none, bias only |
+| follower | XBP4, XBN3 | W 1 L 2 | W 2 L 4 | none, bias only |
+| conveyor_b | XRND0 to XRND3, XRNO, XRNQ | W 4 L 2 | W 8 L 4 | ZP2 from 0.25 pF to 0.97 pF |
+| conveyor_b | XRPD0 to XRPD3, XRPO, XRPQ | W 8 L 2 | W 16 L 4 | ZN2 from 0.34 pF to 1.46 pF |
+
+The capacitances are the cgg of one device at its rest current from an operating-point run at tt, times the device count. Both conveyors carry the follower changes.
+
+| Response bench, tt, schematic | First cut | Sized |
+|---|---|---|
+| nominal Q, n = 1 and 8 | 0.693, 0.742 | 0.699, 0.753 |
+| nominal ratio_error_pct | 1.41 % | 1.70 % |
+| sigma of Q about nominal, n = 1 and 8 | 3.6 %, 3.4 % | 2.3 %, 1.9 % |
+| worst Q from nominal, 20 samples | 7.5 % | 4.9 % |
+| q_error_pct, worst of 20 | 12.7 % (3 over) | 9.94 % (none over) |
+| sigma of f0(8)/f0(1) about nominal | 1.12 % | 0.62 % |
+| worst f0 ratio from nominal, 20 samples | 3.16 % | 1.18 % |
+| ratio_error_pct, worst of 20 | 4.52 % (1 over) | 2.81 % (none over) |
+
+Both rows are now met, but q_mismatch holds by only 0.06 % because the nominal Q at n = 8 is 6.5 % high from the loop delay. The added capacitance slows the loop, so nominal Q rose 0.9 % at n = 1 and 1.6 % at n = 8, and the nominal f0(8)/f0(1) fell 0.3 %. Most of this comes from the quarter mirror gates on ZP2 and ZN2 (0.6 % of Q at n = 8 with the quarter mirrors alone) and from the slower output units at the old rest current. Once the loop delay is removed and the nominal is re-centred, the worst sample lies about 5 % from 0.707 and the worst f0 ratio about 1.2 % from its nominal.
+
+An operating point of the response deck at ss transistors, 1.62 V and −40 °C gives 62.2 uA (62.1 uA before). Every resized output unit, copy and quarter-mirror unit keeps its VDS within 3 mV of the first cut, with a VDSAT equal to or below its old value. The IP draws 93.3 uA at tt (93.0 uA before). The zgain bench of conveyor_b at ss_cold reads ratio_error_pct 0.34 % (0.38 % before). The loop, wake, selftest and supply benches were not run on these sizes, and neither was the class-AB peak current at 1.62 V.
+
 ## Power-down, bias, shifters and comparator
 
 - **Hysteresis too small.** A cross-coupled to diode load ratio of 1.5 gave ±3.7 mV. A ratio of 4 gives ±20.5 mV at tt.
