@@ -68,7 +68,7 @@ The capacitances are the cgg of one device at its rest current from an operating
 
 Both rows are now met, but q_mismatch holds by only 0.06 % because the nominal Q at n = 8 is 6.5 % high from the loop delay. The added capacitance slows the loop, so nominal Q rose 0.9 % at n = 1 and 1.6 % at n = 8, and the nominal f0(8)/f0(1) fell 0.3 %. Most of this comes from the quarter mirror gates on ZP2 and ZN2 (0.6 % of Q at n = 8 with the quarter mirrors alone) and from the slower output units at the old rest current. Once the loop delay is removed and the nominal is re-centred, the worst sample lies about 5 % from 0.707 and the worst f0 ratio about 1.2 % from its nominal.
 
-An operating point of the response deck at ss transistors, 1.62 V and −40 °C gives 62.2 uA (62.1 uA before). Every resized output unit, copy and quarter-mirror unit keeps its VDS within 3 mV of the first cut, with a VDSAT equal to or below its old value. The IP draws 93.3 uA at tt (93.0 uA before). The zgain bench of conveyor_b at ss_cold reads ratio_error_pct 0.34 % (0.38 % before). The loop bench reads the same worst phase margin as before (63.2° at tt, 61.4° at ss_cold), with follower A at 71.2° against 72.7° at tt. It opens the n1 and n3 mirror loops only, so the slower quarter mirror gate lines of conveyor B are not in it. The wake, selftest and supply benches were not run on these sizes, and neither was the class-AB peak current at 1.62 V.
+An operating point of the response deck at ss transistors, 1.62 V and −40 °C gives 62.2 uA (62.1 uA before). Every resized output unit, copy and quarter-mirror unit keeps its VDS within 3 mV of the first cut, with a VDSAT equal to or below its old value. In an operating point at n = 8 and tt the IP draws 93.3 uA (93.0 uA before). The zgain bench of conveyor_b at ss_cold reads ratio_error_pct 0.34 % (0.38 % before). The loop bench reads the same worst phase margin as before (63.2° at tt, 61.4° at ss_cold), with follower A at 71.2° against 72.7° at tt. It opens the n1 and n3 mirror loops only, so the slower quarter mirror gate lines of conveyor B are not in it. The wake, selftest and supply benches were not run on these sizes, and neither was the class-AB peak current at 1.62 V.
 
 ## Power-down, bias, shifters and comparator
 
