@@ -43,7 +43,7 @@ XR1d R1M3 XB VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 * same at every corner and offsets the typical mirror and follower delay. The series resistor
 * puts the branch's pole and zero close together, so follower B keeps its margin and the lead
 * stops rising above about 1 MHz, where it would cost attenuation.
-XRX XB XS VSS sky130_fd_pr__res_high_po W=0.35 L=200 ; about 200 k
+XRX XB XS VSS sky130_fd_pr__res_high_po W=0.35 L=400 ; about 400 k
 XCX XS VSS sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 ; 0.7 pF
 
 * integrating capacitors, 1 pF units, bottom plates to VSS

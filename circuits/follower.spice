@@ -28,7 +28,7 @@ XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 
 * NMOS input pair, 2 uA tail
-XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Each side is two fingers, interdigitated ABBA in the layout.
 XN1A P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1B P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,27 +36,27 @@ XN2A P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 XN2B P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS input pair, 2 uA tail
-XPT TP IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT TP IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XP1A N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folded summing stage, top sources and cascodes
-XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS2 P2 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPS2 P2 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folded summing stage, bottom mirror and cascodes
-XNM1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNM2 N2 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNM1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNM2 N2 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNC1 B1 VCASN N1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC2 GN VCASN N2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating class-AB control
-XFP GN VCP GP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 1 um, its VT sets the rest current
-XFN GP VCN GN VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 1 um, its VT sets the rest current
+XFP GN VCP GP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
+XFN GP VCN GN VSS sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
 
 * output devices, four units a side, cascoded like the Z legs
 * The units and their quarter copies are at L 2 um because the copy ratio sets kA and kB, and so Q.
@@ -81,8 +81,8 @@ XCNC CN VCASN CND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 * Miller compensation from X
 * The capacitor current is copied into Z with the resistor current. The lead it gives
 * cancels the follower lag when the input transconductance is near 1/R.
-XCM1 GP X sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF
-XCM2 GN X sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF
+XCM1 GP X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
+XCM2 GN X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
 
 * sleep clamps
 XSP0 IBN ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -46,8 +46,8 @@ XPS0 DP VSS EP0 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XPD0 EP0 GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ VGS near 0.9 V leaves about 0.27 V across it
 
 * PMOS gate line buffer, 1 uA
-XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the diode drain about 0.4 V below VDD
+XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, for a small VGS that leaves the PMOS units their VDS
 
 * PMOS leg U
 XPLUD0 EPU GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
