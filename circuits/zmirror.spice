@@ -12,7 +12,7 @@ XND0 EN0 GN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=8 ad=0.435 as=0.435 pd=3.58 
 * NMOS gate line buffer, 3 uA
 * SN is tied to DN outside, so that the loop can be broken for a loop-gain run.
 XNFB GN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 uA puts the gate line pole above the loop crossover
-XNF VSS SN GN VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, for a small VGS that leaves the units in saturation at ss_cold
+XNF VSS SN GN GN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own n-well on GN: without the body effect its VGS tracks the units, so the diode drain stays between 0.1 V (ss_cold) and 0.5 V (ff, 125 C, 1.62 V)
 
 * Leg switches sit below the cascodes, L 0.5 um to keep off-leg leakage out of the gain at 125 C.
 
