@@ -13,6 +13,8 @@ set trunk_pitch 0.8
 set track_space 1.0
 set row_gap 1.5
 set cap_gap 3.0
+set well_gap 1.4
+set tap_reach 14.0
 
 # Read the schematic decks
 proc read_deck {path} {
@@ -115,13 +117,19 @@ foreach port $ports(conveyor_b) {
 flatten conveyor_b "" $topmap
 puts "conveyor_b: [llength $devices] devices from the schematic"
 
-# Check the bodies against the row taps
+proc rail {kind} {
+    return [expr {$kind eq "n" ? "VSS" : "VDDA"}]
+}
+
+proc body {device} {
+    return [lindex [dict get $device nets] 3]
+}
+
+# Check the NMOS bodies against the substrate
+# A PMOS whose body is not VDDA gets an n-well of its own, but the substrate is one net.
 foreach device $devices {
-    set kind [dict get $device kind]
-    if {$kind eq "c"} continue
-    set bulk [lindex [dict get $device nets] 3]
-    if {($kind eq "n" && $bulk ne "VSS") || ($kind eq "p" && $bulk ne "VDDA")} {
-        error "[dict get $device name]: body on $bulk, rows tap only VSS and VDDA"
+    if {[dict get $device kind] eq "n" && [body $device] ne "VSS"} {
+        error "[dict get $device name]: body on [body $device], the substrate taps only VSS"
     }
 }
 
@@ -145,7 +153,7 @@ proc fingers {device} {
 
 # Make a shorted dummy like a unit
 proc dummy {unit} {
-    set rail [expr {[dict get $unit kind] eq "n" ? "VSS" : "VDDA"}]
+    set rail [rail [dict get $unit kind]]
     set record $unit
     dict set record name "dummy"
     dict set record nets [list $rail $rail $rail $rail]
@@ -288,19 +296,25 @@ proc quarter_array {units feeds} {
     return [copy_array $units $feeds]
 }
 
+# Devices with a body of their own go ahead of the others, so one well gap splits the row.
 proc rest {prefix kind} {
     global devices placed
+    set own [dict create]
     set found {}
     foreach device $devices {
         set name [dict get $device name]
         if {[dict get $device prefix] eq $prefix && [dict get $device kind] eq $kind && ![info exists placed($name)]} {
             set placed($name) 1
             foreach part [fingers $device] {
-                lappend found $part
+                if {[body $part] ne [rail $kind]} {
+                    dict lappend own [body $part] $part
+                } else {
+                    lappend found $part
+                }
             }
         }
     }
-    return $found
+    return [concat {*}[dict values $own] $found]
 }
 
 # Placement groups in order, matched groups first
@@ -484,11 +498,25 @@ foreach device $capacitors {
 # Pack the groups into rows in signal-flow order
 # Plain devices go ahead of the arrays, so the signal devices of every block sit near the left
 # edge and their nets meet in short trunks. Each block's capacitors get a row below it.
+# Row width, with a well gap wherever the body net changes
+proc row_span {members} {
+    global device_gap well_gap
+    set span 0.0
+    set last ""
+    foreach device $members {
+        if {$last ne "" && [body $device] ne $last} {
+            set span [expr {$span + 0.3 + 0.5 + $well_gap + 0.5 + 1.0 - $device_gap}]
+        }
+        set span [expr {$span + [mos_width $device] + $device_gap}]
+        set last [body $device]
+    }
+    return $span
+}
+
 set rows {}
 foreach block $blocks {
     foreach kind {p n} {
         set row {}
-        set used 0.0
         set ordered [concat [lsearch -all -inline -index 2 $groups 0] [lsearch -all -inline -index 2 $groups 1]]
         foreach group $ordered {
             lassign $group gblock gkind matched members
@@ -496,24 +524,16 @@ foreach block $blocks {
             if {$matched} {
                 puts "conveyor_b: array [join [lmap device $members {dict get $device name}]]"
             }
-            set width 0.0
-            foreach device $members {
-                set width [expr {$width + [mos_width $device] + $device_gap}]
-            }
-            if {$matched && $used > 0 && $used + $width > $row_width} {
+            if {$matched && [llength $row] && [row_span [concat $row $members]] > $row_width} {
                 lappend rows [list $kind $row]
                 set row {}
-                set used 0.0
             }
             foreach device $members {
-                set step [expr {[mos_width $device] + $device_gap}]
-                if {!$matched && $used > 0 && $used + $step > $row_width} {
+                if {!$matched && [llength $row] && [row_span [concat $row [list $device]]] > $row_width} {
                     lappend rows [list $kind $row]
                     set row {}
-                    set used 0.0
                 }
                 lappend row $device
-                set used [expr {$used + $step}]
             }
         }
         if {[llength $row]} {
@@ -527,7 +547,7 @@ foreach block $blocks {
 
 # Draw one row below y
 proc draw_row {kind members y} {
-    global device_gap cap_gap cap_left
+    global device_gap cap_gap cap_left well_gap tap_reach
     set terminals {}
     set outlines {}
     set x 1.0
@@ -552,30 +572,59 @@ proc draw_row {kind members y} {
         foreach device $members {
             set height [expr {max($height, [dict get $device w])}]
         }
-        # body tap strip above the row, strapped down its left end
         set tap_top [expr {$y - 0.6}]
-        set base [expr {$tap_top - 0.5 - 0.6 - $height}]
-        foreach device $members {
-            set terminals [concat $terminals [draw_mos $device $x $base]]
-            set x [expr {$x + [mos_width $device] + $device_gap}]
-        }
-        set right [expr {$x - $device_gap + 0.3}]
         set tap_bottom [expr {$tap_top - 0.5}]
+        set base [expr {$tap_top - 0.5 - 0.6 - $height}]
         set tap [expr {$kind eq "n" ? "psd" : "nsd"}]
         set tapc [expr {$kind eq "n" ? "psc" : "nsc"}]
-        set rail [expr {$kind eq "n" ? "VSS" : "VDDA"}]
-        rect $tap 0.0 $tap_bottom $right $tap_top
-        rect $tapc 0.15 [expr {$tap_bottom + 0.165}] [expr {$right - 0.15}] [expr {$tap_top - 0.165}]
-        rect locali 0.15 [expr {$tap_bottom + 0.085}] [expr {$right - 0.15}] [expr {$tap_top - 0.085}]
-        rect mcon 0.15 [expr {$tap_bottom + 0.165}] [expr {$right - 0.15}] [expr {$tap_top - 0.165}]
-        rect metal1 0.0 [expr {$tap_bottom + 0.05}] $right [expr {$tap_top - 0.05}]
-        rect metal1 0.0 [expr {$base - 0.625}] 0.4 [expr {$tap_top - 0.05}]
-        via1_stack 0.2 [expr {$base - 0.435}]
-        lappend terminals [list $rail 0.2 [expr {$base - 0.435}]]
-        if {$kind eq "p"} {
-            rect nwell -0.5 [expr {$base - 0.35}] [expr {$right + 0.5}] [expr {$tap_top + 0.5}]
+
+        # Add a second tap strip below the gate contacts of a tall row, because the kit's
+        # latch-up rules want every diffusion within 15 um of a tap.
+        set strips [list $tap_bottom]
+        if {$height + 0.6 > $tap_reach} {
+            lappend strips [expr {$base - 1.45}]
         }
-        set bottom [expr {$base - 0.9}]
+        set low [lindex $strips end]
+
+        # split the row where the body net changes
+        set segments {}
+        set last ""
+        foreach device $members {
+            if {[body $device] ne $last} {
+                lappend segments [body $device] {}
+                set last [body $device]
+            }
+            lset segments end [concat [lindex $segments end] [list $device]]
+        }
+
+        # Give every segment its own tap strip above it, strapped down its left end. A PMOS
+        # segment gets its own n-well, kept well_gap from the next one because the wells may
+        # sit at different potentials.
+        set left 0.0
+        foreach {net segment} $segments {
+            set x [expr {$left + 1.0}]
+            foreach device $segment {
+                set terminals [concat $terminals [draw_mos $device $x $base]]
+                set x [expr {$x + [mos_width $device] + $device_gap}]
+            }
+            set right [expr {$x - $device_gap + 0.3}]
+            foreach strip $strips {
+                set top [expr {$strip + 0.5}]
+                rect $tap $left $strip $right $top
+                rect $tapc [expr {$left + 0.15}] [expr {$strip + 0.165}] [expr {$right - 0.15}] [expr {$top - 0.165}]
+                rect locali [expr {$left + 0.15}] [expr {$strip + 0.085}] [expr {$right - 0.15}] [expr {$top - 0.085}]
+                rect mcon [expr {$left + 0.15}] [expr {$strip + 0.165}] [expr {$right - 0.15}] [expr {$top - 0.165}]
+                rect metal1 $left [expr {$strip + 0.05}] $right [expr {$top - 0.05}]
+            }
+            rect metal1 $left [expr {min($base - 0.625, $low + 0.05)}] [expr {$left + 0.4}] [expr {$tap_top - 0.05}]
+            via1_stack [expr {$left + 0.2}] [expr {$base - 0.435}]
+            lappend terminals [list $net [expr {$left + 0.2}] [expr {$base - 0.435}]]
+            if {$kind eq "p"} {
+                rect nwell [expr {$left - 0.5}] [expr {min($base - 0.35, $low - 0.5)}] [expr {$right + 0.5}] [expr {$tap_top + 0.5}]
+            }
+            set left [expr {$right + 0.5 + $well_gap + 0.5}]
+        }
+        set bottom [expr {min($base - 0.9, $low - 1.05)}]
     }
     return [list $terminals $outlines $bottom]
 }

@@ -14,7 +14,11 @@ To check the layout alone, run `signoff extract signoff/conveyor_b.toml conveyor
 
 The blocks are placed from the top down in signal-flow order: the follower, the n2 mirror, the top level of the conveyor (quarter mirrors and test pair with its tail), then the n3 mirror. Each block has a PMOS row above an NMOS row, and its MIM capacitors have a row of their own below it, each centred under the devices on its nets. In every row the plain devices come first from the left edge and the matched arrays follow, so the signal devices of all blocks are stacked near the left edge.
 
-Every device is drawn as one finger with its gate contact below the channel. A device wider than 8 um is split into equal parallel fingers, which LVS merges. A gate longer than 0.5 um ends 0.13 um below the channel and reaches its contact through a poly neck as wide as the contact. Each NMOS row has a substrate tap strip to VSS along its top. Each PMOS row sits in one n-well with a tap strip to VDDA, the ungated supply. VSS is the only net that taps the substrate.
+Every device is drawn as one finger with its gate contact below the channel. A device wider than 8 um is split into equal parallel fingers, which LVS merges. A gate longer than 0.5 um ends 0.13 um below the channel and reaches its contact through a poly neck as wide as the contact. Each NMOS row has a substrate tap strip to VSS along its top. Each PMOS row sits in an n-well with a tap strip to VDDA, the ungated supply. VSS is the only net that taps the substrate, and the script stops on an NMOS whose body is on another net.
+
+A PMOS whose body is not on VDDA is placed at the left end of its row in an n-well of its own. Its well has its own tap strip and strap, and the body net is routed from there like any other terminal. In conveyor B this applies to the NMOS gate-line buffer XNF of each Z mirror, whose body is on its source (xz2_gn and xz3_gn). Wells on different nets are kept 1.4 um apart, against the kit's minimum of 1.27 um.
+
+The units of a matched array are not split into fingers, so a row can be taller than the tap strip above it reaches. A row whose diffusion lies more than 14 um from its top strip (the quarter mirrors, with units of W 16 um) gets a second tap strip below its gate contacts, because the kit's latch-up rules require every diffusion to be within 15 um of a tap.
 
 ## Routing
 
@@ -40,46 +44,46 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-These figures come from `signoff run signoff/conveyor_b.toml` and `make wiring` on this revision of the script.
+These figures come from one run of `signoff run signoff/conveyor_b.toml` (signoff 1.6c, verdict SIGNOFF PASS) and one of `make wiring`, both on this revision of the script and the schematic decks, with XNF in its own well.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 194 devices and 33 ports match |
-| Area (bounding box) | 48,524 um² |
-| Wiring capacitance | 2,107 fF |
-| Z gain ratio error, worst of n = 2 to 8 | 0.47 % (tt), 0.21 % (ss_cold), 0.85 % (ff_hot) |
+| Area (bounding box) | 40,214 um² |
+| Wiring capacitance | 2,267 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.47 % (tt), 0.26 % (ss_cold), 0.48 % (ff_hot) |
 | Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
-`make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with the previous script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all, on the same schematic decks).
+`make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with an older script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all). Its figures were taken on the schematic decks of that time, before the quarter mirrors, the follower and the Z mirror buffers were resized.
 
-| Net | Previous (fF) | Now (fF) | Now, to VSS (fF) |
+| Net | Older script (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
-| X | 145.4 | 44.2 | 13.1 |
-| gp | 112.3 | 38.7 | 6.6 |
-| gn | 108.8 | 40.9 | 9.4 |
-| cp | 93.5 | 32.2 | 5.8 |
-| cn | 122.2 | 36.4 | 5.3 |
-| inp3 | 80.4 | 27.6 | 5.2 |
-| inn3 | 102.6 | 39.5 | 6.7 |
-| zp2 | 80.4 | 53.2 | 13.2 |
-| zn2 | 81.7 | 46.2 | 7.1 |
-| xz2_gp | 89.3 | 48.0 | 16.0 |
-| xz2_gn | 82.6 | 47.9 | 23.9 |
-| xz3_gp | 89.0 | 47.2 | 14.6 |
-| xz3_gn | 82.4 | 47.3 | 23.4 |
-| DN2 | 56.1 | 9.4 | 5.3 |
-| DP2 | 75.8 | 15.0 | 3.8 |
+| X | 145.4 | 45.6 | 15.1 |
+| gp | 112.3 | 41.3 | 8.9 |
+| gn | 108.8 | 40.2 | 10.6 |
+| cp | 93.5 | 33.8 | 6.3 |
+| cn | 122.2 | 37.2 | 5.3 |
+| inp3 | 80.4 | 29.2 | 5.0 |
+| inn3 | 102.6 | 40.7 | 6.1 |
+| zp2 | 80.4 | 65.5 | 16.2 |
+| zn2 | 81.7 | 58.6 | 6.9 |
+| xz2_gp | 89.3 | 49.1 | 12.3 |
+| xz2_gn | 82.6 | 56.5 | 29.8 |
+| xz3_gp | 89.0 | 47.1 | 13.0 |
+| xz3_gn | 82.4 | 52.2 | 29.9 |
+| DN2 | 56.1 | 9.5 | 5.3 |
+| DP2 | 75.8 | 13.8 | 2.8 |
 | DN3 | 58.6 | 10.1 | 6.7 |
-| DP3 | 102.3 | 20.2 | 9.0 |
-| ZBP | 109.7 | 51.1 | 7.4 |
-| ZOUT | 28.9 | 6.7 | 1.5 |
-| X to gp | 28.4 | 3.8 | |
-| X to gn | 45.9 | 4.9 | |
+| DP3 | 102.3 | 18.2 | 7.0 |
+| ZBP | 109.7 | 51.8 | 8.2 |
+| ZOUT | 28.9 | 6.9 | 1.5 |
+| X to gp | 28.4 | 4.3 | |
+| X to gn | 45.9 | 7.1 | |
 
-About 13 fF of X is the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
+The capacitance of X to VSS includes the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
 
-The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`) gives these figures with this layout of conveyor B. The other benches of the filter have not been run on it, and the schematic of conveyor B has not been simulated on this revision.
+The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`) gave these figures with the layout of an earlier revision, before the quarter mirrors, the follower and the Z mirror buffers were resized and XNF got its own well. It has not been run on this revision, nor have the other benches of the filter.
 
 | Figure | Extracted |
 |---|---|
@@ -91,6 +95,6 @@ The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml r
 
 ## Differences from the schematic
 
-The extracted Miller capacitors at X carry about 4 fF of wiring to GP and 5 fF to GN in parallel, against about 26 fF and 18 fF with the previous script. Because the Miller current at X is copied into the Z outputs, that extra capacitance adds lead in the loop.
+The extracted Miller capacitors at X carry about 4 fF of wiring to GP and 7 fF to GN in parallel, against about 26 fF and 18 fF with the older script. Because the Miller current at X is copied into the Z outputs, that extra capacitance adds lead in the loop.
 
 The input pairs are simulated as fingers of W 1 um (NMOS) and W 2 um (PMOS). A response run with the input pairs and the wide devices drawn whole gave the same f0 at n = 8 (198.0 kHz), so the finger split is not what moves it.
