@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build sim test unit signoff clean
+.PHONY: all build sim test unit signoff crossings clean
 
 all: build
 
@@ -40,3 +40,9 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, outside CI
+REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' || echo '-modified')
+
+crossings: build
+	$(PYTHON) scripts/crossings.py --revision $(REVISION)

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings of the specification's ranges."""
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "crossings/crossings.toml"
+LIMIT_FILES = (
+    "signoff/nepconveyorfilter.limits.toml",
+    "signoff/nepconveyorfilter.toml",
+    "signoff/conveyor_b.limits.toml",
+)
+ROWS = (
+    "q", "f0_ratio", "attenuation", "settling", "startup", "sleep_current",
+    "selftest", "stability", "stability_n1_q8", "stability_n1_q1", "zgain_ratio",
+)
+BENCHES = ("selftest", "response", "loop", "wake", "sleep", "zgain")
+LONG_BENCHES = {"selftest": 45 * 60}
+TIMEOUT_S = 20 * 60
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"crossings: {message}", file=sys.stderr, flush=True)
+
+
+def load_rows(root):
+    """Return {row: (bench, figure, min, max)} of the rows judged at the crossings."""
+    found = {}
+    for name in LIMIT_FILES:
+        with open(root / name, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["name"] in ROWS:
+                    bench, _, figure = spec["figure"].partition(".")
+                    found[spec["name"]] = (bench, figure, spec.get("min"), spec.get("max"))
+    missing = [row for row in ROWS if row not in found]
+    if missing:
+        raise CrossingError(f"no limit for rows {', '.join(missing)}")
+    return {row: found[row] for row in ROWS}
+
+
+def load_corners(root):
+    with open(root / CONFIG, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise CrossingError(f"{CONFIG} has no corners")
+    return corners
+
+
+def parse_summary(text, bench, corner):
+    """Return the figures of the summary line that signoff sim prints for BENCH at CORNER."""
+    prefix = f"{bench} {corner}: "
+    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise CrossingError(f"{len(lines)} summary lines for {bench} at {corner}")
+    figures = {}
+    for item in lines[0][len(prefix):].split(","):
+        name, equals, value = item.strip().partition("=")
+        if not equals or not name.strip():
+            raise CrossingError(f"unreadable item '{item.strip()}' of {bench} at {corner}")
+        figures[name.strip()] = value.strip()
+    return figures
+
+
+def figure_value(figures, name):
+    """Return a printed figure as a number, or None with the reason."""
+    if name not in figures:
+        return None, f"no {name}"
+    if not NUMBER.match(figures[name]):
+        return None, f"{name} unreadable: {figures[name]}"
+    return float(figures[name]), None
+
+
+def judge(value, low, high):
+    """Return 'met' or 'missed' of a figure against its limits."""
+    if value is None:
+        return "failed"
+    if low is not None and value < low:
+        return "missed"
+    if high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def worst(values, low, high):
+    """Return the value furthest to the failing side of the limit, None if any run failed."""
+    if not values or any(value is None for value in values):
+        return None
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    raise CrossingError("a worst needs exactly one limit")
+
+
+def run_bench(root, corner, bench, logs):
+    """Run one bench at one crossing; return (figures, reason of failure or None)."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", f"build/crossings/{corner}/{bench}"]
+    timeout = LONG_BENCHES.get(bench, TIMEOUT_S)
+    progress(f"{bench} at {corner} started")
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        output = error.stdout or ""
+        if isinstance(output, bytes):
+            output = output.decode(errors="replace")
+        (logs / f"{corner}.{bench}.log").write_text(output)
+        progress(f"{bench} at {corner} timed out after {timeout} s")
+        return {}, f"timed out after {timeout} s"
+    text = result.stdout + result.stderr
+    (logs / f"{corner}.{bench}.log").write_text(text)
+    try:
+        figures = parse_summary(text, bench, corner)
+    except CrossingError as error:
+        reason = f"exit {result.returncode}" if result.returncode else str(error)
+        progress(f"{bench} at {corner} failed: {reason}")
+        return {}, reason
+    if result.returncode:
+        progress(f"{bench} at {corner} failed: exit {result.returncode}")
+        return figures, f"exit {result.returncode}"
+    progress(f"{bench} at {corner} done")
+    return figures, None
+
+
+def cell(value, verdict, reason):
+    if value is None:
+        return f"failed ({reason or 'no figure'})"
+    return f"{value:.4g} {verdict}"
+
+
+def render(rows, corners, results, revision):
+    """Return the results table as Markdown; results[(corner, bench)] = (figures, reason)."""
+    header = ["Crossing"]
+    for row, (bench, figure, low, high) in rows.items():
+        bound = f"≤ {high:g}" if high is not None else f"≥ {low:g}"
+        header.append(f"{row} ({bench}.{figure}, {bound})")
+    header.append("Rows missed or failed")
+    lines = [
+        "# Block benches at the crossings",
+        "",
+        f"Generated by `make crossings` from revision {revision}.",
+        "Schematic view, one `signoff sim --samples 0` run of each bench at each crossing, judged "
+        "against the specification's limits.",
+        "",
+        "| " + " | ".join(header) + " |",
+        "|" + "---|" * len(header),
+    ]
+    columns = {row: [] for row in rows}
+    for corner in corners:
+        cells, bad = [corner], []
+        for row, (bench, figure, low, high) in rows.items():
+            figures, reason = results[(corner, bench)]
+            value, missing = (None, reason) if reason else figure_value(figures, figure)
+            verdict = judge(value, low, high)
+            columns[row].append(value)
+            cells.append(cell(value, verdict, missing))
+            if verdict != "met":
+                bad.append(row)
+        cells.append(", ".join(bad) if bad else "none")
+        lines.append("| " + " | ".join(cells) + " |")
+    cells = ["worst"]
+    for row, (bench, figure, low, high) in rows.items():
+        value = worst(columns[row], low, high)
+        cells.append(cell(value, judge(value, low, high), "a run failed"))
+    cells.append("")
+    lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--revision", required=True)
+    parser.add_argument("--out", default="crossings/results.md")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    root = Path.cwd()
+    rows = load_rows(root)
+    corners = load_corners(root)
+    logs = root / "build" / "crossings" / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+
+    # run the longest benches first
+    jobs = [(corner, bench) for bench in BENCHES for corner in corners]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        futures = {job: pool.submit(run_bench, root, *job, logs) for job in jobs}
+        results = {job: future.result() for job, future in futures.items()}
+
+    table = render(rows, corners, results, args.revision)
+    (root / args.out).write_text(table)
+    progress(f"wrote {args.out}")
+    failed = sum(1 for _, reason in results.values() if reason)
+    if failed:
+        progress(f"{failed} runs failed")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
