@@ -1,4 +1,4 @@
-Loop gain of the conveyor feedback loops
+Loop gain of every conveyor feedback loop, opened in place
 .include circuits/conveyor_a.spice
 
 * supplies and controls
@@ -9,7 +9,7 @@ VMIDS vmids 0 {vdd/2}
 RMID vmids vmid 100
 VTEST test 0 0
 
-* N and Q codes, set per run
+* N and Q codes, set per case
 VN2 n2 0 {vdd}
 VN1 n1 0 {vdd}
 VN0 n0 0 {vdd}
@@ -23,69 +23,66 @@ VQB2 qb2 0 0
 VQB1 qb1 0 0
 VQB0 qb0 0 0
 
-* 2 uA bias into each IBN through bench mirrors
-VBS vbs 0 {vdd}
-IREF vbs bref 2u
-XMB1 bref bref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 iba bref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3 ibb bref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 ibm bref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference into the bias block
+IREF vdd ibias 1u
+Xbias vdd vdd 0 ibias slp iba ibb vdd bias
 
-* each conveyor with its own resistor, Y and the Z outputs held by sources
-* The follower loops are opened between X and FB by a probe source.
+* probes, one a loop
+* Each opens its loop between the pins of a pair: s_NAME drives the loop's input gate and
+* d_NAME is the node that the loop returns to. Only the probe of the running loop has an AC of 1.
+VP_FOLLOWER_A s_follower_a d_follower_a dc 0 ac 0
+VP_FOLLOWER_B s_follower_b d_follower_b dc 0 ac 0
+VP_MIRROR_N1_NMOS s_mirror_n1_nmos d_mirror_n1_nmos dc 0 ac 0
+VP_MIRROR_N1_PMOS s_mirror_n1_pmos d_mirror_n1_pmos dc 0 ac 0
+VP_MIRROR_N2_NMOS s_mirror_n2_nmos d_mirror_n2_nmos dc 0 ac 0
+VP_MIRROR_N2_PMOS s_mirror_n2_pmos d_mirror_n2_pmos dc 0 ac 0
+VP_MIRROR_N3_NMOS s_mirror_n3_nmos d_mirror_n3_nmos dc 0 ac 0
+VP_MIRROR_N3_PMOS s_mirror_n3_pmos d_mirror_n3_pmos dc 0 ac 0
+
+* conveyor A: Y held at VMID, X through R2, Z held at VMID
 VYA ya 0 {vdd/2}
-XR2 xa vmid 0 sky130_fd_pr__res_high_po W=1.41 L=120.8
-VPA fba xa dc 0 ac 0
 VZA za 0 {vdd/2}
-XA vdd vdd 0 ya xa fba za n2 n1 n0 nb2 nb1 nb0 iba act slp adn adn adp adp conveyor_a
+XA vdd vdd 0 ya d_follower_a s_follower_a za n2 n1 n0 nb2 nb1 nb0 iba act slp
++ d_mirror_n1_nmos s_mirror_n1_nmos d_mirror_n1_pmos s_mirror_n1_pmos conveyor_a
+XR2a vmid r2m 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR2b r2m d_follower_a 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+Cw_xa d_follower_a 0 10f
+
+* conveyor B: Y held at VMID, X through R1, Z outputs held at VMID
 VYB yb 0 {vdd/2}
-XR1 xb vmid 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
-VPB fbb xb dc 0 ac 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
-XB vdd vdd 0 yb xb fbb zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibb act slp vmid
-+ bdn2 bdn2 bdp2 bdp2 bdn3 bdn3 bdp3 bdp3 conveyor_b
-
-* follower and n1 mirror as wired in conveyor A, mirror loops opened at the buffer inputs
-XRM ym xm 0 sky130_fd_pr__res_high_po W=1.41 L=120.8
-VYM ym 0 {vdd/2}
-XFM vdd vdd 0 ym xm xm cpm cnm gpm gnm vcaspm vcasnm vbnm ibm act slp follower
-VPMN snm dnm dc 0 ac 0
-VPMP spm dpm dc 0 ac 0
-XZM vdd vdd 0 cpm cnm dnm snm dpm spm zm zm n2 n1 n0 nb2 nb1 nb0 ibm vbnm act slp zmirror
-VZM zm 0 {vdd/2}
-
-* n3 mirror fed at its n2-dependent input current, drain loads of the feeding legs estimated
-* The feed is n2 x 0.97 uA / 4, from the copy current of the tt operating point.
-IQP vdd inpq 1.94u
-IQN innq 0 1.94u
-CwQP inpq 0 10f
-CwQN innq 0 10f
-VPQN snq dnq dc 0 ac 0
-VPQP spq dpq dc 0 ac 0
-XZQ vdd vdd 0 inpq innq dnq snq dpq spq zq zq q2 q1 q0 qb2 qb1 qb0 ibm vbnm act slp zmirror
-VZQ zq 0 {vdd/2}
+XB vdd vdd 0 yb d_follower_b s_follower_b zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibb act slp vmid
++ d_mirror_n2_nmos s_mirror_n2_nmos d_mirror_n2_pmos s_mirror_n2_pmos
++ d_mirror_n3_nmos s_mirror_n3_nmos d_mirror_n3_pmos s_mirror_n3_pmos conveyor_b
+XR1a vmid r1m1 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1b r1m1 r1m2 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1c r1m2 r1m3 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1d r1m3 d_follower_b 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+Cw_xb d_follower_b 0 10f
 
 .control
 set noaskquit
 setplot const
 let vs = 0
-let pm = vector(6)
-let cnt = 0
-let fuv = vector(6)
+let pm = vector(8)
+let fu = vector(8)
+let lf = vector(8)
 let worst = vector(4)
 let ncase = 0
-let probe = 0
-let icopy = 0
+let k = 0
+let i = 0
+let w = 0
 
 echo "loop: operating point at n = 8, n3 = 8"
 op
 let vs = v(vdd)
-let vcheck = v(xa) - v(ya)
-echo "loop: follower A tracking error at rest = $&vcheck V"
+let ta = 1000*(v(d_follower_a) - v(ya))
+let tb = 1000*(v(d_follower_b) - v(yb))
+echo "loop: follower tracking error at rest, A $&ta mV, B $&tb mV"
 
 * cases: n = 8 with n3 = 8 and 1, then n = 1 with n3 = 8 and 1
-while ncase < 4
+while ncase lt 4
   let nlow = floor(ncase/2)
   let qlow = ncase - 2*floor(ncase/2)
   let vn = (1 - nlow)*vs
@@ -104,132 +101,74 @@ while ncase < 4
   alter VQB0 dc = $&vqb
   alter VQB1 dc = $&vqb
   alter VQB2 dc = $&vqb
+  let ncode = 8 - 7*nlow
+  let qcode = 8 - 7*qlow
+  set tag = n{$&ncode}_q{$&qcode}
 
-* n3 input current is n2 times a quarter of the copy current
-  let n2v = 8 - 7*nlow
-  let iq3 = n2v*0.97e-6/4
-  alter IQP dc = $&iq3
-  alter IQN dc = $&iq3
-
-  let probe = 0
-  while probe < 6
-    alter @VPA[acmag] = 0
-    alter @VPB[acmag] = 0
-    alter @VPMN[acmag] = 0
-    alter @VPMP[acmag] = 0
-    alter @VPQN[acmag] = 0
-    alter @VPQP[acmag] = 0
-    if probe = 0
-      alter @VPA[acmag] = 1
-    end
-    if probe = 1
-      alter @VPB[acmag] = 1
-    end
-    if probe = 2
-      alter @VPMN[acmag] = 1
-    end
-    if probe = 3
-      alter @VPMP[acmag] = 1
-    end
-    if probe = 4
-      alter @VPQN[acmag] = 1
-    end
-    if probe = 5
-      alter @VPQP[acmag] = 1
-    end
+  let k = 0
+  foreach loop follower_a follower_b mirror_n1_nmos mirror_n1_pmos mirror_n2_nmos mirror_n2_pmos mirror_n3_nmos mirror_n3_pmos
+    alter vp_{$loop} acmag = 1
     ac dec 40 1k 1g
+    alter vp_{$loop} acmag = 0
 
-* return ratio from the voltage probe, the forward input being a gate
-    if probe = 0
-      let t = -v(xa)/v(fba)
-    end
-    if probe = 1
-      let t = -v(xb)/v(fbb)
-    end
-    if probe = 2
-      let t = -v(dnm)/v(snm)
-    end
-    if probe = 3
-      let t = -v(dpm)/v(spm)
-    end
-    if probe = 4
-      let t = -v(dnq)/v(snq)
-    end
-    if probe = 5
-      let t = -v(dpq)/v(spq)
-    end
+* return ratio from the voltage probe, the loop's input being a gate
+    let t = -v(d_{$loop})/v(s_{$loop})
     let mg = abs(t)
     let ph = 180/pi*cph(t)
+    let f = real(frequency)
+    let last = length(mg) - 1
+    let lf[k] = 20*log10(mg[0])
 
-* unity-gain crossing interpolated, margin read there
-* A loop whose gain stays below 1 at every frequency is counted as 180 degrees.
-    let mg0 = mg[0]
-    if mg0 gt 1
-      meas ac fu when mg=1 fall=last
-      meas ac phu find ph at=$&fu
-      let pm[probe] = 180 + phu
-      let fuv[probe] = fu
-      let p = pm[probe]
-      echo "loop: case $&ncase probe $&probe unity gain at $&fu Hz, margin $&p deg"
-    else
-      let pm[probe] = 180
-      let fuv[probe] = 0
-      echo "loop: case $&ncase probe $&probe loop gain below 1 at every frequency"
+* Scan down from the top for the last fall through unity gain, then interpolate in log f.
+* A failed meas would keep an earlier loop's value, so the crossing is found here instead.
+    let fu[k] = 0
+    let pm[k] = 0
+    let i = last
+    while i gt 0
+      let im = i - 1
+      if mg[im] gt 1
+        if mg[i] le 1
+          let x = log10(mg[im])/(log10(mg[im]) - log10(mg[i]))
+          let fu[k] = f[im]*(f[i]/f[im])^x
+          let pm[k] = 180 + ph[im] + x*(ph[i] - ph[im])
+          let i = 0
+        end
+      end
+      let i = i - 1
     end
-    let probe = probe + 1
+
+* A loop that never falls through unity gain is a miss and counts as 0 degrees.
+    let g = pm[k]
+    let h = fu[k]
+    let l = lf[k]
+    if h gt 0
+      echo "pm_{$loop}_{$tag}_deg = $&g"
+      echo "fu_{$loop}_{$tag}_hz = $&h"
+    else
+      echo "loop: $loop at $tag never falls through unity gain up to 1 GHz, counted as 0 deg"
+      echo "loopgain_lf_db_{$loop}_{$tag} = $&l"
+    end
+    let k = k + 1
   end
 
+* worst loop of the case
   let w = pm[0]
-  let probe = 1
-  while probe < 6
-    if pm[probe] < w
-      let w = pm[probe]
+  let k = 1
+  while k lt 8
+    if pm[k] lt w
+      let w = pm[k]
     end
-    let probe = probe + 1
+    let k = k + 1
   end
   let worst[ncase] = w
-
-* each loop under its own name at n = 8, n3 = 8
-  if ncase = 0
-    let a = pm[0]
-    let b = pm[1]
-    let c = pm[2]
-    let d = pm[3]
-    let e = pm[4]
-    let g = pm[5]
-    echo "pm_follower_a_deg = $&a"
-    echo "pm_follower_b_deg = $&b"
-    echo "pm_mirror_n1_nmos_deg = $&c"
-    echo "pm_mirror_n1_pmos_deg = $&d"
-    echo "pm_mirror_n3_nmos_deg = $&e"
-    echo "pm_mirror_n3_pmos_deg = $&g"
-    let a = fuv[0]
-    let b = fuv[1]
-    let c = fuv[2]
-    let d = fuv[3]
-    let e = fuv[4]
-    let g = fuv[5]
-    echo "fu_follower_a_hz = $&a"
-    echo "fu_follower_b_hz = $&b"
-    echo "fu_mirror_n1_nmos_hz = $&c"
-    echo "fu_mirror_n1_pmos_hz = $&d"
-    echo "fu_mirror_n3_nmos_hz = $&e"
-    echo "fu_mirror_n3_pmos_hz = $&g"
-  end
+  echo "pm_{$tag}_deg = $&w"
   let ncase = ncase + 1
 end
 
-let w88 = worst[0]
-let w81 = worst[1]
-let w18 = worst[2]
-let w11 = worst[3]
-echo "pm_n8_q8_deg = $&w88"
-echo "pm_n8_q1_deg = $&w81"
-echo "pm_n1_q8_deg = $&w18"
-echo "pm_n1_q1_deg = $&w11"
-let pmall = w88
-if w81 < pmall
-  let pmall = w81
+* worst at n = 8, the n = 1 cases printed above
+let pmall = worst[0]
+if worst[1] lt pmall
+  let pmall = worst[1]
 end
 echo "pm_deg = $&pmall"
 .endc

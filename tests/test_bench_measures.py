@@ -133,26 +133,51 @@ def test_supply_average_current():
 
 
 # loop: phase margin at the interpolated unity-gain crossing
-def two_pole_margin(second_pole_hz):
-    """Margin of 1000 / ((1 + s/1 kHz) (1 + s/p2)), found on a fine grid."""
+def two_pole_margin(second_pole_hz, dc_gain=1000):
+    """Margin of A / ((1 + s/1 kHz) (1 + s/p2)), found on a fine grid."""
     import numpy as np
     frequency = np.logspace(3, 9, 400001)
-    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / second_pole_hz))
+    gain = dc_gain / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / second_pole_hz))
     crossing = np.argmin(abs(abs(gain) - 1))
     return 180 + np.degrees(np.angle(gain[crossing]))
 
 
 def test_loop_known_margin():
     fig = figures_of("loop", "loop_standin")
-    assert fig["pm_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
-    assert fig["pm_follower_a_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    margin = two_pole_margin(1e6)
+    assert fig["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert fig["pm_n1_q8_deg"] == pytest.approx(margin, abs=0.2)
+    assert fig["pm_n1_q1_deg"] == pytest.approx(margin, abs=0.2)
+    assert fig["pm_follower_a_n8_q8_deg"] == pytest.approx(margin, abs=0.2)
+    assert fig["fu_follower_a_n8_q8_hz"] == pytest.approx(786e3, rel=0.01)
 
 
 @pytest.mark.parametrize("first, last", [("0.5e6", "0.7e6"), ("0.7e6", "0.5e6")])
 def test_loop_worst_in_both_orders(first, last):
-    fig = figures_of("loop", "loop_standin", p2_0=first, p2_5=last)
+    fig = figures_of("loop", "loop_standin", p2_0=first, p2_7=last)
     assert fig["pm_deg"] == pytest.approx(two_pole_margin(0.5e6), abs=0.2)
-    assert fig["pm_mirror_n3_pmos_deg"] == pytest.approx(two_pole_margin(float(last)), abs=0.2)
+    assert fig["pm_n1_q1_deg"] == pytest.approx(two_pole_margin(0.5e6), abs=0.2)
+    assert fig["pm_follower_a_n1_q8_deg"] == pytest.approx(two_pole_margin(float(first)), abs=0.2)
+    assert fig["pm_mirror_n3_pmos_n8_q1_deg"] == pytest.approx(two_pole_margin(float(last)), abs=0.2)
+
+
+def test_loop_worst_of_each_code_case():
+    fig = figures_of("loop", "loop_standin", n8_gain_0=3)
+    assert fig["pm_deg"] == pytest.approx(two_pole_margin(1e6, 4000), abs=0.2)
+    assert fig["pm_n8_q1_deg"] == pytest.approx(two_pole_margin(1e6, 4000), abs=0.2)
+    assert fig["pm_n1_q8_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    assert fig["pm_n1_q1_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+
+
+def test_loop_below_unity_gain_is_a_miss():
+    fig = figures_of("loop", "loop_standin", gain_3="0.5")
+    assert fig["pm_deg"] == 0
+    assert fig["pm_n1_q8_deg"] == 0
+    # read at 1 kHz, on the stand-in's first pole
+    assert fig["loopgain_lf_db_mirror_n1_pmos_n8_q8"] == pytest.approx(
+        20 * math.log10(0.5 / math.sqrt(2)), abs=0.05)
+    assert "pm_mirror_n1_pmos_n8_q8_deg" not in fig
+    assert fig["pm_mirror_n2_nmos_n8_q8_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
 
 
 def test_loop_fails_without_a_probe():
