@@ -108,7 +108,7 @@ while ncase lt 4
   let k = 0
   foreach loop follower_a follower_b mirror_n1_nmos mirror_n1_pmos mirror_n2_nmos mirror_n2_pmos mirror_n3_nmos mirror_n3_pmos
     alter vp_{$loop} acmag = 1
-    ac dec 40 1k 1g
+    ac dec 40 10 1g
     alter vp_{$loop} acmag = 0
 
 * return ratio from the voltage probe, the loop's input being a gate
@@ -145,7 +145,7 @@ while ncase lt 4
       echo "pm_{$loop}_{$tag}_deg = $&g"
       echo "fu_{$loop}_{$tag}_hz = $&h"
     else
-      echo "loop: $loop at $tag never falls through unity gain up to 1 GHz, counted as 0 deg"
+      echo "loop: $loop at $tag never falls through unity gain from 10 Hz to 1 GHz, counted as 0 deg"
       echo "loopgain_lf_db_{$loop}_{$tag} = $&l"
     end
     let k = k + 1
