@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. A review of the built first cut, with one crossing of the ranges simulated, added DR12 to DR15. DR15 concerns the release of the logic's clear and is not in this table yet. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - Binary Z arrays hung on the follower's gate lines carry 5 to 9 pF, so the follower reaches only 1 to 3 MHz and Q at n = 8 is 15 % to 18 % high. Arrays sized for speed mismatch by about 3 %.
      - High
      - Small fixed copies (one quarter) of the output devices feed regulated low-impedance mirror inputs, and the arrays hang on those mirrors. Unit legs of 12 um² at about 0.2 V overdrive.
-     - response at n = 1 to 8 (ratio 1.27 % at tt, 1.82 % worst corner, and 4.38 % worst of 20 mismatch samples, so f0_ratio_mismatch is open), loop at n = 8 (61.5° worst corner), wake start-up.
+     - response at n = 1 to 8 (ratio 1.27 % at tt, 1.82 % worst corner, and 4.38 % worst of 20 mismatch samples, so f0_ratio_mismatch is open), loop at n = 8 with every loop opened in place (see DR14), wake start-up.
    * - DR2
      - The Z current copies the current into the X node's capacitance, a lead of ωR·C_X, which with the follower's lag sets Q at n = 8.
      - High
@@ -87,3 +87,18 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - Medium
      - The IN pin's description requires VMID + 0.1 V ± 0.05 V during TEST.
      - selftest runs at VMID + 0.1 V, and the project row selftest_input_range at VMID + 0.05 V and + 0.15 V (1.78 % at tt).
+   * - DR12
+     - At ss, 1.62 V and 125 °C with low R and C, f0 is as high as at ff_hot while the transistors are slow, so the loop's excess phase raises Q with n. Low R and C at −40 °C give the highest f0.
+     - High
+     - Not fixed yet. The planned fix cuts the largest lag (the n1 PMOS-half regulation loop) instead of offsetting it, and then centres the Miller lead of conveyor B at the worst crossing. Both temperature ends with low R and C are among the crossings.
+     - response at nine crossings (``make crossings``). The Q error reads 16.5 % at the crossing named here and misses the 10 % limit at six crossings, 27.2 % worst at ff, 1.62 V and 125 °C with low R and C, where the f0 ratio error is 4.6 %. ``signoff/crossings.toml`` holds the q, f0_ratio, attenuation and selftest rows at those six crossings, and they are open.
+   * - DR13
+     - The test pair holds the self-test amplitude only while part of the n3 = 1 damping survives the loop's excess phase. At the crossing of DR12 none is left, BP grows until it clips, and the code reads far below the AC f0.
+     - High
+     - Not fixed yet. It follows the cut in loop delay of DR12, which must leave at least half of the n3 = 1 damping at the worst crossing.
+     - selftest at the crossings (``make crossings``), with the BP peak of every period. The error reads 26.1 % at the crossing of DR12 and 37.6 % worst (ss, 1.62 V and −40 °C with low R and C) against the 5 % limit. The selftest row of ``signoff/crossings.toml`` is open.
+   * - DR14
+     - The loop bench opened the n1 loops on a separate mirror and the n3 loops on a mirror fed from ideal sources at the typical copy current, never the n2 loops, and scored a loop whose gain never reached 1 as 180°.
+     - High
+     - Both conveyors bring the probe points of every mirror loop out as pins, tied in filter_core. The loop bench wires both conveyors as in the filter, each with its own resistor and its Z outputs held at VMID, and opens each of the eight loops in place at its own current, with the n3 mirror fed from the quarter mirror. A loop that never falls through unity gain between 10 Hz and 1 GHz prints its low-frequency gain and counts as 0°.
+     - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1. The worst at n = 8 is 62.6° at tt and 60.7° at ff_hot. At ss_cold the NMOS halves of the n1 and n2 mirrors read −0.7 dB, and at n = 1 one half of the n3 mirror stays below unity gain at every corner, so the stability rows are open (design notes). The bench has not run on an extracted conveyor_b, which is not drawn yet.

@@ -33,14 +33,18 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | Power-down analog supply current, VDDD 1.62 V and 1.98 V | ≤ 1 uA | | | 0.49 uA | sleep |
 | Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.10 % (code 321) | 1.26 % (code 395) | 2.14 % (code 265) | selftest |
 | Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 1.78 %, 1.78 % | | | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 63.3° | 61.5° | 62.7° | loop |
-| Phase margin, worst loop, n = 1 | ≥ 60° | 70.2° | 64.7° | | loop |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 62.6° | 0° (no unity crossing) | 60.7° | loop |
+| Phase margin, worst loop, n = 1, n3 = 8 and n3 = 1 | ≥ 60° | 0° (no unity crossing) | 0° (no unity crossing) | 0° (no unity crossing) | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | −0.038 dB | −0.147 dB | system |
 | Header drop at the class-AB peaks, 1 Vpp tone | | 7.7 mV | 6.8 mV | 9.1 mV | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
 | Loop Z gain g(n)/g(1) against n, conveyor B alone | ≤ 3 % | 0.49 % | 0.38 % | 0.97 % | zgain (`signoff run signoff/conveyor_b.toml`) |
 
 The sleep figures at tt and ss_cold and the n = 1 margin at ff_hot are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
+
+The phase margins come from `signoff sim signoff/nepconveyorfilter.toml loop --corner CORNER` on this revision. The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. At n = 1 the n3 mirror's PMOS half reads so at tt and ff_hot (−3.0 dB and −8.8 dB) and its NMOS half at ss_cold (−13.3 dB). At ss_cold the NMOS halves of the n1 and n2 mirrors read so at every code (−0.7 dB).
+
+The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C), outside CI. `crossings/results.md` holds the table of the last run, and `signoff/crossings.toml` holds the rows that missed there at those crossings.
 
 ## Pins
 
@@ -76,6 +80,7 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 |---|---|
 | `make sim` | Builds the logic and runs every bench of the whole IP at the typical corner, printing its figures |
 | `make test` | Builds the logic, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Runs the response, loop, wake, sleep, selftest and zgain benches once at every crossing in `crossings/crossings.toml` (about 50 minutes on two cores) and writes `crossings/results.md` |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -89,6 +94,7 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | scripts/ | Measurements run after a bench (`thd.py`) |
 | signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
 | tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
+| crossings/ | The corners of the crossings run and its last results |
 | doc/ | The design review table and the design notes |
 
 ## References

@@ -9,7 +9,8 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Quarter mirrors in triode.** At W 1 um and L 2 um they carried 2.7 uA in triode and gave a 5.4 % ratio error. They were widened to W 4 um (NMOS) and W 8 um (PMOS), which gave 0.53 % at tt.
 - **Conveyor B over its current budget.** The follower rested at 5.5 uA a side, which put conveyor B at 83 uA. The class-AB replica units were widened to set 4 uA at rest (conveyor B 64.7 uA at tt, still 6.7 uA over its share, the IP at 92.9 uA within the 120 uA limit).
 - **Low margin of the NMOS mirror loops.** The regulation loops had 34° to 43°. The buffer was run at 3 uA and widened, with 0.16 pF on DN, and 0.13 pF on DP fixed the n3 PMOS half at ss_cold (55.7° before).
-- **Follower loop gain meaningless inside the biquad.** The filter loop forces the X current of conveyor A to zero at low frequency, so a probe inside the biquad reads the filter, not the follower. The loop bench runs each conveyor alone with its own resistor and its Z outputs held.
+- **Follower loop gain meaningless inside the biquad.** The filter loop forces the X current of conveyor A to zero at low frequency, so a probe inside the biquad reads the filter, not the follower. The loop bench runs each conveyor alone with its own resistor and its Z outputs held, and opens every mirror loop in place through the probe pins of the conveyors.
+- **Mirror halves with no regulation.** With every loop opened in place, the NMOS halves of the n1 and n2 mirrors have a loop gain of −0.7 dB at ss_cold at every code. At n = 1 the n3 mirror is fed with one quarter of the copy current, and its PMOS half reads −3.0 dB at tt and −8.8 dB at ff_hot, its NMOS half −13.3 dB at ss_cold. The gain reads the same at 10 Hz and at 1 kHz, so these halves copy without regulation. Not fixed yet, and the stability rows are open.
 - **Leakage of the off leg switches at ff_hot.** Switches at L 0.15 um leaked enough at 125 °C to give a 4.0 % ratio error. Every leg switch and dummy is at L 0.5 um (0.97 % at ff_hot).
 - **Q high at n = 8.** Follower and mirror lags gave +7.9 % at tt and +10.2 % at ff_hot. A Miller capacitance of 0.8 pF from X to each gate line of conveyor B leads in its Z currents and offsets the loop's lags (+9.2 % at ff_hot from the block biquad run). A larger capacitance brought Q closer to 0.707 but slowed the follower, so it was not taken.
 - **Sleep path through the PMOS buffer.** With VDDA_SW held at 0 V, the PMOS-half buffer conducted 258 uA from the clamped gate line into VDDA_SW. DP is now clamped low in sleep (2.3 nA at tt).
@@ -34,4 +35,5 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Comparator branch in the start-up reading.** The comparator's bias branch is off outside self-test (5 pA), so its relative error never settled and the start-up read 4.3 us. The start-up reads the conveyor branches only, up to the hold release, because once the hold is released X follows the signal.
 - **Worst-of tracking started at 1.** `vector(4)` holds 0, 1, 2 and 3, so the worst Q error started at 1 % and hid smaller errors. The response bench now starts from `0*vector(4)`, and the known-answer tests in `tests/` catch it.
 - **Control-language traps.** In `let`, `>` is read as an output redirect (use `gt`), unit suffixes such as `5m` are not accepted, and `j()` is a function. A vector made in one plot is lost once `linearize` or a new analysis makes another, so the benches print it at once or keep it in a vector made before the first analysis.
+- **A loop below unity gain read as stable.** The first loop bench scored a loop whose gain never reached 1 as 180°, which hid the mirror halves above. Such a loop now counts as 0° in the worst, and the bench prints its low-frequency gain instead of a margin.
 - **Missing compiled logic.** Without `build/control.vvp`, ngspice only warns and runs with the logic dead. The Makefile builds it before every simulation target, and the benches fail when DONE or the hold release never comes.
