@@ -44,5 +44,7 @@ clean:
 # block benches at the crossings of the specification's ranges, outside CI
 REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' || echo '-modified')
 
+CROSSINGS_JOBS ?= 2
+
 crossings: build
-	$(PYTHON) scripts/crossings.py --revision $(REVISION)
+	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS)
