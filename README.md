@@ -40,11 +40,11 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
 | Loop Z gain g(n)/g(1) against n, conveyor B alone | ≤ 3 % | 0.49 % | 0.38 % | 0.97 % | zgain (`signoff run signoff/conveyor_b.toml`) |
 
-The sleep figures at tt and ss_cold and the n = 1 margin at ff_hot are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
+The sleep figures at tt and ss_cold are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
 
 The phase margins come from `signoff sim signoff/nepconveyorfilter.toml loop --corner CORNER` on this revision. The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. At n = 1 the n3 mirror's PMOS half reads so at tt and ff_hot (−3.0 dB and −8.8 dB) and its NMOS half at ss_cold (−13.3 dB). At ss_cold the NMOS halves of the n1 and n2 mirrors read so at every code (−0.7 dB).
 
-The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C), outside CI. `crossings/results.md` holds the table of the last run, and `signoff/crossings.toml` holds the rows that missed there at those crossings.
+The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C), outside CI. `crossings/results.md` holds the table of the last run. `signoff/crossings.toml` holds the q, f0_ratio, attenuation and selftest rows at the six crossings where one of them missed, so CI runs them there.
 
 ## Pins
 
