@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build layout layout-plot wiring sim test unit signoff clean
+.PHONY: all build layout layout-plot wiring sim test unit signoff crossings clean
 
 all: build
 
@@ -61,3 +61,11 @@ signoff: build layout
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, outside CI
+REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' || echo '-modified')
+
+CROSSINGS_JOBS ?= 2
+
+crossings: build
+	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS)
