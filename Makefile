@@ -67,5 +67,5 @@ REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 
 
 CROSSINGS_JOBS ?= 2
 
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS)
