@@ -84,6 +84,19 @@ let ta = 1000*(v(d_follower_a) - v(ya))
 let tb = 1000*(v(d_follower_b) - v(yb))
 echo "loop: follower tracking error at rest, A $&ta mV, B $&tb mV"
 
+* Z current phase against Y at f0(8), read from the nearest of 0 and 180 degrees, lead positive
+alter VYA acmag = 1
+alter VYB acmag = 1
+ac lin 1 200k 200k
+alter VYA acmag = 0
+alter VYB acmag = 0
+let zpa = 180/pi*cph(i(vza)/v(ya))
+let zpb = 180/pi*cph(i(vzout)/v(yb))
+let zpa = zpa - 180*floor(zpa/180 + 0.5)
+let zpb = zpb - 180*floor(zpb/180 + 0.5)
+echo "z_phase_a_deg = $&zpa"
+echo "z_phase_b_deg = $&zpb"
+
 * cases: n = 8 with n3 = 8 and 1, then n = 1 with n3 = 8 and 1
 while ncase lt 4
   let nlow = floor(ncase/2)

@@ -207,6 +207,26 @@ def test_loop_fails_without_a_probe():
     assert not ok
 
 
+@pytest.mark.parametrize("lag_a, lag_b", [(2, 0.5), (0.5, 2)])
+def test_loop_z_phase_known_lag(lag_a, lag_b):
+    fig = figures_of("loop", "loop_standin", zlag_a=lag_a, zlag_b=lag_b)
+    assert fig["z_phase_a_deg"] == pytest.approx(-lag_a, abs=0.01)
+    assert fig["z_phase_b_deg"] == pytest.approx(-lag_b, abs=0.01)
+
+
+def test_loop_z_phase_ignores_the_sign_of_z():
+    fig = figures_of("loop", "loop_standin", zsign_a=-1, zsign_b=1)
+    assert fig["z_phase_a_deg"] == pytest.approx(-2, abs=0.01)
+    assert fig["z_phase_b_deg"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_loop_fails_without_a_z_output():
+    figures, ok, _ = run_measure("loop", "loop_missing_zout")
+    print(f"missing Z output: ok={ok} {figures}")
+    assert not ok
+    assert "z_phase_b_deg" not in figures
+
+
 # zgain: Z gain against code, signs
 def test_zgain_ideal():
     fig = figures_of("zgain", "zgain_standin")

@@ -2,6 +2,7 @@ loop measurement stand-in: eight two-pole loops with known margins
 * Each loop has a DC gain set by its own parameter, a pole at 1 kHz and a second pole set
 * by its own parameter. The gain of the first loop is scaled by 1 + n8_gain_0 while the N code is 8.
 .param vdd=1.8 p2_0=1e6 p2_1=1e6 p2_2=1e6 p2_3=1e6 p2_4=1e6 p2_5=1e6 p2_6=1e6 p2_7=1e6
+.param zlag_a=2 zlag_b=0.5 zsign_a=1 zsign_b=-1
 .param n8_gain_0=0 gain_0=1000 gain_1=1000 gain_2=1000 gain_3=1000 gain_4=1000 gain_5=1000 gain_6=1000 gain_7=1000
 VDD vdd 0 {vdd}
 VYA ya 0 0
@@ -74,3 +75,14 @@ C1_7 m2_7 0 {1/(2*3.14159265*1k*1k)}
 E2_7 m3_7 0 m2_7 0 1
 R2_7 m3_7 d_mirror_n3_pmos 1k
 C2_7 d_mirror_n3_pmos 0 {1/(2*3.14159265*1k*p2_7)}
+* Z currents that lag each Y by a known phase at 200 kHz, with opposite signs
+VZA za 0 0
+EZA zra 0 ya 0 1
+RZA zra zca 1k
+CZA zca 0 {tan(zlag_a*3.14159265/180)/(2*3.14159265*200k*1k)}
+GZA za 0 zca 0 {zsign_a*1m}
+VZOUT zout 0 0
+EZB zrb 0 yb 0 1
+RZB zrb zcb 1k
+CZB zcb 0 {tan(zlag_b*3.14159265/180)/(2*3.14159265*200k*1k)}
+GZB zout 0 zcb 0 {zsign_b*1m}
