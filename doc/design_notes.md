@@ -18,6 +18,7 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Reversed gain set too high.** A tail unit of 0.17 uA left the amplitude at 0.34 V and still growing, because the loop lags at n3 = 1 remove part of the normal damping, so the effective reversed-to-normal ratio was about 3 rather than 2. The unit was cut to 0.11 uA (L 18 um).
 - **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
 - **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
+- **Q high at the crossings of the ranges.** With low R and C against slow or typical transistors, and with fast transistors at 1.62 V and 125 °C, f0 is high for the speed of the transistors, and the loop's excess phase raised Q with n. Revision f8b2468 read up to 27.2 % of Q error at those six crossings, and the self-test clipped at four of them because no n3 = 1 damping was left. The follower's input stage now runs at 1.5 times its current with 0.5 pF Miller capacitors, the PMOS-half buffer of each Z mirror runs at 2 uA, the lead branch at X of conveyor B has a 400 k series resistor, and the NMOS-half buffer sits in its own n-well on GN, so the diode drain tracks the units across corners. On revision 750bac5 with conveyor B extracted (`signoff sim` of the response bench with `--samples 0`, one run each), the Q error reads 2.8 % to 7.0 % at the six crossings and the f0 ratio error 1.41 % at worst. The self-test reads 0.016 % at ss, 1.62 V and −40 °C with low R and C, where BP settles at a 132 mV peak. At ff, 1.62 V and 125 °C with low R and C, Q still rises from 0.711 at n = 1 to 0.757 at n = 8, and one of 20 mismatch samples there reads 11.0 %, so the loop is still too slow for that crossing with mismatch.
 - **Follower B not settled at the hold release.** When the hold is released 0.9 us after EN, follower B is still 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. It settles to 1.5 mV at tt, so this is slow start-up, not offset. Its gate lines start from the sleep clamps at the rails and slew into the follower's 0.4 pF Miller capacitors plus the 0.8 pF added on conveyor B for Q, with a few uA of summing-stage current. The error still falls with a time constant of about 0.1 us at the release, so it misses by about 0.1 us at tt. Not fixed yet: a start-up boost of the summing stage, or a smaller lead capacitance with the lag removed elsewhere, would close it. The row is open.
 
 ## Mismatch
