@@ -20,10 +20,10 @@ XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 p
 * class-AB bias for the NMOS output, replica stack at 1 uA
 XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFN, same density
-XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=5.3 L=2 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ 2.65 output units wide at their L, trimmed to 4 uA at rest
+XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 output units wide at their L, trimmed back to 5 uA at rest with the control pair at 0.4 uA
 
 * class-AB bias for the PMOS output, replica stack at 1 uA
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=10.6 L=2 ad=3.074 as=3.074 pd=21.78 ps=21.78 $ 2.65 output units wide at their L, trimmed to 4 uA at rest
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 3.5 output units wide at their L, trimmed back to 5 uA at rest with the control pair at 0.4 uA
 XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
 XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 
@@ -45,8 +45,8 @@ XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.5
 * folded summing stage, top sources and cascodes
 XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPS2 P2 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 2 um against DIBL, wide to keep P1 and P2 low
+XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * folded summing stage, bottom mirror and cascodes
 XNM1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -81,8 +81,15 @@ XCNC CN VCASN CND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 * Miller compensation from X
 * The capacitor current is copied into Z with the resistor current. The lead it gives
 * cancels the follower lag when the input transconductance is near 1/R.
-XCM1 GP X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
-XCM2 GN X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
+XCM1 MP X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
+XCM2 MN X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
+
+* Miller zero nulling
+* Each capacitor meets its gate line through a device in triode, about 10 k at tt, which moves
+* the right-half-plane zero of the output stage out of the loop's band. Much more resistance
+* lets the loop gain flatten near unity above crossover at ss, -40 C.
+XRZP MP VSS GP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 k at tt, 20 k at ss_cold
+XRZN MN VDDA GN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 k at tt, gate on the ungated rail so MN follows GN in sleep
 
 * sleep clamps
 XSP0 IBN ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
