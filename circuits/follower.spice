@@ -20,10 +20,10 @@ XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 p
 * class-AB bias for the NMOS output, replica stack at 1 uA
 XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFN, same density
-XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 output units wide at their L, trimmed back to 5 uA at rest with the control pair at 0.4 uA
+XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=2 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 2.8 output units wide at their L, trimmed to 5 uA at rest with the control pair at 0.6 uA
 
 * class-AB bias for the PMOS output, replica stack at 1 uA
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 3.5 output units wide at their L, trimmed back to 5 uA at rest with the control pair at 0.4 uA
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=11.2 L=2 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 2.8 output units wide at their L, trimmed to 5 uA at rest with the control pair at 0.6 uA
 XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
 XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 
@@ -45,8 +45,8 @@ XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.5
 * folded summing stage, top sources and cascodes
 XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPS2 P2 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 2 um against DIBL, wide to keep P1 and P2 low
-XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 um against the DIBL that moved P2 off P1, wide so XPS1 and XPS2 keep their VSD
+XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * folded summing stage, bottom mirror and cascodes
 XNM1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
