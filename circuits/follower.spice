@@ -85,11 +85,11 @@ XCM1 MP X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
 XCM2 MN X sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
 
 * Miller zero nulling
-* Each capacitor meets its gate line through a device in triode, about 10 k at tt, which moves
+* Each capacitor meets its gate line through a device in triode, 8 k to 12 k at tt, which moves
 * the right-half-plane zero of the output stage out of the loop's band. Much more resistance
 * lets the loop gain flatten near unity above crossover at ss, -40 C.
-XRZP MP VSS GP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 10 k at tt, 20 k at ss_cold
-XRZN MN VDDA GN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 k at tt, gate on the ungated rail so MN follows GN in sleep
+XRZP MP VSS GP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 k at tt, 7 k at ff_hot, near 80 k at ss_cold where GP sits only 0.87 V up
+XRZN MN VDDA GN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 k at tt, 12 k at ss_cold, gate on the ungated rail so MN follows GN in sleep
 
 * sleep clamps
 XSP0 IBN ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
