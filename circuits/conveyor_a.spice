@@ -9,9 +9,9 @@ XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 
 * n1 mirror loop compensation
-* Only the NMOS half needs a capacitor on its diode drain at the 1 uA copy current. Each pole
-* of this mirror adds loop delay, so it is kept as fast as its margin allows.
-XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF
+* The PMOS half has its capacitor inside the mirror. Each pole of this mirror adds loop delay,
+* so it is kept as fast as its margin allows.
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated units raise the loop gain
 
 * wire load estimate of the follower and mirror
 * The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.

@@ -12,7 +12,7 @@ XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 XZ2 VDDA_SW VDDA VSS CP CN DN2 SN2 DP2 SP2 ZP2 ZN2 N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 
 * n2 mirror loop compensation, as for n1
-XCDN2 DN2 VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF
+XCDN2 DN2 VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated units raise the loop gain
 
 * NMOS quarter mirror on the PMOS half of n2
 * Its input current follows n, so the VT mismatch of its units moves the gain with n and
@@ -44,7 +44,7 @@ XZ3 VDDA_SW VDDA VSS INP3 INN3 DN3 SN3 DP3 SP3 ZBP ZBP Q2 Q1 Q0 QB2 QB1 QB0 IBN 
 * n3 mirror loop compensation
 * Its input runs from 0.25 uA (n = 1) to 2 uA, so both halves need a capacitor on the diode
 * drain for 60 degrees at the low end (ss_cold sets the PMOS half).
-XCDN3 DN3 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, n = 8 with n3 = 1 at ff_hot sets it
+XCDN3 DN3 VSS sky130_fd_pr__cap_mim_m3_1 W=13.4 L=13.4 $ 0.36 pF, n = 8 with n3 = 1 at ff_hot sets it
 XCDP3 DP3 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF, with 0.08 pF inside the mirror
 
 * test transconductor, BP against VMID, on only in test

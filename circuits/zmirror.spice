@@ -7,17 +7,18 @@
 * voltage at any current.
 XNC0 INP INP DN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode-connected, biases the leg cascodes at the diode current
 XNS0 DN VDD EN0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the leg switches
-XND0 EN0 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 um2 unit for matching, W/L 1/3 keeps its VDSAT under 0.14 V
+XND0 EN0 GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 um2 unit for matching, W/L 1/3 for a lower VGS and diode drain at 125 C than W 1.5 L 8
 
 * NMOS gate line buffer, 1 uA shift and 3 uA follower
 * SN is tied to DN outside, so that the loop can be broken for a loop-gain run.
-* The standard-VT PMOS shift and the low-VT NMOS follower hold the diode drain VGS(XND0) - 0.2 V
-* or so at every corner. A lone low-VT PMOS follower moved it from 0.03 V (ss_cold) to 0.7 V
-* (ff, 125 C, 1.62 V), with the units in triode at one end and the leg cascodes at the other.
+* The standard-VT PMOS shift and the low-VT NMOS follower hold the diode drain between 0.17 V
+* and 0.52 V at every corner and code. A lone low-VT PMOS follower let it move from 0.03 V
+* (ss_cold) to 0.7 V (ff, 125 C, 1.62 V), with the units in triode at one end and the leg
+* cascodes at the other.
 XNFB SH IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, only the small gate of XNG hangs on SH
-XNF VSS SN SH SH sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well on SH, standard VT so its VGS follows the NMOS units over process and temperature
-XNG VDD SH GN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, sets the diode drain 0.2 to 0.45 V
-XNGB GN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, three times the XPFB copy of VBN, keeps the gate line pole above the crossover
+XNF VSS SN SH SH sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own n-well on SH, standard VT so its VGS follows the NMOS units over process and temperature
+XNG VDD SH GN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its width against that of XNF sets the diode drain
+XNGB GN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 3 uA at the gate line voltage, W/L 1.25 against the W 1 L 2 VBN diode at 1 uA
 
 * Leg switches sit below the cascodes, L 0.5 um to keep off-leg leakage out of the gain at 125 C.
 
@@ -53,9 +54,9 @@ XPD0 EP0 GP VDD VDDA sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=
 * PMOS half loop compensation
 XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3 $ 0.08 pF, for 63 deg at n = 1 at ff, 1.98 V, -40 C
 
-* PMOS gate line buffer, 1 uA
+* PMOS gate line buffer, 2 uA
 XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard VT, so its VGS tracks the standard-VT units and leaves them 0.27 to 0.6 V
+XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard VT, so its VGS tracks the standard-VT units and leaves them 0.27 to 0.64 V
 
 * PMOS leg U
 XPLUD0 EPU GP VDD VDDA sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
