@@ -43,7 +43,7 @@ XZ3 VDDA_SW VDDA VSS INP3 INN3 DN3 SN3 DP3 SP3 ZBP ZBP Q2 Q1 Q0 QB2 QB1 QB0 IBN 
 
 * n3 mirror loop compensation
 * Its input runs from 0.25 uA (n = 1) to 2 uA, so both halves need a capacitor on the diode
-* drain. The NMOS half at n = 8 with n3 = 1 and ff_hot sets both sizes.
+* drain. The NMOS half at n = 8 with n3 = 1 and ff_hot has the least margin.
 XCDN3 DN3 VSS sky130_fd_pr__cap_mim_m3_1 W=13.4 L=13.4 $ 0.36 pF, n = 8 with n3 = 1 at ff_hot sets it
 XCDP3 DP3 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF, with 0.08 pF inside the mirror
 
