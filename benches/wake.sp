@@ -44,10 +44,17 @@ meas tran bad_at_release find startbad at=$&tready
 meas tran track_a_at_release find tracka at=$&tready
 meas tran track_b_at_release find trackb at=$&tready
 meas tran bias_at_release find biaserr at=$&tready
-if bad_at_release < 0
-  meas tran tstart when startbad=0 cross=last from=2u to=$&tready
+* A branch still outside its band when the run ends has not started, so the whole run is read.
+let endbad = startbad[length(startbad) - 1]
+if endbad gt 0
+  echo "wake: still outside the start-up band at the end of the run"
+  let tstart = time[length(time) - 1]
 else
-  meas tran tstart when startbad=0 cross=last
+  if bad_at_release < 0
+    meas tran tstart when startbad=0 cross=last from=2u to=$&tready
+  else
+    meas tran tstart when startbad=0 cross=last
+  end
 end
 let track_a_mv = 5*track_a_at_release
 let track_b_mv = 5*track_b_at_release

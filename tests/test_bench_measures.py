@@ -115,6 +115,17 @@ def test_wake_not_ready_at_release_reads_past_it():
     assert fig["start_us"] == pytest.approx(0.6 * math.log(20), abs=0.01)
 
 
+@pytest.mark.parametrize("offset", ["8m", "-8m"])
+def test_wake_lasting_offset_never_starts(offset):
+    fig = figures_of("wake", "wake_standin", off_b=offset)
+    assert fig["start_us"] > 25
+
+
+def test_wake_offset_inside_band_starts():
+    fig = figures_of("wake", "wake_standin", off_b="2m")
+    assert fig["start_us"] < 1
+
+
 def test_wake_slow_settling_scales():
     fig = figures_of("wake", "wake_standin", tau="2u")
     assert fig["settle_us"] == pytest.approx(1.0 + 2 * math.log(100), abs=0.04)

@@ -1,8 +1,8 @@
 wake measurement stand-in: exponential settling after the hold release
 * OUT steps from 0.9 V to 1.3 V at 3 us with time constant tau; each X starts off its Y by
 * an error that decays from EN at 2 us, and the bias branches rise from EN with time
-* constant tau_bias.
-.param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u vdd=1.8
+* constant tau_bias. Follower B keeps an offset off_b.
+.param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u off_b=0 vdd=1.8
 VIN in 0 1.3
 BOUT out 0 V = {0.9} + 0.4*(time > 3u)*(1 - exp(-(time - 3u)/{tau}))
 Xdut out standin_top
@@ -13,7 +13,7 @@ Xcore OUT standin_core
 .subckt standin_core OUT
 BXA XA 0 V = v(OUT) + {err_a}*exp(-max(time - 2u, 0)/{tau_a})
 VBP BP 0 0.9
-BXB XB 0 V = v(BP) - {err_b}*exp(-max(time - 2u, 0)/{tau_b})
+BXB XB 0 V = v(BP) - {err_b}*exp(-max(time - 2u, 0)/{tau_b}) + {off_b}
 Xbias standin_bias
 .ends
 .subckt standin_bias
