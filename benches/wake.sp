@@ -51,7 +51,17 @@ if endbad gt 0
   let tstart = time[length(time) - 1]
 else
   if bad_at_release < 0
-    meas tran tstart when startbad=0 cross=last from=2u to=$&tready
+* Step back from the release to the last sample outside the band and interpolate, so that a
+* crossing within one step of the release is found by the same samples that find read.
+    let k = length(time) - 1
+    while time[k] gt tready
+      let k = k - 1
+    end
+    while startbad[k] lt 0
+      let k = k - 1
+    end
+    let kn = k + 1
+    let tstart = time[k] + (time[kn] - time[k])*startbad[k]/(startbad[k] - startbad[kn])
   else
     meas tran tstart when startbad=0 cross=last
   end

@@ -11,6 +11,12 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Low margin of the NMOS mirror loops.** The regulation loops had 34° to 43°. The buffer was run at 3 uA and widened, with 0.16 pF on DN, and 0.13 pF on DP fixed the n3 PMOS half at ss_cold (55.7° before).
 - **Follower loop gain meaningless inside the biquad.** The filter loop forces the X current of conveyor A to zero at low frequency, so a probe inside the biquad reads the filter, not the follower. The loop bench runs each conveyor alone with its own resistor and its Z outputs held, and opens every mirror loop in place through the probe pins of the conveyors.
 - **Mirror halves with no regulation.** With every loop opened in place, the NMOS halves of the n1 and n2 mirrors have a loop gain of −0.7 dB at ss_cold at every code. At n = 1 the n3 mirror is fed with one quarter of the copy current, and its PMOS half reads −3.0 dB at tt and −8.8 dB at ff_hot, its NMOS half −13.3 dB at ss_cold. The gain reads the same at 10 Hz and at 1 kHz, so these halves copy without regulation. Not fixed yet, and the stability rows are open.
+- **Z mirror units in triode.** The low-VT PMOS units have a 0.14 V threshold and a 0.54 V VDSAT at ff_hot, so they ran in triode whatever their buffer did, and the n3 PMOS half never reached unity loop gain at n = 1. On the NMOS side, one low-VT PMOS follower on the gate line set the diode drain anywhere from 0.03 V (ss_cold) to 0.7 V (ff, 1.62 V, 125 °C), which put the units in triode at one end and the leg cascodes at the other (Q error 13.8 % and f0 ratio error 3.1 % at that crossing with a shorter follower). The PMOS units and their buffer XPF are now standard VT, and the NMOS gate line is driven through a standard-VT PMOS level shift (XNF, in its own n-well) and a low-VT NMOS follower (XNG, 3 uA), so the diode drain stays at 0.17 V to 0.52 V. In an operating-point run of the schematic at the three corners and nine crossings, at n = 1 and 8, every unit keeps at least 90 mV of VDS above VDSAT.
+- **Standard-VT PMOS units too long.** At W 1.5 um and L 7.5 um the units needed 1.38 V of VSG at ss_cold, which left the PMOS leg switches (gate on VSS) too little overdrive, and they dropped 0.3 V to 0.4 V. The units are W 3 um and L 4 um, still 12 um².
+- **Mirror loops too fast once saturated.** NMOS units at W 3 um and L 4 um doubled the loop transconductance and the margin fell to 45° to 55°. The units are W 2 um and L 6 um, and the diode-drain capacitors were enlarged (0.22 pF on n1 and n2, 0.36 pF and 0.13 pF on n3, 0.08 pF on every PMOS half), which gives at least 66.8° in every mirror loop at the three corners and nine crossings with conveyor B extracted.
+- **Gate line sink drew twice its current.** XNGB was first sized for a 0.5 uA VBN diode, which runs at 1 uA, and the IP drew 132 uA. It is W 2.5 um at L 2 um (3 uA).
+- **Follower offset at 125 °C.** The folded cascodes XPC1 and XPC2 at L 0.5 um have their drains at B1 (about 0.6 V) and GP (1.2 V to 1.6 V), so drain-induced barrier lowering set P1 and P2 16 mV apart at tt and 43 mV at ff_hot, and the top sources near the edge of saturation turned that into 4.8 mV of X to Y offset in follower B at ff_hot. The cascodes are W 16 um at L 1 um (0.25 mV to 1.93 mV at the three corners and nine crossings). At L 2 um the top sources went into triode, the rest current rose by 20 % to 65 %, and the follower slewed out of sleep too slowly (3.37 us of start-up at ss_cold).
+- **Right-half-plane zero of the follower output.** The Miller capacitors fed their gate lines directly, and follower B had 55.0° at ss_cold. A low-VT device in triode in series with each capacitor (XRZP and XRZN, about 12 kΩ and 8 kΩ at tt) moves the zero out of the loop's band and gives follower B 65.5° to 79.6° at the three corners and nine crossings. With twice that resistance the loop gain at ss_cold flattened near unity above the crossover, which moved from 5 MHz to 29 MHz.
 - **Leakage of the off leg switches at ff_hot.** Switches at L 0.15 um leaked enough at 125 °C to give a 4.0 % ratio error. Every leg switch and dummy is at L 0.5 um (0.97 % at ff_hot).
 - **Q high at n = 8.** Follower and mirror lags gave +7.9 % at tt and +10.2 % at ff_hot. A Miller capacitance of 0.8 pF from X to each gate line of conveyor B leads in its Z currents and offsets the loop's lags (+9.2 % at ff_hot from the block biquad run). A larger capacitance brought Q closer to 0.707 but slowed the follower, so it was not taken.
 - **Sleep path through the PMOS buffer.** With VDDA_SW held at 0 V, the PMOS-half buffer conducted 258 uA from the clamped gate line into VDDA_SW. DP is now clamped low in sleep (2.3 nA at tt).
@@ -19,7 +25,7 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
 - **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
 - **Q high at the crossings of the ranges.** With low R and C against slow or typical transistors, and with fast transistors at 1.62 V and 125 °C, f0 is high for the speed of the transistors, and the loop's excess phase raised Q with n. Revision f8b2468 read up to 27.2 % of Q error at those six crossings, and the self-test clipped at four of them because no n3 = 1 damping was left. The follower's input stage now runs at 1.5 times its current with 0.5 pF Miller capacitors, the PMOS-half buffer of each Z mirror runs at 2 uA, the lead branch at X of conveyor B has a 400 k series resistor, and the NMOS-half buffer sits in its own n-well on GN, so the diode drain tracks the units across corners. On revision 750bac5 with conveyor B extracted (`signoff sim` of the response bench with `--samples 0`, one run each), the Q error reads 2.8 % to 7.0 % at the six crossings and the f0 ratio error 1.41 % at worst. The self-test reads 0.016 % at ss, 1.62 V and −40 °C with low R and C, where BP settles at a 132 mV peak. At ff, 1.62 V and 125 °C with low R and C, Q still rises from 0.711 at n = 1 to 0.757 at n = 8, and one of 20 mismatch samples there reads 11.0 %, so the loop is still too slow for that crossing with mismatch.
-- **Follower B not settled at the hold release.** When the hold is released 0.9 us after EN, follower B is still 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, so the start-up row reads 4.4 us and 4.2 us. It settles to 1.5 mV at tt, so this is slow start-up, not offset. Its gate lines start from the sleep clamps at the rails and slew into the follower's 0.4 pF Miller capacitors plus the 0.8 pF added on conveyor B for Q, with a few uA of summing-stage current. The error still falls with a time constant of about 0.1 us at the release, so it misses by about 0.1 us at tt. Not fixed yet: a start-up boost of the summing stage, or a smaller lead capacitance with the lag removed elsewhere, would close it. The row is open.
+- **Follower B not settled at the hold release.** When the hold was released 0.9 us after EN, follower B was 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, and the start-up row read 4.4 us and 4.2 us. At tt the self-test tail units loaded the gate lines, and their gate area was cut to a quarter. At ff_hot most of the error was the follower's own offset at 125 °C (above), and start-up reads 0.69 us once the offset is fixed. About 4 mV of the remaining error at ff_hot is a kick that reaches both followers about 30 ns before the release, together with a 1.6 mV step on VDDA_SW.
 
 ## Mismatch
 
