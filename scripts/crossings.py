@@ -22,6 +22,7 @@ ROWS = (
 BENCHES = ("selftest", "response", "loop", "wake", "sleep", "zgain")
 LONG_BENCHES = {"selftest": 45 * 60}
 TIMEOUT_S = 20 * 60
+LOG_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -63,11 +64,33 @@ def parse_summary(text, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{len(lines)} summary lines for {bench} at {corner}")
     figures = {}
-    for item in lines[0][len(prefix):].split(","):
+    items = lines[0][len(prefix):].split(",")
+    # A long summary ends in "... and N more", which cuts the last value short
+    if re.search(r" and \d+ more$", items[-1]):
+        items = items[:-1]
+    for item in items:
         name, equals, value = item.strip().partition("=")
         if not equals or not name.strip():
             raise CrossingError(f"unreadable item '{item.strip()}' of {bench} at {corner}")
         figures[name.strip()] = value.strip()
+    return figures
+
+
+def parse_log_figures(text):
+    """Return the "name = value" lines that a bench's own run printed."""
+    figures = {}
+    for line in text.splitlines():
+        match = LOG_FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def run_log_figures(folder, bench, corner):
+    """Return the figures printed in the run logs of BENCH at CORNER under FOLDER."""
+    figures = {}
+    for path in sorted((Path(folder) / "spec" / bench / corner).glob("*.log")):
+        figures.update(parse_log_figures(path.read_text(errors="replace")))
     return figures
 
 
@@ -104,8 +127,9 @@ def worst(values, low, high):
 
 def run_bench(root, corner, bench, logs):
     """Run one bench at one crossing; return (figures, reason of failure or None)."""
+    out = f"build/crossings/{corner}/{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", f"build/crossings/{corner}/{bench}"]
+               "-j", "1", "--out", out]
     timeout = LONG_BENCHES.get(bench, TIMEOUT_S)
     progress(f"{bench} at {corner} started")
     try:
@@ -128,6 +152,8 @@ def run_bench(root, corner, bench, logs):
     if result.returncode:
         progress(f"{bench} at {corner} failed: exit {result.returncode}")
         return figures, f"exit {result.returncode}"
+    for name, value in run_log_figures(root / out, bench, corner).items():
+        figures.setdefault(name, value)
     progress(f"{bench} at {corner} done")
     return figures, None
 

@@ -111,3 +111,28 @@ def test_missing_row_fails(monkeypatch):
     monkeypatch.setattr(crossings, "ROWS", crossings.ROWS + ("no_such_row",))
     with pytest.raises(crossings.CrossingError):
         crossings.load_rows(ROOT)
+
+
+def test_parse_summary_drops_a_cut_value():
+    text = "loop ss_a: pm_a_deg=61.5, fu_a_hz=4e6 and 39 more\n"
+    figures = crossings.parse_summary(text, "loop", "ss_a")
+    assert figures == {"pm_a_deg": "61.5"}
+
+
+def test_run_log_figures_fill_what_the_summary_cut(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "ss_a"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("loop: a note\npm_deg = 58.25\npm_n1_q1_deg = -3\nbad line = 1 2\n")
+    other = tmp_path / "spec" / "loop" / "ss_a_ncode_0"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text("pm_deg = 99\n")
+    figures = crossings.run_log_figures(tmp_path, "loop", "ss_a")
+    assert figures == {"pm_deg": "58.25", "pm_n1_q1_deg": "-3"}
+    assert crossings.figure_value(figures, "pm_deg") == (58.25, None)
+
+
+def test_run_log_figures_of_a_missing_run_are_empty(tmp_path):
+    figures = crossings.run_log_figures(tmp_path, "loop", "ss_a")
+    assert figures == {}
+    assert crossings.figure_value(figures, "pm_deg") == (None, "no pm_deg")
+
