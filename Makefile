@@ -66,6 +66,7 @@ clean:
 REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' || echo '-modified')
 
 CROSSINGS_JOBS ?= 2
+CROSSINGS_ONLY ?=
 
 crossings: build layout
-	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS)
+	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_ONLY),--only $(CROSSINGS_ONLY))

@@ -158,6 +158,20 @@ def run_bench(root, corner, bench, logs):
     return figures, None
 
 
+def read_bench(root, corner, bench, logs):
+    """Read one bench at one crossing from the last run's logs; return (figures, reason)."""
+    path = logs / f"{corner}.{bench}.log"
+    if not path.exists():
+        return {}, "no log of an earlier run"
+    try:
+        figures = parse_summary(path.read_text(errors="replace"), bench, corner)
+    except CrossingError as error:
+        return {}, str(error)
+    for name, value in run_log_figures(root / "build" / "crossings" / corner / bench, bench, corner).items():
+        figures.setdefault(name, value)
+    return figures, None
+
+
 def cell(value, verdict, reason):
     if value is None:
         return f"failed ({reason or 'no figure'})"
@@ -208,7 +222,10 @@ def main():
     parser.add_argument("--revision", required=True)
     parser.add_argument("--out", default="crossings/results.md")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="*", choices=BENCHES,
+                        help="run these benches and read the others from the last run's logs")
     args = parser.parse_args()
+    fresh = set(BENCHES if args.only is None else args.only)
 
     root = Path.cwd()
     rows = load_rows(root)
@@ -219,10 +236,15 @@ def main():
     # run the longest benches first
     jobs = [(corner, bench) for bench in BENCHES for corner in corners]
     with ThreadPoolExecutor(args.jobs) as pool:
-        futures = {job: pool.submit(run_bench, root, *job, logs) for job in jobs}
+        futures = {job: pool.submit(run_bench if job[1] in fresh else read_bench, root, *job, logs)
+                   for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
 
     table = render(rows, corners, results, args.revision)
+    if args.only is not None:
+        kept = [bench for bench in BENCHES if bench not in fresh]
+        table += (f"\nOnly {', '.join(sorted(fresh)) or 'no bench'} ran for this table. "
+                  f"The figures of {', '.join(kept)} are read from the logs of the run before it.\n")
     (root / args.out).write_text(table)
     progress(f"wrote {args.out}")
     failed = sum(1 for _, reason in results.values() if reason)

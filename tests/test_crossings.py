@@ -136,3 +136,23 @@ def test_run_log_figures_of_a_missing_run_are_empty(tmp_path):
     assert figures == {}
     assert crossings.figure_value(figures, "pm_deg") == (None, "no pm_deg")
 
+
+def test_read_bench_takes_the_last_run(tmp_path):
+    logs = tmp_path / "build" / "crossings" / "logs"
+    logs.mkdir(parents=True)
+    (logs / "ss_a.loop.log").write_text("loop ss_a: pm_a_deg=61.5, fu=1 and 9 more\n")
+    folder = tmp_path / "build" / "crossings" / "ss_a" / "loop" / "spec" / "loop" / "ss_a"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("pm_deg = 58.25\n")
+    figures, reason = crossings.read_bench(tmp_path, "ss_a", "loop", logs)
+    assert reason is None
+    assert figures == {"pm_a_deg": "61.5", "pm_deg": "58.25"}
+
+
+def test_read_bench_without_a_last_run_fails(tmp_path):
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    figures, reason = crossings.read_bench(tmp_path, "ss_a", "loop", logs)
+    assert figures == {}
+    assert reason == "no log of an earlier run"
+
