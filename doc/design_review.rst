@@ -90,15 +90,15 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
    * - DR12
      - At ss, 1.62 V and 125 °C with low R and C, f0 is as high as at ff_hot while the transistors are slow, so the loop's excess phase raises Q with n. Low R and C at −40 °C give the highest f0.
      - High
-     - Not fixed yet. The planned fix cuts the largest lag (the n1 PMOS-half regulation loop) instead of offsetting it, and then centres the Miller lead of conveyor B at the worst crossing. Both temperature ends with low R and C are among the crossings.
-     - response at nine crossings (``make crossings``). The Q error reads 16.5 % at the crossing named here and misses the 10 % limit at six crossings, 27.2 % worst at ff, 1.62 V and 125 °C with low R and C, where the f0 ratio error is 4.6 %. ``signoff/crossings.toml`` holds the q, f0_ratio, attenuation and selftest rows at those six crossings, and they are open.
+     - The lags were cut instead of offset. The follower's input stage runs at 1.5 times its current, a low-VT device in triode in series with each Miller capacitor moves the output stage's right-half-plane zero out of the band, and the Z mirror units stay in saturation at every corner (standard-VT PMOS units, a two-stage drive of the NMOS gate line). The lead branch at X of conveyor B has a 400 k series resistor. Both temperature ends with low R and C are among the crossings.
+     - response at the nine crossings (``make crossings``, ``crossings/results.md``) with conveyor B extracted: the Q error reads 6.47 % at the crossing named here and 1.37 % to 6.47 % at all nine, and the f0 ratio error 1.72 % at worst. ``signoff/crossings.toml`` runs the response, selftest, loop and wake benches at all nine in every CI run.
    * - DR13
      - The test pair holds the self-test amplitude only while part of the n3 = 1 damping survives the loop's excess phase. At the crossing of DR12 none is left, BP grows until it clips, and the code reads far below the AC f0.
      - High
-     - Not fixed yet. It follows the cut in loop delay of DR12, which must leave at least half of the n3 = 1 damping at the worst crossing.
-     - selftest at the crossings (``make crossings``), with the BP peak of every period. The error reads 26.1 % at the crossing of DR12 and 37.6 % worst (ss, 1.62 V and −40 °C with low R and C) against the 5 % limit. The selftest row of ``signoff/crossings.toml`` is open.
+     - Fixed by the cut in loop delay of DR12, which leaves enough n3 = 1 damping for the test pair to hold the amplitude. At ss, 1.62 V and −40 °C with low R and C, BP settles at a 132 mV peak.
+     - selftest at the nine crossings (``make crossings``), with the BP peak of every period: 0.25 % to 1.77 % against the 5 % limit (0.31 % at the crossing of DR12), and 0.75 % to 1.26 % at the three corners (``signoff sim``, conveyor B extracted). The selftest row of ``signoff/crossings.toml`` runs at all nine crossings.
    * - DR14
      - The loop bench opened the n1 loops on a separate mirror and the n3 loops on a mirror fed from ideal sources at the typical copy current, never the n2 loops, and scored a loop whose gain never reached 1 as 180°.
      - High
      - Both conveyors bring the probe points of every mirror loop out as pins, tied in filter_core. The loop bench wires both conveyors as in the filter, each with its own resistor and its Z outputs held at VMID, and opens each of the eight loops in place at its own current, with the n3 mirror fed from the quarter mirror. A loop that never falls through unity gain between 10 Hz and 1 GHz prints its low-frequency gain and counts as 0°.
-     - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1. The worst at n = 8 is 62.6° at tt and 60.7° at ff_hot. At ss_cold the NMOS halves of the n1 and n2 mirrors read −0.7 dB, and at n = 1 one half of the n3 mirror stays below unity gain at every corner, so the stability rows are open (design notes). The bench has not run on an extracted conveyor_b, which is not drawn yet.
+     - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1, with conveyor B extracted. With the mirror units saturated every loop falls through unity gain. The worst at n = 8 reads 68.3° at tt, 76.7° at ss_cold and 65.3° at ff_hot (``signoff sim``), and 66.1° at worst over the nine crossings (``make crossings``).

@@ -20,7 +20,7 @@ module control (
     output logic        done
 );
 
-    localparam int HOLD_CYCLES = 8;
+    localparam int HOLD_CYCLES = 10;
     localparam logic [3:0] START_EDGE = 4'd4;
     localparam logic [3:0] STOP_EDGE = 4'd12;
 
@@ -46,7 +46,7 @@ module control (
     assign wake_rst_n = rst_n & en;
 
     // Time the hold release
-    // A run of ones through the shift register releases hold on the eighth
+    // A run of ones through the shift register releases hold on the tenth
     // clock edge after en rises. Its first two stages double as the
     // synchroniser for an en that is not launched from clk.
     always_ff @(posedge clk or negedge wake_rst_n) begin
