@@ -30,17 +30,17 @@ XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=
 * NMOS input pair, 3 uA tail
 XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Each side is two fingers, interdigitated ABBA in the layout.
-XN1A P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN1B P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2A P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2B P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1A P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XN1B P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XN2A P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XN2B P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
 
 * PMOS input pair, 3 uA tail
 XPT TP IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP1A N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1A N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
 
 * folded summing stage, top sources and cascodes
 XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
