@@ -17,60 +17,36 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-Every figure below except the Z gain row comes from the schematic (transistor netlists with junction areas and estimated wire loads), simulated in ngspice, and the Verilog-A model has not been simulated yet. Unless the table says otherwise, the figures come from `signoff run signoff/nepconveyorfilter.toml` on the schematic. Conveyor B is now drawn, and that configuration simulates its extracted netlist (capacitance only) in every bench of the filter. So far only the response bench has been run on its current layout, at tt: the f0 ratio error reads 0.86 %, the Q error 3.95 % and the attenuation at 10 f0 37.2 dB. The sleep and start-up figures come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` after the last change to the Z mirror's sleep clamps and to the start-up reading. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
+The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The Verilog-A model has not been simulated yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 1.27 % | 1.82 % | 1.33 % | response |
-| f0 ratio error, 20 mismatch samples at tt | ≤ 3 % | 4.38 % worst, 1 sample outside | | | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 4.95 % | 4.33 % | 9.97 % | response |
-| Q error, 20 mismatch samples at tt | ≤ 10 % | 12.9 % worst, 3 samples outside | | | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 37.3 dB | 37.7 dB | 38.9 dB | response |
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.7 kHz, 195.3 kHz | 20.4 kHz, 160.0 kHz | 30.0 kHz, 236.5 kHz | response |
-| Analog supply current, n = 8 | ≤ 120 uA | 92.9 uA | | | supply |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.1 us | 7.7 us | 5.0 us | wake |
-| Start-up (bias within 5 %, each X within 5 mV of Y) | ≤ 3 us | 4.4 us | 0.83 us | 4.2 us | wake |
-| Power-down analog supply current, VDDD 1.62 V and 1.98 V | ≤ 1 uA | | | 0.49 uA | sleep |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.10 % (code 321) | 1.26 % (code 395) | 2.14 % (code 265) | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 1.78 %, 1.78 % | | | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 62.6° | 0° (no unity crossing) | 60.7° | loop |
-| Phase margin, worst loop, n = 1, n3 = 8 and n3 = 1 | ≥ 60° | 0° (no unity crossing) | 0° (no unity crossing) | 0° (no unity crossing) | loop |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.078 dB | −0.038 dB | −0.147 dB | system |
-| Header drop at the class-AB peaks, 1 Vpp tone | | 7.7 mV | 6.8 mV | 9.1 mV | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.6 dBc | | | thd |
-| Loop Z gain g(n)/g(1) against n, conveyor B alone, extracted layout | ≤ 3 % | 0.47 % | 0.21 % | 0.85 % | zgain (`signoff run signoff/conveyor_b.toml`) |
+| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.85 % | 0.63 % | 0.19 % | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 1.76 % | 1.01 % | 2.24 % | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 36.9 dB | 36.7 dB | 37.1 dB | response |
+| f0 ratio error, worst of 20 mismatch samples | ≤ 3 % | 2.08 % | 2.25 % | 1.27 % | response |
+| Q error, worst of 20 mismatch samples | ≤ 10 % | 4.33 % | 4.34 % | 4.78 % | response |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 25.1 kHz, 202.2 kHz | 20.3 kHz, 163.7 kHz | 31.0 kHz, 248.2 kHz | response |
+| Analog supply current, n = 8 | ≤ 120 uA | 117.8 uA | | | supply |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.39 us | 8.17 us | 5.26 us | wake |
+| Start-up (bias within 5 %, each X within 5 mV of Y), n = 8 and n = 1 | ≤ 3 us | 0.90 us, 0.87 us | 0.89 us, 0.89 us | 0.88 us, 0.82 us | wake |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 0.76 % (code 319) | 1.00 % (code 395) | 0.74 % (code 256) | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 0.76 %, 0.76 % | 1.25 %, 1.25 % | 0.74 %, 0.34 % | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 67.3° | 76.7° | 63.6° | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.116 dB | −0.065 dB | −0.058 dB | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | thd |
 
-The sleep figures at tt and ss_cold are in the sign-off report of each CI run (`build/signoff/nepconveyorfilter/report.json`).
+The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
-The phase margins come from `signoff sim signoff/nepconveyorfilter.toml loop --corner CORNER` on this revision. The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. At n = 1 the n3 mirror's PMOS half reads so at tt and ff_hot (−3.0 dB and −8.8 dB) and its NMOS half at ss_cold (−13.3 dB). At ss_cold the NMOS halves of the n1 and n2 mirrors read so at every code (−0.7 dB).
+The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
 
-The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C), outside CI. `crossings/results.md` holds the table of the last run. `signoff/crossings.toml` holds the q, f0_ratio, attenuation and selftest rows at the six crossings where one of them missed, so CI runs them there.
-
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDDA | supply | Analog supply, 1.62 V to 1.98 V |
-| VSS | supply | Ground |
-| VDDD | supply | Logic supply, 1.62 V to 1.98 V |
-| IN | input | Filter input. Its DC level must stay within VMID ± 0.5 V, because OUT tracks it. During TEST, hold IN at VMID + 0.1 V ± 0.05 V |
-| OUT | output | Low-pass output, a capacitor node with no buffer. The ADC's sampling capacitor (1 pF) must be connected and tracking from EN, because it is part of C1 |
-| VMID | input | Mid-supply reference, VDDA/2 through at most 100 Ω |
-| IBIAS | input | 1 uA reference current into the pin, switched off with EN by the chip's reference. The IP clamps the pin to VSS in sleep |
-| CLK | input | 8 MHz clock, VDDD levels |
-| RST_N | input | Active-low reset of the logic |
-| EN | input | High to wake the filter. Low puts it to sleep at once |
-| TEST | input | High at wake to start the self-test |
-| N[2:0] | input | f0 code, n = N + 1 |
-| Q[2:0] | input | Damping code, n3 = Q + 1 (7 in normal use) |
-| CODE[11:0] | output | Self-test count, f_osc = 64 MHz / CODE. 4095 flags an overflow |
-| DONE | output | High when CODE is valid, until EN falls |
+The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `signoff/crossings.toml` runs the response, selftest, loop and wake rows at all nine crossings in every CI run. In the `signoff sim` runs of this revision at the crossings, the Q error reads 5.83 % at worst, the f0 ratio error 1.73 %, the self-test error 1.77 %, the worst phase margin 65.1° and the start-up 0.92 us.
 
 ## Operation
 
-EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID for 8 clock cycles (1 us), so the followers and bias are running when the filter is released. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
+EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID for 10 clock cycles (1.25 us), so the followers and bias are running when the filter is released. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
 
-For the self-test, hold TEST high at wake. The logic sets n3 to 1 and the conveyor adds a reversed, limited damping path, so the biquad oscillates near f0. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
+For the self-test, hold TEST high at wake. The logic sets n3 to 1 and turns on a weak-inversion differential pair on BP against VMID, whose current undamps the loop, so the biquad oscillates near f0 with its amplitude set by the pair. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
 
 ## Building and testing
 

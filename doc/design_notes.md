@@ -17,6 +17,7 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Gate line sink drew twice its current.** XNGB was first sized for a 0.5 uA VBN diode, which runs at 1 uA, and the IP drew 132 uA. It is W 2.5 um at L 2 um (3 uA).
 - **Follower offset at 125 °C.** The folded cascodes XPC1 and XPC2 at L 0.5 um have their drains at B1 (about 0.6 V) and GP (1.2 V to 1.6 V), so drain-induced barrier lowering set P1 and P2 16 mV apart at tt and 43 mV at ff_hot, and the top sources near the edge of saturation turned that into 4.8 mV of X to Y offset in follower B at ff_hot. The cascodes are W 16 um at L 1 um (0.25 mV to 1.93 mV at the three corners and nine crossings). At L 2 um the top sources went into triode, the rest current rose by 20 % to 65 %, and the follower slewed out of sleep too slowly (3.37 us of start-up at ss_cold).
 - **Right-half-plane zero of the follower output.** The Miller capacitors fed their gate lines directly, and follower B had 55.0° at ss_cold. A low-VT device in triode in series with each capacitor (XRZP and XRZN, about 12 kΩ and 8 kΩ at tt) moves the zero out of the loop's band and gives follower B 65.5° to 79.6° at the three corners and nine crossings. With twice that resistance the loop gain at ss_cold flattened near unity above the crossover, which moved from 5 MHz to 29 MHz.
+- **Random offset of the followers.** With mismatch, the X to Y offset had a sigma of about 5.7 mV in both followers at tt (wake bench, 10 samples), and the DC error of OUT against IN a sigma of 10.6 mV. In one ss_cold sample of the response bench (sample 6) that offset put the f0 ratio 7.0 % out at n = 8, while the other 19 stayed within 2.62 %. A sensitivity run at rest (four times the area of one group at a time, same seeds) named the input pairs, with the summing stage second once the pairs are large. The pairs are now four times their area at the same W/L (W 2 um L 1 um NMOS and W 4 um L 0.7 um PMOS fingers), which halves the offset and brings the worst of the 20 samples at ss_cold to 2.25 %. Pairs at 9 and 25 times the area left follower B at 62.1° and 58.7° at ff_hot, and long narrow pairs slowed the follower enough to push start-up past 3 us.
 - **Leakage of the off leg switches at ff_hot.** Switches at L 0.15 um leaked enough at 125 °C to give a 4.0 % ratio error. Every leg switch and dummy is at L 0.5 um (0.97 % at ff_hot).
 - **Q high at n = 8.** Follower and mirror lags gave +7.9 % at tt and +10.2 % at ff_hot. A Miller capacitance of 0.8 pF from X to each gate line of conveyor B leads in its Z currents and offsets the loop's lags (+9.2 % at ff_hot from the block biquad run). A larger capacitance brought Q closer to 0.707 but slowed the follower, so it was not taken.
 - **Sleep path through the PMOS buffer.** With VDDA_SW held at 0 V, the PMOS-half buffer conducted 258 uA from the clamped gate line into VDDA_SW. DP is now clamped low in sleep (2.3 nA at tt).
@@ -25,7 +26,7 @@ Each note gives a failure met while designing the first transistor cut, its caus
 - **Self-test frequency above the AC f0.** The oscillation runs at the loop's own f0 (198.0 kHz in an AC run with n3 = 1 at tt), while the n3 = 8 reading (195.3 kHz) is pulled down by the delay of the damping path. The difference is 1.8 % at tt and 2.5 % at ff_hot, over the 2 % budget line for this term. Faster damping-path poles or a lead at X_B would reduce it, and neither is built yet.
 - **Sleep current over the limit at ff_hot.** The first sign-off run read 2.06 uA at ff_hot. An operating-point run of the core in sleep showed 0.52 uA in each of the three Z mirrors, through the low-VT diode XPC0, which stood off the whole supply at VGS = 0 between INN (clamped to VDDA) and DP (clamped to VSS), and 0.2 uA in each follower through the low-VT class-AB device XFP between GP and GN. INN is now clamped to VSS with DP, and the PMOS legs stay off through GP. The whole IP then draws 0.49 uA at ff_hot.
 - **Q high at the crossings of the ranges.** With low R and C against slow or typical transistors, and with fast transistors at 1.62 V and 125 °C, f0 is high for the speed of the transistors, and the loop's excess phase raised Q with n. Revision f8b2468 read up to 27.2 % of Q error at those six crossings, and the self-test clipped at four of them because no n3 = 1 damping was left. The follower's input stage now runs at 1.5 times its current with 0.5 pF Miller capacitors, the PMOS-half buffer of each Z mirror runs at 2 uA, the lead branch at X of conveyor B has a 400 k series resistor, and the NMOS-half buffer sits in its own n-well on GN, so the diode drain tracks the units across corners. On revision 750bac5 with conveyor B extracted (`signoff sim` of the response bench with `--samples 0`, one run each), the Q error reads 2.8 % to 7.0 % at the six crossings and the f0 ratio error 1.41 % at worst. The self-test reads 0.016 % at ss, 1.62 V and −40 °C with low R and C, where BP settles at a 132 mV peak. At ff, 1.62 V and 125 °C with low R and C, Q still rises from 0.711 at n = 1 to 0.757 at n = 8, and one of 20 mismatch samples there reads 11.0 %, so the loop is still too slow for that crossing with mismatch.
-- **Follower B not settled at the hold release.** When the hold was released 0.9 us after EN, follower B was 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, and the start-up row read 4.4 us and 4.2 us. At tt the self-test tail units loaded the gate lines, and their gate area was cut to a quarter. At ff_hot most of the error was the follower's own offset at 125 °C (above), and start-up reads 0.69 us once the offset is fixed. About 4 mV of the remaining error at ff_hot is a kick that reaches both followers about 30 ns before the release, together with a 1.6 mV step on VDDA_SW.
+- **Follower B not settled at the hold release.** When the hold was released 0.9 us after EN, follower B was 7.3 mV (tt) and 11.5 mV (ff_hot) from its Y, against the 5 mV start-up condition, and the start-up row read 4.4 us and 4.2 us. At tt the self-test tail units loaded the gate lines, and their gate area was cut to a quarter. At ff_hot most of the error was the follower's own offset at 125 °C (above). Even then, BP still moves during the hold because the Z current of conveyor A (up to about 30 uA with IN 0.4 V from VMID) ramps up through the BP hold gate and the VMID source, and follower B lags it. With conveyor B extracted, follower B was 6.1 mV from BP at the release at tt (start-up 2.10 us) and 4.9 mV at ss_cold, and start-up read 3.08 us and 3.92 us at two crossings with 125 °C. The sequencer now holds OUT and BP for ten clock cycles (1.25 us) instead of eight. Follower B is then within 0.9 mV to 1.9 mV of BP at the release at the three corners, start-up reads 0.77 us to 0.92 us at the three corners and nine crossings, and settling reads 8.24 us at worst (ff, 1.98 V, 125 °C with high R and C) against 10 us (`signoff sim` of the wake bench, conveyor B extracted).
 
 ## Mismatch
 
@@ -94,4 +95,6 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Worst-of tracking started at 1.** `vector(4)` holds 0, 1, 2 and 3, so the worst Q error started at 1 % and hid smaller errors. The response bench now starts from `0*vector(4)`, and the known-answer tests in `tests/` catch it.
 - **Control-language traps.** In `let`, `>` is read as an output redirect (use `gt`), unit suffixes such as `5m` are not accepted, and `j()` is a function. A vector made in one plot is lost once `linearize` or a new analysis makes another, so the benches print it at once or keep it in a vector made before the first analysis.
 - **A loop below unity gain read as stable.** The first loop bench scored a loop whose gain never reached 1 as 180°, which hid the mirror halves above. Such a loop now counts as 0° in the worst, and the bench prints its low-frequency gain instead of a margin.
+- **Start-up crossing inside one time step.** At ss_cold follower B entered its 5 mV band within one 10 ns step of the point read before the release. The `find` at that point read it inside the band, while `when ... cross=last` found no crossing before it, so the run gave no start-up figure. The bench now steps back through the samples from the release to the last one outside the band and interpolates. A branch still outside its band when the run ends reads as the whole run, where it used to read the last time it left the band.
+- **Crossing table lost the loop figures.** `signoff sim` prints a long figure list on one summary line and cuts it with "and N more", so pm_deg never reached the table. `make crossings` now reads the figures that the summary cuts from the run's own log.
 - **Missing compiled logic.** Without `build/control.vvp`, ngspice only warns and runs with the logic dead. The Makefile builds it before every simulation target, and the benches fail when DONE or the hold release never comes.
