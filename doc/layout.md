@@ -44,54 +44,54 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-These figures come from one run of `signoff run signoff/conveyor_b.toml` (signoff 1.6c, verdict SIGNOFF PASS) and one of `make wiring`, both on this revision of the script and the schematic decks, with XNF in its own well.
+These figures come from the `signoff run signoff/conveyor_b.toml` of the CI run of revision dacfe1e (signoff 1.6c, verdict SIGNOFF PASS), and the net table from `make wiring` on the same layout.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 194 devices and 33 ports match |
-| Area (bounding box) | 40,214 um² |
-| Wiring capacitance | 2,267 fF |
-| Z gain ratio error, worst of n = 2 to 8 | 0.47 % (tt), 0.26 % (ss_cold), 0.48 % (ff_hot) |
+| LVS | 202 devices and 33 ports match |
+| Area (bounding box) | 37,346 um² |
+| Wiring capacitance | 2,217 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.21 % to 0.54 % over tt, ss_cold and ff_hot (0.54 % at ff_hot) |
 | Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
 `make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with an older script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all). Its figures were taken on the schematic decks of that time, before the quarter mirrors, the follower and the Z mirror buffers were resized.
 
 | Net | Older script (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
-| X | 145.4 | 45.6 | 15.1 |
-| gp | 112.3 | 41.3 | 8.9 |
-| gn | 108.8 | 40.2 | 10.6 |
-| cp | 93.5 | 33.8 | 6.3 |
-| cn | 122.2 | 37.2 | 5.3 |
-| inp3 | 80.4 | 29.2 | 5.0 |
-| inn3 | 102.6 | 40.7 | 6.1 |
-| zp2 | 80.4 | 65.5 | 16.2 |
-| zn2 | 81.7 | 58.6 | 6.9 |
-| xz2_gp | 89.3 | 49.1 | 12.3 |
-| xz2_gn | 82.6 | 56.5 | 29.8 |
-| xz3_gp | 89.0 | 47.1 | 13.0 |
-| xz3_gn | 82.4 | 52.2 | 29.9 |
-| DN2 | 56.1 | 9.5 | 5.3 |
-| DP2 | 75.8 | 13.8 | 2.8 |
-| DN3 | 58.6 | 10.1 | 6.7 |
-| DP3 | 102.3 | 18.2 | 7.0 |
-| ZBP | 109.7 | 51.8 | 8.2 |
-| ZOUT | 28.9 | 6.9 | 1.5 |
-| X to gp | 28.4 | 4.3 | |
-| X to gn | 45.9 | 7.1 | |
+| X | 145.4 | 42.1 | 15.4 |
+| gp | 112.3 | 38.3 | 7.3 |
+| gn | 108.8 | 31.1 | 9.3 |
+| cp | 93.5 | 42.4 | 11.0 |
+| cn | 122.2 | 42.0 | 5.9 |
+| inp3 | 80.4 | 28.4 | 5.4 |
+| inn3 | 102.6 | 41.1 | 6.3 |
+| zp2 | 80.4 | 65.3 | 18.2 |
+| zn2 | 81.7 | 58.3 | 7.9 |
+| xz2_gp | 89.3 | 32.7 | 9.7 |
+| xz2_gn | 82.6 | 42.8 | 19.4 |
+| xz3_gp | 89.0 | 34.3 | 9.3 |
+| xz3_gn | 82.4 | 42.3 | 19.5 |
+| DN2 | 56.1 | 11.9 | 6.6 |
+| DP2 | 75.8 | 19.1 | 7.6 |
+| DN3 | 58.6 | 12.4 | 8.5 |
+| DP3 | 102.3 | 23.9 | 11.3 |
+| ZBP | 109.7 | 52.1 | 8.9 |
+| ZOUT | 28.9 | 6.7 | 1.5 |
+| X to gp | 28.4 | 1.2 | |
+| X to gn | 45.9 | 0.2 | |
 
 The capacitance of X to VSS includes the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
 
-The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`) gave these figures with the layout of an earlier revision, before the quarter mirrors, the follower and the Z mirror buffers were resized and XNF got its own well. It has not been run on this revision, nor have the other benches of the filter.
+The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision dacfe1e) gave these figures with conveyor B extracted.
 
 | Figure | Extracted |
 |---|---|
-| f0 ratio error | 0.86 % |
-| Q error | 3.95 % |
-| Attenuation at 10 f0, n = 8 | 37.2 dB |
-| f0 at n = 8 | 198.8 kHz |
-| Q error, 20 mismatch samples | 11.4 % worst, 2 samples over 10 % |
+| f0 ratio error | 0.85 % |
+| Q error | 1.76 % |
+| Attenuation at 10 f0, n = 8 | 36.9 dB |
+| f0 at n = 8 | 202.2 kHz |
+| Q error, 20 mismatch samples | 4.33 % worst, none over 10 % |
 
 ## Differences from the schematic
 
