@@ -9,6 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from selftest_bench import figure_lines
+
 CONFIG = "crossings/crossings.toml"
 LIMIT_FILES = (
     "signoff/nepconveyorfilter.limits.toml",
@@ -22,7 +24,6 @@ ROWS = (
 BENCHES = ("selftest", "response", "loop", "wake", "sleep", "zgain")
 LONG_BENCHES = {"selftest": 45 * 60}
 TIMEOUT_S = 20 * 60
-LOG_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -76,21 +77,18 @@ def parse_summary(text, bench, corner):
     return figures
 
 
-def parse_log_figures(text):
-    """Return the "name = value" lines that a bench's own run printed."""
+def run_log_figures(folder, bench, corner):
+    """Return the figures printed in the run logs of BENCH at CORNER under FOLDER, as printed."""
     figures = {}
-    for line in text.splitlines():
-        match = LOG_FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
+    for path in sorted((Path(folder) / "spec" / bench / corner).glob("*.log")):
+        figures.update(figure_lines(path.read_text(errors="replace")))
     return figures
 
 
-def run_log_figures(folder, bench, corner):
-    """Return the figures printed in the run logs of BENCH at CORNER under FOLDER."""
-    figures = {}
-    for path in sorted((Path(folder) / "spec" / bench / corner).glob("*.log")):
-        figures.update(parse_log_figures(path.read_text(errors="replace")))
+def add_run_log_figures(figures, folder, bench, corner):
+    """Fill in the figures that the summary line cut off from the run logs."""
+    for name, value in run_log_figures(folder, bench, corner).items():
+        figures.setdefault(name, value)
     return figures
 
 
@@ -152,8 +150,7 @@ def run_bench(root, corner, bench, logs):
     if result.returncode:
         progress(f"{bench} at {corner} failed: exit {result.returncode}")
         return figures, f"exit {result.returncode}"
-    for name, value in run_log_figures(root / out, bench, corner).items():
-        figures.setdefault(name, value)
+    add_run_log_figures(figures, root / out, bench, corner)
     progress(f"{bench} at {corner} done")
     return figures, None
 
@@ -167,9 +164,7 @@ def read_bench(root, corner, bench, logs):
         figures = parse_summary(path.read_text(errors="replace"), bench, corner)
     except CrossingError as error:
         return {}, str(error)
-    for name, value in run_log_figures(root / "build" / "crossings" / corner / bench, bench, corner).items():
-        figures.setdefault(name, value)
-    return figures, None
+    return add_run_log_figures(figures, root / "build" / "crossings" / corner / bench, bench, corner), None
 
 
 def cell(value, verdict, reason):

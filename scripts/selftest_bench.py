@@ -84,16 +84,22 @@ def run(name, deck_text, folder, ngspice):
     return parse_figures(log, name)
 
 
-def parse_figures(log, name="ngspice"):
-    """Return every 'name = number' line of an ngspice log."""
-    figures = {}
+def figure_lines(log):
+    """Yield the name and the printed text of every 'name = value' line of a log."""
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{name}: figure {match.group(1)} is not a number: {match.group(2)}")
+            yield match.group(1), match.group(2)
+
+
+def parse_figures(log, name="ngspice"):
+    """Return every 'name = number' line of an ngspice log."""
+    figures = {}
+    for figure, text in figure_lines(log):
+        try:
+            figures[figure] = float(text)
+        except ValueError:
+            raise BenchError(f"{name}: figure {figure} is not a number: {text}")
     return figures
 
 
