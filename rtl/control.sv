@@ -20,7 +20,11 @@ module control (
     output logic        done
 );
 
+    // Hold lasts HOLD_CYCLES clock edges from the rise of en, of which the
+    // clear synchroniser takes the first CLEAR_STAGES.
     localparam int HOLD_CYCLES = 10;
+    localparam int CLEAR_STAGES = 2;
+    localparam int WAKE_STAGES = HOLD_CYCLES - CLEAR_STAGES;
     localparam logic [3:0] START_EDGE = 4'd4;
     localparam logic [3:0] STOP_EDGE = 4'd12;
 
@@ -28,41 +32,56 @@ module control (
     // and raises done, so a valid reading lies between 0 and 4094.
     localparam logic [11:0] CODE_MAX = 12'hFFF;
 
-    logic                   wake_rst_n;
-    logic [HOLD_CYCLES-1:0] wake_shift;
-    logic                   awake;
-    logic                   test_captured;
-    logic                   test_latched;
-    logic                   cmp_meta;
-    logic                   cmp_sync;
-    logic                   cmp_last;
-    logic                   cmp_rise;
-    logic [3:0]             edge_count;
-    logic                   count_start;
-    logic                   count_stop;
-    logic [11:0]            code_next;
+    logic                          clear_request_n;
+    logic [CLEAR_STAGES-1:0]       clear_sync;
+    logic                          wake_rst_n;
+    logic [WAKE_STAGES-1:0]        wake_shift;
+    logic                          awake;
+    logic                          test_captured;
+    logic                          test_latched;
+    logic                          cmp_meta;
+    logic                          cmp_sync;
+    logic                          cmp_last;
+    logic                          cmp_rise;
+    logic [3:0]                    edge_count;
+    logic                          count_start;
+    logic                          count_stop;
+    logic [11:0]                   code_next;
 
     // Clear all state in sleep and in reset
-    assign wake_rst_n = rst_n & en;
+    assign clear_request_n = rst_n & en;
+
+    // Release the clear on a clock edge
+    // The clear is asserted at once but leaves the synchroniser only on a clock
+    // edge, so every other register sees its release with a full clock period of
+    // recovery, however close to an edge en rises.
+    always_ff @(posedge clk or negedge clear_request_n) begin
+        if (!clear_request_n)
+            clear_sync <= '0;
+        else
+            clear_sync <= {clear_sync[CLEAR_STAGES-2:0], 1'b1};
+    end
+
+    assign wake_rst_n = clear_sync[CLEAR_STAGES-1];
 
     // Time the hold release
-    // A run of ones through the shift register releases hold on the tenth
-    // clock edge after en rises. Its first two stages double as the
-    // synchroniser for an en that is not launched from clk.
+    // The run of ones continues through the shift register, so hold releases on
+    // the tenth clock edge after en rises.
     always_ff @(posedge clk or negedge wake_rst_n) begin
         if (!wake_rst_n)
             wake_shift <= '0;
         else
-            wake_shift <= {wake_shift[HOLD_CYCLES-2:0], 1'b1};
+            wake_shift <= {wake_shift[WAKE_STAGES-2:0], 1'b1};
     end
 
-    assign awake  = wake_shift[HOLD_CYCLES-1];
+    assign awake  = wake_shift[WAKE_STAGES-1];
     assign pwr_en = en;
-    assign hold   = ~(awake & wake_rst_n);
+    assign hold   = ~(awake & clear_request_n);
 
     // Capture the test request at wake
-    // The request passes straight through until the first clock edge after
-    // en, so the analog side sees the test codes as soon as it is powered.
+    // The request passes straight through from the rise of en until the first
+    // clock edge after the clear's release, so the analog side sees the test
+    // codes as soon as it is powered.
     always_ff @(posedge clk or negedge wake_rst_n) begin
         if (!wake_rst_n) begin
             test_captured <= 1'b0;
@@ -75,7 +94,7 @@ module control (
 
     // Drive the analog codes
     always_comb begin
-        test_mode = wake_rst_n & (test_captured ? test_latched : test);
+        test_mode = clear_request_n & (test_captured ? test_latched : test);
         n_bits    = n;
         q_bits    = test_mode ? 3'd0 : q;
         cmp_en    = test_mode & pwr_en;
