@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build layout layout-plot wiring sim test unit signoff crossings clean
+.PHONY: all build layout layout-plot wiring sim logic logic-reset flow test unit signoff crossings clean
 
 all: build
 
@@ -44,6 +44,16 @@ sim: build layout
 	  echo "== $$bench (tt)"; \
 	  $(SIGNOFF) sim signoff/nepconveyorfilter.toml $$bench --corner tt || exit 1; \
 	done
+
+# control logic: testbench, reset test, and the stock flow on NUM_CORES cores (1 if unset)
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+logic-reset:
+	$(PYTHON) scripts/logic_reset.py
+
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 # project tests, then sign-off on every configuration
 test: build layout unit signoff

@@ -98,3 +98,7 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Start-up crossing inside one time step.** At ss_cold follower B entered its 5 mV band within one 10 ns step of the point read before the release. The `find` at that point read it inside the band, while `when ... cross=last` found no crossing before it, so the run gave no start-up figure. The bench now steps back through the samples from the release to the last one outside the band and interpolates. A branch still outside its band when the run ends reads as the whole run, where it used to read the last time it left the band.
 - **Crossing table lost the loop figures.** `signoff sim` prints a long figure list on one summary line and cuts it with "and N more", so pm_deg never reached the table. `make crossings` now reads the figures that the summary cuts from the run's own log.
 - **Missing compiled logic.** Without `build/control.vvp`, ngspice only warns and runs with the logic dead. The Makefile builds it before every simulation target, and the benches fail when DONE or the hold release never comes.
+- **Self-test lost at wake.** The clear of every register was rst_n & en, released asynchronously by EN. An EN that rises within the recovery window of a clock edge can release test_captured on that edge but not test_latched, which then holds 0, so the self-test is lost and DONE never rises. Neither Icarus nor d_cosim shows it, because an RTL simulation has no recovery window. The clear is now released through two flip-flops on CLK and the wake shift register is two stages shorter, so the hold is still released on the tenth edge. The logic testbench checks at 2499 phases of EN that the internal clear leaves reset only on a clock edge, and the flow times its recovery and removal.
+- **$isunknown on an array element.** In the reset test, Icarus returned 1 from `$isunknown` on a bit of an unpacked array element whatever its value, so every output read as unknown. The test now copies each bit and compares it with 0 and 1.
+- **Outputs read on the clock edge.** The testbench read done and the hold in the same time step as the clock edge, before the registers had updated, so the overflow edge came out one late. Every check now waits 1 ns after the edge, and counts edges from the rise of EN.
+- **Hold buffers from the clock uncertainty.** With 0.25 ns of clock uncertainty on hold as well as setup, the flow added 25 delay cells to the register paths. Jitter does not enter a hold check between registers on the same edge, so hold now has 0.05 ns. Two delay cells remain, on the clear's fanout for removal, and the worst hold slack is 0.149 ns at the fast corner.
