@@ -102,6 +102,6 @@ Synthesis merges test_captured into the first stage of the wake shift register, 
 | Model's 8 periods, in clk cycles | 2557.54 | 1289.91 | 841.01 | 645.85 | 512.88 | 434.07 | 363.37 | 324.92 |
 | Code | 2558 | 1289 | 841 | 646 | 513 | 434 | 364 | 325 |
 
-In the transistor runs of this revision at tt, with the logic through d_cosim, the system bench reads a passband gain of −0.116 dB and the wake bench a start-up of 0.90 us and a settling time of 6.39 us, with the hold released 1.148 us after en.
+In the transistor runs of this revision at tt, with the logic through d_cosim, the system bench reads a passband gain of −0.116 dB, the wake bench a start-up of 0.90 us and a settling time of 6.39 us, with the hold released 1.148 us after en, and the selftest bench a code of 319 at n = 8, 0.76 % from the AC f0. These runs used the schematic of every block except conveyor B, which is extracted from its layout.
 
 The routed netlist was also run once through the same testbench, outside the make targets, with the kit's functional cell models at zero delay and the clear probe moved to the register clear_sync[1]. It made 235 607 checks with no failure. No simulation with the cells' delays was run.
