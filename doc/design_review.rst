@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. A review of the built first cut, with one crossing of the ranges simulated, added DR12 to DR15. DR15 concerns the release of the logic's clear and is not in this table yet. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. A review of the built first cut, with one crossing of the ranges simulated, added DR12 to DR15. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - High
      - Both conveyors bring the probe points of every mirror loop out as pins, tied in filter_core. The loop bench wires both conveyors as in the filter, each with its own resistor and its Z outputs held at VMID, and opens each of the eight loops in place at its own current, with the n3 mirror fed from the quarter mirror. A loop that never falls through unity gain between 10 Hz and 1 GHz prints its low-frequency gain and counts as 0°.
      - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1, with conveyor B extracted. With the mirror units saturated every loop falls through unity gain. The worst at n = 8 reads 68.3° at tt, 76.7° at ss_cold and 65.3° at ff_hot (``signoff sim``), and 66.1° at worst over the nine crossings (``make crossings``).
+   * - DR15
+     - The clear of the logic was rst_n & en, released asynchronously by EN. An EN that rises within the recovery window of a CLK edge can release test_captured on that edge but not test_latched, which then holds 0, so the self-test is lost and DONE never rises. No zero-delay RTL run or d_cosim run shows it.
+     - High
+     - The clear is asserted at once and released through a two-flop synchroniser on CLK, which clears every other register. The wake shift register is two stages shorter, so the hold is still released on the tenth CLK edge after EN, and TEST still passes straight through until it is captured on the third edge.
+     - logic bench: EN rising at 2499 phases of CLK 50 ps apart, the internal clear checked to leave reset only on a CLK edge and every self-test captured (failures 0; 4367 failures against the old RTL). flow: recovery and removal of the clear at every register, worst removal slack 0.149 ns at the fast corner with a 5 % derate. system −0.116 dB, wake start-up 0.90 us and settling 6.39 us, selftest 0.76 % at tt (``signoff sim``, conveyor B extracted).

@@ -44,9 +44,9 @@ The block benches also run once at nine crossings of the supply, temperature, tr
 
 ## Operation
 
-EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID for 10 clock cycles (1.25 us), so the followers and bias are running when the filter is released. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
+EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID until the tenth CLK edge after EN rises (1.125 to 1.25 us), so the followers and bias are running when the filter is released. The logic's clear is asserted at once by EN low or RST_N low and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
 
-For the self-test, hold TEST high at wake. The logic sets n3 to 1 and turns on a weak-inversion differential pair on BP against VMID, whose current undamps the loop, so the biquad oscillates near f0 with its amplitude set by the pair. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
+For the self-test, hold TEST high at wake. It passes straight through to the analog side from EN's rise and is captured on the third CLK edge. The logic sets n3 to 1 and turns on a weak-inversion differential pair on BP against VMID, whose current undamps the loop, so the biquad oscillates near f0 with its amplitude set by the pair. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
 
 ## Building and testing
 
@@ -58,6 +58,8 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | `make layout` | Draws conveyor B in Magic from the schematic decks into `build/layout/conveyor_b.gds` |
 | `make layout-plot` | Redraws the picture of the layout in `doc/` with KLayout |
 | `make test` | Builds the logic and the layout, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
+| `make logic`, `make logic-reset` | Run the self-checking logic testbench and the reset test in Icarus |
+| `make flow` | Takes the logic through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (`NUM_CORES` cores) |
 | `make crossings` | Runs the response, loop, wake, sleep, selftest and zgain benches once at every crossing in `crossings/crossings.toml` and writes `crossings/results.md` |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -68,13 +70,14 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 |---|---|
 | circuits/ | One SPICE subcircuit a block, the top wiring (`filter_core.spice`, `nepconveyorfilter.spice`) and the logic's co-simulation view (`control_logic.spice`) |
 | rtl/ | The control logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | One ngspice deck a bench, with the shared bench sources in `benches/include/` |
+| flow/ | The OpenROAD flow settings, constraints and final checks of the logic |
+| benches/ | One ngspice deck a bench, with the shared bench sources in `benches/include/` and the logic's testbenches in `benches/logic/` |
 | scripts/ | Measurements run after a bench (`thd.py`) and the layout picture (`plot_layout.py`) |
 | layout/ | The Magic script that draws conveyor B |
 | signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
 | tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
 | crossings/ | The corners of the crossings run and its last results |
-| doc/ | The design review table, the design notes, the layout notes and the layout picture |
+| doc/ | The design review table, the design notes, the layout notes and picture, and the logic's guide (`logic.md`) |
 
 ## References
 
