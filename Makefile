@@ -80,3 +80,7 @@ CROSSINGS_ONLY ?=
 
 crossings: build layout
 	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_ONLY),--only $(CROSSINGS_ONLY))
+
+# sign-off of the rows at the crossings, outside CI
+crossings-signoff: build layout
+	$(SIGNOFF) run crossings/signoff.toml

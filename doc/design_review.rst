@@ -91,12 +91,12 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - At ss, 1.62 V and 125 °C with low R and C, f0 is as high as at ff_hot while the transistors are slow, so the loop's excess phase raises Q with n. Low R and C at −40 °C give the highest f0.
      - High
      - The lags were cut instead of offset. The follower's input stage runs at 1.5 times its current, a low-VT device in triode in series with each Miller capacitor moves the output stage's right-half-plane zero out of the band, and the Z mirror units stay in saturation at every corner (standard-VT PMOS units, a two-stage drive of the NMOS gate line). The lead branch at X of conveyor B has a 400 k series resistor. Both temperature ends with low R and C are among the crossings.
-     - response at the nine crossings (``make crossings``, ``crossings/results.md``) with conveyor B extracted: the Q error reads 6.47 % at the crossing named here and 1.37 % to 6.47 % at all nine, and the f0 ratio error 1.72 % at worst. ``signoff/crossings.toml`` runs the response, selftest, loop and wake benches at all nine in every CI run.
+     - response at the nine crossings (``make crossings``, ``crossings/results.md``) with conveyor B extracted: the Q error reads 6.47 % at the crossing named here and 1.37 % to 6.47 % at all nine, and the f0 ratio error 1.72 % at worst. ``make crossings-signoff`` runs the response, selftest, loop and wake rows at all nine, outside CI.
    * - DR13
      - The test pair holds the self-test amplitude only while part of the n3 = 1 damping survives the loop's excess phase. At the crossing of DR12 none is left, BP grows until it clips, and the code reads far below the AC f0.
      - High
      - Fixed by the cut in loop delay of DR12, which leaves enough n3 = 1 damping for the test pair to hold the amplitude. At ss, 1.62 V and −40 °C with low R and C, BP settles at a 132 mV peak.
-     - selftest at the nine crossings (``make crossings``), with the BP peak of every period: 0.25 % to 1.77 % against the 5 % limit (0.31 % at the crossing of DR12), and 0.75 % to 1.26 % at the three corners (``signoff sim``, conveyor B extracted). The selftest row of ``signoff/crossings.toml`` runs at all nine crossings.
+     - selftest at the nine crossings (``make crossings``), with the BP peak of every period: 0.25 % to 1.77 % against the 5 % limit (0.31 % at the crossing of DR12), and 0.75 % to 1.26 % at the three corners (``signoff sim``, conveyor B extracted). The selftest row of ``crossings/signoff.toml`` (``make crossings-signoff``) runs at all nine crossings.
    * - DR14
      - The loop bench opened the n1 loops on a separate mirror and the n3 loops on a mirror fed from ideal sources at the typical copy current, never the n2 loops, and scored a loop whose gain never reached 1 as 180°.
      - High
