@@ -4,21 +4,26 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 MAGIC ?= magic
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd
 
-.PHONY: all build layout layout-plot wiring sim test unit signoff crossings clean
+.PHONY: all build layout layout-plot wiring sim test unit signoff crossings records clean
 
 all: build
 
-# logic for the transistor runs
-build: build/control.vvp
+# logic for the transistor runs and the conveyor model
+build: build/control.vvp build/conveyor.osdi
 
 build/control.vvp: rtl/control.sv rtl/control_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s control_cosim -o $@ rtl/control_cosim.sv rtl/control.sv
+
+build/conveyor.osdi: model/conveyor.va
+	mkdir -p build
+	$(OPENVAF) model/conveyor.va -o $@
 
 # drawn conveyor B, sized from the schematic decks
 layout: build/layout/conveyor_b.gds
@@ -70,3 +75,11 @@ CROSSINGS_ONLY ?=
 
 crossings: build layout
 	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_ONLY),--only $(CROSSINGS_ONLY))
+
+# model records at one corner, outside CI
+CORNER ?= tt
+RECORDS_JOBS ?= 3
+
+records: build layout
+	$(SIGNOFF) sim signoff/nepconveyorfilter.toml model --corner $(CORNER) --out build/records/$(CORNER)
+	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) --jobs $(RECORDS_JOBS)

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Fit of the conveyor model to the block bench sweeps."""
+
+import math
+import os
+
+import numpy as np
+
+# Grid of the class-AB rest current, amperes
+REST_GRID = np.geomspace(0.3e-6, 30e-6, 61)
+
+# Follower transfer fitted over Y at half supply +/- this span, volts
+TRANSFER_SPAN = 0.5
+
+# X resistance taken over X currents up to this size, amperes
+RX_SPAN = 5.5e-6
+
+# Grids of the test pair's slope voltage and offset, volts
+SLOPE_GRID = np.linspace(0.02, 0.30, 141)
+OFFSET_GRID = np.linspace(-0.04, 0.04, 81)
+
+
+class FitError(Exception):
+    pass
+
+
+def read_sweep(path):
+    """Return the columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FitError(f"no sweep file {path}")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise FitError(f"{path} holds no data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise FitError(f"{path} line {number} has {len(fields)} columns, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise FitError(f"{path} line {number} is not numeric")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path} holds non-finite values")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(sweep, name, path="sweep"):
+    if name not in sweep:
+        raise FitError(f"{path} has no column {name}")
+    return sweep[name]
+
+
+def split_halves(current, rest):
+    """Return the sourcing and sinking halves of a class-AB output current."""
+    middle = np.sqrt(0.25 * current * current + rest * rest)
+    return middle + 0.5 * current, middle - 0.5 * current
+
+
+def fit_halves(ix, iz, gain, rest=None):
+    """Fit Z = gain ((1 + ep) source - (1 + en) sink + k ix^3) + offset.
+
+    gain is the nominal signed gain of the output (for example -n/4). Returns a
+    dict with ep, en, k, offset, rest and the rms residual. Without rest the
+    class-AB rest current is searched on its grid.
+    """
+    ix = np.asarray(ix, dtype=float)
+    iz = np.asarray(iz, dtype=float)
+    if ix.size < 5 or ix.size != iz.size:
+        raise FitError("a Z sweep needs five or more points of X and Z current")
+    if gain == 0:
+        raise FitError("the nominal Z gain is zero")
+    if np.ptp(ix) <= 0:
+        raise FitError("the X current does not move in the sweep")
+    target = iz / gain
+    best = None
+    for candidate in (REST_GRID if rest is None else [rest]):
+        source, sink = split_halves(ix, candidate)
+        basis = np.column_stack([source, -sink, ix ** 3, np.ones_like(ix) / gain])
+        scale = np.abs(basis).max(axis=0)
+        scale[scale == 0] = 1.0
+        solution, _, _, _ = np.linalg.lstsq(basis / scale, target, rcond=None)
+        solution = solution / scale
+        residual = float(np.sqrt(np.mean((basis @ solution - target) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, candidate, solution)
+    residual, candidate, (source_gain, sink_gain, cubic, offset) = best
+    if rest is None and candidate in (REST_GRID[0], REST_GRID[-1]):
+        raise FitError(f"class-AB rest current {candidate:.3g} A is at the end of its grid")
+    if source_gain <= 0 or sink_gain <= 0:
+        raise FitError(f"Z gain of a half has the wrong sign (source {source_gain:.3g}, sink {sink_gain:.3g})")
+    return {"ep": source_gain - 1.0, "en": sink_gain - 1.0, "k": cubic, "offset": offset,
+            "rest": candidate, "residual": residual * abs(gain)}
+
+
+def fit_rx(ix, vx):
+    """Return the X resistance from X voltage against X current near zero."""
+    ix = np.asarray(ix, dtype=float)
+    vx = np.asarray(vx, dtype=float)
+    near = np.abs(ix) <= RX_SPAN
+    if near.sum() < 2 or np.ptp(ix[near]) <= 0:
+        raise FitError("too few points near zero X current for the X resistance")
+    slope = np.polyfit(ix[near], vx[near], 1)[0]
+    rx = -slope
+    if not rx > 0:
+        raise FitError(f"X resistance {rx:.3g} Ohm is not positive")
+    return float(rx)
+
+
+def fit_transfer(vy, vx, ix, rx, centre):
+    """Fit the follower's open-circuit transfer about centre, and its swing limits."""
+    vy = np.asarray(vy, dtype=float)
+    source = np.asarray(vx, dtype=float) + rx * np.asarray(ix, dtype=float)
+    u = vy - centre
+    inside = np.abs(u) <= TRANSFER_SPAN + 1e-9
+    if inside.sum() < 6:
+        raise FitError("too few points of the Y sweep inside the transfer span")
+    a3, a2, a1, a0 = np.polyfit(u[inside], source[inside] - centre, 3)
+    if not 0.5 < a1 < 1.5:
+        raise FitError(f"follower gain {a1:.3g} is far from 1")
+    return {"vos": float(a0), "a1": float(a1), "a2": float(a2), "a3": float(a3),
+            "vlo": float(source.min()), "vhi": float(source.max())}
+
+
+def phase_of(real, imag, sign=1.0):
+    """Return the phase in radians of a response against its nominal sign."""
+    if not (math.isfinite(real) and math.isfinite(imag)) or (real == 0 and imag == 0):
+        raise FitError("an AC response is zero or not finite")
+    return math.atan2(imag * sign, real * sign)
+
+
+def in_phase_error(real, imag, gain):
+    """Return the relative error of the in-phase part of a response against its nominal gain."""
+    if gain == 0 or not (math.isfinite(real) and math.isfinite(imag)):
+        raise FitError("an AC response or its nominal gain is not usable")
+    error = real / gain - 1.0
+    if abs(error) > 0.9:
+        raise FitError(f"in-phase gain is {error * 100:.0f} % off its nominal value")
+    return error
+
+
+def lead_time(real, imag, sign, frequency):
+    """Return the lead (positive) or lag (negative) time of a path at frequency."""
+    angle = phase_of(real, imag, sign)
+    if abs(angle) > math.radians(30):
+        raise FitError(f"phase {math.degrees(angle):.1f} deg is outside a first-order lead or lag")
+    return math.tan(angle) / (2 * math.pi * frequency)
+
+
+def pole_time(real, imag, frequency):
+    """Return the time constant of a single pole from its phase at frequency."""
+    angle = phase_of(real, imag)
+    if angle > 0:
+        raise FitError(f"follower phase {math.degrees(angle):.2f} deg leads")
+    return math.tan(-angle) / (2 * math.pi * frequency)
+
+
+def output_impedance(load, real, imag):
+    """Return the X output impedance from the X voltage with the far end of its load driven."""
+    vx = complex(real, imag)
+    if not (load > 0 and math.isfinite(real) and math.isfinite(imag)) or abs(1 - vx) < 1e-6:
+        raise FitError("the X voltage of the load-driven run is not usable")
+    return load * vx / (1 - vx)
+
+
+def copied_capacitance(y_driven, load_driven, load, frequency):
+    """Return the capacitance on X whose current a Z path copies with the X current.
+
+    y_driven and load_driven are Z over the load current as complex numbers, with Y and
+    with the far end of the load driven. Only the first sees the voltage of X move.
+    """
+    if load_driven == 0 or not load > 0:
+        raise FitError("the load-driven Z response is zero")
+    ratio = y_driven / load_driven
+    return ratio.imag / (2 * math.pi * frequency * load)
+
+
+def fit_test_pair(dv, current):
+    """Fit current = tail tanh((dv - offset) / slope) + rest to the test pair."""
+    dv = np.asarray(dv, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if dv.size < 6 or dv.size != current.size:
+        raise FitError("the test pair sweep needs six or more points")
+    best = None
+    for slope in SLOPE_GRID:
+        for offset in OFFSET_GRID:
+            shape = np.tanh((dv - offset) / slope)
+            basis = np.column_stack([shape, np.ones_like(dv)])
+            solution, _, _, _ = np.linalg.lstsq(basis, current, rcond=None)
+            residual = float(np.sqrt(np.mean((basis @ solution - current) ** 2)))
+            if best is None or residual < best[0]:
+                best = (residual, slope, offset, solution)
+    residual, slope, offset, (tail, rest) = best
+    if not tail > 0:
+        raise FitError(f"test pair current {tail:.3g} A does not undamp the loop")
+    return {"tail": float(tail), "slope": float(slope), "offset": float(offset),
+            "rest": float(rest), "residual": residual}
+
+
+def model_card(name, parameters):
+    """Return an ngspice .model card of the conveyor module."""
+    lines = [f".model {name} conveyor"]
+    for key, value in parameters.items():
+        if not math.isfinite(value):
+            raise FitError(f"parameter {key} of {name} is not finite")
+        lines.append(f"+ {key}={value:.9g}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,70 @@
+# Conveyor model
+
+The Verilog-A model in `model/conveyor.va` describes one variable-gain CCII with the equations below. It is compiled by `make build` with OpenVAF into `build/conveyor.osdi`. `model/conveyors.spice` wraps it in two subcircuits, `conveyor_a` and `conveyor_b`, with the pin order of the transistor conveyors, so that `circuits/filter_core.spice` runs on the model when you include `model/conveyors.spice` in place of `circuits/conveyor_a.spice` and leave the transistor `conveyor_b` out of the cells. The passives, bias, power-down, level shifters and comparator of the model filter are then exactly those of the transistor filter. The wrappers expect two model cards, `conveyor_a_fit` and `conveyor_b_fit`, which the model bench writes at each corner.
+
+## Equations
+
+The follower drives an internal node from Y, about the half supply vc = (V(vdd) + V(vss))/2:
+
+    v1 = vc + vos + a1 u + a2 u^2 + a3 u^3,   u = V(y) - vc
+    v2 = v1 clipped softly to [vlo, vhi] (corner width vsoft)
+    v3 = v2 / (1 + s tauf)
+    V(x) = v3 - (rx + s lx) Ix
+
+Ix is the current that X sources into its load. The inductance lx stands for the output impedance that rises as the follower's loop gain falls.
+
+Each Z path copies Ix, together with the current of a capacitance on X that stands for the follower's Miller compensation, through a first-order lead or lag:
+
+    Ic = (Ix (1 + s max(t, 0)) + s c V(x)) / (1 + s max(-t, 0))
+
+The class-AB output splits Ic into a sourcing (PMOS) and a sinking (NMOS) half with the rest current iq:
+
+    Isrc = sqrt(Ic^2/4 + iq^2) + Ic/2,   Isnk = sqrt(Ic^2/4 + iq^2) - Ic/2
+
+and each Z output sources
+
+    Iz = zsign n / zdiv ((1 + ep) Isrc - (1 + en) Isnk + k Ic^3)
+
+with ep and en the gain errors of the two halves and k the compression at large currents. A gain error that differs between the halves gives an even-order term, because Isrc and Isnk are not odd in Ic.
+
+| Output | Used by | Gain | Per-code parameters |
+|---|---|---|---|
+| z | conveyor A (Z_A-) | -n/4 | ezp, ezn, kz, tz, cz |
+| z | conveyor B (Z_B+, into OUT) | +n/16 | ezp, ezn, kz, tz, cz |
+| zd | conveyor B (damping, into BP), n3 > 1 | -n n3/16 | edp, edn, kd, td, cd |
+| zd | conveyor B (damping, into BP), n3 = 1 | -n/16 | eup, eun, ku, tu, cu |
+
+Every per-code parameter has eight values, with suffix 0 to 7 for n = 1 to 8. Each Z output also has an output resistance rz (1 GΩ) to vc, which holds the integrator nodes in the operating point.
+
+In test mode conveyor B adds the weak-inversion pair, which sources into BP above VMID:
+
+    Itest = it(n) tanh((V(y) - V(vmid) - vtos) / vtslope)
+
+The code and test pins are read with a smooth threshold (tanh over vbit = 50 mV) at half of V(vdd, vss). At the logic levels the weight of each code is exactly 0 or 1, so the model takes the fitted figures of that code. The model has no time-domain events, so OpenVAF compiles it as it is.
+
+## Fit
+
+The model bench (`signoff sim signoff/nepconveyorfilter.toml model --corner CORNER`) runs each conveyor alone through the corner header and netlist of the run, with the kit's R2 (conveyor A) or R1 (conveyor B) on X and the Z outputs held at VMID (`benches/model/conveyor_a.sp`, `benches/model/conveyor_b.sp`). Conveyor B is its extracted layout. `scripts/model_bench.py` fits the parameters with `scripts/conveyor_fit.py`.
+
+| Parameters | Run | Fit |
+|---|---|---|
+| rx | X current swept from -20 uA to +20 uA at n = 8 | slope of V(x) for currents up to 5 uA |
+| vos, a1, a2, a3, vlo, vhi | Y swept over the supply, X on its load | cubic over vc ± 0.5 V of V(x) + rx Ix, limits from the extremes |
+| lx, tauf | AC at 200 kHz, far end of the load driven, then Y driven | output impedance from V(x), pole from V(x)/V(y) with that impedance taken out |
+| iq, split and k of each half | X current swept at each N code | least squares of Iz for each rest current on a grid; iq comes from conveyor A at n = 8 and is used for every output of both conveyors |
+| mean gain error of each code | AC at f0(n) = n × 25 kHz, far end of the load driven | in-phase part of Iz over the load current |
+| t of each code | same run | phase of Iz over the load current |
+| c of each code | AC at f0(n), Y driven | the extra phase over the load-driven run, divided by the load |
+| it, vtslope, vtos | Y swept by ± 0.15 V in test mode at each code | tanh fit of Iz of zd with the n3 = 1 damping taken out |
+
+The mean gain error comes from the AC run because the 5 uA steps of the sweep cannot resolve the class-AB crossover, and read the small-signal gain up to 1 % low. The Miller copy c must be kept apart from the lag t, because in the filter the current of conveyor A is mostly set by IN, while its X voltage follows OUT. A single lead fitted with Y driven put f0(8) of the model 3.6 % above the transistor filter at tt.
+
+The bench then runs `benches/response.sp` on the transistor filter and on the model filter, and prints every fitted parameter as `a_NAME` and `b_NAME`, the f0 of both filters at each n, the model's Q, its f0(n)/f0(1) error (`model_ratio_error_pct`) and its Q error (`model_q_error_pct`), and `f0_error_pct`, the worst of |f0_model/f0_transistor - 1| over n = 1 to 8. The bench fails when a simulation or a fit fails (for example a half with a negative gain, a rest current at the end of its grid, or a follower whose phase leads).
+
+## Records
+
+`make records` runs the model bench at tt into `build/records/tt` and then `scripts/model_records.py`, which reads the model cards and figures of that run and writes `records/thd.md` (THD of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records are not part of CI.
+
+## Limits of the model
+
+The model does not carry the change of the Z gain and of the Z rest current with the voltage at Y and X, which the zgain bench reads as up to 3.6 % of gain over VMID ± 0.5 V. This is the main even-order term of the transistor filter, so the THD of the model filter is lower than that of the transistors (see `records/thd.md`). The model also leaves out the input capacitance of Y, the mismatch of the devices and the supply current.
