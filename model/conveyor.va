@@ -53,6 +53,11 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
     parameter real cz0 = 0.0, cz1 = 0.0, cz2 = 0.0, cz3 = 0.0;
     parameter real cz4 = 0.0, cz5 = 0.0, cz6 = 0.0, cz7 = 0.0;
 
+    // Z current against the Y voltage at zero X current, per unit of nominal gain, amperes
+    // per volt to the first, second and third power
+    parameter real zy1 = 0.0, zy2 = 0.0, zy3 = 0.0;
+    parameter real dy1 = 0.0, dy2 = 0.0, dy3 = 0.0;
+
     // Damping output, gain dsign n n3 / ddiv, off with dsign = 0
     parameter real dsign = 0.0;
     parameter real ddiv = 16.0 from (0:inf);
@@ -177,12 +182,14 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         I(nd) <+ V(nd) - V(ni);
         I(nd) <+ ddt(lagd * V(nd) - leadd * V(ni) - `ISCALE * cd * V(x));
 
-        // Split the X current into the sourcing and sinking halves
+        // Split the X current into the sourcing and sinking halves. The rest currents of the
+        // halves cancel at Z, so a gain error that differs between them bends Z without an offset.
         ixz = V(nz) / `ISCALE;
         s = sqrt(0.25 * ixz * ixz + iq * iq);
         isource = s + 0.5 * ixz;
         isink = s - 0.5 * ixz;
-        I(z) <+ -zsign * n / zdiv * ((1.0 + ezp) * isource - (1.0 + ezn) * isink + kz * ixz * ixz * ixz);
+        I(z) <+ -zsign * n / zdiv * ((1.0 + ezp) * (isource - iq) - (1.0 + ezn) * (isink - iq) + kz * ixz * ixz * ixz);
+        I(z) <+ -zsign * n / zdiv * (zy1 * u + zy2 * u * u + zy3 * u * u * u);
         I(z) <+ (V(z) - vc) / rz;
 
         // Damping output from the same halves
@@ -191,7 +198,8 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         isource = s + 0.5 * ixd;
         isink = s - 0.5 * ixd;
         gd = dsign * n * n3 / ddiv;
-        I(zd) <+ -gd * ((1.0 + edp) * isource - (1.0 + edn) * isink + kd * ixd * ixd * ixd);
+        I(zd) <+ -gd * ((1.0 + edp) * (isource - iq) - (1.0 + edn) * (isink - iq) + kd * ixd * ixd * ixd);
+        I(zd) <+ -gd * (dy1 * u + dy2 * u * u + dy3 * u * u * u);
         I(zd) <+ (V(zd) - vc) / rz;
 
         // Test pair, sourcing into the damping output above VMID

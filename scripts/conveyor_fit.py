@@ -6,8 +6,9 @@ import os
 
 import numpy as np
 
-# Grid of the class-AB rest current, amperes
-REST_GRID = np.geomspace(0.3e-6, 30e-6, 61)
+# Grid of the class-AB rest current, amperes. The top of the grid stands for halves that
+# bend the Z current as a plain parabola over the sweep.
+REST_GRID = np.geomspace(0.3e-6, 100e-6, 76)
 
 # Follower transfer fitted over Y at half supply +/- this span, volts
 TRANSFER_SPAN = 0.5
@@ -87,8 +88,6 @@ def fit_halves(ix, iz, gain, rest=None):
         if best is None or residual < best[0]:
             best = (residual, candidate, solution)
     residual, candidate, (source_gain, sink_gain, cubic, offset) = best
-    if rest is None and candidate in (REST_GRID[0], REST_GRID[-1]):
-        raise FitError(f"class-AB rest current {candidate:.3g} A is at the end of its grid")
     if source_gain <= 0 or sink_gain <= 0:
         raise FitError(f"Z gain of a half has the wrong sign (source {source_gain:.3g}, sink {sink_gain:.3g})")
     return {"ep": source_gain - 1.0, "en": sink_gain - 1.0, "k": cubic, "offset": offset,
@@ -197,6 +196,25 @@ def fit_test_pair(dv, current):
         raise FitError(f"test pair current {tail:.3g} A does not undamp the loop")
     return {"tail": float(tail), "slope": float(slope), "offset": float(offset),
             "rest": float(rest), "residual": residual}
+
+
+def fit_y_current(vy, iz, ix, gain, centre):
+    """Fit the Z current against Y at zero X current, per unit of the nominal gain.
+
+    Returns the first, second and third order coefficients about centre, in amperes per
+    volt to that power. The Z current of the small X current is taken out with gain.
+    """
+    vy = np.asarray(vy, dtype=float)
+    if vy.size < 5 or gain == 0:
+        raise FitError("the Y sweep of the Z current needs five or more points and a gain")
+    u = vy - centre
+    current = (np.asarray(iz, dtype=float) - gain * np.asarray(ix, dtype=float)) / gain
+    middle = int(np.argmin(np.abs(u)))
+    if abs(u[middle]) > 1e-6:
+        raise FitError("the Y sweep of the Z current has no point at the centre")
+    basis = np.column_stack([u, u ** 2, u ** 3])
+    solution, _, _, _ = np.linalg.lstsq(basis, current - current[middle], rcond=None)
+    return tuple(float(value) for value in solution)
 
 
 def model_card(name, parameters):

@@ -99,6 +99,16 @@ def path_figures(figures, y_name, load_name, n, gain, load):
     return error, lead, capacitance
 
 
+def y_current(figures, letter, name, nominal, error):
+    """Fit the Z current of one output against Y at n = 8, per unit of its nominal gain."""
+    points = range(11)
+    vy = [figure(figures, f"{letter}_y_vy_k{k}") for k in points]
+    iz = [figure(figures, f"{letter}_y_{name}_k{k}") for k in points]
+    ix = [figure(figures, f"{letter}_y_ix_k{k}") for k in points]
+    coefficients = fit.fit_y_current(vy, iz, ix, nominal * (1 + error), 0.5 * figures["vdd"])
+    return tuple(value * (1 + error) for value in coefficients)
+
+
 def paths(figures, y_name, load_name, gain_of, load):
     return {n: path_figures(figures, y_name, load_name, n, gain_of(n), load) for n in CODES}
 
@@ -112,6 +122,7 @@ def fit_conveyor_a(folder, figures):
     rest = main[8]["rest"]
     main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, rest, {n: main_ac[n][0] for n in CODES})
     parameters.update(iq=rest, zsign=-1.0, zdiv=4.0, dsign=0.0)
+    parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "a", "iz", -2.0, main_ac[8][0])))
     for n in CODES:
         k = n - 1
         parameters[f"ezp{k}"] = main[n]["ep"]
@@ -134,6 +145,8 @@ def fit_conveyor_b(folder, figures, rest):
                                  {n: damping_ac[n][0] for n in CODES})
     test = fit_halves_by_code(folder, "b_tix", "i(vzb)", gains["test"], rest, {n: test_ac[n][0] for n in CODES})
     parameters.update(iq=rest, zsign=1.0, zdiv=16.0, dsign=-1.0, ddiv=16.0)
+    parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "b", "iz", 0.5, main_ac[8][0])))
+    parameters.update(zip(("dy1", "dy2", "dy3"), y_current(figures, "b", "id", -4.0, damping_ac[8][0])))
     slopes, offsets = [], []
     for n in CODES:
         k = n - 1
@@ -151,7 +164,8 @@ def fit_conveyor_b(folder, figures, rest):
         ix = fit.column(sweep, "i(vl)", path)
         source, sink = fit.split_halves(ix, rest)
         halves = test[n]
-        damping_current = -n / 16 * ((1 + halves["ep"]) * source - (1 + halves["en"]) * sink + halves["k"] * ix ** 3)
+        damping_current = -n / 16 * ((1 + halves["ep"]) * (source - rest) - (1 + halves["en"]) * (sink - rest)
+                                     + halves["k"] * ix ** 3)
         pair = fit.fit_test_pair(vy - 0.5 * figures["vdd"], fit.column(sweep, "i(vzb)", path) - damping_current)
         parameters[f"it{k}"] = pair["tail"]
         slopes.append(pair["slope"])

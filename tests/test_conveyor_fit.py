@@ -176,6 +176,24 @@ def test_pair_that_damps_fails():
         fit.fit_test_pair(dv, -0.9e-6 * np.tanh(dv / 0.07))
 
 
+# Z current against Y
+def test_y_current_known_answer():
+    vy = np.arange(0.4, 1.4001, 0.1)
+    u = vy - 0.9
+    ix = 30e-9 + 10e-9 * u
+    iz = -2.0 * (ix + 40e-9 - 0.1e-6 * u - 0.2e-6 * u ** 2 + 0.05e-6 * u ** 3)
+    first, second, third = fit.fit_y_current(vy, iz, ix, -2.0, 0.9)
+    assert first == pytest.approx(-0.1e-6, rel=1e-6)
+    assert second == pytest.approx(-0.2e-6, rel=1e-6)
+    assert third == pytest.approx(0.05e-6, rel=1e-6)
+
+
+def test_y_current_without_a_centre_point_fails():
+    vy = np.arange(0.45, 1.4001, 0.1)
+    with pytest.raises(fit.FitError, match="no point at the centre"):
+        fit.fit_y_current(vy, np.zeros_like(vy), np.zeros_like(vy), -2.0, 0.9)
+
+
 # Model card
 def test_model_card_rejects_nan():
     assert "+ rx=11.5" in fit.model_card("conveyor_a_fit", {"rx": 11.5})

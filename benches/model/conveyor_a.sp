@@ -50,6 +50,10 @@ let zim = 0
 let xre = 0
 let xim = 0
 let rre = 0
+let j = 0
+let vyj = 0
+let izj = 0
+let ixj = 0
 op
 let vs = v(vdd)
 
@@ -106,5 +110,20 @@ end
 * follower transfer at n = 8 with R2 as its load
 dc VY 0 $&vs 0.05
 wrdata a_vy v(x) i(vl)
+
+* Z current against Y at n = 8, the far end of R2 moved with Y to hold the X current near zero
+let j = 0
+while j < 11
+  let vyj = 0.5*vs - 0.5 + 0.1*j
+  alter VY dc = $&vyj
+  alter VM dc = $&vyj
+  op
+  let izj = i(vz)
+  let ixj = i(vl)
+  echo "a_y_vy_k$&j = $&vyj"
+  echo "a_y_iz_k$&j = $&izj"
+  echo "a_y_ix_k$&j = $&ixj"
+  let j = j + 1
+end
 .endc
 .end

@@ -62,6 +62,11 @@ let dim = 0
 let xre = 0
 let xim = 0
 let rre = 0
+let j = 0
+let vyj = 0
+let izj = 0
+let idj = 0
+let ixj = 0
 let mode = 0
 op
 let vs = v(vdd)
@@ -170,5 +175,22 @@ alter VQB1 dc = 0
 alter VQB2 dc = 0
 dc VY 0 $&vs 0.1
 wrdata b_vy v(x) i(vl)
+
+* Z currents against Y at n = 8, the far end of R1 moved with Y to hold the X current near zero
+let j = 0
+while j < 11
+  let vyj = 0.5*vs - 0.5 + 0.1*j
+  alter VY dc = $&vyj
+  alter VM dc = $&vyj
+  op
+  let izj = i(vzo)
+  let idj = i(vzb)
+  let ixj = i(vl)
+  echo "b_y_vy_k$&j = $&vyj"
+  echo "b_y_iz_k$&j = $&izj"
+  echo "b_y_id_k$&j = $&idj"
+  echo "b_y_ix_k$&j = $&ixj"
+  let j = j + 1
+end
 .endc
 .end

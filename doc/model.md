@@ -23,9 +23,9 @@ The class-AB output splits Ic into a sourcing (PMOS) and a sinking (NMOS) half w
 
 and each Z output sources
 
-    Iz = zsign n / zdiv ((1 + ep) Isrc - (1 + en) Isnk + k Ic^3)
+    Iz = zsign n / zdiv ((1 + ep) (Isrc - iq) - (1 + en) (Isnk - iq) + k Ic^3)
 
-with ep and en the gain errors of the two halves and k the compression at large currents. A gain error that differs between the halves gives an even-order term, because Isrc and Isnk are not odd in Ic.
+with ep and en the gain errors of the two halves and k the compression at large currents. The rest currents of the halves cancel at Z, so the model has no Z offset. A gain error that differs between the halves gives an even-order term, because Isrc and Isnk are not odd in Ic.
 
 | Output | Used by | Gain | Per-code parameters |
 |---|---|---|---|
@@ -35,6 +35,12 @@ with ep and en the gain errors of the two halves and k the compression at large 
 | zd | conveyor B (damping, into BP), n3 = 1 | -n/16 | eup, eun, ku, tu, cu |
 
 Every per-code parameter has eight values, with suffix 0 to 7 for n = 1 to 8. Each Z output also has an output resistance rz (1 GΩ) to vc, which holds the integrator nodes in the operating point.
+
+The Z current also moves with the voltage at Y at zero X current (the rest currents of the mirror halves follow the output devices' drain voltages). Each output adds
+
+    Iy = zsign n / zdiv (zy1 u + zy2 u^2 + zy3 u^3)
+
+(dy1 to dy3 on the damping output). This term sets most of the even-order distortion of the filter.
 
 In test mode conveyor B adds the weak-inversion pair, which sources into BP above VMID:
 
@@ -55,11 +61,12 @@ The model bench (`signoff sim signoff/nepconveyorfilter.toml model --corner CORN
 | mean gain error of each code | AC at f0(n) = n × 25 kHz, far end of the load driven | in-phase part of Iz over the load current |
 | t of each code | same run | phase of Iz over the load current |
 | c of each code | AC at f0(n), Y driven | the extra phase over the load-driven run, divided by the load |
+| zy1 to zy3, dy1 to dy3 | Y stepped over vc ± 0.5 V at n = 8, the far end of the load moved with Y | cubic of the Z current at zero X current, per unit of nominal gain |
 | it, vtslope, vtos | Y swept by ± 0.15 V in test mode at each code | tanh fit of Iz of zd with the n3 = 1 damping taken out |
 
 The mean gain error comes from the AC run because the 5 uA steps of the sweep cannot resolve the class-AB crossover, and read the small-signal gain up to 1 % low. The Miller copy c must be kept apart from the lag t, because in the filter the current of conveyor A is mostly set by IN, while its X voltage follows OUT. A single lead fitted with Y driven put f0(8) of the model 3.6 % above the transistor filter at tt.
 
-The bench then runs `benches/response.sp` on the transistor filter and on the model filter, and prints every fitted parameter as `a_NAME` and `b_NAME`, the f0 of both filters at each n, the model's Q, its f0(n)/f0(1) error (`model_ratio_error_pct`) and its Q error (`model_q_error_pct`), and `f0_error_pct`, the worst of |f0_model/f0_transistor - 1| over n = 1 to 8. The bench fails when a simulation or a fit fails (for example a half with a negative gain, a rest current at the end of its grid, or a follower whose phase leads).
+The bench then runs `benches/response.sp` on the transistor filter and on the model filter, and prints every fitted parameter as `a_NAME` and `b_NAME`, the f0 of both filters at each n, the model's Q, its f0(n)/f0(1) error (`model_ratio_error_pct`) and its Q error (`model_q_error_pct`), and `f0_error_pct`, the worst of |f0_model/f0_transistor - 1| over n = 1 to 8. The bench fails when a simulation or a fit fails (for example a half with a negative gain, a path whose phase is beyond 30°, or a follower whose phase leads).
 
 ## Records
 
@@ -67,4 +74,4 @@ The bench then runs `benches/response.sp` on the transistor filter and on the mo
 
 ## Limits of the model
 
-The model does not carry the change of the Z gain and of the Z rest current with the voltage at Y and X, which the zgain bench reads as up to 3.6 % of gain over VMID ± 0.5 V. This is the main even-order term of the transistor filter, so the THD of the model filter is lower than that of the transistors (see `records/thd.md`). The model also leaves out the input capacitance of Y, the mismatch of the devices and the supply current.
+The model does not carry the change of the Z gain with the voltage at Y and X, which the zgain bench reads as up to 3.6 % over VMID ± 0.5 V, and its Y current terms are fitted at n = 8 and scaled with n. The THD of the model filter is therefore lower than that of the transistors (see `records/thd.md`). The model also leaves out the input capacitance of Y, the mismatch of the devices and the supply current.
