@@ -6,9 +6,10 @@ import os
 
 import numpy as np
 
-# Grid of the class-AB rest current, amperes. The output devices rest near 4 uA, and the top
-# of the grid stands for halves that bend the Z current as a plain parabola over the sweep.
-REST_GRID = np.geomspace(0.3e-6, 10e-6, 61)
+# Grid of the class-AB rest current, amperes, in 8 % steps up to 9.8 uA. The output devices
+# rest near 4 uA, and the top of the grid stands for halves that bend the Z current as a plain
+# parabola over the sweep.
+REST_GRID = np.geomspace(0.3e-6, 100e-6, 76)[:46]
 
 # Follower transfer fitted over Y at half supply +/- this span, volts
 TRANSFER_SPAN = 0.5

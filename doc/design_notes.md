@@ -105,6 +105,6 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Small-signal gain read low from the sweep.** With 5 uA steps the X current sweep read the Z gain up to 1 % below the AC run, because it cannot resolve the class-AB crossover. The mean gain of each code now comes from the in-phase AC response, and the sweep sets only the split between the halves and the compression.
 - **Class-AB rest current not found for conveyor B.** The quarter mirrors in front of Z_B+ and the n3 mirror hide the split, and the fit ran to the end of its grid with gain errors of ±50 % on the halves. Conveyor B now takes the rest current fitted on conveyor A, which has the same follower. The Z rest currents of the two halves cancel in the model, because with an offset of its own the fit at ss_cold (rest current 10 uA, halves at +51 % and −53 %) put 21 uA into BP and the model filter lost its operating point.
 - **Damping at n3 = 1 read as undamping.** With the test pair on, the AC run of the damping output reads the pair's current as well. The damping at n3 = 1 is now taken with the test pair off, and the pair alone from a Y sweep with the test on.
-- **Rest current at the end of its grid.** At ff_hot the Z current of conveyor A bends as a plain parabola over the sweep, so the fit of the rest current ran to the top of its grid. With the grid up to 100 uA the split between the halves grew to match (+38 % and −39 %), and conveyor B's sourcing half came out with a negative gain. The grid now ends at 10 uA, near the rest current of the output devices, and its top is a valid fit, because only the ratio of the split to the rest current bends Z.
+- **Rest current at the end of its grid.** At ff_hot the Z current of conveyor A bends as a plain parabola over the sweep, so the fit of the rest current ran to the top of its grid. With the grid up to 100 uA the split between the halves grew to match (+38 % and −39 %), and conveyor B's sourcing half came out with a negative gain. The grid now ends at 9.8 uA, near the rest current of the output devices, and its top is a valid fit, because only the ratio of the split to the rest current bends Z.
 - **Operating point of the model filter lost.** With ideal Z current outputs, OUT and BP have no conductance of their own, and after `reset` the operating point went into gmin stepping without end at n = 3. Each Z output now has 1 GΩ to half supply.
 - **Slow sweep points.** Every operating point of a block bench needs dynamic gmin stepping, 0.15 s for conveyor A and about 0.5 s for the extracted conveyor B, also with KLU and larger iteration limits. The sweeps use 5 uA and 50 mV steps to keep the model bench near 4 minutes of one core.
