@@ -68,6 +68,20 @@ The mean gain error comes from the AC run because the 5 uA steps of the sweep ca
 
 The bench then runs `benches/response.sp` on the transistor filter and on the model filter, and prints every fitted parameter as `a_NAME` and `b_NAME`, the f0 of both filters at each n, the model's Q, its f0(n)/f0(1) error (`model_ratio_error_pct`) and its Q error (`model_q_error_pct`), and `f0_error_pct`, the worst of |f0_model/f0_transistor - 1| over n = 1 to 8. The bench fails when a simulation or a fit fails (for example a half with a negative gain, a path whose phase is beyond 30°, or a follower whose phase leads).
 
+## Results
+
+The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --corner CORNER` runs of this revision, with conveyor B from its extracted layout. The model filter's f0 is compared with the transistor filter's at every n.
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 0.69 % | 0.38 % | 0.82 % |
+| f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % |
+| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 1.74 % | 0.97 % | 2.92 % |
+
+The worst f0 error is at n = 1 at every corner. The linear part of the Z current against Y (zy1) raises f0 of the model by about 0.6 %, although the same Y-driven gain is in the block runs of the transistors, so the transistor filter must offset it by a term that the model does not fit (the Z output conductance is the likely one). The bench takes about 3 minutes of one core at tt.
+
+With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the two low code bits of conveyor A swapped), the model bench at tt reads a model f0(n)/f0(1) error of 22.4 % against 0.42 %, while the model still follows the transistors (f0_error_pct 0.69 %). The fault entry checks the model_f0_ratio row.
+
 ## Records
 
 `make records` runs the model bench at tt into `build/records/tt` and then `scripts/model_records.py`, which reads the model cards and figures of that run and writes `records/thd.md` (THD of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records are not part of CI.
