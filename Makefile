@@ -7,9 +7,9 @@ KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := response supply wake sleep selftest loop system thd
+BENCHES := response supply wake sleep selftest loop system thd noise
 
-.PHONY: all build layout layout-plot wiring sim test unit signoff crossings clean
+.PHONY: all build layout layout-plot wiring sim test unit signoff crossings plots model-plots clean
 
 all: build
 
@@ -32,6 +32,29 @@ layout-plot: doc/conveyor_b.png
 
 doc/conveyor_b.png: build/layout/conveyor_b.gds scripts/plot_layout.py
 	$(KLAYOUT) -zz -rd gds=build/layout/conveyor_b.gds -rd png=$@ -r scripts/plot_layout.py
+
+# datasheet plots from the typical-corner runs of the response and wake benches
+# Set PLOT_RUNS to a folder of earlier runs (such as build/plots) to plot without simulating.
+PLOT_RUNS ?=
+PLOT_FROM := $(if $(PLOT_RUNS),$(PLOT_RUNS),build/plots)
+
+plots: $(if $(PLOT_RUNS),,build layout)
+ifeq ($(PLOT_RUNS),)
+	@for bench in response wake; do \
+	  echo "== $$bench (tt)"; \
+	  $(SIGNOFF) sim signoff/nepconveyorfilter.toml $$bench --corner tt --samples 0 -j 1 --out build/plots/$$bench || exit 1; \
+	done
+endif
+	$(PYTHON) scripts/plot_datasheet.py response $(PLOT_FROM)/response/spec/response/tt doc/response.png
+	$(PYTHON) scripts/plot_datasheet.py wake $(PLOT_FROM)/wake/spec/wake/tt doc/wake.png
+
+# datasheet plots from the model records
+SELFTEST_RECORD ?= records/selftest_code.csv
+THD_RECORD ?= records/thd.csv
+
+model-plots:
+	$(PYTHON) scripts/plot_datasheet.py selftest $(SELFTEST_RECORD) doc/selftest_code.png
+	$(PYTHON) scripts/plot_datasheet.py thd $(THD_RECORD) doc/thd.png
 
 # wiring capacitance of the drawn conveyor's signal nets
 wiring: layout

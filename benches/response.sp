@@ -8,6 +8,8 @@ VIN INSRC 0 dc {vdd/2} ac 1
 
 .control
 set units=degrees
+set wr_vecnames
+set wr_singlescale
 let f0 = vector(8)
 let q = vector(8)
 let worst = 0*vector(4)
@@ -31,6 +33,11 @@ while code < 8
   end
   let n = code + 1
   let qn = q[code]
+
+* keep the magnitude for the datasheet plot
+  let gain_db = db(h)
+  wrdata response_n$&n gain_db
+
   echo "f0_n$&n = $&fm90"
   echo "q_n$&n = $&qn"
   if code = 7

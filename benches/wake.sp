@@ -10,10 +10,15 @@ nepconveyorfilter wake from sleep with a 0.4 V input step
 VIN INSRC 0 {vdd/2 + 0.4}
 
 .control
-save v(out) v(in) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
+save v(out) v(in) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
 + @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
 tran 5n 30u
+
+* keep OUT, IN, EN and HOLD for the datasheet plot
+set wr_vecnames
+set wr_singlescale
+wrdata wake.dat v(out) v(in) v(en) v(xdut.hold)
 
 * final output, then the last time it is outside 1% of the 0.4 V step
 meas tran vfinal avg v(out) from=25u to=30u

@@ -4,6 +4,7 @@ wake measurement stand-in: exponential settling after the hold release
 * constant tau_bias. Follower B keeps an offset off_b.
 .param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u off_b=0 vdd=1.8
 VIN in 0 1.3
+VEN en 0 PWL(0 0 2u 0 2.005u 1.8)
 BOUT out 0 V = {0.9} + 0.4*(time > 3u)*(1 - exp(-(time - 3u)/{tau}))
 Xdut out standin_top
 .subckt standin_top OUT

@@ -98,3 +98,5 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Start-up crossing inside one time step.** At ss_cold follower B entered its 5 mV band within one 10 ns step of the point read before the release. The `find` at that point read it inside the band, while `when ... cross=last` found no crossing before it, so the run gave no start-up figure. The bench now steps back through the samples from the release to the last one outside the band and interpolates. A branch still outside its band when the run ends reads as the whole run, where it used to read the last time it left the band.
 - **Crossing table lost the loop figures.** `signoff sim` prints a long figure list on one summary line and cuts it with "and N more", so pm_deg never reached the table. `make crossings` now reads the figures that the summary cuts from the run's own log.
 - **Missing compiled logic.** Without `build/control.vvp`, ngspice only warns and runs with the logic dead. The Makefile builds it before every simulation target, and the benches fail when DONE or the hold release never comes.
+- **Data file name read as a vector.** In the response bench, `wrdata response_n$&n.dat` made ngspice look for a vector named `n.dat` and print an error, which voids a `signoff` run. The files are now named `response_n1` to `response_n8`, with nothing after the substituted number.
+- **Noise band lost with its plot.** The first noise bench kept the measured f0 in a vector of the AC plot, which `destroy all` removed, so the noise analysis was given a stop frequency of 0 and aborted ("Frequency of 0 is invalid"). The bench now keeps its figures in a vector made before the first analysis.

@@ -1,0 +1,177 @@
+# nepconveyorfilter datasheet
+
+nepconveyorfilter is a programmable second-order Butterworth low-pass filter for the sensor ADC of an industrial transmitter chip on SKY130. It sits between the sensor front end and the ADC and removes what would alias. You set its pole frequency with a 3-bit code to f0 = n × 25 kHz (n = 1 to 8), and its Q is 0.707. The filter is powered only while you convert, so it wakes within 10 us and draws leakage in sleep. A built-in self-test turns the filter into an oscillator near f0 and counts its period against the 8 MHz clock, so a tester can check f0 through a digital code.
+
+Nothing is trimmed. The absolute f0 follows the kit's poly resistors and MIM capacitors (about 0.81 to 1.24 times nominal over the corners), while the steps in n, Q and the gain stay within the figures below.
+
+## Block diagram
+
+The filter is a two-integrator loop of two second-generation current conveyors (CCII). Each conveyor is a rail-to-rail class-AB follower from its Y input to its X terminal, and the current that leaves X is copied into binary-weighted current mirrors (the Z outputs) with a gain set by the code.
+
+- Conveyor A has OUT on Y and reaches IN through R2 (28.1 kΩ). Its Z output sinks n/4 of the X current from the band-pass node BP.
+- Conveyor B has BP on Y and reaches VMID through R1 (56.2 kΩ). One Z output sources n/16 of its X current into OUT. A second one, through the n3 mirror, sinks n n3/16 of it from BP and sets the damping.
+- C1 (9 pF of MIM plus the 1 pF ADC load) integrates on OUT and C2 (40 pF of MIM) on BP, both to VSS.
+- A power-down block switches the analog supply through two PMOS headers and holds OUT and BP at VMID while HOLD is asserted.
+- A bias block mirrors IBIAS into every block. A comparator with hysteresis compares BP with VMID during the self-test only.
+- The control logic (SystemVerilog, on VDDD) sequences the wake, passes the codes to the analog core through level shifters and counts the self-test.
+
+The loop gives H = n1 n2 G1' G2' / (n1 n2 G1' G2' + n2 n3 p C1 G1' + p² C1 C2) with G1' = G1/16 and G2' = G2/4, where n1 and n2 are the gains of conveyors A and B. Both are set to n by the N code, and n3 by the Q code. The pole frequency then scales with n, the DC gain is 1 and Q = sqrt(G2' C2 / (G1' C1)) / n3 does not depend on n.
+
+## Pins
+
+The pins are those of the subcircuit nepconveyorfilter in `circuits/nepconveyorfilter.spice`.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | analog | Analog supply. The IP gates it internally and draws only leakage while EN is low. |
+| VSS | ground | both | Ground of both domains and the substrate |
+| VDDD | supply | logic | Logic supply of the control logic and the level shifters' inputs |
+| IN | input | analog | Filter input, referred to VMID |
+| OUT | output | analog | Low-pass output. OUT is the node of C1, so the ADC's sampling capacitance is part of the filter (see Operating conditions). |
+| VMID | input | analog | Mid-supply reference (VDDA/2). R1 returns to it, and the hold ties OUT and BP to it. |
+| IBIAS | input | analog | Bias current from the chip's reference, sunk by the IP. It is clamped to VSS while EN is low. |
+| CLK | input | logic | 8 MHz clock for the wake sequencer and the self-test counter |
+| RST_N | input | logic | Reset of the control logic, active low |
+| EN | input | logic | High wakes the filter, low puts it to sleep |
+| TEST | input | logic | High when EN rises selects the self-test |
+| N2, N1, N0 | input | logic | Pole frequency code, n = N + 1 |
+| Q2, Q1, Q0 | input | logic | Damping code, n3 = Q + 1. Hold Q at 7 (n3 = 8) for Q = 0.707. |
+| CODE11 to CODE0 | output | logic | Self-test count of 8 MHz cycles over 8 oscillation periods |
+| DONE | output | logic | High once CODE holds a finished count |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| VDDA, VDDD | 1.62 V to 1.98 V |
+| Temperature | −40 °C to 125 °C |
+| CLK | 8 MHz |
+| IBIAS | 1 uA into the IP, switched on and off with EN, with nothing forced into the pin while EN is low |
+| VMID | VDDA/2 through at most 100 Ω |
+| IN | VMID ± 0.5 V (1 Vpp), from a source of 50 Ω or less |
+| OUT load | 1 pF to VSS (the ADC's sampling capacitance), with no resistive load because OUT is driven by a current output |
+
+The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a load of 2 pF lowers both by about 5 %.
+
+## Functional description
+
+### Normal operation
+
+You set N and Q before you raise EN and hold them while the filter runs. The logic passes both codes straight to the analog core, so a change while the filter runs moves f0 or Q at once, with a transient. In normal use Q is 7.
+
+When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted for 10 clock cycles (1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 6.4 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
+
+When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted, but the headers still follow EN, so keep EN low during a reset to save current.
+
+The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V, which is the range over which the followers and the Z mirrors keep their headroom at 1.62 V.
+
+### Self-test
+
+Hold TEST high when EN rises. The logic captures TEST at the first clock edge after EN, sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
+
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (see Results).
+
+## Results
+
+Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of revision dd1d2a1. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of 20 fixed-seed samples at each corner, in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
+|---|---|---|---|---|---|---|---|
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 25.06 kHz, 202.2 kHz | 20.3 kHz, 163.7 kHz | 31.0 kHz, 248.2 kHz | | schematic, B extracted | response |
+| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.85 % | 0.63 % | 0.19 % | 2.08 %, 2.25 %, 1.27 % | schematic, B extracted | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 1.76 % | 1.01 % | 2.24 % | 4.33 %, 4.34 %, 4.78 % | schematic, B extracted | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 36.9 dB | 36.7 dB | 37.1 dB | | schematic, B extracted | response |
+| DC gain, n = 8 | | −0.12 dB | −0.07 dB | −0.05 dB | | schematic, B extracted | response |
+| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 117.8 uA | | | | schematic, B extracted | supply |
+| Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
+| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.68 nA, 0.68 nA | 0.53 nA, 0.53 nA | 0.196 uA, 0.196 uA | | schematic, B extracted | sleep |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.39 us | 8.17 us | 5.26 us | | schematic, B extracted | wake |
+| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.90 us, 0.87 us | 0.89 us, 0.89 us | 0.88 us, 0.82 us | | schematic, B extracted | wake |
+| OUT against IN after settling, n = 8 | | −5.8 mV | −3.9 mV | −4.6 mV | | schematic, B extracted | wake |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 0.76 % (code 319) | 1.00 % (code 395) | 0.74 % (code 256) | | schematic, B extracted | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 0.76 %, 0.76 % | 1.25 %, 1.25 % | 0.74 %, 0.34 % | | schematic, B extracted | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 67.3° | 76.7° | 63.6° | | schematic, B extracted | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.116 dB | −0.065 dB | −0.058 dB | | schematic, B extracted | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | | schematic, B extracted | thd |
+| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 235 uV, 220 uV | 191 uV, 181 uV | 199 uV, 197 uV | | estimate, schematic, B extracted | noise |
+| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 63.6 dB, 64.1 dB | 65.3 dB, 65.8 dB | 65.0 dB, 65.1 dB | | estimate, schematic, B extracted | noise |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | not run yet | not run yet | not run yet | | model | model |
+| THD against input frequency, 1 Vpp | | not run yet | | | | model | model record |
+| Self-test code at n = 1 to 8 | | not run yet | not run yet | not run yet | | model | model record |
+| Logic bench, failed checks | 0 | not run yet | | | | logic RTL | logic |
+| Logic reset test, unknown outputs | 0 | not run yet | | | | logic RTL | logic_reset |
+| Logic setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | not run yet | | | | logic flow | flow |
+| Logic routing violations | 0 | not run yet | | | | logic flow | flow |
+| Area | | about 0.13 mm² | | | | estimate, conveyor B drawn | see Area |
+
+The THD stretch row is not met, and it gates nothing. The THD figure is the only distortion reading on transistors, at one frequency.
+
+### Runs
+
+The figures were made by these runs, one bench at one corner on one core. "This revision" means `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER -j 1` on the circuits of revision dd1d2a1 with the bench decks of this revision, whose only change to those benches is that they also write data files for the plots. Where both were run, the figures of this revision equal those of revision dacfe1e, whose circuits are the same.
+
+| Bench | Corners | Run | Time a corner |
+|---|---|---|---|
+| response | tt, ss_cold, ff_hot | This revision, `--samples 0` | 23 s to 32 s |
+| response, 20 mismatch samples | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| supply | tt | This revision, `--samples 0` | 99 s |
+| sleep | tt, ss_cold, ff_hot | This revision, `--samples 0`, at both VDDD levels of the row | 146 s to 156 s |
+| wake | tt, ss_cold, ff_hot | This revision, `--samples 0`, at n = 8 and n = 1 | 227 s to 270 s |
+| noise | tt, ss_cold, ff_hot | This revision, `--samples 0` | 16 s to 20 s |
+| loop | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| selftest | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| system | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| thd | tt | `signoff sim` of revision dacfe1e, not run again here | |
+
+In sleep at ff_hot the gated supply VDDA_SW is not discharged. It reads 1.77 V, because the header leakage is more than the sleeping blocks draw, while at tt and ss_cold it stays below 20 uV. The sleep current still reads 0.196 uA.
+
+## Plots
+
+![Response against n](response.png)
+
+Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). The curves come from `make plots`, which runs `signoff sim signoff/nepconveyorfilter.toml response --corner tt --samples 0` on the circuits of revision dd1d2a1 and plots the data that the response bench writes. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
+
+![Wake settling](wake.png)
+
+OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 25 us to 30 us as in the bench. The plot comes from the wake bench of the same `make plots` run, which reads 6.39 us of settling and 0.90 us of start-up.
+
+The self-test code against n and the THD against frequency will come from the Verilog-A model's records, which are not run yet. `make model-plots` draws them as `doc/selftest_code.png` and `doc/thd.png` from two CSV tables (`SELFTEST_RECORD`, by default `records/selftest_code.csv`, with the columns corner, n and code, and `THD_RECORD`, by default `records/thd.csv`, with the columns corner, n, frequency_hz and thd_dbc). Lines that begin with # are comments. `tests/cases/selftest_code_record.csv` and `tests/cases/thd_record.csv` show the format.
+
+![Conveyor B layout](conveyor_b.png)
+
+The drawn conveyor B, 37,346 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
+
+## Noise and dynamic range
+
+The noise figures are estimates from a `.noise` analysis of the filter core in ngspice. The noise bench (`benches/noise.sp`) sets the core up as the response bench does, with the codes and HOLD held at their levels after wake, and integrates the output noise from 10 Hz to the measured f0 and to 10 f0 at n = 1 and n = 8. The dynamic range is 20 log10(0.354 V / noise) for a 1 Vpp sine at OUT. They are estimates because ngspice has no periodic noise analysis, so noise that the clock could fold into the band is not included. The clocked parts are off in normal filtering (the comparator is powered only in self-test, and the logic holds its levels once the hold is released), so the analysis covers every device that filters. Flicker noise dominates, so the lower limit of 10 Hz matters.
+
+The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on the circuits of revision dd1d2a1 (schematic, conveyor B extracted).
+
+| Corner | n | f0 | Noise, 10 Hz to f0 | Noise, 10 Hz to 10 f0 | Dynamic range to f0 | Dynamic range to 10 f0 |
+|---|---|---|---|---|---|---|
+| tt | 1 | 25.07 kHz | 234.5 uV | 257.7 uV | 63.6 dB | 62.7 dB |
+| tt | 8 | 202.2 kHz | 220.5 uV | 255.1 uV | 64.1 dB | 62.8 dB |
+| ss_cold | 1 | 20.33 kHz | 191.1 uV | 208.2 uV | 65.3 dB | 64.6 dB |
+| ss_cold | 8 | 163.7 kHz | 180.9 uV | 207.9 uV | 65.8 dB | 64.6 dB |
+| ff_hot | 1 | 31.03 kHz | 198.6 uV | 222.5 uV | 65.0 dB | 64.0 dB |
+| ff_hot | 8 | 248.2 kHz | 196.5 uV | 241.2 uV | 65.1 dB | 63.3 dB |
+
+At tt and n = 1 the output noise density is about 17 uV/√Hz at 10 Hz, 2.4 uV/√Hz at 1 kHz and 1.2 uV/√Hz at 10 kHz. Most of the noise is flicker noise of small NMOS mirror units in the current path of conveyor B. In the device breakdown of that case (10 Hz to 10 f0), the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) give 21 % and 17 % of the noise power, a unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. Longer or larger units there would lower the noise, at the cost of the mirror speed that sets Q.
+
+R1 and R2 give 0.04 % of the noise power at n = 1 (about 5 uV rms), which is what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. The bench prints that share as resistor_share_pct. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise, and every device's integrated contribution in the breakdown above is positive. The bench runs with the sparse solver, because KLU gives wrong noise in ngspice.
+
+## Area
+
+Only conveyor B is drawn. The rest of the area is an estimate, made as follows from the drawn sizes in the netlists of revision dd1d2a1, and it leaves out the top-level wiring, the pads and any guard rings.
+
+| Part | Area (um²) | How it was found |
+|---|---|---|
+| Conveyor B | 37,346 | Drawn, bounding box (`signoff run signoff/conveyor_b.toml` in the CI run of revision dacfe1e, whose layout script is unchanged here) |
+| Conveyor A | 37,346 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors or test pair, so this is on the high side. |
+| C1, C2, decoupling and lead-branch MIM capacitors | 32,600 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 18.7 um, 29,607 um² in all) plus 10 % for spacing and plate contacts |
+| R1, R2, the lead-branch resistor and the bias resistor | 2,100 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
+| Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed (1,595 um²), and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. |
+| Control logic | 2,500 | Yosys synthesis of `rtl/control.sv` onto sky130_fd_sc_hd at tt (112 cells, 1,270 um² of cell area), at 50 % placement density |
+| Total | about 128,000 (0.13 mm²) | Estimate |
+
+In this estimate the MIM capacitors are placed beside the circuit, not over it.
