@@ -6,7 +6,7 @@ nepconveyorfilter output noise and dynamic range
 .include benches/include/core_static.spice
 VIN INSRC 0 dc {vdd/2} ac 1
 
-* KLU returns wrong noise densities, so this deck keeps the sparse solver.
+* KLU breaks .noise in ngspice, so this deck keeps the sparse solver.
 .options sparse
 
 .control
@@ -51,7 +51,6 @@ foreach code 0 7
   destroy all
 
 * print the figures of this code
-  let f0 = result[0]
   let noise_f0_uv = 1e6*result[1]
   let noise_10f0_uv = 1e6*result[2]
   let resistor_share_pct = 100*result[3]/result[2]^2

@@ -91,6 +91,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 0.76 % (code 319) | 1.00 % (code 395) | 0.74 % (code 256) | | schematic, B extracted | selftest |
 | Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 0.76 %, 0.76 % | 1.25 %, 1.25 % | 0.74 %, 0.34 % | | schematic, B extracted | selftest |
 | Phase margin, worst loop, n = 8 | ≥ 60° | 67.3° | 76.7° | 63.6° | | schematic, B extracted | loop |
+| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 67.2°, 67.3° | 75.7°, 75.6° | 63.6°, 63.6° | | schematic, B extracted | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.116 dB | −0.065 dB | −0.058 dB | | schematic, B extracted | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | | schematic, B extracted | thd |
 | Output noise, 10 Hz to f0, n = 1 and n = 8 | | 235 uV, 220 uV | 191 uV, 181 uV | 199 uV, 197 uV | | estimate, schematic, B extracted | noise |
@@ -113,12 +114,12 @@ The figures were made by these runs, one bench at one corner on one core. "This 
 | Bench | Corners | Run | Time a corner |
 |---|---|---|---|
 | response | tt, ss_cold, ff_hot | This revision, `--samples 0` | 23 s to 32 s |
-| response, 20 mismatch samples | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| response, 20 mismatch samples | tt, ss_cold, ff_hot | This revision, `--samples 20` | 525 s to 721 s |
 | supply | tt | This revision, `--samples 0` | 99 s |
 | sleep | tt, ss_cold, ff_hot | This revision, `--samples 0`, at both VDDD levels of the row | 146 s to 156 s |
 | wake | tt, ss_cold, ff_hot | This revision, `--samples 0`, at n = 8 and n = 1 | 227 s to 270 s |
 | noise | tt, ss_cold, ff_hot | This revision, `--samples 0` | 16 s to 20 s |
-| loop | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| loop | tt, ss_cold, ff_hot | This revision, `--samples 0` | 52 s to 53 s |
 | selftest | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
 | system | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
 | thd | tt | `signoff sim` of revision dacfe1e, not run again here | |
@@ -156,9 +157,9 @@ The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise
 | ff_hot | 1 | 31.03 kHz | 198.6 uV | 222.5 uV | 65.0 dB | 64.0 dB |
 | ff_hot | 8 | 248.2 kHz | 196.5 uV | 241.2 uV | 65.1 dB | 63.3 dB |
 
-At tt and n = 1 the output noise density is about 17 uV/√Hz at 10 Hz, 2.4 uV/√Hz at 1 kHz and 1.2 uV/√Hz at 10 kHz. Most of the noise is flicker noise of small NMOS mirror units in the current path of conveyor B. In the device breakdown of that case (10 Hz to 10 f0), the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) give 21 % and 17 % of the noise power, a unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. Longer or larger units there would lower the noise, at the cost of the mirror speed that sets Q.
+Most of the noise is flicker noise of NMOS mirror units in the current path of conveyor B. This was read from a plain ngspice run of the noise bench's netlist at tt and n = 1, which printed the share of every device from 10 Hz to 250 kHz (20 points a decade) and is not part of the project. In that run the output noise density is about 17 uV/√Hz at 10 Hz, 2.4 uV/√Hz at 1 kHz and 1.2 uV/√Hz at 10 kHz. The two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) give 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. Longer or larger units there would lower the noise, at the cost of the mirror speed that sets Q.
 
-R1 and R2 give 0.04 % of the noise power at n = 1 (about 5 uV rms), which is what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. The bench prints that share as resistor_share_pct. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise, and every device's integrated contribution in the breakdown above is positive. The bench runs with the sparse solver, because KLU gives wrong noise in ngspice.
+R1 and R2 give 0.04 % of the noise power at n = 1 (about 5 uV rms), which is what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. The bench prints that share as resistor_share_pct. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise, and every device's integrated contribution in that plain run is positive. The bench runs with the sparse solver, because KLU breaks .noise in ngspice.
 
 ## Area
 
@@ -166,7 +167,7 @@ Only conveyor B is drawn. The rest of the area is an estimate, made as follows f
 
 | Part | Area (um²) | How it was found |
 |---|---|---|
-| Conveyor B | 37,346 | Drawn, bounding box (`signoff run signoff/conveyor_b.toml` in the CI run of revision dacfe1e, whose layout script is unchanged here) |
+| Conveyor B | 37,346 | Drawn. Bounding box of 141.5 um × 263.9 um, read with KLayout from the layout that `make layout` draws on this revision. The sign-off of conveyor_b in the CI run of revision dacfe1e reads the same area. |
 | Conveyor A | 37,346 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors or test pair, so this is on the high side. |
 | C1, C2, decoupling and lead-branch MIM capacitors | 32,600 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 18.7 um, 29,607 um² in all) plus 10 % for spacing and plate contacts |
 | R1, R2, the lead-branch resistor and the bias resistor | 2,100 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
