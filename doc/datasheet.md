@@ -63,13 +63,13 @@ When EN rises, the supply headers turn on and the chip's reference should start 
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted, but the headers still follow EN, so keep EN low during a reset to save current.
 
-The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V, which is the range over which the followers and the Z mirrors keep their headroom at 1.62 V.
+The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included.
 
 ### Self-test
 
 Hold TEST high when EN rises. The logic captures TEST at the first clock edge after EN, sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (see Results).
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n will come from the model, which is not run yet (see Results).
 
 ## Results
 
@@ -121,10 +121,11 @@ The figures were made by these runs, one bench at one corner on one core. "This 
 | noise | tt, ss_cold, ff_hot | This revision, `--samples 0` | 16 s to 20 s |
 | loop | tt, ss_cold, ff_hot | This revision, `--samples 0` | 52 s to 53 s |
 | selftest | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
-| system | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
-| thd | tt | `signoff sim` of revision dacfe1e, not run again here | |
+| system | tt | This revision, `--samples 0` | 571 s |
+| system | ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
+| thd | tt | This revision, `--samples 0` | 530 s |
 
-In sleep at ff_hot the gated supply VDDA_SW is not discharged. It reads 1.77 V, because the header leakage is more than the sleeping blocks draw, while at tt and ss_cold it stays below 20 uV. The sleep current still reads 0.196 uA.
+In sleep at ff_hot the gated supply VDDA_SW is not discharged. It reads 1.77 V, which suggests that the headers leak more than the sleeping blocks draw, while at tt and ss_cold it stays below 20 uV. The sleep current still reads 0.196 uA.
 
 ## Plots
 
