@@ -102,6 +102,8 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **$isunknown on an array element.** In the reset test, Icarus returned 1 from `$isunknown` on a bit of an unpacked array element whatever its value, so every output read as unknown. The test now copies each bit and compares it with 0 and 1.
 - **Outputs read on the clock edge.** The testbench read done and the hold in the same time step as the clock edge, before the registers had updated, so the overflow edge came out one late. Every check now waits 1 ns after the edge, and counts edges from the rise of EN.
 - **Hold buffers from the clock uncertainty.** With 0.25 ns of clock uncertainty on hold as well as setup, the flow added 25 delay cells to the register paths. Jitter does not enter a hold check between registers on the same edge, so hold now has 0.05 ns. Two delay cells remain, on the clear's fanout for removal, and the worst hold slack is 0.149 ns at the fast corner.
+- **Data file name read as a vector.** In the response bench, `wrdata response_n$&n.dat` made ngspice look for a vector named `n.dat` and print an error, which voids a `signoff` run. The files are now named `response_n1` to `response_n8`, with nothing after the substituted number.
+- **Noise band lost with its plot.** The first noise bench kept the measured f0 in a vector of the AC plot, which `destroy all` removed, so the noise analysis was given a stop frequency of 0 and aborted ("Frequency of 0 is invalid"). The bench now keeps its figures in a vector made before the first analysis.
 
 ## Conveyor model
 
