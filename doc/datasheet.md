@@ -59,7 +59,7 @@ The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a l
 
 You set N and Q before you raise EN and hold them while the filter runs. The logic passes both codes straight to the analog core, so a change while the filter runs moves f0 or Q at once, with a transient. In normal use Q is 7.
 
-When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted for 10 clock cycles (1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 6.4 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
+When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 6.4 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted, but the headers still follow EN, so keep EN low during a reset to save current.
 
@@ -67,7 +67,7 @@ The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep 
 
 ### Self-test
 
-Hold TEST high when EN rises. The logic captures TEST at the first clock edge after EN, sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
+Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
 The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n will come from the model, which is not run yet (see Results).
 
@@ -99,10 +99,10 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | not run yet | not run yet | not run yet | | model | model |
 | THD against input frequency, 1 Vpp | | not run yet | | | | model | model record |
 | Self-test code at n = 1 to 8 | | not run yet | not run yet | not run yet | | model | model record |
-| Logic bench, failed checks | 0 | not run yet | | | | logic RTL | logic |
-| Logic reset test, unknown outputs | 0 | not run yet | | | | logic RTL | logic_reset |
-| Logic setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | not run yet | | | | logic flow | flow |
-| Logic routing violations | 0 | not run yet | | | | logic flow | flow |
+| Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
+| Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
+| Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.65 ns (slow), hold 0.149 ns (fast) | | | | logic flow, routed | flow |
+| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.13 mm² | | | | estimate, conveyor B drawn | see Area |
 
 The THD stretch row is not met, and it gates nothing. The THD figure is the only distortion reading on transistors, at one frequency.
@@ -124,6 +124,9 @@ The figures were made by these runs, one bench at one corner on one core. "This 
 | system | tt | This revision, `--samples 0` | 571 s |
 | system | ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
 | thd | tt | This revision, `--samples 0` | 530 s |
+| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` on revision 16afbf8, whose RTL, testbenches and flow settings equal this revision's | about 70 s for the flow on 2 cores |
+
+The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of 72 ns out of the 125 ns period leaves a wide margin there.
 
 In sleep at ff_hot the gated supply VDDA_SW is not discharged. It reads 1.77 V, which suggests that the headers leak more than the sleeping blocks draw, while at tt and ss_cold it stays below 20 uV. The sleep current still reads 0.196 uA.
 
