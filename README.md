@@ -50,7 +50,7 @@ For the self-test, hold TEST high at wake. It passes straight through to the ana
 
 ## Building and testing
 
-The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which CI prints.
+The project needs ngspice with XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
@@ -60,6 +60,8 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | `make test` | Builds the logic and the layout, runs the project's own tests (`tests/`), then `signoff run` on each configuration in `signoff/` |
 | `make logic`, `make logic-reset` | Run the self-checking logic testbench and the reset test in Icarus |
 | `make flow` | Takes the logic through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (`NUM_CORES` cores) |
+| `make records` | Fits the model at one corner (`CORNER`, default tt) and writes the THD and self-test records in `records/` |
+| `make plots`, `make model-plots` | Run the response and wake benches at tt and draw the datasheet's plots in `doc/`, and draw the self-test code and THD plots from the records |
 | `make crossings-signoff` | Runs `signoff` on the rows of the response, selftest, loop and wake benches at every crossing (`crossings/signoff.toml`), outside CI |
 | `make crossings` | Runs the response, loop, wake, sleep, selftest and zgain benches once at every crossing in `crossings/crossings.toml` and writes `crossings/results.md` |
 
@@ -73,12 +75,14 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Python 3 with Num
 | rtl/ | The control logic in SystemVerilog and its d_cosim wrapper |
 | flow/ | The OpenROAD flow settings, constraints and final checks of the logic |
 | benches/ | One ngspice deck a bench, with the shared bench sources in `benches/include/` and the logic's testbenches in `benches/logic/` |
-| scripts/ | Measurements run after a bench (`thd.py`) and the layout picture (`plot_layout.py`) |
+| scripts/ | Measurements run after a bench (`thd.py`), the command benches (self-test, model and its fit, logic, reset test, flow), the records and crossings tables, and the plots |
+| model/ | The Verilog-A conveyor model and its wrappers in the conveyors' pin order |
+| records/ | Records of the model too long for CI (THD across the band, self-test code at every n), written by `make records` |
 | layout/ | The Magic script that draws conveyor B |
 | signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
 | tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
 | crossings/ | The corners of the crossings run and its last results |
-| doc/ | The design review table, the design notes, the layout notes and picture, and the logic's guide (`logic.md`) |
+| doc/ | The datasheet and its plots, the design review table, the design notes, the layout notes and picture, the model's guide (`model.md`) and the logic's guide (`logic.md`) |
 
 ## References
 
