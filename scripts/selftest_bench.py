@@ -28,7 +28,9 @@ class BenchError(Exception):
 
 
 def progress(message):
-    print(f"selftest: {message}", file=sys.stderr, flush=True)
+    # Name the bench that runs, since the model bench shares these helpers
+    bench = Path(sys.argv[0]).stem.removesuffix("_bench")
+    print(f"{bench}: {message}", file=sys.stderr, flush=True)
 
 
 def environment_path(name, folder=False):
