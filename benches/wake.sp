@@ -79,12 +79,22 @@ let release_us = (trelease - 2e-6)*1e6
 meas tran vout_final avg v(out) from=25u to=30u
 meas tran vin_final avg v(in) from=25u to=30u
 let out_in_offset_mv = 1000*(vout_final - vin_final)
-echo "settle_us = $&settle_us"
+* Settling and offset are read only if OUT moves by less than a tenth of the 1 % band
+* over the final window, which a run too short for a low n does not reach.
+meas tran vout_max max v(out) from=25u to=30u
+meas tran vout_min min v(out) from=25u to=30u
+let final_span_mv = 1000*(vout_max - vout_min)
+echo "final_span_mv = $&final_span_mv"
+if final_span_mv < 0.4
+  echo "settle_us = $&settle_us"
+  echo "out_in_offset_mv = $&out_in_offset_mv"
+else
+  echo "wake: OUT still moves at the end of the run, so settling and offset are not read"
+end
 echo "start_us = $&start_us"
 echo "release_us = $&release_us"
 echo "track_a_mv = $&track_a_mv"
 echo "track_b_mv = $&track_b_mv"
 echo "bias_error_pct = $&bias_error_pct"
-echo "out_in_offset_mv = $&out_in_offset_mv"
 .endc
 .end

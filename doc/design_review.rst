@@ -106,4 +106,4 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The clear of the logic was rst_n & en, released asynchronously by EN. An EN that rises within the recovery window of a CLK edge can release test_captured on that edge but not test_latched, which then holds 0, so the self-test is lost and DONE never rises. No zero-delay RTL run or d_cosim run shows it.
      - High
      - The clear is asserted at once and released through a two-flop synchroniser on CLK, which clears every other register. The wake shift register is two stages shorter, so the hold is still released on the tenth CLK edge after EN, and TEST still passes straight through until it is captured on the third edge.
-     - logic bench: EN rising at 2499 phases of CLK 50 ps apart, the internal clear checked to leave reset only on a CLK edge and every self-test captured (failures 0; 4367 failures against the old RTL). flow: recovery and removal of the clear at every register, worst removal slack 0.149 ns at the fast corner with a 5 % derate. system −0.116 dB, wake start-up 0.90 us and settling 6.39 us, selftest 0.76 % at tt (``signoff sim``, conveyor B extracted).
+     - logic bench: EN rising at 2499 phases of CLK 50 ps apart, the internal clear checked to leave reset only on a CLK edge and every self-test captured (failures 0; 4367 failures against the old RTL). flow: recovery and removal of the clear at every register, worst removal slack 0.101 ns at the fast corner with a 5 % derate. system −0.116 dB, wake start-up 0.90 us and settling 6.39 us, selftest 0.76 % at tt (``signoff sim``, conveyor B extracted).

@@ -48,7 +48,7 @@ module control (
     logic                          count_stop;
     logic [11:0]                   code_next;
 
-    // Clear all state in sleep and in reset
+    // Clear all state and gate the supply in sleep and in reset
     assign clear_request_n = rst_n & en;
 
     // Release the clear on a clock edge
@@ -75,7 +75,7 @@ module control (
     end
 
     assign awake  = wake_shift[WAKE_STAGES-1];
-    assign pwr_en = en;
+    assign pwr_en = clear_request_n;
     assign hold   = ~(awake & clear_request_n);
 
     // Capture the test request at wake

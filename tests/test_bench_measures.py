@@ -131,6 +131,15 @@ def test_wake_slow_settling_scales():
     assert fig["settle_us"] == pytest.approx(1.0 + 2 * math.log(100), abs=0.04)
 
 
+
+def test_wake_output_still_moving_reads_no_settling():
+    figures, ok, log = run_measure("wake", "wake_standin", {"tau": "5u"})
+    print(f"wake with a 5 us output: ok={ok} {figures}")
+    assert ok, log[-2000:]
+    assert figures["final_span_mv"] == pytest.approx(400 * (math.exp(-4.4) - math.exp(-5.4)), abs=0.05)
+    assert "settle_us" not in figures
+    assert "out_in_offset_mv" not in figures
+
 # selftest: the code read at DONE, and the AC reference
 def test_selftest_known_code():
     fig = figures_of("selftest_run", "selftest_standin")

@@ -259,8 +259,8 @@ module control_tb;
         $display("control_tb: reset while awake");
         rst_n = 1'b0;
         #0.01;
-        check(hold && !test_mode && !cmp_en && code == 12'd0 && !done && pwr_en,
-              "reset did not clear the block");
+        check(hold && !test_mode && !cmp_en && code == 12'd0 && !done && !pwr_en,
+              "reset did not clear the block and power it down");
         @(posedge clk);
         #20.0;
         rst_n = 1'b1;

@@ -61,7 +61,7 @@ You set N and Q before you raise EN and hold them while the filter runs. The log
 
 When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 6.4 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
 
-When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted, but the headers still follow EN, so keep EN low during a reset to save current.
+When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
 The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included.
 
@@ -101,7 +101,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Self-test code at n = 1 to 8 | | not run yet | not run yet | not run yet | | model | model record |
 | Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
-| Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.65 ns (slow), hold 0.149 ns (fast) | | | | logic flow, routed | flow |
+| Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.13 mm² | | | | estimate, conveyor B drawn | see Area |
 
@@ -124,7 +124,7 @@ The figures were made by these runs, one bench at one corner on one core. "This 
 | system | tt | This revision, `--samples 0` | 571 s |
 | system | ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
 | thd | tt | This revision, `--samples 0` | 530 s |
-| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` on revision 16afbf8, whose RTL, testbenches and flow settings equal this revision's | about 70 s for the flow on 2 cores |
+| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` of this revision | about 70 s for the flow on 2 cores |
 
 The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of 72 ns out of the 125 ns period leaves a wide margin there.
 

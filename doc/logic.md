@@ -13,7 +13,7 @@ The control logic wakes and sleeps the filter, passes the codes to the analog si
 | n | in | 3 | f0 code, n = code + 1 |
 | q | in | 3 | Damping code, n3 = code + 1 (7 in normal use) |
 | cmp | in | 1 | Comparator output, asynchronous |
-| pwr_en | out | 1 | Supply headers on, equal to en |
+| pwr_en | out | 1 | Supply headers on, equal to en & rst_n |
 | hold | out | 1 | OUT and BP held at VMID |
 | n_bits | out | 3 | n, passed through |
 | q_bits | out | 3 | q, or 0 (n3 = 1) in self-test |
@@ -24,9 +24,9 @@ The control logic wakes and sleeps the filter, passes the codes to the analog si
 
 ## Wake and sleep
 
-When en rises, pwr_en follows at once and the analog supply comes up. Every register is cleared while en or rst_n is low. The clear is asserted asynchronously, but it is released through a two-flop synchroniser on clk, so every other register leaves reset on a clock edge with a full clock period of recovery, whatever the phase of en. The hold is released on the tenth rising clk edge after en rises, which is 1.125 us to 1.25 us after en. An en that rises within the recovery window of an edge may be taken one edge later, and the hold is then released on the eleventh edge.
+When en rises with rst_n high, pwr_en follows at once and the analog supply comes up. A reset gates the supply off as sleep does. Every register is cleared while en or rst_n is low. The clear is asserted asynchronously, but it is released through a two-flop synchroniser on clk, so every other register leaves reset on a clock edge with a full clock period of recovery, whatever the phase of en. The hold is released on the tenth rising clk edge after en rises, which is 1.125 us to 1.25 us after en. An en that rises within the recovery window of an edge may be taken one edge later, and the hold is then released on the eleventh edge.
 
-When en falls, pwr_en falls and hold, test_mode, cmp_en, code and done return to their sleep levels at once. The codes n and q pass straight through to n_bits and q_bits at all times.
+When en falls or rst_n goes low, pwr_en falls and hold, test_mode, cmp_en, code and done return to their sleep levels at once. The codes n and q pass straight through to n_bits and q_bits at all times.
 
 ## Self-test
 
@@ -64,7 +64,7 @@ An RTL simulation has no recovery window, so a race between en and the clock can
 
 ### Reset test
 
-The reset test instantiates the logic 216 times, once for each combination of input levels during reset: clk at 0, 1, X or running, en at 0 or 1, test and cmp at 0, 1 or X, and three settings of n and q. Every instance starts from the unknown state of power-up. rst_n goes low at 10 ns and stays low for four clock periods, and every output bit is then checked for X or Z. Reset is then released with defined inputs and a running clock, and the outputs are checked again after each of 40 cycles. en is always driven to a level, because pwr_en follows it without a register. The codes are levels for the same reason.
+The reset test instantiates the logic 216 times, once for each combination of input levels during reset: clk at 0, 1, X or running, en at 0 or 1, test and cmp at 0, 1 or X, and three settings of n and q. Every instance starts from the unknown state of power-up. rst_n goes low at 10 ns and stays low for four clock periods, and every output bit is then checked for X or Z. Reset is then released with defined inputs and a running clock, and the outputs are checked again after each of 40 cycles. en is always driven to a level, because pwr_en follows it and rst_n without a register. The codes are levels for the same reason.
 
 ### Flow
 
@@ -89,10 +89,10 @@ The figures below come from `signoff sim signoff/nepconveyorfilter.toml BENCH --
 |---|---|---|
 | Testbench failures (235 607 checks) | 0 | 0 |
 | Unknown outputs after reset (216 instances) | 0 | 0 |
-| Worst setup slack, 5 % derate | ≥ 0 ns | 72.65 ns (slow corner) |
-| Worst hold slack, 5 % derate | ≥ 0 ns | 0.149 ns (fast corner) |
-| Worst recovery slack of the clear | | 99.84 ns (fast corner, en to the synchroniser) |
-| Worst removal slack of the clear | | 0.149 ns (fast corner) |
+| Worst setup slack, 5 % derate | ≥ 0 ns | 72.68 ns (slow corner) |
+| Worst hold slack, 5 % derate | ≥ 0 ns | 0.101 ns (fast corner) |
+| Worst recovery slack of the clear | | 99.85 ns (fast corner, en to the synchroniser) |
+| Worst removal slack of the clear | | 0.101 ns (fast corner) |
 | DRC, antenna and unrouted violations | 0 | 0 |
 
 Synthesis merges test_captured into the first stage of the wake shift register, which always holds the same value, so the design has 31 flip-flops. The placed and routed design area is 1916 um² at 25 % utilisation of the core, and the stock flow puts a buffer on every port.
@@ -104,4 +104,4 @@ Synthesis merges test_captured into the first stage of the wake shift register, 
 
 In the transistor runs of this revision at tt, with the logic through d_cosim, the system bench reads a passband gain of −0.116 dB, the wake bench a start-up of 0.90 us and a settling time of 6.39 us, with the hold released 1.148 us after en, and the selftest bench a code of 319 at n = 8, 0.76 % from the AC f0. These runs used the schematic of every block except conveyor B, which is extracted from its layout.
 
-The routed netlist was also run once through the same testbench, outside the make targets, with the kit's functional cell models at zero delay and the clear probe moved to the register clear_sync[1]. It made 235 607 checks with no failure. No simulation with the cells' delays was run.
+The routed netlist of an earlier revision, whose supply enable did not yet follow rst_n, was also run once through the same testbench, outside the make targets, with the kit's functional cell models at zero delay and the clear probe moved to the register clear_sync[1]. It made 235 607 checks with no failure. No simulation with the cells' delays was run.
