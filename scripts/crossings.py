@@ -20,8 +20,9 @@ LIMIT_FILES = (
 ROWS = (
     "q", "f0_ratio", "attenuation", "settling", "startup", "sleep_current",
     "selftest", "stability", "stability_n1_q8", "stability_n1_q1", "zgain_ratio",
+    "model_f0", "model_f0_ratio",
 )
-BENCHES = ("selftest", "response", "loop", "wake", "sleep", "zgain")
+BENCHES = ("selftest", "model", "response", "loop", "wake", "sleep", "zgain")
 LONG_BENCHES = {"selftest": 45 * 60}
 TIMEOUT_S = 20 * 60
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

@@ -40,7 +40,7 @@ The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone
 
 The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
 
-The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop and wake rows at all nine crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 15 minutes. In the `signoff sim` runs of this revision at the crossings, the Q error reads 5.83 % at worst, the f0 ratio error 1.73 %, the self-test error 1.77 %, the worst phase margin 65.1° and the start-up 0.92 us.
+The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all nine crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 15 minutes. In the `signoff sim` runs of this revision at the crossings, the Q error reads 5.83 % at worst, the f0 ratio error 1.73 %, the self-test error 1.77 %, the worst phase margin 65.1° and the start-up 0.92 us.
 
 ## Operation
 
@@ -62,8 +62,8 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Y
 | `make flow` | Takes the logic through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (`NUM_CORES` cores) |
 | `make records` | Fits the model at one corner (`CORNER`, default tt) and writes the THD and self-test records in `records/` |
 | `make plots`, `make model-plots` | Run the response and wake benches at tt and draw the datasheet's plots in `doc/`, and draw the self-test code and THD plots from the records |
-| `make crossings-signoff` | Runs `signoff` on the rows of the response, selftest, loop and wake benches at every crossing (`crossings/signoff.toml`), outside CI |
-| `make crossings` | Runs the response, loop, wake, sleep, selftest and zgain benches once at every crossing in `crossings/crossings.toml` and writes `crossings/results.md` |
+| `make crossings-signoff` | Runs `signoff` on the rows of the response, selftest, loop, wake and model benches at every crossing (`crossings/signoff.toml`), outside CI |
+| `make crossings` | Runs the response, loop, wake, sleep, selftest, model and zgain benches once at every crossing in `crossings/crossings.toml` and writes `crossings/results.md` |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
