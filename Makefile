@@ -91,9 +91,17 @@ crossings-signoff: build layout
 	$(SIGNOFF) run crossings/signoff.toml
 
 # model records at one corner, outside CI
+# The transistor thd and selftest benches run beside the model bench, one core each, so that
+# the records name the runs of their transistor figures.
 CORNER ?= tt
 RECORDS_JOBS ?= 3
 
 records: build layout
-	$(SIGNOFF) sim signoff/nepconveyorfilter.toml model --corner $(CORNER) --out build/records/$(CORNER)
-	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) --jobs $(RECORDS_JOBS)
+	$(SIGNOFF) sim signoff/nepconveyorfilter.toml model --corner $(CORNER) -j 1 --out build/records/$(CORNER) & \
+	$(SIGNOFF) sim signoff/nepconveyorfilter.toml thd --corner $(CORNER) -j 1 --out build/records/thd_$(CORNER) & \
+	$(SIGNOFF) sim signoff/nepconveyorfilter.toml selftest --corner $(CORNER) --at test_in_offset=0.1 -j 1 \
+		--out build/records/selftest_$(CORNER) & \
+	wait
+	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) \
+		--thd-run build/records/thd_$(CORNER) --selftest-run build/records/selftest_$(CORNER) \
+		--revision $(REVISION) --jobs $(RECORDS_JOBS)

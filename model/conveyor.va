@@ -58,6 +58,12 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
     parameter real zy1 = 0.0, zy2 = 0.0, zy3 = 0.0;
     parameter real dy1 = 0.0, dy2 = 0.0, dy3 = 0.0;
 
+    // Z current against the output's own voltage at zero X current, per unit of nominal gain,
+    // amperes per volt to the first to fourth power, and the relative change of the Z gain per
+    // volt and volt squared
+    parameter real zo1 = 0.0, zo2 = 0.0, zo3 = 0.0, zo4 = 0.0, zg1 = 0.0, zg2 = 0.0;
+    parameter real do1 = 0.0, do2 = 0.0, do3 = 0.0, do4 = 0.0, dg1 = 0.0, dg2 = 0.0;
+
     // Damping output, gain dsign n n3 / ddiv, off with dsign = 0
     parameter real dsign = 0.0;
     parameter real ddiv = 16.0 from (0:inf);
@@ -97,7 +103,7 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
 
     real vth, b2, b1, b0, c2, c1, c0, btest, w0, w1, w2, w3, w4, w5, w6, w7;
     real n, n3, m1, ezp, ezn, kz, tz, cz, edp, edn, kd, td, cd, eup, eun, ku, tu, cu, itail;
-    real vc, u, vpoly, vclip, ix, ixz, ixd, s, isource, isink, gd, lagz, leadz, lagd, leadd;
+    real vc, u, uz, ud, vpoly, vclip, ix, ixz, ixd, s, isource, isink, gd, lagz, leadz, lagd, leadd;
 
     // Softplus, max(t, 0) with a rounded corner
     analog function real softplus;
@@ -188,8 +194,11 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         s = sqrt(0.25 * ixz * ixz + iq * iq);
         isource = s + 0.5 * ixz;
         isink = s - 0.5 * ixz;
-        I(z) <+ -zsign * n / zdiv * ((1.0 + ezp) * (isource - iq) - (1.0 + ezn) * (isink - iq) + kz * ixz * ixz * ixz);
+        uz = V(z) - vc;
+        I(z) <+ -zsign * n / zdiv * (1.0 + zg1 * uz + zg2 * uz * uz)
+                 * ((1.0 + ezp) * (isource - iq) - (1.0 + ezn) * (isink - iq) + kz * ixz * ixz * ixz);
         I(z) <+ -zsign * n / zdiv * (zy1 * u + zy2 * u * u + zy3 * u * u * u);
+        I(z) <+ -zsign * n / zdiv * uz * (zo1 + uz * (zo2 + uz * (zo3 + uz * zo4)));
         I(z) <+ (V(z) - vc) / rz;
 
         // Damping output from the same halves
@@ -198,8 +207,11 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         isource = s + 0.5 * ixd;
         isink = s - 0.5 * ixd;
         gd = dsign * n * n3 / ddiv;
-        I(zd) <+ -gd * ((1.0 + edp) * (isource - iq) - (1.0 + edn) * (isink - iq) + kd * ixd * ixd * ixd);
+        ud = V(zd) - vc;
+        I(zd) <+ -gd * (1.0 + dg1 * ud + dg2 * ud * ud)
+                 * ((1.0 + edp) * (isource - iq) - (1.0 + edn) * (isink - iq) + kd * ixd * ixd * ixd);
         I(zd) <+ -gd * (dy1 * u + dy2 * u * u + dy3 * u * u * u);
+        I(zd) <+ -gd * ud * (do1 + ud * (do2 + ud * (do3 + ud * do4)));
         I(zd) <+ (V(zd) - vc) / rz;
 
         // Test pair, sourcing into the damping output above VMID

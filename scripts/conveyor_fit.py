@@ -14,6 +14,11 @@ REST_GRID = np.geomspace(0.3e-6, 100e-6, 76)[:46]
 # Follower transfer fitted over Y at half supply +/- this span, volts
 TRANSFER_SPAN = 0.5
 
+# Z voltage fitted over half supply +/- these spans, volts. The outputs into BP leave
+# saturation beyond about 0.3 V, where their current bends too sharply for the polynomial.
+Z_SPAN_OUT = 0.5
+Z_SPAN_BP = 0.3
+
 # X resistance taken over X currents up to this size, amperes
 RX_SPAN = 5.5e-6
 
@@ -23,6 +28,10 @@ OFFSET_GRID = np.linspace(-0.04, 0.04, 81)
 
 
 class FitError(Exception):
+    pass
+
+
+class HalfSignError(FitError):
     pass
 
 
@@ -90,7 +99,7 @@ def fit_halves(ix, iz, gain, rest=None):
             best = (residual, candidate, solution)
     residual, candidate, (source_gain, sink_gain, cubic, offset) = best
     if source_gain <= 0 or sink_gain <= 0:
-        raise FitError(f"Z gain of a half has the wrong sign (source {source_gain:.3g}, sink {sink_gain:.3g})")
+        raise HalfSignError(f"Z gain of a half has the wrong sign (source {source_gain:.3g}, sink {sink_gain:.3g})")
     return {"ep": source_gain - 1.0, "en": sink_gain - 1.0, "k": cubic, "offset": offset,
             "rest": candidate, "residual": residual * abs(gain)}
 
@@ -216,6 +225,74 @@ def fit_y_current(vy, iz, ix, gain, centre):
     basis = np.column_stack([u, u ** 2, u ** 3])
     solution, _, _, _ = np.linalg.lstsq(basis, current - current[middle], rcond=None)
     return tuple(float(value) for value in solution)
+
+
+def fit_z_voltage(vz, low, zero, high, gain, centre, span):
+    """Fit the Z current against the output's own voltage, per unit of the nominal gain.
+
+    low, zero and high are (X current, Z current) pairs of arrays over the Z voltages vz,
+    taken at a negative, zero and positive X current. Only the points within span of centre
+    are fitted. Returns the static current from the first to the fourth power of the voltage
+    about centre, in amperes per volt to that power, and the relative change of the gain per
+    volt and volt squared.
+    """
+    vz = np.asarray(vz, dtype=float)
+    if vz.size < 5 or gain == 0:
+        raise FitError("the Z voltage sweep needs five or more points and a gain")
+    u = vz - centre
+    middle = int(np.argmin(np.abs(u)))
+    if abs(u[middle]) > 1e-6:
+        raise FitError("the Z voltage sweep has no point at the centre")
+    (ix_low, iz_low), (ix_zero, iz_zero), (ix_high, iz_high) = (
+        (np.asarray(ix, dtype=float), np.asarray(iz, dtype=float)) for ix, iz in (low, zero, high))
+    for array in (ix_low, iz_low, ix_zero, iz_zero, ix_high, iz_high):
+        if array.shape != vz.shape:
+            raise FitError("the Z voltage sweeps differ in length")
+    if not np.all(ix_high - ix_low > 0):
+        raise FitError("the X currents of the Z voltage sweep are not in order")
+    inside = np.abs(u) <= span + 1e-9
+    if inside.sum() < 6:
+        raise FitError("too few points of the Z voltage sweep inside its span")
+    u, ix_low, iz_low, ix_zero, iz_zero, ix_high, iz_high = (
+        array[inside] for array in (u, ix_low, iz_low, ix_zero, iz_zero, ix_high, iz_high))
+    middle = int(np.argmin(np.abs(u)))
+
+    # Gain between the two X currents, against its value at the centre
+    slope = (iz_high - iz_low) / (ix_high - ix_low)
+    if not slope[middle] * gain > 0:
+        raise FitError(f"Z gain {slope[middle]:.3g} has the wrong sign against {gain:g}")
+    relative = slope / slope[middle] - 1
+    if np.max(np.abs(relative)) > 0.5:
+        raise FitError(f"Z gain moves by {np.max(np.abs(relative)) * 100:.0f} % over the Z voltage sweep")
+    basis = np.column_stack([u, u ** 2, u ** 3, u ** 4])
+    gain_terms, _, _, _ = np.linalg.lstsq(basis[:, :2], relative, rcond=None)
+
+    # Static current at zero X current, with the small X current taken out at its own gain
+    static = (iz_zero - slope * ix_zero) / gain
+    static_terms, _, _, _ = np.linalg.lstsq(basis, static - static[middle], rcond=None)
+    return tuple(float(value) for value in static_terms) + tuple(float(value) for value in gain_terms)
+
+
+def split_halves_gain(ix, iz, gain, rest):
+    """Return the gain split of the halves, ep - en, from a sweep of small X currents."""
+    halves = fit_halves(ix, iz, gain, rest)
+    return halves["ep"] - halves["en"]
+
+
+def fit_compression(ix, iz, gain, rest, source_error, sink_error):
+    """Return the cubic compression of a Z output with the gain errors of both halves held."""
+    ix = np.asarray(ix, dtype=float)
+    iz = np.asarray(iz, dtype=float)
+    if ix.size < 5 or ix.size != iz.size or gain == 0:
+        raise FitError("a Z sweep needs five or more points of X and Z current and a gain")
+    source, sink = split_halves(ix, rest)
+    remainder = iz / gain - ((1 + source_error) * (source - rest) - (1 + sink_error) * (sink - rest))
+    basis = np.column_stack([ix ** 3, np.ones_like(ix)])
+    scale = np.abs(basis).max(axis=0)
+    if not np.all(scale > 0):
+        raise FitError("the X current does not move in the sweep")
+    solution, _, _, _ = np.linalg.lstsq(basis / scale, remainder, rcond=None)
+    return float(solution[0] / scale[0])
 
 
 def model_card(name, parameters):

@@ -21,6 +21,8 @@ CONVEYOR_A = "circuits/conveyor_a.spice"
 MODEL_CONVEYORS = "model/conveyors.spice"
 CODES = range(1, 9)
 STEP_HZ = 25e3
+Z_VOLTAGE_TERMS = {"main": ("zo1", "zo2", "zo3", "zo4", "zg1", "zg2"),
+                   "damping": ("do1", "do2", "do3", "do4", "dg1", "dg2")}
 
 
 def progress(message):
@@ -57,6 +59,48 @@ def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None):
             halves["en"] = errors[n] - split / 2
         result[n] = halves
     return result
+
+
+def z_voltage(folder, prefix, figures, column_name, nominal, error, span):
+    """Fit one Z output against its own voltage at n = 8, per unit of its nominal gain."""
+    step = figure(figures, f"{prefix}_zv_ix")
+    sweeps = {}
+    for name, current in (("m", -step), ("0", 0.0), ("p", step)):
+        path = folder / f"{prefix}_zv_{name}"
+        sweep = fit.read_sweep(path)
+        sweeps[name] = (current + fit.column(sweep, "i(vl)", path), fit.column(sweep, column_name, path))
+        vz = fit.column(sweep, "v-sweep", path)
+    terms = fit.fit_z_voltage(vz, sweeps["m"], sweeps["0"], sweeps["p"], nominal * (1 + error),
+                              0.5 * figures["vdd"], span)
+    static = tuple(value * (1 + error) for value in terms[:4])
+    return static + terms[4:]
+
+
+def small_signal_halves(folder, prefix, column_name, gain, rest, halves, error):
+    """Refit the halves at n = 8 with their split from the fine sweep of small X currents.
+
+    The coarse sweep reaches the compression of the outputs, whose asymmetry it reads as a
+    split of the halves up to ten times the split near the crossover. The mean stays the AC gain
+    error, and the compression is refitted on the coarse sweep with the new split held.
+    """
+    path = folder / f"{prefix}_fine_n8"
+    sweep = fit.read_sweep(path)
+    ix = fit.column(sweep, "i-sweep", path) + fit.column(sweep, "i(vl)", path)
+    iz = fit.column(sweep, column_name, path)
+
+    # Keep the coarse split where the output already compresses within the fine sweep, as the
+    # damping output does at ss_cold, because no split of the halves then fits with both gains positive.
+    try:
+        split = fit.split_halves_gain(ix, iz, gain, rest)
+    except fit.HalfSignError as error:
+        progress(f"{prefix} {column_name} at n = 8 keeps the split of the wide sweep: {error}")
+        return halves
+    path = folder / f"{prefix}_ix_n8"
+    sweep = fit.read_sweep(path)
+    ix = fit.column(sweep, "i-sweep", path) + fit.column(sweep, "i(vl)", path)
+    source_error, sink_error = error + split / 2, error - split / 2
+    cubic = fit.fit_compression(ix, fit.column(sweep, column_name, path), gain, rest, source_error, sink_error)
+    return dict(halves, ep=source_error, en=sink_error, k=cubic)
 
 
 def response(figures, name, n):
@@ -121,8 +165,11 @@ def fit_conveyor_a(folder, figures):
     main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, None)
     rest = main[8]["rest"]
     main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, rest, {n: main_ac[n][0] for n in CODES})
+    main[8] = small_signal_halves(folder, "a", "i(vz)", gain(8), rest, main[8], main_ac[8][0])
     parameters.update(iq=rest, zsign=-1.0, zdiv=4.0, dsign=0.0)
     parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "a", "iz", -2.0, main_ac[8][0])))
+    parameters.update(zip(Z_VOLTAGE_TERMS["main"],
+                          z_voltage(folder, "a", figures, "i(vz)", -2.0, main_ac[8][0], fit.Z_SPAN_BP)))
     for n in CODES:
         k = n - 1
         parameters[f"ezp{k}"] = main[n]["ep"]
@@ -144,9 +191,16 @@ def fit_conveyor_b(folder, figures, rest):
     damping = fit_halves_by_code(folder, "b_ix", "i(vzb)", gains["damping"], rest,
                                  {n: damping_ac[n][0] for n in CODES})
     test = fit_halves_by_code(folder, "b_tix", "i(vzb)", gains["test"], rest, {n: test_ac[n][0] for n in CODES})
+    main[8] = small_signal_halves(folder, "b", "i(vzo)", gains["main"](8), rest, main[8], main_ac[8][0])
+    damping[8] = small_signal_halves(folder, "b", "i(vzb)", gains["damping"](8), rest, damping[8],
+                                     damping_ac[8][0])
     parameters.update(iq=rest, zsign=1.0, zdiv=16.0, dsign=-1.0, ddiv=16.0)
     parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "b", "iz", 0.5, main_ac[8][0])))
     parameters.update(zip(("dy1", "dy2", "dy3"), y_current(figures, "b", "id", -4.0, damping_ac[8][0])))
+    parameters.update(zip(Z_VOLTAGE_TERMS["main"],
+                          z_voltage(folder, "b", figures, "i(vzo)", 0.5, main_ac[8][0], fit.Z_SPAN_OUT)))
+    parameters.update(zip(Z_VOLTAGE_TERMS["damping"],
+                          z_voltage(folder, "b", figures, "i(vzb)", -4.0, damping_ac[8][0], fit.Z_SPAN_BP)))
     slopes, offsets = [], []
     for n in CODES:
         k = n - 1

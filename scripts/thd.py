@@ -80,6 +80,19 @@ def cubic_resample(time, value, target):
 
 
 def thd_dbc(time, value, fundamental):
+    return total_dbc(harmonic_levels(time, value, fundamental))
+
+
+def total_dbc(levels):
+    total = sum(10 ** (level / 10) for level in levels.values())
+    result = 10 * math.log10(max(total, 1e-30))
+    if not math.isfinite(result):
+        raise ThdError("result is not finite")
+    return result
+
+
+def harmonic_levels(time, value, fundamental):
+    """Return the level of each harmonic in HARMONICS against the fundamental, in dBc."""
     time, value = clean_time(time, value)
     if len(time) < 4:
         raise ThdError(f"only {len(time)} distinct time points")
@@ -105,12 +118,8 @@ def thd_dbc(time, value, fundamental):
     fundamental_power = spectrum[periods] ** 2
     if not spectrum[periods] > 1e-9 * np.max(np.abs(uniform)):
         raise ThdError("no signal at the fundamental")
-    harmonic_power = sum(spectrum[h * periods] ** 2 for h in HARMONICS)
-    result = 10 * math.log10(max(harmonic_power / fundamental_power, 1e-30))
-    if not math.isfinite(result):
-        raise ThdError("result is not finite")
     progress(f"fundamental {2 * spectrum[periods]:.6g} V peak")
-    return result
+    return {h: 10 * math.log10(max(spectrum[h * periods] ** 2 / fundamental_power, 1e-31)) for h in HARMONICS}
 
 
 def main(argv=None):
@@ -125,11 +134,14 @@ def main(argv=None):
             raise ThdError(f"fundamental {args.fundamental} Hz is not a positive frequency")
         progress(f"reading {path}")
         time, value = read_wrdata(path)
-        result = thd_dbc(time, value, args.fundamental)
+        levels = harmonic_levels(time, value, args.fundamental)
+        result = total_dbc(levels)
     except ThdError as error:
         print(f"thd: error: {error}", file=sys.stderr)
         return 2
     print(f"thd_dbc = {result:.3f}")
+    print(f"h2_dbc = {levels[2]:.3f}")
+    print(f"h3_dbc = {levels[3]:.3f}")
     return 0
 
 

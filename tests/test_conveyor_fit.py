@@ -194,6 +194,139 @@ def test_y_current_without_a_centre_point_fails():
         fit.fit_y_current(vy, np.zeros_like(vy), np.zeros_like(vy), -2.0, 0.9)
 
 
+# Z current against the Z voltage
+def z_voltage_sweeps(gain, static, relative, step=2e-6):
+    vz = np.arange(0.4, 1.4001, 0.1)
+    u = vz - 0.9
+    pairs = []
+    for current in (-step, 0.0, step):
+        ix = current + 15e-9 + np.zeros_like(u)
+        iz = gain * ((1 + relative[0] * u + relative[1] * u ** 2) * ix
+                     + sum(value * u ** (power + 1) for power, value in enumerate(static)) + 30e-9)
+        pairs.append((ix, iz))
+    return vz, pairs
+
+
+@pytest.mark.parametrize("gain", [0.5, -4.0])
+def test_z_voltage_known_answer(gain):
+    static = (-0.16e-6, -0.08e-6, -0.09e-6, -0.1e-6)
+    vz, pairs = z_voltage_sweeps(gain, static, (-0.024, -0.015))
+    result = fit.fit_z_voltage(vz, *pairs, gain, 0.9, 0.5)
+    for value, expected in zip(result, static + (-0.024, -0.015)):
+        assert value == pytest.approx(expected, rel=1e-4)
+
+
+def test_z_voltage_within_its_span():
+    vz, pairs = z_voltage_sweeps(-2.0, (0.02e-6, 0.0, 0.0, 0.0), (0.01, 0.0))
+    result = fit.fit_z_voltage(vz, *pairs, -2.0, 0.9, 0.3)
+    assert result[0] == pytest.approx(0.02e-6, rel=1e-4)
+    assert result[4] == pytest.approx(0.01, rel=1e-4)
+
+
+def test_z_voltage_with_a_swapped_gain_fails():
+    vz, pairs = z_voltage_sweeps(0.5, (-0.16e-6, 0.0, 0.0, 0.0), (0.0, 0.0))
+    with pytest.raises(fit.FitError, match="wrong sign"):
+        fit.fit_z_voltage(vz, *pairs, -0.5, 0.9, 0.5)
+
+
+def test_z_voltage_with_swapped_currents_fails():
+    vz, (low, zero, high) = z_voltage_sweeps(0.5, (-0.16e-6, 0.0, 0.0, 0.0), (0.0, 0.0))
+    with pytest.raises(fit.FitError, match="not in order"):
+        fit.fit_z_voltage(vz, high, zero, low, 0.5, 0.9, 0.5)
+
+
+def test_z_voltage_without_a_centre_point_fails():
+    vz, pairs = z_voltage_sweeps(0.5, (-0.16e-6, 0.0, 0.0, 0.0), (0.0, 0.0))
+    with pytest.raises(fit.FitError, match="no point at the centre"):
+        fit.fit_z_voltage(vz + 0.05, *pairs, 0.5, 0.9, 0.5)
+
+
+def test_z_voltage_with_a_short_sweep_fails():
+    vz, pairs = z_voltage_sweeps(0.5, (-0.16e-6, 0.0, 0.0, 0.0), (0.0, 0.0))
+    short = [(ix[:7], iz[:7]) for ix, iz in pairs]
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.fit_z_voltage(vz, *short, 0.5, 0.9, 0.5)
+
+
+def write_z_voltage_sweeps(folder, vz, pairs, step):
+    for name, (ix, iz), current in zip(("m", "0", "p"), pairs, (-step, 0.0, step)):
+        lines = [" v-sweep i(vz) i(vl)"]
+        lines += [f" {v:.10e} {z:.10e} {x - current:.10e}" for v, z, x in zip(vz, iz, ix)]
+        (folder / f"a_zv_{name}").write_text("\n".join(lines) + "\n")
+
+
+def test_bench_reads_the_z_voltage_sweeps(tmp_path):
+    print("fitting the Z voltage sweeps of conveyor A from their files")
+    vz, pairs = z_voltage_sweeps(-2.0 * 1.01, (0.02e-6, 0.0, 0.03e-6, 0.0), (-0.004, 0.0))
+    write_z_voltage_sweeps(tmp_path, vz, pairs, 2e-6)
+    figures = {"a_zv_ix": 2e-6, "vdd": 1.8}
+    result = model_bench.z_voltage(tmp_path, "a", figures, "i(vz)", -2.0, 0.01, 0.3)
+    assert result[0] == pytest.approx(0.02e-6 * 1.01, rel=1e-4)
+    assert result[2] == pytest.approx(0.03e-6 * 1.01, rel=1e-4)
+    assert result[4] == pytest.approx(-0.004, rel=1e-4)
+
+
+def test_bench_without_a_z_voltage_sweep_fails(tmp_path):
+    vz, pairs = z_voltage_sweeps(-2.0, (0.02e-6, 0.0, 0.0, 0.0), (0.0, 0.0))
+    write_z_voltage_sweeps(tmp_path, vz, pairs, 2e-6)
+    (tmp_path / "a_zv_p").unlink()
+    with pytest.raises(fit.FitError, match="no sweep file"):
+        model_bench.z_voltage(tmp_path, "a", {"a_zv_ix": 2e-6, "vdd": 1.8}, "i(vz)", -2.0, 0.0, 0.3)
+
+
+def write_x_sweep(path, ix, iz):
+    lines = [" i-sweep v(x) i(vl) i(vzb)"] + [f" {x:.10e} 0.9 0.0 {z:.10e}" for x, z in zip(ix, iz)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bench_takes_the_split_from_the_narrow_sweep(tmp_path):
+    print("refitting the halves at n = 8 from the narrow sweep")
+    narrow = np.arange(-4e-6, 4.0001e-6, 0.5e-6)
+    wide = np.linspace(-20e-6, 20e-6, 9)
+    write_x_sweep(tmp_path / "b_fine_n8", narrow, synthetic_z(narrow, -4.0, -0.028, 0.002, 2.4e-6, cubic=-8e8))
+    write_x_sweep(tmp_path / "b_ix_n8", wide, synthetic_z(wide, -4.0, -0.028, 0.002, 2.4e-6, cubic=-8e8))
+    wide_fit = {"ep": 0.096, "en": -0.122, "k": -7.7e8, "offset": 0.0, "rest": 2.4e-6, "residual": 0.0}
+    halves = model_bench.small_signal_halves(tmp_path, "b", "i(vzb)", -4.0, 2.4e-6, wide_fit, -0.013)
+    assert halves["ep"] - halves["en"] == pytest.approx(-0.030, abs=1e-3)
+    assert (halves["ep"] + halves["en"]) / 2 == pytest.approx(-0.013, abs=1e-9)
+    assert halves["k"] == pytest.approx(-8e8, rel=0.05)
+
+
+def test_bench_keeps_the_wide_split_where_the_narrow_fit_has_no_valid_half(tmp_path):
+    narrow = np.arange(-4e-6, 4.0001e-6, 0.5e-6)
+    write_x_sweep(tmp_path / "b_fine_n8", narrow, synthetic_z(narrow, -4.0, 1.0, -1.0, 2.4e-6))
+    wide_fit = {"ep": 0.096, "en": -0.122, "k": -7.7e8, "offset": 0.0, "rest": 2.4e-6, "residual": 0.0}
+    halves = model_bench.small_signal_halves(tmp_path, "b", "i(vzb)", -4.0, 2.4e-6, wide_fit, -0.013)
+    assert halves is wide_fit
+
+
+def test_bench_without_the_narrow_sweep_fails(tmp_path):
+    wide_fit = {"ep": 0.096, "en": -0.122, "k": -7.7e8, "offset": 0.0, "rest": 2.4e-6, "residual": 0.0}
+    with pytest.raises(fit.FitError, match="no sweep file"):
+        model_bench.small_signal_halves(tmp_path, "b", "i(vzb)", -4.0, 2.4e-6, wide_fit, -0.013)
+
+
+# Split of the halves near the crossover, and the compression with the split held
+@pytest.mark.parametrize("source_error, sink_error", [(0.012, -0.011), (-0.011, 0.012)])
+def test_split_known_answer(source_error, sink_error):
+    ix = np.arange(-4e-6, 4.0001e-6, 0.5e-6)
+    iz = synthetic_z(ix, -4.0, source_error, sink_error, 2.4e-6, cubic=-5e8, offset=-0.3e-6)
+    split = fit.split_halves_gain(ix, iz, -4.0, 2.4e-6)
+    assert split == pytest.approx(source_error - sink_error, abs=1e-3)
+
+
+@pytest.mark.parametrize("cubic", [-2e8, 1e8])
+def test_compression_known_answer(cubic):
+    ix = np.linspace(-20e-6, 20e-6, 9)
+    iz = synthetic_z(ix, 0.5, 0.01, -0.012, 2.4e-6, cubic=cubic, offset=40e-9)
+    assert fit.fit_compression(ix, iz, 0.5, 2.4e-6, 0.01, -0.012) == pytest.approx(cubic, rel=1e-6)
+
+
+def test_compression_needs_points():
+    with pytest.raises(fit.FitError, match="five or more"):
+        fit.fit_compression(np.zeros(3), np.zeros(3), 0.5, 2.4e-6, 0.0, 0.0)
+
+
 # Model card
 def test_model_card_rejects_nan():
     assert "+ rx=11.5" in fit.model_card("conveyor_a_fit", {"rx": 11.5})

@@ -46,16 +46,31 @@ def run_thd(folder, *args):
     return result
 
 
-def measured(folder, *args):
+def figures(folder, *args):
     result = run_thd(folder, *args)
     assert result.returncode == 0
-    match = re.fullmatch(r"thd_dbc = (\S+)", result.stdout.strip())
+    match = re.fullmatch(r"thd_dbc = (\S+)\nh2_dbc = (\S+)\nh3_dbc = (\S+)", result.stdout.strip())
     assert match, result.stdout
-    return float(match.group(1))
+    return tuple(float(value) for value in match.groups())
+
+
+def measured(folder, *args):
+    return figures(folder, *args)[0]
 
 
 def expected_dbc(harmonics):
     return 10 * math.log10(sum(ratio ** 2 for ratio in harmonics.values()))
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.002), (0.002, 0.01)])
+def test_second_and_third_harmonics(tmp_path, second, third):
+    print(f"checking H2 {second} and H3 {third} of the fundamental")
+    time = simulator_grid(5.3)
+    write_wrdata(tmp_path, time, tone(time, {2: second, 3: third}))
+    total, h2, h3 = figures(tmp_path)
+    assert h2 == pytest.approx(20 * math.log10(second), abs=0.1)
+    assert h3 == pytest.approx(20 * math.log10(third), abs=0.1)
+    assert total == pytest.approx(expected_dbc({2: second, 3: third}), abs=0.1)
 
 
 def test_pure_sine(tmp_path):

@@ -54,6 +54,10 @@ let j = 0
 let vyj = 0
 let izj = 0
 let ixj = 0
+let izx = 2u
+let vzlo = 0
+let vzhi = 0
+let vc = 0
 op
 let vs = v(vdd)
 
@@ -125,5 +129,26 @@ while j < 11
   echo "a_y_ix_k$&j = $&ixj"
   let j = j + 1
 end
+
+* Z current against the Z voltage at n = 8, at zero and at -2 uA and +2 uA of X current
+let vc = 0.5*vs
+let vzlo = vc - 0.5
+let vzhi = vc + 0.5
+alter VY dc = $&vc
+alter VM dc = $&vc
+echo "a_zv_ix = $&izx"
+dc VZM $&vzlo $&vzhi 0.1
+wrdata a_zv_0 i(vz) i(vl)
+alter IX dc = $&izx
+dc VZM $&vzlo $&vzhi 0.1
+wrdata a_zv_p i(vz) i(vl)
+alter IX dc = -$&izx
+dc VZM $&vzlo $&vzhi 0.1
+wrdata a_zv_m i(vz) i(vl)
+
+* class-AB crossover at n = 8 in fine steps of X current
+alter IX dc = 0
+dc IX -4u 4u 0.5u
+wrdata a_fine_n8 v(x) i(vl) i(vz)
 .endc
 .end

@@ -22,7 +22,7 @@ VQB1 qb1 0 0
 VQB0 qb0 0 0
 VTEST test 0 0
 
-* Y driven, X loaded by R1 to VM, both Z outputs held at VMID
+* Y driven, X loaded by R1 to VM, both Z outputs held at VMID through VZZ
 VY y 0 {vdd/2} ac 1
 VM vm 0 {vdd/2}
 VZM vzm 0 {vdd/2}
@@ -32,8 +32,9 @@ XR1b r1m1 r1m2 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1c r1m2 r1m3 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1d r1m3 xl 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 VL xl vm 0
-VZO zout vzm 0
-VZB zbp vzm 0
+VZZ vzz 0 {vdd/2}
+VZO zout vzz 0
+VZB zbp vzz 0
 XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test iba act slp vzm
 + dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 conveyor_b
 
@@ -68,6 +69,10 @@ let izj = 0
 let idj = 0
 let ixj = 0
 let mode = 0
+let izx = 2u
+let vzlo = 0
+let vzhi = 0
+let vc = 0
 op
 let vs = v(vdd)
 
@@ -192,5 +197,27 @@ while j < 11
   echo "b_y_ix_k$&j = $&ixj"
   let j = j + 1
 end
+
+* Z currents against the Z voltage at n = 8, n3 = 8, at zero and at -2 uA and +2 uA of X
+* current. Both outputs move together, because neither current moves with the other's voltage.
+let vc = 0.5*vs
+let vzlo = vc - 0.5
+let vzhi = vc + 0.5
+alter VY dc = $&vc
+alter VM dc = $&vc
+echo "b_zv_ix = $&izx"
+dc VZZ $&vzlo $&vzhi 0.1
+wrdata b_zv_0 i(vzo) i(vzb) i(vl)
+alter IX dc = $&izx
+dc VZZ $&vzlo $&vzhi 0.1
+wrdata b_zv_p i(vzo) i(vzb) i(vl)
+alter IX dc = -$&izx
+dc VZZ $&vzlo $&vzhi 0.1
+wrdata b_zv_m i(vzo) i(vzb) i(vl)
+
+* class-AB crossover at n = 8, n3 = 8 in fine steps of X current
+alter IX dc = 0
+dc IX -4u 4u 0.5u
+wrdata b_fine_n8 v(x) i(vl) i(vzo) i(vzb)
 .endc
 .end

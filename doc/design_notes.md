@@ -110,5 +110,8 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Class-AB rest current not found for conveyor B.** The quarter mirrors in front of Z_B+ and the n3 mirror hide the split, and the fit ran to the end of its grid with gain errors of ±50 % on the halves. Conveyor B now takes the rest current fitted on conveyor A, which has the same follower. The Z rest currents of the two halves cancel in the model, because with an offset of its own the fit at ss_cold (rest current 10 uA, halves at +51 % and −53 %) put 21 uA into BP and the model filter lost its operating point.
 - **Damping at n3 = 1 read as undamping.** With the test pair on, the AC run of the damping output reads the pair's current as well. The damping at n3 = 1 is now taken with the test pair off, and the pair alone from a Y sweep with the test on.
 - **Rest current at the end of its grid.** At ff_hot the Z current of conveyor A bends as a plain parabola over the sweep, so the fit of the rest current ran to the top of its grid. With the grid up to 100 uA the split between the halves grew to match (+38 % and −39 %), and conveyor B's sourcing half came out with a negative gain. The grid now ends at 9.8 uA, near the rest current of the output devices, and its top is a valid fit, because only the ratio of the split to the rest current bends Z.
+- **Model THD 10 dB under the transistors.** At f0/10, n = 8 and tt the model filter read -56.9 dBc (H2 -57.5 dBc) against -47.1 dBc (H2 -47.3 dBc) from the thd bench. With the transistor conveyor B and the model of conveyor A the filter read -47.5 dBc, and with the transistor conveyor A and the model of B -54.7 dBc, so conveyor B sets it. The block benches held both Z outputs at VMID, while Z_B+ drives OUT through its whole 0.5 V swing. A first fit of the static current of Z_B+ against its own voltage (a quartic over VMID ± 0.5 V) brought the model to -51.2 dBc, and the gain change with that voltage (-2.4 %/V) to -50.6 dBc. A block transient with the filter's voltages on Y and on Z_B+ then showed 37 nA of second harmonic from the model's damping output where the transistors give 2.3 nA. The split of its halves had come from the ±20 uA sweep, which reaches compression at n = 8, and read +9.6 % and -12.2 % against -2.8 % and +0.2 % from a ±4 uA sweep. With the split of every output at n = 8 taken from the narrow sweep the model reads -47.9 dBc (H2 -48.0 dBc) at tt.
+- **Narrow-sweep split lost at ss_cold.** At ss_cold the damping output compresses on one side already within ±4 uA (29 % short of its nominal current at -4 uA), and with the rest current at the top of its grid no split of the halves fitted with both gains positive (sink half -0.06). The bench now keeps the split of the wide sweep for such an output and says so in its log.
+- **Model f0 higher with the Z output conductance.** The 81 nA/V of Z_B+ at OUT raises f0 of the model filter by about 0.45 % at every n, which put the worst f0 error against the transistors at 1.15 % (n = 1) at tt, from 0.69 %. The Y input capacitance of the conveyors (14 fF) is too small to offset it, and the term that lowers f0 of the transistor filter is still not found.
 - **Operating point of the model filter lost.** With ideal Z current outputs, OUT and BP have no conductance of their own, and after `reset` the operating point went into gmin stepping without end at n = 3. Each Z output now has 1 GΩ to half supply.
 - **Slow sweep points.** Every operating point of a block bench needs dynamic gmin stepping, 0.15 s for conveyor A and about 0.5 s for the extracted conveyor B, also with KLU and larger iteration limits. The sweeps use 5 uA and 50 mV steps to keep the model bench near 4 minutes of one core.

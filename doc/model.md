@@ -23,9 +23,10 @@ The class-AB output splits Ic into a sourcing (PMOS) and a sinking (NMOS) half w
 
 and each Z output sources
 
-    Iz = zsign n / zdiv ((1 + ep) (Isrc - iq) - (1 + en) (Isnk - iq) + k Ic^3)
+    Iz = zsign n / zdiv ((1 + g1 w + g2 w^2) ((1 + ep) (Isrc - iq) - (1 + en) (Isnk - iq) + k Ic^3)
+                         + o1 w + o2 w^2 + o3 w^3 + o4 w^4),   w = V(Z) - vc
 
-with ep and en the gain errors of the two halves and k the compression at large currents. The rest currents of the halves cancel at Z, so the model has no Z offset. A gain error that differs between the halves gives an even-order term, because Isrc and Isnk are not odd in Ic.
+with ep and en the gain errors of the two halves and k the compression at large currents. The terms in w follow the voltage of the output itself. The output legs are cascoded, but their current still falls as the output rises (81 nA/V at rest for Z_B+ at n = 8 and tt, about 12 MΩ), more steeply near the ends of the swing, and the gain of Z_B+ falls by 2.4 %/V with it (zo1 to zo4 and zg1, zg2 on the main output, do1 to do4 and dg1, dg2 on the damping output). The rest currents of the halves cancel at Z, so the model has no Z offset. A gain error that differs between the halves gives an even-order term, because Isrc and Isnk are not odd in Ic.
 
 | Output | Used by | Gain | Per-code parameters |
 |---|---|---|---|
@@ -40,7 +41,9 @@ The Z current also moves with the voltage at Y at zero X current (the rest curre
 
     Iy = zsign n / zdiv (zy1 u + zy2 u^2 + zy3 u^3)
 
-(dy1 to dy3 on the damping output). This term sets most of the even-order distortion of the filter.
+(dy1 to dy3 on the damping output).
+
+The even-order distortion of the filter at f0/10 is set by conveyor B. Z_B+ drives OUT, which swings by the whole 0.5 V peak, and the curvature of its output current against that voltage, entered at OUT, reaches the output through a transimpedance of n3 × 4 R2 / n, about 110 kΩ at n = 8. The split of the halves adds a smaller part, and the Y terms of conveyor A the rest.
 
 In test mode conveyor B adds the weak-inversion pair, which sources into BP above VMID:
 
@@ -58,13 +61,15 @@ The model bench (`signoff sim signoff/nepconveyorfilter.toml model --corner CORN
 | vos, a1, a2, a3, vlo, vhi | Y swept over the supply, X on its load | cubic over vc ± 0.5 V of V(x) + rx Ix, limits from the extremes |
 | lx, tauf | AC at 200 kHz, far end of the load driven, then Y driven | output impedance from V(x), pole from V(x)/V(y) with that impedance taken out |
 | iq, split and k of each half | X current swept at each N code | least squares of Iz for each rest current on a grid; iq comes from conveyor A at n = 8 and is used for every output of both conveyors |
+| split of the halves at n = 8 | X current swept from -4 uA to +4 uA in 0.5 uA steps at n = 8 | least squares of Iz as above, with the rest current held; k is then refitted on the wide sweep with the new split held |
+| zo1 to zo4, zg1, zg2, do1 to do4, dg1, dg2 | Z voltage swept over vc ± 0.5 V at n = 8, at X currents of -2 uA, 0 and +2 uA | quartic of Iz at zero X current and quadratic of the gain between ±2 uA against its value at vc, per unit of nominal gain, over vc ± 0.5 V for Z_B+ and vc ± 0.3 V for the outputs into BP |
 | mean gain error of each code | AC at f0(n) = n × 25 kHz, far end of the load driven | in-phase part of Iz over the load current |
 | t of each code | same run | phase of Iz over the load current |
 | c of each code | AC at f0(n), Y driven | the extra phase over the load-driven run, divided by the load |
 | zy1 to zy3, dy1 to dy3 | Y stepped over vc ± 0.5 V at n = 8, the far end of the load moved with Y | cubic of the Z current at zero X current, per unit of nominal gain |
 | it, vtslope, vtos | Y swept by ± 0.15 V in test mode at each code | tanh fit of Iz of zd with the n3 = 1 damping taken out |
 
-The mean gain error comes from the AC run because the 5 uA steps of the sweep cannot resolve the class-AB crossover, and read the small-signal gain up to 1 % low. The Miller copy c must be kept apart from the lag t, because in the filter the current of conveyor A is mostly set by IN, while its X voltage follows OUT. A single lead fitted with Y driven put f0(8) of the model 3.6 % above the transistor filter at tt.
+The split of the halves at n = 8 comes from the narrow sweep because the wide one reaches the compression of the outputs, whose asymmetry it read as a split up to ten times that near the crossover (+9.6 % and -12.2 % on the damping output, against -2.8 % and +0.2 %). The model then gave 37 nA of second harmonic at BP where the transistors give 2 nA. Where an output already compresses within the narrow sweep, so that no split fits with both halves positive (the damping output at ss_cold), the bench keeps the split of the wide sweep and says so in its log. The outputs into BP leave saturation beyond about vc ± 0.3 V, where their current bends too sharply for the quartic, so they are fitted over that span. Both Z outputs of conveyor B are swept together, because neither current moves with the other's voltage. The mean gain error comes from the AC run because the 5 uA steps of the sweep cannot resolve the class-AB crossover, and read the small-signal gain up to 1 % low. The Miller copy c must be kept apart from the lag t, because in the filter the current of conveyor A is mostly set by IN, while its X voltage follows OUT. A single lead fitted with Y driven put f0(8) of the model 3.6 % above the transistor filter at tt.
 
 The bench then runs `benches/response.sp` on the transistor filter and on the model filter, and prints every fitted parameter as `a_NAME` and `b_NAME`, the f0 of both filters at each n, the model's Q, its f0(n)/f0(1) error (`model_ratio_error_pct`) and its Q error (`model_q_error_pct`), and `f0_error_pct`, the worst of |f0_model/f0_transistor - 1| over n = 1 to 8. The bench fails when a simulation or a fit fails (for example a half with a negative gain, a path whose phase is beyond 30°, or a follower whose phase leads).
 
@@ -74,18 +79,20 @@ The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --c
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 0.69 % | 0.38 % | 0.82 % |
+| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 1.15 % | 0.67 % | 1.03 % |
 | f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % |
-| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 1.74 % | 0.97 % | 2.92 % |
+| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 1.78 % | 0.98 % | 2.90 % |
 
-The worst f0 error is at n = 1 at every corner. The linear part of the Z current against Y (zy1) raises f0 of the model by about 0.6 %, although the same Y-driven gain is in the block runs of the transistors, so the transistor filter must offset it by a term that the model does not fit (the Z output conductance is the likely one). The bench takes about 3 minutes of one core at tt.
+The worst f0 error is at n = 1 at every corner, with the model above the transistors. The linear part of the Z current against Y (zy1) raises f0 of the model by about 0.6 %, and the output conductance of Z_B+ at OUT (zo1) by about 0.45 %. Both are in the block runs of the transistors, so the transistor filter must offset them by a term that the model does not carry. The bench takes 3.6 minutes of one core at tt, 4.2 minutes at ss_cold and 4.0 minutes at ff_hot. At ss_cold the damping output keeps the split of the wide sweep at n = 8.
 
-With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the two low code bits of conveyor A swapped), the model bench at tt reads a model f0(n)/f0(1) error of 22.4 % against 0.42 %, while the model still follows the transistors (f0_error_pct 0.69 %). The fault entry checks the model_f0_ratio row.
+The model's THD at f0/10 and n = 8 is in `records/thd.md`, beside the figure of the transistor thd bench from a run that the record names.
+
+With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the two low code bits of conveyor A swapped), the model bench at tt reads a model f0(n)/f0(1) error of 22.3 % against 0.42 %, while the model still follows the transistors (f0_error_pct 1.33 %). The fault entry checks the model_f0_ratio row.
 
 ## Records
 
-`make records` runs the model bench at tt into `build/records/tt` and then `scripts/model_records.py`, which reads the model cards and figures of that run and writes `records/thd.md` (THD of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records are not part of CI.
+`make records` runs three benches at tt side by side, one core each: the model bench into `build/records/tt`, the transistor thd bench into `build/records/thd_tt` and the transistor selftest bench with IN at VMID + 0.1 V into `build/records/selftest_tt`. `scripts/model_records.py` then reads the model cards and figures of the first run and writes `records/thd.md` (THD, H2 and H3 of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). Each record sets the transistor figure of the same corner (THD, H2 and H3 at f0/10 and n = 8, or the code at n = 8) beside the model's, and its first line names the three runs and their revision. The thd bench prints H2 and H3 beside THD for this. `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records take about 12 minutes of three cores and are not part of CI.
 
 ## Limits of the model
 
-The model does not carry the change of the Z gain with the voltage at Y and X, which the zgain bench reads as up to 3.6 % over VMID ± 0.5 V, and its Y current terms are fitted at n = 8 and scaled with n. The THD of the model filter is therefore lower than that of the transistors (see `records/thd.md`). The model also leaves out the input capacitance of Y, the mismatch of the devices and the supply current.
+The terms against the voltage of Y and of each Z output are fitted at n = 8 (n3 = 8 for the damping output) and scaled with n like the gains, and the split of the halves near the crossover is taken from a narrow sweep at n = 8 only. The other codes keep the split of the wide sweep, which can read the compression of the outputs as a split, so the even-order distortion of the model is least sure at n = 1 to 7. The outputs into BP are fitted over vc ± 0.3 V and do not carry the sharp rise of their current when BP swings further, near f0. H3 of the model at f0/10 and n = 8 is about 7 dB under that of the transistors (see `records/thd.md`). A plain ngspice run of the filter with the transistor conveyor A and the earlier model of B read H3 at -61.0 dBc against -65.7 dBc with both models, so the missing term is in conveyor A, and it is not found yet. The model also leaves out the input capacitance of Y (14 fF at tt), the mismatch of the devices and the supply current.
