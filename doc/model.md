@@ -91,7 +91,7 @@ With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the tw
 
 ## Records
 
-`make records` runs three benches at tt side by side, one core each: the model bench into `build/records/tt`, the transistor thd bench into `build/records/thd_tt` and the transistor selftest bench with IN at VMID + 0.1 V into `build/records/selftest_tt`. `scripts/model_records.py` then reads the model cards and figures of the first run and writes `records/thd.md` (THD, H2 and H3 of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). Each record sets the transistor figure of the same corner (THD, H2 and H3 at f0/10 and n = 8, or the code at n = 8) beside the model's, and its first line names the three runs and their revision. The thd bench prints H2 and H3 beside THD for this. `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records take about 12 minutes of three cores and are not part of CI.
+`make records` runs three benches at tt side by side, one core each: the model bench into `build/records/tt`, the transistor thd bench into `build/records/thd_tt` and the transistor selftest bench with IN at VMID + 0.1 V into `build/records/selftest_tt`. `scripts/model_records.py` then reads the model cards and figures of the first run and writes `records/thd.md` (THD, H2 and H3 of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). Each record sets the transistor figure of the same corner (THD, H2 and H3 at f0/10 and n = 8, or the code at n = 8) beside the model's, and its first line names the three runs and their revision. The thd bench prints H2 and H3 beside THD for this. `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records take about 20 minutes of three cores and are not part of CI.
 
 ## Limits of the model
 
