@@ -121,10 +121,13 @@ RECORDS_JOBS ?= 3
 
 records: build layout
 	$(SIGNOFF) sim signoff/nepconveyorfilter.toml model --corner $(CORNER) -j 1 --out build/records/$(CORNER) & \
+	model=$$!; \
 	$(SIGNOFF) sim signoff/nepconveyorfilter.toml thd --corner $(CORNER) -j 1 --out build/records/thd_$(CORNER) & \
+	thd=$$!; \
 	$(SIGNOFF) sim signoff/nepconveyorfilter.toml selftest --corner $(CORNER) --at test_in_offset=0.1 -j 1 \
 		--out build/records/selftest_$(CORNER) & \
-	wait
+	selftest=$$!; \
+	wait $$model && wait $$thd && wait $$selftest
 	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) \
 		--thd-run build/records/thd_$(CORNER) --selftest-run build/records/selftest_$(CORNER) \
 		--revision $(REVISION) --jobs $(RECORDS_JOBS)

@@ -155,6 +155,24 @@ def code_table(codes, figures, corner, fit_run, runs, revision, transistor_code)
     return "\n".join(lines) + "\n"
 
 
+def csv_text(comment, columns, rows):
+    """Return a table for the datasheet plots, its source lines as comments."""
+    lines = [f"# {line}" for line in comment if line]
+    lines.append(",".join(columns))
+    lines += [",".join(str(field) for field in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def thd_csv(points, corner, comment):
+    rows = [(corner, n, f"{tone:.6g}", f"{total:.2f}")
+            for n, divider, tone, total, _, _ in sorted(points, key=lambda item: (item[0], -item[1]))]
+    return csv_text(comment, ("corner", "n", "frequency_hz", "thd_dbc"), rows)
+
+
+def code_csv(codes, corner, comment):
+    return csv_text(comment, ("corner", "n", "code"), [(corner, n, f"{code:.0f}") for n, code in sorted(codes)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="run folder of the model bench at the corner")
@@ -216,6 +234,9 @@ def main(argv=None):
         return 1
     (out / f"thd{suffix}.md").write_text(thd_text)
     (out / f"selftest_code{suffix}.md").write_text(code_text)
+    comment = source_lines(args.run, runs, args.revision)
+    (out / f"thd{suffix}.csv").write_text(thd_csv(points, args.corner, comment))
+    (out / f"selftest_code{suffix}.csv").write_text(code_csv(codes, args.corner, comment))
     for n, divider, tone, total, second, third in sorted(points):
         print(f"thd_n{n}_f0_over_{divider}_dbc = {total:.2f}")
         print(f"h2_n{n}_f0_over_{divider}_dbc = {second:.2f}")
