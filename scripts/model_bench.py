@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor_fit as fit  # noqa: E402
-from selftest_bench import BenchError, compose, environment_path, run  # noqa: E402
+from selftest_bench import BenchError, compose, run, signoff_paths  # noqa: E402
 
 ROOT = Path.cwd()
 OSDI = "build/conveyor.osdi"
@@ -276,9 +276,7 @@ def compare(transistor, model):
 
 def main():
     try:
-        header = environment_path("SIGNOFF_HEADER")
-        netlist = environment_path("SIGNOFF_NETLIST")
-        folder = environment_path("SIGNOFF_DIR", folder=True)
+        header, netlist, folder = signoff_paths()
         if not (ROOT / OSDI).is_file():
             raise BenchError(f"{OSDI} is not built")
         ngspice = os.environ.get("NGSPICE", "ngspice")

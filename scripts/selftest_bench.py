@@ -43,6 +43,12 @@ def environment_path(name, folder=False):
     return path
 
 
+def signoff_paths():
+    """Return the corner header, the cells' netlist and the run folder that signoff gives."""
+    return (environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
+            environment_path("SIGNOFF_DIR", folder=True))
+
+
 def parameter_lines(header):
     """Return the corner's own values of the parameters that the decks set."""
     lines = []
@@ -127,9 +133,7 @@ def measure(ac_figures, run_figures):
 
 def main():
     try:
-        header = environment_path("SIGNOFF_HEADER")
-        netlist = environment_path("SIGNOFF_NETLIST")
-        folder = environment_path("SIGNOFF_DIR", folder=True)
+        header, netlist, folder = signoff_paths()
         vvp = ROOT / VVP
         if not vvp.is_file():
             raise BenchError(f"{VVP} is not built")

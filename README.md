@@ -17,7 +17,7 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The Verilog-A model has not been simulated yet. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
+The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model fitted by the model bench at the same corner (`signoff sim signoff/nepconveyorfilter.toml model`, revision e296d5b, whose model and circuits equal this revision's), and the logic rows from the logic, logic_reset and flow benches of this revision. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -35,6 +35,11 @@ The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` ru
 | Phase margin, worst loop, n = 8 | ≥ 60° | 67.3° | 76.7° | 63.6° | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.116 dB | −0.065 dB | −0.058 dB | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | thd |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 1.15 % | 0.67 % | 1.03 % | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % | model |
+| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic, logic_reset |
+| Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | 72.68 ns, 0.101 ns | | | flow |
+| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | flow |
 
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 

@@ -69,7 +69,7 @@ The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep 
 
 Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n will come from the model, which is not run yet (see Results).
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 318 at n = 8 against 319 on transistors.
 
 ## Results
 
@@ -96,9 +96,10 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | | schematic, B extracted | thd |
 | Output noise, 10 Hz to f0, n = 1 and n = 8 | | 235 uV, 220 uV | 191 uV, 181 uV | 199 uV, 197 uV | | estimate, schematic, B extracted | noise |
 | Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 63.6 dB, 64.1 dB | 65.3 dB, 65.8 dB | 65.0 dB, 65.1 dB | | estimate, schematic, B extracted | noise |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | not run yet | not run yet | not run yet | | model | model |
-| THD against input frequency, 1 Vpp | | not run yet | | | | model | model record |
-| Self-test code at n = 1 to 8 | | not run yet | not run yet | not run yet | | model | model record |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 1.15 % | 0.67 % | 1.03 % | | model, fitted to schematic with B extracted | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % | | model | model |
+| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −48.5 to −41.7 dBc (−47.9 dBc at f0/10, n = 8, against −47.1 dBc on transistors) | | | | model | model record |
+| Self-test code at n = 1 to 8 | | 2567, 1284, 854, 640, 511, 425, 364, 318 (319 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
 | Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
 | Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
@@ -140,7 +141,13 @@ Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor 
 
 OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 25 us to 30 us as in the bench. The plot comes from the wake bench of the same `make plots` run, which reads 6.39 us of settling and 0.90 us of start-up.
 
-The self-test code against n and the THD against frequency will come from the Verilog-A model's records, which are not run yet. `make model-plots` draws them as `doc/selftest_code.png` and `doc/thd.png` from two CSV tables (`SELFTEST_RECORD`, by default `records/selftest_code.csv`, with the columns corner, n and code, and `THD_RECORD`, by default `records/thd.csv`, with the columns corner, n, frequency_hz and thd_dbc). Lines that begin with # are comments. `tests/cases/selftest_code_record.csv` and `tests/cases/thd_record.csv` show the format.
+![Self-test code against n](selftest_code.png)
+
+Self-test code against n at tt, from the model filter in test mode with the transistor comparator and the compiled logic (`records/selftest_code.md`, written by `make records`), beside the nominal 2560/n. `make model-plots` draws it from `records/selftest_code.csv`.
+
+![THD against frequency](thd.png)
+
+THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`records/thd.md`, written by `make records`). At f0/10 and n = 8 the model reads −47.9 dBc and the transistors −47.1 dBc (thd bench of the same `make records` run). `make model-plots` draws it from `records/thd.csv`.
 
 ![Conveyor B layout](conveyor_b.png)
 
