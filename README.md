@@ -45,7 +45,7 @@ The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone
 
 The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
 
-The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all nine crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 15 minutes. In the `signoff sim` runs of this revision at the crossings, the Q error reads 5.83 % at worst, the f0 ratio error 1.73 %, the self-test error 1.77 %, the worst phase margin 65.1° and the start-up 0.92 us.
+The block benches also run once at nine crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all nine crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 15 minutes. In the last `make crossings` runs (the model bench on revision 75f4550, the other benches on revision 8773442, whose circuits are the same), every row is met at all nine crossings: the Q error reads 5.83 % at worst, the f0 ratio error 1.73 %, the self-test error 1.76 %, the worst phase margin 65.1°, the start-up 0.92 us, the settling 8.24 us and the model's f0 error 1.40 %.
 
 ## Operation
 
