@@ -41,6 +41,8 @@ The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` ru
 | Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | 72.68 ns, 0.101 ns | | | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | flow |
 
+The model's records, too long for CI, are in `records/` (`make records`, revision 75f4550, tt). Its THD for 1 Vpp runs from −48.5 to −41.7 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −47.9 dBc at f0/10 and n = 8 where the transistors read −47.1 dBc in the same run. Its self-test code runs from 2567 at n = 1 to 318 at n = 8, where the transistors read 319. The datasheet is `doc/datasheet.md`.
+
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
 The loop bench wires both conveyors as in the filter and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
