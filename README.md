@@ -17,7 +17,7 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model fitted by the model bench at the same corner (`signoff sim signoff/nepconveyorfilter.toml model`, revision e296d5b, whose model and circuits equal this revision's), and the logic rows from the logic, logic_reset and flow benches of this revision. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`. The CI run of revision 03c0224 (`.ci/run` on a clean clone) read the same figures in `signoff run` at every corner and ended in SIGNOFF PASS for both configurations, in 1896 s on 8 cores.
+The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model fitted by the model bench at the same corner (`signoff sim signoff/nepconveyorfilter.toml model`, revision e296d5b, whose model and circuits equal this revision's), and the logic rows from the logic, logic_reset and flow benches of this revision. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Limits that are not met are listed in `signoff/pending`. The CI run of revision f941c01 (`.ci/run` on a clean clone) read the same figures in `signoff run` at every corner and ended in SIGNOFF PASS for both configurations, in 1639 s on 8 cores.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

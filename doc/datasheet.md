@@ -73,7 +73,7 @@ The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f
 
 ## Results
 
-Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of revision dd1d2a1. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of 20 fixed-seed samples at each corner, in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table. Every row of the table that `signoff run signoff/nepconveyorfilter.toml` judges was read again, at every corner, in the CI run of revision 03c0224 (SIGNOFF PASS), and each agrees with the figure below to the digits shown.
+Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of revision dd1d2a1. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of 20 fixed-seed samples at each corner, in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table. Every row of the table that `signoff run signoff/nepconveyorfilter.toml` judges was read again, at every corner, in the CI runs of revisions 03c0224 and f941c01 (SIGNOFF PASS in both), and each agrees with the figure below to the digits shown.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|

@@ -106,7 +106,7 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Noise band lost with its plot.** The first noise bench kept the measured f0 in a vector of the AC plot, which `destroy all` removed, so the noise analysis was given a stop frequency of 0 and aborted ("Frequency of 0 is invalid"). The bench now keeps its figures in a vector made before the first analysis.
 - **Supply on during reset.** PWR_EN followed EN alone, so a part held in reset with EN high had its analog supply on and drew active current while the hold kept the filter idle. PWR_EN is now EN and RST_N, so a reset gates the supply off as sleep does. The logic testbench checks it.
 - **Settling read at n = 1 before the output settled.** The wake run lasts 30 us, which is shorter than the settling at n = 1 (about 40 us), and the bench took its final value from the last 5 us, so it printed a settling time and an offset of an output still on its way. The bench now prints both only if OUT moves by less than a tenth of the 1 % band over that window, and says so otherwise. The settling row is judged at n = 8 only, where OUT moves by less than 1 uV over that window at tt.
-- **CI over its time.** With the model, logic and flow benches added, the crossings sign-off (about 85 minutes of CPU, 51 of them in the self-test runs) would have taken CI past 30 minutes on 8 cores. It now runs outside CI as `make crossings-signoff`, beside `make crossings`, whose table is committed. The first CI run without it still took 1896 s, because the planted fault on the model reran the model bench at three corners, two at a time (505 s for the faults). That fault now fails a copy of the model's ratio row held at the typical corner only, so it reruns one model bench.
+- **CI over its time.** With the model, logic and flow benches added, the crossings sign-off (about 85 minutes of CPU, 51 of them in the self-test runs) would have taken CI past 30 minutes on 8 cores. It now runs outside CI as `make crossings-signoff`, beside `make crossings`, whose table is committed. The first CI run without it still took 1896 s, because the planted fault on the model reran the model bench at three corners, two at a time (505 s for the faults). That fault now fails a copy of the model's ratio row held at the typical corner only, so it reruns one model bench, and CI took 1639 s.
 
 ## Conveyor model
 
