@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor_fit as fit  # noqa: E402
-from selftest_bench import BenchError, compose, run, signoff_paths  # noqa: E402
+from selftest_bench import BenchError, compose, prepare_folder, progress, run, signoff_paths  # noqa: E402
 
 ROOT = Path.cwd()
 OSDI = "build/conveyor.osdi"
@@ -23,10 +23,6 @@ CODES = range(1, 9)
 STEP_HZ = 25e3
 Z_VOLTAGE_TERMS = {"main": ("zo1", "zo2", "zo3", "zo4", "zg1", "zg2"),
                    "damping": ("do1", "do2", "do3", "do4", "dg1", "dg2")}
-
-
-def progress(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
 
 
 def figure(figures, name):
@@ -280,8 +276,7 @@ def main():
         if not (ROOT / OSDI).is_file():
             raise BenchError(f"{OSDI} is not built")
         ngspice = os.environ.get("NGSPICE", "ngspice")
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        prepare_folder(folder)
         supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
         vdd = float(supply.group(1)) if supply else float(environment_path_value("SIGNOFF_VDD"))
 

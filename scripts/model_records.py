@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import thd  # noqa: E402
 from model_bench import OSDI, ROOT, model_deck  # noqa: E402
-from selftest_bench import BenchError, VVP, parse_figures, run  # noqa: E402
+from selftest_bench import BenchError, VVP, parse_figures, prepare_folder, run  # noqa: E402
 
 THD_DECK = "benches/model/thd_model.sp"
 SELFTEST_DECK = "benches/selftest_run.sp"
@@ -78,12 +78,7 @@ def selftest_deck(header, cells, cards, n, f0):
 
 def run_in(folder, name, text, ngspice):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    link = folder / "control.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(ROOT / VVP)
+    prepare_folder(folder, ROOT / VVP)
     return run(name, text, folder, ngspice)
 
 

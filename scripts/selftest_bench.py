@@ -49,6 +49,17 @@ def signoff_paths():
             environment_path("SIGNOFF_DIR", folder=True))
 
 
+def prepare_folder(folder, vvp=None):
+    """Give ngspice its settings in FOLDER, and the compiled logic under a lower-case name."""
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    if vvp is not None:
+        link = folder / "control.vvp"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(vvp)
+
+
 def parameter_lines(header):
     """Return the corner's own values of the parameters that the decks set."""
     lines = []
@@ -140,12 +151,7 @@ def main():
         ngspice = os.environ.get("NGSPICE", "ngspice")
 
         # Give ngspice its settings and the compiled logic under a lower-case name
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-        link = folder / "control.vvp"
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(vvp)
+        prepare_folder(folder, vvp)
 
         # Run the AC reference and the self-test in separate processes, because the
         # co-simulation cannot run a second analysis in one ngspice process.
