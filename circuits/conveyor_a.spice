@@ -15,12 +15,13 @@ XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated un
 
 * wire load estimate of the follower and mirror
 * The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.
-CwGP GP VSS 5f
-CwGN GN VSS 5f
-CwX X VSS 10f
-CwCP CP VSS 13f
-CwCN CN VSS 13f
-CwZ Z VSS 20f
-CwDN DN VSS 3f
-CwDP DP VSS 3f
+* Each figure is the extracted capacitance of the same net in conveyor B.
+CwGP GP VSS 38f
+CwGN GN VSS 31f
+CwX X VSS 42f
+CwCP CP VSS 42f
+CwCN CN VSS 42f
+CwZ Z VSS 52f
+CwDN DN VSS 12f
+CwDP DP VSS 19f
 .ends conveyor_a

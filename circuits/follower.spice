@@ -37,10 +37,10 @@ XN2B P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * PMOS input pair, 3 uA tail
 XPT TP IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP1A N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
-XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
-XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
-XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+XP1A N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
+XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
+XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
+XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
 
 * folded summing stage, top sources and cascodes
 XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
