@@ -9,9 +9,11 @@ Xbuf CLKIN VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
 
 * chip reference, asleep with its own supply
 * The reference current follows REFSUP so that nothing is forced into IBIAS while the bench
-* supply is down.
+* supply is down. A run can set ibias_ua (signoff sim --at ibias_ua=1.05) to try the IBIAS
+* tolerance.
+.param ibias_ua=1
 .subckt bench_reference IBIAS REFSUP VSS
-BREF GATE VSS I = {1u} * max(min(v(REFSUP)/{vdd}, 1), 0)
+BREF GATE VSS I = {ibias_ua*1u} * max(min(v(REFSUP)/{vdd}, 1), 0)
 XMD GATE GATE REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO IBIAS GATE REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_reference
