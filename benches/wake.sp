@@ -71,6 +71,40 @@ else
     meas tran tstart when startbad=0 cross=last
   end
 end
+
+* the same test with each follower read against its own settled offset over the final window
+let diffa = v(xdut.xcore.xa) - v(out)
+let diffb = v(xdut.xcore.xb) - v(xdut.xcore.bp)
+meas tran offset_a avg diffa from=25u to=30u
+meas tran offset_b avg diffb from=25u to=30u
+let owna = abs(diffa - offset_a)/5e-3
+let ownb = abs(diffb - offset_b)/5e-3
+let ownerr = (owna + ownb + abs(owna - ownb))/2
+let ownbad = (ownerr + biaserr + abs(ownerr - biaserr))/2 - 1
+meas tran own_bad_at_release find ownbad at=$&tready
+let endown = ownbad[length(ownbad) - 1]
+if endown gt 0
+  echo "wake: still outside the start-up band about its own offsets at the end of the run"
+  let tstart_own = time[length(time) - 1]
+else
+  if own_bad_at_release < 0
+    let k = length(time) - 1
+    while time[k] gt tready
+      let k = k - 1
+    end
+    while ownbad[k] lt 0
+      let k = k - 1
+    end
+    let kn = k + 1
+    let tstart_own = time[k] + (time[kn] - time[k])*ownbad[k]/(ownbad[k] - ownbad[kn])
+  else
+    meas tran tstart_own when ownbad=0 cross=last
+  end
+end
+let start_own_us = (tstart_own - 2e-6)*1e6
+let offset_a_mv = 1000*offset_a
+let offset_b_mv = 1000*offset_b
+
 let track_a_mv = 5*track_a_at_release
 let track_b_mv = 5*track_b_at_release
 let bias_error_pct = 5*bias_at_release
@@ -92,6 +126,9 @@ else
   echo "wake: OUT still moves at the end of the run, so settling and offset are not read"
 end
 echo "start_us = $&start_us"
+echo "start_own_us = $&start_own_us"
+echo "offset_a_mv = $&offset_a_mv"
+echo "offset_b_mv = $&offset_b_mv"
 echo "release_us = $&release_us"
 echo "track_a_mv = $&track_a_mv"
 echo "track_b_mv = $&track_b_mv"

@@ -140,6 +140,71 @@ def test_wake_output_still_moving_reads_no_settling():
     assert "settle_us" not in figures
     assert "out_in_offset_mv" not in figures
 
+# wake: start-up about each follower's own settled offset
+WAKE_DECKS = ["wake"]
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_own_start_known_time(bench):
+    fig = figures_of(bench, "wake_standin", err_b="50m", tau_b="0.3u", off_b="6m")
+    assert fig["start_own_us"] == pytest.approx(0.3 * math.log(10), abs=0.01)
+    assert fig["offset_b_mv"] == pytest.approx(6.0, abs=0.01)
+    assert fig["offset_a_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+@pytest.mark.parametrize("offset", ["8m", "-8m"])
+def test_wake_own_start_ignores_a_settled_offset(bench, offset):
+    fig = figures_of(bench, "wake_standin", off_b=offset)
+    assert fig["start_us"] > 25
+    assert fig["start_own_us"] == pytest.approx(0.3 * math.log(6), abs=0.01)
+    assert fig["offset_b_mv"] == pytest.approx(float(offset[:-1]), abs=0.01)
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+@pytest.mark.parametrize("err_a, tau_a, off_a, err_b, tau_b, off_b",
+                         [("60m", "0.4u", "7m", "20m", "0.2u", "-5m"),
+                          ("20m", "0.2u", "-5m", "60m", "0.4u", "7m")])
+def test_wake_own_start_worst_follower_in_both_orders(bench, err_a, tau_a, off_a, err_b, tau_b, off_b):
+    fig = figures_of(bench, "wake_standin", err_a=err_a, tau_a=tau_a, off_a=off_a,
+                     err_b=err_b, tau_b=tau_b, off_b=off_b)
+    assert fig["start_own_us"] == pytest.approx(0.4 * math.log(12), abs=0.01)
+    assert fig["start_us"] > 25
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_own_start_slow_bias_sets_start(bench):
+    fig = figures_of(bench, "wake_standin", tau_bias="0.25u", off_a="9m")
+    assert fig["start_own_us"] == pytest.approx(0.25 * math.log(20), abs=0.01)
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_own_start_not_ready_at_release_reads_past_it(bench):
+    fig = figures_of(bench, "wake_standin", err_b="100m", tau_b="0.6u", off_b="-7m")
+    assert fig["start_own_us"] == pytest.approx(0.6 * math.log(20), abs=0.01)
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_own_start_drifting_follower_never_starts(bench):
+    fig = figures_of(bench, "wake_standin", drift_b="4k")
+    assert fig["start_own_us"] > 10
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_fails_without_the_x_of_follower_b(bench):
+    figures, ok, _ = run_measure(bench, "wake_no_follower_b")
+    print(f"{bench} without XB: ok={ok} {figures}")
+    assert not ok
+    assert "start_own_us" not in figures and "start_us" not in figures
+
+
+@pytest.mark.parametrize("bench", WAKE_DECKS)
+def test_wake_fails_when_the_hold_is_never_released(bench):
+    figures, ok, _ = run_measure(bench, "wake_standin", {"t_hold": "40u"})
+    print(f"{bench} with the hold never released: ok={ok} {figures}")
+    assert not ok
+
+
 # selftest: the code read at DONE, and the AC reference
 def test_selftest_known_code():
     fig = figures_of("selftest_run", "selftest_standin")

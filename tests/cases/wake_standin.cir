@@ -1,20 +1,21 @@
 wake measurement stand-in: exponential settling after the hold release
 * OUT steps from 0.9 V to 1.3 V at 3 us with time constant tau; each X starts off its Y by
 * an error that decays from EN at 2 us, and the bias branches rise from EN with time
-* constant tau_bias. Follower B keeps an offset off_b.
-.param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u off_b=0 vdd=1.8
+* constant tau_bias. Each follower keeps its own offset (off_a, off_b), and follower B
+* can drift at drift_b V/s.
+.param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u off_a=0 off_b=0 drift_b=0 t_hold=3u vdd=1.8
 VIN in 0 1.3
 VEN en 0 PWL(0 0 2u 0 2.005u 1.8)
 BOUT out 0 V = {0.9} + 0.4*(time > 3u)*(1 - exp(-(time - 3u)/{tau}))
 Xdut out standin_top
 .subckt standin_top OUT
-VHOLD HOLD 0 PWL(0 1.8 3u 1.8 3.005u 0)
+VHOLD HOLD 0 PWL(0 1.8 {t_hold} 1.8 {t_hold+5n} 0)
 Xcore OUT standin_core
 .ends
 .subckt standin_core OUT
-BXA XA 0 V = v(OUT) + {err_a}*exp(-max(time - 2u, 0)/{tau_a})
+BXA XA 0 V = v(OUT) + {err_a}*exp(-max(time - 2u, 0)/{tau_a}) + {off_a}
 VBP BP 0 0.9
-BXB XB 0 V = v(BP) - {err_b}*exp(-max(time - 2u, 0)/{tau_b}) + {off_b}
+BXB XB 0 V = v(BP) - {err_b}*exp(-max(time - 2u, 0)/{tau_b}) + {off_b} + {drift_b}*max(time - 2u, 0)
 Xbias standin_bias
 .ends
 .subckt standin_bias
