@@ -43,6 +43,11 @@ XMH2 VDDA_SW GATE MIDH VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=240 nf=24 ad=69.6 as
 * wire load estimate
 CwMIDH MIDH VSS 20f
 
+* gated supply pull-down in sleep
+* The headers leak more than the sleeping blocks draw at ff_hot, so VDDA_SW is pulled to VSS on SLP.
+* W 0.42 um at L 1 um sinks that leakage with a few mV on VDDA_SW and leaks little when active.
+XMPD VDDA_SW SLP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * hold gate drivers
 XMN1P HNB HOLDH VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1N HNB HOLDH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
