@@ -72,7 +72,7 @@ else
   end
 end
 
-* the same test with each follower read against its own settled offset over the final window
+* repeat the test with each follower read against its own settled offset over the final window
 let diffa = v(xdut.xcore.xa) - v(out)
 let diffb = v(xdut.xcore.xb) - v(xdut.xcore.bp)
 meas tran offset_a avg diffa from=25u to=30u

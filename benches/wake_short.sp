@@ -15,7 +15,7 @@ save v(out) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold
 + @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
 tran 5n 14u
 
-* EN time and the final window, the last 2 us of the run
+* find EN and the final window, the last 2 us of the run
 * The harness ramps EN over 5 ns, so its mid-level crossing is 2.5 ns after t_en.
 let en_half = 0.5*v(en)[length(v(en)) - 1]
 meas tran en_mid when v(en)=$&en_half rise=1
@@ -23,13 +23,13 @@ let ten = en_mid - 2.5e-9
 let tend = time[length(time) - 1]
 let tfrom = tend - 2e-6
 
-* final output, then the last time it is outside 1% of the 0.4 V step
+* find the final output, then the last time it is outside 1% of the 0.4 V step
 meas tran vfinal avg v(out) from=$&tfrom to=$&tend
 let outerr = abs(v(out) - vfinal) - 4e-3
 meas tran tsettle when outerr=0 cross=last
 let settle_us = (tsettle - ten)*1e6
 
-* bias branches of the conveyors
+* sum the bias branches of the conveyors
 let iba = @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 let ibb = @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
 meas tran iba_final avg iba from=$&tfrom to=$&tend
@@ -38,7 +38,7 @@ let erra = abs(iba/iba_final - 1)/0.05
 let errb = abs(ibb/ibb_final - 1)/0.05
 let biaserr = (erra + errb + abs(erra - errb))/2
 
-* follower tracking about each follower's own offset over the final window
+* track each follower about its own offset over the final window
 let diffa = v(xdut.xcore.xa) - v(out)
 let diffb = v(xdut.xcore.xb) - v(xdut.xcore.bp)
 meas tran offset_a avg diffa from=$&tfrom to=$&tend
@@ -48,7 +48,7 @@ let ownb = abs(diffb - offset_b)/5e-3
 let ownerr = (owna + ownb + abs(owna - ownb))/2
 let ownbad = (ownerr + biaserr + abs(ownerr - biaserr))/2 - 1
 
-* last miss before the hold release, or after it where the release finds the IP not ready
+* find the last miss before the hold release, or after it where the release finds the IP not ready
 * The state is read 10 ns ahead of the release, because the release itself kicks both followers.
 meas tran trelease when v(xdut.hold)=0.9 fall=1
 let tready = trelease - 10e-9
