@@ -11,11 +11,11 @@ VIN INSRC 0 {vdd/2}
 
 .control
 save i(vdda) i(vddd)
-tran 10n 6u
+tran 10n 4.5u
 
-* average over 16 clock periods from 3 us after EN
-meas tran iavg avg i(vdda) from=4u to=6u
-meas tran idavg avg i(vddd) from=4u to=6u
+* average over 8 clock periods from 2.5 us after EN
+meas tran iavg avg i(vdda) from=3.5u to=4.5u
+meas tran idavg avg i(vddd) from=3.5u to=4.5u
 let idd_ua = -iavg*1e6
 let iddd_ua = -idavg*1e6
 echo "idd_ua = $&idd_ua"

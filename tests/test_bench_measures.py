@@ -262,8 +262,8 @@ def test_supply_sign_and_scale(bench):
     assert fig["iddd_ua"] == pytest.approx(0.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("stop, expected", [("3.9u", 50.0), ("5u", 50.0 + 100.0 / 2)])
-def test_supply_short_averages_the_last_two_microseconds(stop, expected):
+@pytest.mark.parametrize("stop, expected", [("3.4u", 50.0), ("4u", 50.0 + 100.0 / 2)])
+def test_supply_short_averages_the_last_microsecond(stop, expected):
     fig = figures_of("supply_short", "supply_standin", istep="100u", tstep=stop)
     assert fig["idd_ua"] == pytest.approx(expected, rel=2e-3)
 

@@ -5,4 +5,4 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 1.8
 IA vdda 0 {iload}
 ID vddd 0 {idload}
-BSTEP vdda 0 I = {istep}*(time < {tstep})
+ISTEP vdda 0 PWL(0 {istep} {tstep} {istep} {tstep+1n} 0)
