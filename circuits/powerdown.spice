@@ -44,8 +44,8 @@ XMH2 VDDA_SW GATE MIDH VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=240 nf=24 ad=69.6 as
 CwMIDH MIDH VSS 20f
 
 * gated supply pull-down in sleep
-* The headers leak more than the sleeping blocks draw at ff_hot, so VDDA_SW is pulled to VSS on SLP.
-* W 0.42 um at L 1 um sinks that leakage with a few mV on VDDA_SW and leaks little when active.
+* Hold VDDA_SW at VSS on SLP, because at ff_hot the headers leak more than the sleeping blocks draw
+* and the rail floats up. W 0.42 um at L 1 um sinks that leakage with a few mV on the rail.
 XMPD VDDA_SW SLP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold gate drivers
