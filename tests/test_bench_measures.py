@@ -140,6 +140,7 @@ def test_wake_output_still_moving_reads_no_settling():
     assert "settle_us" not in figures
     assert "out_in_offset_mv" not in figures
 
+
 # wake: start-up about each follower's own settled offset
 WAKE_DECKS = ["wake", "wake_short"]
 
