@@ -1,8 +1,10 @@
 * nepconveyorfilter analog core
 .subckt filter_core VDDA VSS VDDD IN OUT VMID IBIAS PWR_EN HOLD NL2 NL1 NL0 QL2 QL1 QL0 TEST_MODE CMP_EN CMP
 
-* power gating, hold and sleep signals
-Xpower VDDA VDDA_SW VSS VDDD PWR_EN HOLD OUT BP VMID ACT SLP powerdown
+* power gating, hold and sleep signals, EN and HOLD shifted onto the ungated supply
+XlsEN VDDD VDDA VSS PWR_EN ENH ENHB level_shifter
+XlsHOLD VDDD VDDA VSS HOLD HOLDH HOLDHB level_shifter
+Xpower VDDA VDDA_SW VSS ENH ENHB HOLDH HOLDHB OUT BP VMID ACT SLP powerdown
 
 * decoupling of the gated supply
 XCdec1 VDDA_SW VSS sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 ; 2 pF each, 10 pF in all, holds VDDA_SW during class-AB peaks

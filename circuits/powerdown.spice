@@ -1,10 +1,6 @@
 * Power gating, sleep clamps and hold
 
-.subckt powerdown VDDA VDDA_SW VSS VDDD EN HOLD OUT BP VMID ACT SLP
-
-* shift EN and HOLD onto the ungated supply
-XLSEN VDDD VDDA VSS EN ENH ENHB level_shifter
-XLSHOLD VDDD VDDA VSS HOLD HOLDH HOLDHB level_shifter
+.subckt powerdown VDDA VDDA_SW VSS ENH ENHB HOLDH HOLDHB OUT BP VMID ACT SLP
 
 * ACT driver
 * every PMOS on VDDA is at L 0.35 um or longer to avoid the 0.2 uA/um leakage of 0.15 um at ff, 125 C

@@ -126,4 +126,4 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Follower offset read as a failure to start.** The start-up figure start_us counts a follower as started once its X stays within 5 mV of its Y. The random X to Y offset of a follower has a sigma of several mV, so a part whose offset is above 5 mV never enters that band and start_us reads the whole run (28 us), although the part settles as fast as any other. The wake benches now also print start_own_us, the same test with X − Y of each follower taken against its own average over the final window, and print those averages as offset_a_mv and offset_b_mv. start_us is unchanged and still feeds the start-up rows of the specification. Because a settled offset of any size passes start_own_us, the offsets are printed beside it. In the wake bench at tt (`signoff sim`, schematic with conveyor B extracted) start_own_us reads 0.890 us against 0.898 us for start_us, with both offsets at 0.69 mV. With a 6 mV source ahead of the Y input of follower A, placed in a copy of the core for that run only, the wake bench at tt read start_us 28 us (the whole run), start_own_us 0.890 us, offset_a_mv 6.69 mV and 6.40 us of settling. In 20 mismatch samples of the short wake bench at tt the offsets had a sigma of 3.8 mV (follower A) and 4.9 mV (follower B), 8 samples had more than 5 mV in one follower or both, and start_own_us read 0.69 us to 0.99 us and settling 6.28 us to 6.55 us.
 - **Mismatch runs of the wake too long for CI.** A wake run takes about 456 time points per microsecond from start to end, because every edge of the 8 MHz clock is a breakpoint, so its cost follows the simulated time and not the time step (4.1 s per microsecond at tt). Twenty samples of the 30 us wake bench would cost about 45 minutes of CPU. The short wake bench (wake_short) raises EN at 1 us and stops 13 us after it, and takes its final values and the follower offsets from the last 2 us. At tt it reads 6.407 us of settling and 0.890 us of start-up about the own offsets, against 6.409 us and 0.890 us from the wake bench. The short supply bench (supply_short) raises EN at 1 us and averages from 2.5 us to 3.5 us after EN (eight clock periods), where the current is within 0.04 uA of its 15 us to 25 us average in the supply bench. At tt it reads 118.05 uA against 118.08 uA from the supply bench. In the first two mismatch samples it reads 0.14 uA and 0.17 uA below the supply bench (113.66 uA and 127.89 uA against 113.80 uA and 128.06 uA). In 20 mismatch samples at tt it reads 95.5 uA to 135.2 uA (sigma 9.3 uA), and 9 samples are over the 120 uA limit. One sample of the short wake bench takes about 75 s of CPU and one of the short supply bench about 26 s, when two run at once, so the three mismatch rows add about 2100 s of CPU to a CI run.
 - **Gated supply afloat in sleep at ff_hot.** With the headers off, the header leakage at ff_hot was more than the sleeping blocks draw from VDDA_SW, and the rail floated up to 1.77 V. A pull-down of W 0.42 um and L 1 um (XMPD in powerdown) now holds VDDA_SW at VSS while SLP is asserted. SLP falls within a few ns of EN through its strong driver, while the header gate ramps over about 50 ns, so the pull-down is off before the headers conduct. In the sleep bench (`signoff sim`, schematic with conveyor B extracted) VDDA_SW reads 1.6 mV at ff_hot, 2.5 uV at tt and 0.35 uV at ss_cold. The sleep current reads 0.225 uA at ff_hot, 0.68 nA at tt and 0.53 nA at ss_cold at both VDDD levels. At ff_hot it was 0.196 uA before, and rose because the headers now stand off the whole supply. Settling and start-up in the wake bench are unchanged at tt (6.409 us, 0.898 us, and 0.871 us at n = 1) and at ss_cold (8.204 us, 0.885 us and 0.882 us, within 20 ps of a run without the pull-down), and read 5.271 us, 0.884 us and 0.829 us at ff_hot.
-- **Level shifter defined twice.** Every run log warns "redefinition of .subckt level_shifter, ignored". powerdown holds no copy of the shifter and instantiates the level_shifter cell, but a listed cell is netlisted together with the subcircuits under it, so level_shifter arrives once with powerdown and once as a listed cell. ngspice keeps the first definition, which is the same text, so no figure moves. The warning goes only once powerdown is a leaf, with its two shifters (XLSEN and XLSHOLD) placed in filter_core and their outputs brought in as powerdown ports, which is not done yet.
+- **Level shifter defined twice.** Every run log warns "redefinition of .subckt level_shifter, ignored". powerdown holds no copy of the shifter and instantiates the level_shifter cell, but a listed cell is netlisted together with the subcircuits under it, so level_shifter arrives once with powerdown and once as a listed cell. ngspice keeps the first definition, which is the same text, so no figure moves. powerdown is now a leaf. Its two shifters (XlsEN and XlsHOLD) sit in filter_core beside the other eight, and ENH, ENHB, HOLDH and HOLDHB are powerdown ports.
