@@ -13,6 +13,10 @@ XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP z
 * so it is kept as fast as its margin allows.
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated units raise the loop gain
 
+* lead branch at X
+XRL X XL VSS sky130_fd_pr__res_high_po W=0.35 L=50
+XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=52.9 L=52.9
+
 * wire load estimate of the follower and mirror
 * The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.
 * Each figure is the extracted capacitance of the same net in conveyor B.

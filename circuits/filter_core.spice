@@ -37,15 +37,6 @@ XR1b R1M1 R1M2 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1c R1M2 R1M3 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1d R1M3 XB VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 
-* lead branch at X of conveyor B
-* Conveyor B copies the current of this branch with that of R1, so the loop gets a lead of
-* w R1 CX. Both are the kit's passives and f0 scales as 1/(R C), so the lead at f0(8) is the
-* same at every corner and offsets the typical mirror and follower delay. The series resistor
-* puts the branch's pole and zero close together, so follower B keeps its margin and the lead
-* stops rising above about 1 MHz, where it would cost attenuation.
-XRX XB XS VSS sky130_fd_pr__res_high_po W=0.35 L=400 ; about 400 k
-XCX XS VSS sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 ; 0.7 pF
-
 * integrating capacitors, 1 pF units, bottom plates to VSS
 XC1_1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; C1 = 9 pF, the ADC's 1 pF makes 10 pF
 XC1_2 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
