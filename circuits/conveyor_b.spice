@@ -9,8 +9,8 @@ XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 * gate line compensation of follower B
 * R1 is twice R2, so follower B has twice the loop gain of follower A and needs these on top of
 * the follower's own 0.5 pF.
-XCGP GP VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 $ 3 pF
-XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7 $ 3 pF
+XCGP GP VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
 
 * n2 mirror, halves kept apart
 * Each regulation loop is closed outside the cell (DN2 to SN2, DP2 to SP2), so that a loop-gain

@@ -18,14 +18,14 @@ XBP3 VCASP VCASP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd
 XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * class-AB bias for the NMOS output, replica stack at 1 uA
-XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, L 8 um so its mismatch moves the rest current little
-XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XFN at L 2 um, 16 um2 for matching
-XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 output units wide at their L, sets 0.9 uA a unit at rest
+XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
+XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFN, same density
+XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
 
 * class-AB bias for the PMOS output, replica stack at 1 uA
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 output units wide at their L, sets 0.9 uA a unit at rest
-XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XFP at L 2 um, 16 um2 for matching
-XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, L 8 um so its mismatch moves the rest current little
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
+XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
+XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 
 * NMOS input pair, 3 uA tail
 XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
