@@ -18,6 +18,9 @@ XBP3 VCASP VCASP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd
 XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * class-AB bias for the NMOS output, replica stack at 1 uA
+* The replicas are wider than the output units, so they run at a lower density and set the
+* units below the replica current. Longer replica and bias devices moved the rest current
+* more with temperature, and Q rose at 125 C.
 XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFN, same density
 XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
@@ -84,10 +87,9 @@ XCNC CN VCASN CND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 XCM1 MP VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
 XCM2 MN VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF
 
-* Miller zero nulling
-* Each capacitor meets its gate line through a device in triode, 8 k to 12 k at tt, which moves
-* the right-half-plane zero of the output stage out of the loop's band. Much more resistance
-* lets the loop gain flatten near unity above crossover at ss, -40 C.
+* compensation zero
+* Each capacitor meets its gate line through a device in triode, 8 k to 12 k at tt, which puts
+* a zero near the output pole and buys phase at crossover.
 XRZP MP VSS GP VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 k at tt, 7 k at ff_hot, near 80 k at ss_cold where GP sits only 0.87 V up
 XRZN MN VDDA GN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 k at tt, 12 k at ss_cold, gate on the ungated rail so MN follows GN in sleep
 
