@@ -19,8 +19,8 @@ XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated un
 * a zero into the response. Both parts are passives and f0 scales as 1/(R C), so the lead at
 * f0 is the same at every corner. The series resistor keeps follower A's load resistive above
 * about 0.6 MHz.
-XRL X XL VSS sky130_fd_pr__res_high_po W=0.35 L=50 ; about 50 k
-XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=52.9 L=52.9 ; 5.6 pF
+XRL X XL VSS sky130_fd_pr__res_high_po W=0.35 L=53 ; about 53 k
+XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
 
 * wire load estimate of the follower and mirror
 * The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.
