@@ -127,3 +127,12 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Mismatch runs of the wake too long for CI.** A wake run takes about 456 time points per microsecond from start to end, because every edge of the 8 MHz clock is a breakpoint, so its cost follows the simulated time and not the time step (4.1 s per microsecond at tt). Twenty samples of the 30 us wake bench would cost about 45 minutes of CPU. The short wake bench (wake_short) raises EN at 1 us and stops 13 us after it, and takes its final values and the follower offsets from the last 2 us. At tt it reads 6.407 us of settling and 0.890 us of start-up about the own offsets, against 6.409 us and 0.890 us from the wake bench. The short supply bench (supply_short) raises EN at 1 us and averages from 2.5 us to 3.5 us after EN (eight clock periods), where the current is within 0.04 uA of its 15 us to 25 us average in the supply bench. At tt it reads 118.05 uA against 118.08 uA from the supply bench. In the first two mismatch samples it reads 0.14 uA and 0.17 uA below the supply bench (113.66 uA and 127.89 uA against 113.80 uA and 128.06 uA). In 20 mismatch samples at tt it reads 95.5 uA to 135.2 uA (sigma 9.3 uA), and 9 samples are over the 120 uA limit. One sample of the short wake bench takes about 75 s of CPU and one of the short supply bench about 26 s, when two run at once, so the three mismatch rows add about 2100 s of CPU to a CI run.
 - **Gated supply afloat in sleep at ff_hot.** With the headers off, the header leakage at ff_hot was more than the sleeping blocks draw from VDDA_SW, and the rail floated up to 1.77 V. A pull-down of W 0.42 um and L 1 um (XMPD in powerdown) now holds VDDA_SW at VSS while SLP is asserted. SLP falls within a few ns of EN through its strong driver, while the header gate ramps over about 50 ns, so the pull-down is off before the headers conduct. In the sleep bench (`signoff sim`, schematic with conveyor B extracted) VDDA_SW reads 1.6 mV at ff_hot, 2.5 uV at tt and 0.35 uV at ss_cold. The sleep current reads 0.225 uA at ff_hot, 0.68 nA at tt and 0.53 nA at ss_cold at both VDDD levels. At ff_hot it was 0.196 uA before, and rose because the headers now stand off the whole supply. Settling and start-up in the wake bench are unchanged at tt (6.409 us, 0.898 us, and 0.871 us at n = 1) and at ss_cold (8.204 us, 0.885 us and 0.882 us, within 20 ps of a run without the pull-down), and read 5.271 us, 0.884 us and 0.829 us at ff_hot.
 - **Level shifter defined twice.** Every run log warns "redefinition of .subckt level_shifter, ignored". powerdown holds no copy of the shifter and instantiates the level_shifter cell, but a listed cell is netlisted together with the subcircuits under it, so level_shifter arrives once with powerdown and once as a listed cell. ngspice keeps the first definition, which is the same text, so no figure moves. powerdown is now a leaf. Its two shifters (XlsEN and XlsHOLD) sit in filter_core beside the other eight, and ENH, ENHB, HOLDH and HOLDHB are powerdown ports.
+
+## Supply and the feed-forward zero
+
+Figures in this section marked "block run" come from plain ngspice runs of the core (static controls as in the response bench, n = 8) with conveyor B extracted, made while designing. The others name their `signoff sim` run.
+
+- **Supply spread over mismatch.** The IP drew 117.8 uA at tt and 102.4 uA to 135.6 uA over the 20 fixed-seed samples of the supply bench, 10 of them over the 120 uA limit. Most of it is a fixed multiple of the class-AB rest current of the followers (58 output units' worth: in conveyor B the output units, their copies, the n2 legs, the Z_B+ leg, the n3 feeds and the n3 legs, and in conveyor A the output units, copies and n1 legs), and the rest current moves with the mismatch of the class-AB loop. XRN1 and XRP1 are now 5 output units wide instead of 2.8, so a unit rests at about 0.9 uA instead of 1.25 uA. A first cut that also made the replica and bias devices longer (XRN2 and XRP2 at L 2 um, XBP4 and XBN3 at L 8 um) for matching cut the spread a little more, but the rest current then fell by 13 % from tt to ff_hot instead of 6 %, and Q at n = 8 rose to 0.752 at ff_hot and 0.777 at ss, 1.62 V, 125 °C with low R and C (block runs). Those devices keep their old sizes. The IP now draws 98.3 uA at tt and 82.2 uA to 112.6 uA over the 20 samples (`signoff sim` of the supply bench with its samples, conveyor B extracted), and conveyor B draws 66.5 uA (zgain bench).
+- **Zero near 2.5 MHz in the response.** Every current drawn from X of conveyor B passes through its output units and is copied into Z_B+ along with the R1 current, so a capacitance C at X gives a zero at 1/(2π R1 C) in OUT/IN. At fs, 1.62 V, −40 °C with low R and C, atten_10f0_db read 36.00 dB, and OUT/IN stood 4.0 dB above the ideal second order at 10 f0. With the lead branch at X of conveyor B removed it read 36.78 dB, with the follower's Miller capacitors of conveyor B removed 38.55 dB, with both removed 39.66 dB, and with the Miller capacitors returned to the rails 38.47 dB (block runs, one change at a time). The Miller capacitors were the main path and the lead branch the second.
+- **Compensation at the gate lines.** The follower's 0.5 pF capacitors now return to VSS through the same triode devices. With R1 twice R2, follower B has twice the loop gain of follower A and read 5.4° of phase margin at tt with the follower's capacitors alone, so conveyor B adds 2 pF from each gate line to VSS (XCGP, XCGN). In a copy of the loop bench without the lead branch at X of conveyor B, which the core no longer has, follower B reads 62.8°, 63.1° and 72.1° at tt, ss_cold and ff_hot, and follower A 79.3°, 88.5° and 80.8° (block runs). The loop bench itself still places the old branch there and reads 65.9° for follower B at tt and ss_cold.
+- **Lead branch at X of conveyor A.** The lead branch moved to X of conveyor A (53 k and 5.3 pF), where its Z current leads in the filter loop but stays out of the path from IN to OUT. OUT/IN at 10 f0 now lies within about ±0.5 dB of the ideal second order at tt and at fs, 1.62 V, −40 °C with low R and C. Follower B lost the Miller lead that grew with its own lag, so Q spreads more over corners than before. At 5.6 pF the response bench read q_error_pct 7.86 % at ss, 1.62 V, 125 °C with low R and C and 7.77 % at ff, 1.98 V, −40 °C with high R and C, against 6.9 % at worst before, and f0_ratio_mismatch read 3.004 % at tt (sample 16), because the lead at n = 8 pulled f0(8) up. At 5.3 pF that sample reads 2.84 % and the ss, 1.62 V, 125 °C crossing 8.69 % (reruns of those two decks only).
