@@ -60,9 +60,6 @@ XR1b r1m1 r1m2 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1c r1m2 r1m3 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1d r1m3 d_follower_b 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 Cw_xb d_follower_b 0 10f
-* lead branch at X of conveyor B, as in filter_core
-XRX d_follower_b xs 0 sky130_fd_pr__res_high_po W=0.35 L=400
-XCX xs 0 sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7
 
 .control
 set noaskquit
