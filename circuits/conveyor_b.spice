@@ -27,12 +27,13 @@ XRNOC ZOUT RNOG RNDO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.
 
 * ZOUT leg cascode amplifier, NMOS half
 * It holds RNDO at the input units' drain RND0, so the copy ratio stays put while ZOUT swings.
+* Pair and load are 8 um2 to 9 um2, so that their offset moves the copy less than the cascodes did.
 XRNAT RNOT IBN VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, a quarter of the W 1 L 2 IBN copies
-XRNA1 RNOM RND0 RNOT VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard VT with body effect, so the pair sits above the cascode gate
-XRNA2 RNOG RNDO RNOT VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNL1 RNOM RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRNL2 RNOG RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, 81 deg at 4.6 MHz, the load mirror pole is near 10 MHz
+XRNA1 RNOM RND0 RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard VT with body effect, so the pair sits above the cascode gate
+XRNA2 RNOG RNDO RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNL1 RNOM RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNL2 RNOG RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF, keeps the crossover near 2.5 MHz, under the load mirror pole
 XRNQ RNDQ ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed of the n3 mirror, one unit
 XRNQC INN3 VCASN RNDQ VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -47,11 +48,11 @@ XRPOC ZOUT RPOG RPDO VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28
 
 * ZOUT leg cascode amplifier, PMOS half
 XRPAT RPOT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, a quarter of the W 1 L 2 VBN diode
-XRPA1 RPOM RPD0 RPOT VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body effect keeps the pair below the cascode gate
-XRPA2 RPOG RPDO RPOT VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRPL1 RPOM RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRPL2 RPOG RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF
+XRPA1 RPOM RPD0 RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ body effect and W/L 1 keep the pair below the cascode gate
+XRPA2 RPOG RPDO RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRPL1 RPOM RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRPL2 RPOG RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF
 XRPQ RPDQ ZN2 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feed of the n3 mirror, one unit
 XRPQC INP3 VCASP RPDQ VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
