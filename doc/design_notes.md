@@ -120,3 +120,43 @@ An operating point of the response deck at ss transistors, 1.62 V and −40 °C 
 - **Model f0 higher with the Z output conductance.** The 81 nA/V of Z_B+ at OUT raises f0 of the model filter by about 0.45 % at every n, which put the worst f0 error against the transistors at 1.15 % (n = 1) at tt, from 0.69 %. The Y input capacitance of the conveyors (14 fF) is too small to offset it, and the term that lowers f0 of the transistor filter is still not found.
 - **Operating point of the model filter lost.** With ideal Z current outputs, OUT and BP have no conductance of their own, and after `reset` the operating point went into gmin stepping without end at n = 3. Each Z output now has 1 GΩ to half supply.
 - **Slow sweep points.** Every operating point of a block bench needs dynamic gmin stepping, 0.15 s for conveyor A and about 0.5 s for the extracted conveyor B, also with KLU and larger iteration limits. The sweeps use 5 uA and 50 mV steps to keep the model bench near 4 minutes of one core.
+
+## Linearity of Z_B+
+
+Each cascode of the ZOUT legs of conveyor B (XRNOC, XRPOC) has its gate driven by a five-transistor amplifier of its own, which holds the drain of the leg unit (RNDO, RPDO) at the drain of the quarter-mirror input units (RND0, RPD0). The copy ratio then stays the same over the swing of OUT, and the output resistance of Z_B+ rises by the amplifier gain of about 40 dB. The NMOS half is sensed by a standard-VT PMOS pair and the PMOS half by a standard-VT NMOS pair, so that the body effect places the common source of each pair beyond the cascode gate that it drives. The tails take a quarter of the IBN and VBN unit currents.
+
+| Device | Size | Purpose |
+|---|---|---|
+| XRNA1, XRNA2 | pfet_01v8, W 4 L 2 | pair sensing RND0 and RNDO |
+| XRNL1, XRNL2 | nfet_01v8, W 2 L 4 | load mirror |
+| XRNAT | pfet_01v8_lvt, W 1 L 8, gate on IBN | tail, 0.23 uA at tt |
+| XCNO | cap_mim_m3_1, 7 um by 7 um | 0.1 pF on RNOG |
+| XRPA1, XRPA2 | nfet_01v8, W 3 L 3 | pair sensing RPD0 and RPDO |
+| XRPL1, XRPL2 | pfet_01v8_lvt, W 2 L 4 | load mirror |
+| XRPAT | nfet_01v8, W 0.5 L 4, gate on VBN | tail, 0.32 uA at tt |
+| XCPO | cap_mim_m3_1, 7 um by 7 um | 0.1 pF on RPOG |
+| XRPOC | pfet_01v8_lvt, W 32 L 0.5 (was W 8) | lower VDSAT, for the top of the swing at 1.62 V |
+
+The leg units (XRNO, XRPO) and the NMOS cascode (XRNOC) keep their sizes, so the copy ratio is still set by units matched to the input units. The layout script places the new devices with the other devices of conveyor B, and `make layout` and `signoff extract signoff/conveyor_b.toml conveyor_b` match.
+
+The block figures below come from plain ngspice runs of the extracted conveyor B alone, as in the zgain bench (n = 8, n3 = 8, Y stepped by 0.1 V about VMID), with ZOUT swept over VMID ± 0.5 V. The gain is that of ZOUT against the X current.
+
+| Extracted conveyor B | Before, tt | After, tt | Before, ss_cold | After, ss_cold | Before, ff_hot | After, ff_hot |
+|---|---|---|---|---|---|---|
+| output conductance at VMID | 76.3 nA/V | 1.0 nA/V | 38.2 nA/V | 0.6 nA/V | 39.4 nA/V | 1.2 nA/V |
+| largest output conductance in the swing | 177 nA/V | 1.8 nA/V | 109 nA/V | 1.5 nA/V | 79.2 nA/V | 1.8 nA/V |
+| gain at VMID | 0.5046 | 0.5014 | 0.4974 | 0.4975 | 0.5089 | 0.5015 |
+| gain slope against the ZOUT voltage | −2.39 %/V | −0.031 %/V | −3.64 %/V | −0.066 %/V | −1.67 %/V | −0.046 %/V |
+
+Each amplifier loop, opened at the gate of its sensing device with ZOUT held, has 71.0° to 75.0° of phase margin at 2.0 MHz to 2.6 MHz and 29.8 dB to 41.4 dB of gain at low frequency, at tt, ss_cold and ff_hot with ZOUT at 0.4 V, 0.9 V and 1.4 V (extracted conveyor B, block runs). The loop bench does not open these loops, because they have no probe pins. In ten mismatch draws of the block schematic at tt, the spread of the ZOUT gain was 1.51 % (one sigma) against 1.66 % with the fixed cascodes, so the amplifier offsets add less than the cascode mismatch that they remove.
+
+- **Z_B+ current bent by its own voltage.** The ZOUT legs had fixed-bias cascodes at L 0.5 um. The PMOS unit XRPO runs 12 mV above its VDSAT, so its drain conductance was 2.9 uA/V at 2.6 uA, and the cascode gain of about 22 passed it to OUT as 93 nA/V (schematic) that rose to 200 nA/V at VMID + 0.5 V, with a gain slope of −2.35 %/V. The thd bench read −47.6 dBc (H2 −47.7 dBc) on this branch before the change. With the regulated cascodes it reads −51.3 dBc.
+- **Remaining distortion outside Z_B+.** Two diagnostic runs of the thd deck, each with one Z output replaced by a linear controlled source of the nominal gain, show where the rest comes from. With Z_B+ ideal the filter reads −51.5 dBc, so Z_B+ now adds almost nothing. With Z_A− ideal it reads −61.7 dBc (H2 −63.0 dBc), which is about the X to Y error of follower A over the swing of OUT (H2 0.32 mV). The second harmonic left at −51.8 dBc therefore comes from the Z path of conveyor A (the class-AB copies of follower A and the n1 mirror), which carries 2.6 uA of X current at f0/10 into BP. No further change to the ZOUT legs can reach −55 dBc, so no second or third attempt was made on them, and the stretch row stays pending.
+
+| Attempt | Change | thd | H2 | H3 | Run |
+|---|---|---|---|---|---|
+| before | fixed cascodes | −47.6 dBc | −47.7 dBc | −64.6 dBc | /work/runs/zout/thd_base |
+| 1 | regulated cascodes, 50 fF, small pairs | −51.3 dBc | −51.7 dBc | −62.0 dBc | /work/runs/zout/thd_a1 |
+| 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc | /work/runs/zout/thd_a1b |
+
+Every thd figure is from `signoff sim` at tt with conveyor B extracted and the other blocks as schematics.
