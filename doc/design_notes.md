@@ -153,10 +153,10 @@ Each amplifier loop, opened at the gate of its sensing device with ZOUT held, ha
 - **Z_B+ current bent by its own voltage.** The ZOUT legs had fixed-bias cascodes at L 0.5 um. The PMOS unit XRPO runs 12 mV above its VDSAT, so its drain conductance was 2.9 uA/V at 2.6 uA, and the cascode gain of about 22 passed it to OUT as 93 nA/V (schematic) that rose to 200 nA/V at VMID + 0.5 V, with a gain slope of −2.35 %/V. The thd bench read −47.6 dBc (H2 −47.7 dBc) on this branch before the change. With the regulated cascodes it reads −51.3 dBc.
 - **Remaining distortion outside Z_B+.** Two diagnostic runs of the thd deck, each with one Z output replaced by a linear controlled source of the nominal gain, show where the rest comes from. With Z_B+ ideal the filter reads −51.5 dBc, so Z_B+ now adds almost nothing. With Z_A− ideal it reads −61.7 dBc (H2 −63.0 dBc), which is about the X to Y error of follower A over the swing of OUT (H2 0.32 mV). The second harmonic left at −51.8 dBc therefore comes from the Z path of conveyor A (the class-AB copies of follower A and the n1 mirror), which carries 2.6 uA of X current at f0/10 into BP. No further change to the ZOUT legs can reach −55 dBc, so no second or third attempt was made on them, and the stretch row stays pending.
 
-| Attempt | Change | thd | H2 | H3 | Run |
-|---|---|---|---|---|---|
-| before | fixed cascodes | −47.6 dBc | −47.7 dBc | −64.6 dBc | /work/runs/zout/thd_base |
-| 1 | regulated cascodes, 50 fF, small pairs | −51.3 dBc | −51.7 dBc | −62.0 dBc | /work/runs/zout/thd_a1 |
-| 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc | /work/runs/zout/thd_a1b |
+| Attempt | Change | thd | H2 | H3 |
+|---|---|---|---|---|
+| before | fixed cascodes | −47.6 dBc | −47.7 dBc | −64.6 dBc |
+| 1 | regulated cascodes, 50 fF, small pairs | −51.3 dBc | −51.7 dBc | −62.0 dBc |
+| 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc |
 
-Every thd figure is from `signoff sim` at tt with conveyor B extracted and the other blocks as schematics.
+Every thd figure is from a `signoff sim` run of the thd bench at tt, with conveyor B extracted and the other blocks as schematics.
