@@ -160,3 +160,19 @@ Each amplifier loop, opened at the gate of its sensing device with ZOUT held, ha
 | 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc |
 
 Every thd figure is from a `signoff sim` run of the thd bench at tt, with conveyor B extracted and the other blocks as schematics.
+
+The IP figures after the change, from `signoff sim` runs with conveyor B extracted and the other blocks as schematics, are in the table below. The response rows take the worst of 20 mismatch samples where they have samples.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ratio_error_pct, nominal (before) | 0.14 % | 0.14 % | 1.27 % (0.72 %) |
+| ratio_error_pct, worst of 20 samples | 1.58 % | 1.60 % | 2.52 % |
+| q_error_pct, nominal (before) | 1.74 % | 0.93 % | 2.05 % (3.21 %) |
+| q_error_pct, worst of 20 samples | 5.71 % | 6.88 % | 5.45 % |
+| atten_10f0_db, nominal (before) | 36.90 dB | 36.68 dB | 37.15 dB (37.24 dB) |
+| loop pm_deg, worst loop (before) | 63.40° | not run | 60.28° (60.41°) |
+| supply idd_ua at n = 8 (before) | 118.54 uA (118.08 uA) | not run | not run |
+
+- **f0 ratio at ff_hot moved by the linear Z_B+.** With the fixed cascodes the Z_B+ gain of the extracted block rose 1.20 % from n = 1 to n = 8 at ff_hot (0.49 % at tt), because the output conductance grows with the leg current. That error raised f0(8)/f0(1) by about half as much and offset part of a negative error elsewhere in the filter. With the regulated cascodes the block ratio is within 0.07 % at both corners, so the nominal f0 ratio error at ff_hot rose from −0.72 % to −1.27 % at n = 8, and the worst of the mismatch samples reads 2.52 % against the 3 % limit. The negative error lies outside the ZOUT legs and is not yet traced.
+
+The loop margin is set by follower B in both runs, and the 0.13° lost at ff_hot comes from the extracted load of the new devices. The selftest, wake, sleep and system benches, the crossings, and the thd bench with mismatch samples were not run on this change.
