@@ -136,3 +136,59 @@ Figures in this section marked "block run" come from plain ngspice runs of the c
 - **Zero near 2.5 MHz in the response.** Every current drawn from X of conveyor B passes through its output units and is copied into Z_B+ along with the R1 current, so a capacitance C at X gives a zero at 1/(2π R1 C) in OUT/IN. At fs, 1.62 V, −40 °C with low R and C, atten_10f0_db read 36.00 dB, and OUT/IN stood 4.0 dB above the ideal second order at 10 f0. With the lead branch at X of conveyor B removed it read 36.78 dB, with the follower's Miller capacitors of conveyor B removed 38.55 dB, with both removed 39.66 dB, and with the Miller capacitors returned to the rails 38.47 dB (block runs, one change at a time). The Miller capacitors were the main path and the lead branch the second.
 - **Compensation at the gate lines.** The follower's 0.5 pF capacitors now return to VSS through the same triode devices. With R1 twice R2, follower B has twice the loop gain of follower A and read 5.4° of phase margin at tt with the follower's capacitors alone, so conveyor B adds 2 pF from each gate line to VSS (XCGP, XCGN). In a copy of the loop bench without the lead branch at X of conveyor B, which the core no longer has, follower B reads 62.8°, 63.1° and 72.1° at tt, ss_cold and ff_hot, and follower A 79.3°, 88.5° and 80.8° (block runs). The loop bench itself still places the old branch there and reads 65.9° for follower B at tt and ss_cold.
 - **Lead branch at X of conveyor A.** The lead branch moved to X of conveyor A (53 k and 5.3 pF), where its Z current leads in the filter loop but stays out of the path from IN to OUT. OUT/IN at 10 f0 now lies within about ±0.5 dB of the ideal second order at tt and at fs, 1.62 V, −40 °C with low R and C. Follower B lost the Miller lead that grew with its own lag, so Q spreads more over corners than before. At 5.6 pF the response bench read q_error_pct 7.86 % at ss, 1.62 V, 125 °C with low R and C and 7.77 % at ff, 1.98 V, −40 °C with high R and C, against 6.9 % at worst before, and f0_ratio_mismatch read 3.004 % at tt (sample 16), because the lead at n = 8 pulled f0(8) up. At 5.3 pF that sample reads 2.84 % and the ss, 1.62 V, 125 °C crossing 8.69 % (reruns of those two decks only).
+
+## Linearity of Z_B+
+
+Each cascode of the ZOUT legs of conveyor B (XRNOC, XRPOC) has its gate driven by a five-transistor amplifier of its own, which holds the drain of the leg unit (RNDO, RPDO) at the drain of the quarter-mirror input units (RND0, RPD0). The copy ratio then stays the same over the swing of OUT, and the output resistance of Z_B+ rises by the amplifier gain of about 40 dB. The NMOS half is sensed by a standard-VT PMOS pair and the PMOS half by a standard-VT NMOS pair, so that the body effect places the common source of each pair beyond the cascode gate that it drives. The tails take a quarter of the IBN and VBN unit currents.
+
+| Device | Size | Purpose |
+|---|---|---|
+| XRNA1, XRNA2 | pfet_01v8, W 4 L 2 | pair sensing RND0 and RNDO |
+| XRNL1, XRNL2 | nfet_01v8, W 2 L 4 | load mirror |
+| XRNAT | pfet_01v8_lvt, W 1 L 8, gate on IBN | tail, 0.23 uA at tt |
+| XCNO | cap_mim_m3_1, 7 um by 7 um | 0.1 pF on RNOG |
+| XRPA1, XRPA2 | nfet_01v8, W 3 L 3 | pair sensing RPD0 and RPDO |
+| XRPL1, XRPL2 | pfet_01v8_lvt, W 2 L 4 | load mirror |
+| XRPAT | nfet_01v8, W 0.5 L 4, gate on VBN | tail, 0.32 uA at tt |
+| XCPO | cap_mim_m3_1, 7 um by 7 um | 0.1 pF on RPOG |
+| XRPOC | pfet_01v8_lvt, W 32 L 0.5 (was W 8) | lower VDSAT, for the top of the swing at 1.62 V |
+
+The leg units (XRNO, XRPO) and the NMOS cascode (XRNOC) keep their sizes, so the copy ratio is still set by units matched to the input units. The layout script places the new devices with the other devices of conveyor B, and `make layout` and `signoff extract signoff/conveyor_b.toml conveyor_b` match.
+
+The block figures below come from plain ngspice runs of the extracted conveyor B alone, as in the zgain bench (n = 8, n3 = 8, Y stepped by 0.1 V about VMID), with ZOUT swept over VMID ± 0.5 V. The gain is that of ZOUT against the X current.
+
+| Extracted conveyor B | Before, tt | After, tt | Before, ss_cold | After, ss_cold | Before, ff_hot | After, ff_hot |
+|---|---|---|---|---|---|---|
+| output conductance at VMID | 76.3 nA/V | 1.0 nA/V | 38.2 nA/V | 0.6 nA/V | 39.4 nA/V | 1.2 nA/V |
+| largest output conductance in the swing | 177 nA/V | 1.8 nA/V | 109 nA/V | 1.5 nA/V | 79.2 nA/V | 1.8 nA/V |
+| gain at VMID | 0.5046 | 0.5014 | 0.4974 | 0.4975 | 0.5089 | 0.5015 |
+| gain slope against the ZOUT voltage | −2.39 %/V | −0.031 %/V | −3.64 %/V | −0.066 %/V | −1.67 %/V | −0.046 %/V |
+
+Each amplifier loop, opened at the gate of its sensing device with ZOUT held, has 71.0° to 75.0° of phase margin at 2.0 MHz to 2.6 MHz and 29.8 dB to 41.4 dB of gain at low frequency, at tt, ss_cold and ff_hot with ZOUT at 0.4 V, 0.9 V and 1.4 V (extracted conveyor B, block runs). The loop bench does not open these loops, because they have no probe pins. In ten mismatch draws of the block schematic at tt, the spread of the ZOUT gain was 1.51 % (one sigma) against 1.66 % with the fixed cascodes, so the amplifier offsets add less than the cascode mismatch that they remove.
+
+- **Z_B+ current bent by its own voltage.** The ZOUT legs had fixed-bias cascodes at L 0.5 um. The PMOS unit XRPO runs 12 mV above its VDSAT, so its drain conductance was 2.9 uA/V at 2.6 uA, and the cascode gain of about 22 passed it to OUT as 93 nA/V (schematic) that rose to 200 nA/V at VMID + 0.5 V, with a gain slope of −2.35 %/V. The thd bench read −47.6 dBc (H2 −47.7 dBc) on this branch before the change. With the regulated cascodes it reads −51.3 dBc.
+- **Remaining distortion outside Z_B+.** Two diagnostic runs of the thd deck, each with one Z output replaced by a linear controlled source of the nominal gain, show where the rest comes from. With Z_B+ ideal the filter reads −51.5 dBc, so Z_B+ now adds almost nothing. With Z_A− ideal it reads −61.7 dBc (H2 −63.0 dBc), which is about the X to Y error of follower A over the swing of OUT (H2 0.32 mV). The second harmonic left at −51.8 dBc therefore comes from the Z path of conveyor A (the class-AB copies of follower A and the n1 mirror), which carries 2.6 uA of X current at f0/10 into BP. No further change to the ZOUT legs can reach −55 dBc, so no second or third attempt was made on them, and the stretch row stays pending.
+
+| Attempt | Change | thd | H2 | H3 |
+|---|---|---|---|---|
+| before | fixed cascodes | −47.6 dBc | −47.7 dBc | −64.6 dBc |
+| 1 | regulated cascodes, 50 fF, small pairs | −51.3 dBc | −51.7 dBc | −62.0 dBc |
+| 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc |
+
+Every thd figure is from a `signoff sim` run of the thd bench at tt, with conveyor B extracted and the other blocks as schematics.
+
+The IP figures after the change, from `signoff sim` runs with conveyor B extracted and the other blocks as schematics, are in the table below. The response rows take the worst of 20 mismatch samples where they have samples.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ratio_error_pct, nominal (before) | 0.14 % | 0.14 % | 1.27 % (0.72 %) |
+| ratio_error_pct, worst of 20 samples | 1.58 % | 1.60 % | 2.52 % |
+| q_error_pct, nominal (before) | 1.74 % | 0.93 % | 2.05 % (3.21 %) |
+| q_error_pct, worst of 20 samples | 5.71 % | 6.88 % | 5.45 % |
+| atten_10f0_db, nominal (before) | 36.90 dB | 36.68 dB | 37.15 dB (37.24 dB) |
+| loop pm_deg, worst loop (before) | 63.40° | not run | 60.28° (60.41°) |
+| supply idd_ua at n = 8 (before) | 118.54 uA (118.08 uA) | not run | not run |
+
+- **f0 ratio at ff_hot moved by the linear Z_B+.** With the fixed cascodes the Z_B+ gain of the extracted block rose 1.20 % from n = 1 to n = 8 at ff_hot (0.49 % at tt), because the output conductance grows with the leg current. That error raised f0(8)/f0(1) by about half as much and offset part of a negative error elsewhere in the filter. With the regulated cascodes the block ratio is within 0.07 % at both corners, so the nominal f0 ratio error at ff_hot rose from −0.72 % to −1.27 % at n = 8, and the worst of the mismatch samples reads 2.52 % against the 3 % limit. The negative error lies outside the ZOUT legs and is not yet traced.
+
+The loop margin is set by follower B in both runs, and the 0.13° lost at ff_hot comes from the extracted load of the new devices. The selftest, wake, sleep and system benches, the crossings, and the thd bench with mismatch samples were not run on this change.
