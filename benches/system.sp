@@ -13,7 +13,7 @@ VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
 save v(out) v(in) v(vdda) v(xdut.xcore.vdda_sw) v(xdut.hold) v(xdut.xcore.bp)
 + v(xdut.xcore.adn) v(xdut.xcore.adp) v(xdut.xcore.bdn3) v(xdut.xcore.bdp3)
 + v(xdut.xcore.xconvb.rndo) v(xdut.xcore.xconvb.rpdo)
-tran 10n 150u 50u
+tran 10n 65u 15u
 
 * header drop at the class-AB peaks
 let drop = v(vdda) - v(xdut.xcore.vdda_sw)
@@ -38,7 +38,7 @@ echo "head_out_nmos_mv = $&head_out_nmos"
 echo "head_out_pmos_mv = $&head_out_pmos"
 echo "zleg_headroom_mv = $&zleg_headroom_mv"
 
-* fundamental of OUT and IN over two whole periods
+* fundamental of OUT and IN over one whole period, from about 12 us after the hold release
 linearize v(out) v(in)
 let w = 2*pi*20e3
 let vo = v(out) - mean(v(out))

@@ -13,15 +13,6 @@ XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP z
 * so it is kept as fast as its margin allows.
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated units raise the loop gain
 
-* lead branch at X
-* The Z current of this branch leads in the filter loop and offsets the mirror and follower
-* lags. Here the lead stays out of the path from IN to OUT, while at X of conveyor B it put
-* a zero into the response. Both parts are passives and f0 scales as 1/(R C), so the lead at
-* f0 is the same at every corner. The series resistor keeps follower A's load resistive above
-* about 0.6 MHz.
-XRL X XL VSS sky130_fd_pr__res_high_po W=0.35 L=53 ; about 53 k
-XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
-
 * wire load estimate of the follower and mirror
 * The follower and mirror cells carry no wire loads, because conveyor B is drawn from them.
 * Each figure is the extracted capacitance of the same net in conveyor B.

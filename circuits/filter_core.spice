@@ -31,6 +31,15 @@ Xconva VDDA_SW VDDA VSS OUT XA XA BP N2 N1 N0 NB2 NB1 NB0 IBA ACT SLP ADN ADN AD
 XR2a IN R2M VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; two 14.05 k segments, R2 = 28.1 k
 XR2b R2M XA VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 
+* lead branch at X of conveyor A
+* Conveyor A copies the current of this branch into BP with that of R2, so it leads in the
+* filter loop and offsets the mirror and follower lags, while it stays out of the path from IN
+* to OUT. At X of conveyor B it put a zero into the response. Both parts are passives and f0
+* scales as 1/(R C), so the lead at f0 is the same at every corner. The series resistor keeps
+* follower A's load resistive above about 0.6 MHz.
+XRL XA XL VSS sky130_fd_pr__res_high_po W=0.35 L=53 ; about 53 k
+XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
+
 * conveyor B: Y = BP, X through R1 to VMID, Z_B+ into OUT, damping into BP
 Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBB ACT SLP VMID
 + BDN2 BDN2 BDP2 BDP2 BDN3 BDN3 BDP3 BDP3 conveyor_b
