@@ -14,6 +14,14 @@ VVP = "build/control.vvp"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 PARAMETERS = ("vddd", "test_in_offset")
 
+# Self-test run length: EN, the hold release, the periods that the logic skips and counts,
+# and two spare periods, so a part up to about 15 % slow still shows its count
+EN_AT_S = 2e-6
+RELEASE_S = 1.25e-6
+SKIPPED_PERIODS = 4
+COUNTED_PERIODS = 8
+SPARE_PERIODS = 2
+
 # ngspice lines that mean a run cannot be trusted although it went on
 FATAL = (
     re.compile(r"^\s*Error\b"),
@@ -87,6 +95,15 @@ def compose(deck_path, header_path, netlist_path):
     return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
 
 
+def run_length(deck_text, f0_ac):
+    """Stop the self-test run two periods after the count should finish at the AC f0."""
+    stop = EN_AT_S + RELEASE_S + (SKIPPED_PERIODS + COUNTED_PERIODS + SPARE_PERIODS) / f0_ac
+    text, count = re.subn(r"^tran 10n 100u$", f"tran 10n {stop:.6g}", deck_text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{RUN_DECK} has no single tran line to set")
+    return text
+
+
 def run(name, deck_text, folder, ngspice):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -156,7 +173,10 @@ def main():
         # Run the AC reference and the self-test in separate processes, because the
         # co-simulation cannot run a second analysis in one ngspice process.
         ac_figures = run("selftest_ac", compose(AC_DECK, header, netlist), folder, ngspice)
-        run_figures = run("selftest_run", compose(RUN_DECK, header, netlist), folder, ngspice)
+        if not ac_figures.get("f0_ac_hz", 0) > 0:
+            raise BenchError("the AC run gave no positive f0_ac_hz")
+        run_text = run_length(compose(RUN_DECK, header, netlist), ac_figures["f0_ac_hz"])
+        run_figures = run("selftest_run", run_text, folder, ngspice)
         result = measure(ac_figures, run_figures)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
         print(f"selftest: error: {error}", file=sys.stderr)

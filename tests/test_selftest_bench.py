@@ -101,6 +101,31 @@ def test_missing_or_garbled_output_fails(bench, ac_output, run_output, exit_code
     assert "freq_error_pct" not in fig
 
 
+def test_run_stops_after_the_count(bench):
+    # 2 us to EN, 1.25 us to the release, then 4 + 8 + 2 periods of 200 kHz
+    code, _, run_folder = run_bench(bench, "f0_ac_hz = 200000\n", "code = 320\n")
+    assert code == 0
+    lines = [line for line in (run_folder / "selftest_run.sp").read_text().splitlines()
+             if line.startswith("tran ")]
+    assert lines == ["tran 10n 7.325e-05"]
+
+
+def test_slower_filter_runs_longer(bench):
+    _, _, run_folder = run_bench(bench, "f0_ac_hz = 100000\n", "code = 640\n")
+    lines = [line for line in (run_folder / "selftest_run.sp").read_text().splitlines()
+             if line.startswith("tran ")]
+    assert lines == ["tran 10n 0.00014325"]
+
+
+def test_run_deck_without_its_tran_line_fails(bench):
+    root, _, _ = bench
+    deck = root / "benches" / "selftest_run.sp"
+    deck.write_text(deck.read_text().replace("tran 10n 100u", "tran 10n 90u"))
+    code, fig, _ = run_bench(bench, "f0_ac_hz = 205000\n", "code = 320\n")
+    assert code != 0
+    assert "freq_error_pct" not in fig
+
+
 def test_missing_logic_fails(bench):
     root, _, _ = bench
     (root / "build" / "control.vvp").unlink()

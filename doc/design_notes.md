@@ -192,3 +192,8 @@ The IP figures after the change, from `signoff sim` runs with conveyor B extract
 - **f0 ratio at ff_hot moved by the linear Z_B+.** With the fixed cascodes the Z_B+ gain of the extracted block rose 1.20 % from n = 1 to n = 8 at ff_hot (0.49 % at tt), because the output conductance grows with the leg current. That error raised f0(8)/f0(1) by about half as much and offset part of a negative error elsewhere in the filter. With the regulated cascodes the block ratio is within 0.07 % at both corners, so the nominal f0 ratio error at ff_hot rose from −0.72 % to −1.27 % at n = 8, and the worst of the mismatch samples reads 2.52 % against the 3 % limit. The negative error lies outside the ZOUT legs and is not yet traced.
 
 The loop margin is set by follower B in both runs, and the 0.13° lost at ff_hot comes from the extracted load of the new devices. The selftest, wake, sleep and system benches, the crossings, and the thd bench with mismatch samples were not run on this change.
+
+## Model of the lead branch and CI time
+
+- **Model f0 off with the lead branch inside conveyor A.** With the lead branch (53 k and 5.3 pF) inside the conveyor_a cell, the model bench read model_f0 2.44 % at tt against the 2 % limit and model_f0_ratio 2.34 % (`signoff sim` of the model bench at tt). The bench fits conveyor A alone, so the branch became part of the fitted Z path. Its current at f0(8) has an in-phase part of about a third of its quadrature part, because the series resistor puts its pole at 0.57 MHz, and the model's capacitance term c copies only a quadrature current. The branch now sits in filter_core at XA, as the earlier branch at X of conveyor B did. The transistor circuit is the same, the model conveyor copies the branch current through its own X as the follower does, and the model bench reads model_f0 0.89 % and model_f0_ratio 0.60 % at tt. The loop bench places the same branch at X of conveyor A.
+- **CI time.** Three mismatch rows (wake_short and supply_short with 20 samples each) add about 2000 s of CPU to a CI run, which would have taken it past 30 minutes on 8 cores. The system bench now reads its one period of the tone from 15 us to 65 us instead of two periods from 50 us to 150 us (636 s of CPU at tt before). The filter has settled to far below the ±0.3 dB row by then, because its own time constant at n = 8 is about 1.1 us. The self-test command bench stops its run two periods after the count should end at the AC f0 of the same corner (73 us at 200 kHz) instead of at 100 us, because every microsecond of a run with the clock costs about 4 s of CPU.
