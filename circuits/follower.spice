@@ -77,9 +77,21 @@ XONC X VCASN ON VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 
 
 * copies at one quarter
 XCP0 CPD GP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one output unit
-XCPC CP VCASP CPD VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCPC CP CPG CPD VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN0 CND GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one output unit
 XCNC CN VCASN CND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* copy cascode amplifier, PMOS half
+* XOPC nears the edge of saturation at the top of the swing of X, so OP rises with X while CPD
+* stays put. The amplifier holds CPD at OP, so the copy sees the drain voltage of the units.
+* ON moves by only about 20 mV over the swing, and an amplifier on the NMOS half did not lower
+* the distortion.
+XCPAT CPT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, an eighth of the W 1 L 2 VBN diode
+XCPA1 CPM OP CPT VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small gate on OP, which lies in the follower loop, W/L 1 and body effect keep the pair below CPG
+XCPA2 CPG CPD CPT VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCPL1 CPM CPM VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 4 um for load matching
+XCPL2 CPG CPM VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCCP CPG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF, keeps the loop crossover near 2 MHz
 
 * gate line compensation
 * The capacitors return to VSS, not to X. Any capacitor current drawn from X passes through
