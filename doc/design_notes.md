@@ -167,15 +167,21 @@ The block figures below come from plain ngspice runs of the extracted conveyor B
 Each amplifier loop, opened at the gate of its sensing device with ZOUT held, has 71.0° to 75.0° of phase margin at 2.0 MHz to 2.6 MHz and 29.8 dB to 41.4 dB of gain at low frequency, at tt, ss_cold and ff_hot with ZOUT at 0.4 V, 0.9 V and 1.4 V (extracted conveyor B, block runs). The loop bench does not open these loops, because they have no probe pins. In ten mismatch draws of the block schematic at tt, the spread of the ZOUT gain was 1.51 % (one sigma) against 1.66 % with the fixed cascodes, so the amplifier offsets add less than the cascode mismatch that they remove.
 
 - **Z_B+ current bent by its own voltage.** The ZOUT legs had fixed-bias cascodes at L 0.5 um. The PMOS unit XRPO runs 12 mV above its VDSAT, so its drain conductance was 2.9 uA/V at 2.6 uA, and the cascode gain of about 22 passed it to OUT as 93 nA/V (schematic) that rose to 200 nA/V at VMID + 0.5 V, with a gain slope of −2.35 %/V. The thd bench read −47.6 dBc (H2 −47.7 dBc) on this branch before the change. With the regulated cascodes it reads −51.3 dBc.
-- **Remaining distortion outside Z_B+.** Two diagnostic runs of the thd deck, each with one Z output replaced by a linear controlled source of the nominal gain, show where the rest comes from. With Z_B+ ideal the filter reads −51.5 dBc, so Z_B+ now adds almost nothing. With Z_A− ideal it reads −61.7 dBc (H2 −63.0 dBc), which is about the X to Y error of follower A over the swing of OUT (H2 0.32 mV). The second harmonic left at −51.8 dBc therefore comes from the Z path of conveyor A (the class-AB copies of follower A and the n1 mirror), which carries 2.6 uA of X current at f0/10 into BP. No further change to the ZOUT legs can reach −55 dBc, so no second or third attempt was made on them, and the stretch row stays pending.
+- **Remaining distortion outside Z_B+.** Two diagnostic runs of the thd deck, each with one Z output replaced by a linear controlled source of the nominal gain, show where the rest comes from. With Z_B+ ideal the filter reads −51.5 dBc, so Z_B+ now adds almost nothing. With Z_A− ideal it reads −61.7 dBc (H2 −63.0 dBc), which is about the X to Y error of follower A over the swing of OUT (H2 0.32 mV). The second harmonic left at −51.8 dBc therefore comes from the Z path of conveyor A (the class-AB copies of follower A and the n1 mirror), which carries 2.6 uA of X current at f0/10 into BP. No further change to the ZOUT legs can reach −55 dBc, so attempts 2 and 3 were made on the Z path of conveyor A (see the next section).
 
 | Attempt | Change | thd | H2 | H3 |
 |---|---|---|---|---|
 | before | fixed cascodes | −47.6 dBc | −47.7 dBc | −64.6 dBc |
 | 1 | regulated cascodes, 50 fF, small pairs | −51.3 dBc | −51.7 dBc | −62.0 dBc |
 | 1, final sizes | pairs and loads 8 um² to 9 um², 0.1 pF | −51.3 dBc | −51.8 dBc | −62.0 dBc |
+| 1, revision 15f0cd5 | as 1, after the rest current and lead branch changes | −55.4 dBc | −56.3 dBc | −63.3 dBc |
+| 2 | regulated copy cascodes in both halves of each follower | −59.8 dBc | −61.8 dBc | −65.8 dBc |
+| 3 | regulated copy cascode in the PMOS half only, small pair | −59.8 dBc | −61.8 dBc | −65.6 dBc |
 
-Every thd figure is from a `signoff sim` run of the thd bench at tt, with conveyor B extracted and the other blocks as schematics.
+- **Attempt 2, not kept.** Each copy cascode of the followers (XCPC, XCNC) had an amplifier like those of the ZOUT legs, which held CPD at OP and CND at ON, with 8 um² and 9 um² pairs, quarter tails and 0.1 pF. The distortion fell by 4.5 dB, but the pair gates load OP and ON inside the follower loop, so follower B fell to 59.99° at ss_cold (59.85° in the stability_n1 rows) and the IP drew 99.93 uA at tt.
+- **Attempt 3, kept.** Only the PMOS half has the amplifier, with a pair of W 1.5 um and L 1.5 um and a tail of 0.17 uA. The NMOS half needs none, because ON moves by only about 20 mV over the swing. With small pairs in both halves the bench read −59.7 dBc and follower B 60.82° at ss_cold, while the PMOS half alone reads −59.8 dBc with 61.47°.
+
+Every thd figure is from a `signoff sim` run of the thd bench at tt with `--samples 0`, with conveyor B extracted and the other blocks as schematics. The row for revision 15f0cd5, attempt 2 and the run with small pairs in both halves ran on that revision with the change in place, and attempt 3 on a37a709.
 
 The IP figures after the change, from `signoff sim` runs with conveyor B extracted and the other blocks as schematics, are in the table below. The response rows take the worst of 20 mismatch samples where they have samples.
 
@@ -192,3 +198,45 @@ The IP figures after the change, from `signoff sim` runs with conveyor B extract
 - **f0 ratio at ff_hot moved by the linear Z_B+.** With the fixed cascodes the Z_B+ gain of the extracted block rose 1.20 % from n = 1 to n = 8 at ff_hot (0.49 % at tt), because the output conductance grows with the leg current. That error raised f0(8)/f0(1) by about half as much and offset part of a negative error elsewhere in the filter. With the regulated cascodes the block ratio is within 0.07 % at both corners, so the nominal f0 ratio error at ff_hot rose from −0.72 % to −1.27 % at n = 8, and the worst of the mismatch samples reads 2.52 % against the 3 % limit. The negative error lies outside the ZOUT legs and is not yet traced.
 
 The loop margin is set by follower B in both runs, and the 0.13° lost at ff_hot comes from the extracted load of the new devices. The selftest, wake, sleep and system benches, the crossings, and the thd bench with mismatch samples were not run on this change.
+
+## Linearity of Z_A−
+
+In conveyor A, Y is OUT and X follows it over the whole 1 Vpp, while the X current is only about 2.6 uA at f0/10. Block runs of conveyor A alone show where its Z current bends. They are plain ngspice runs of the schematic at n = 8 with Z held at VMID, the X current forced to 0 and ±2 uA, and Y swept over VMID ± 0.5 V.
+
+The PMOS output cascode XOPC nears the edge of saturation at the top of the swing. At tt its source OP rises by 72 mV over the swing (1.516 V to 1.588 V, with 0.19 V across XOPC at VMID + 0.5 V), while the copy drain CPD moves by only 36 mV. The output units and their quarter copy then run at different VSD, so the Z current at zero X current moves by 141 nA over the swing with a curvature of −202 nA/V², and the Z gain moves by 0.81 %. The NMOS cascode holds ON within 19 mV, and the NMOS copy stays within 1.5 nA of a quarter of its units.
+
+The copy cascode XCPC now has its gate driven by a five-transistor amplifier, which holds CPD at OP. It is sensed by a standard-VT NMOS pair, whose body effect places its common source below the cascode gate CPG, and its tail is an eighth of the VBN diode in W/L.
+
+| Device | Size | Purpose |
+|---|---|---|
+| XCPA1, XCPA2 | nfet_01v8, W 1.5 L 1.5 | pair sensing OP and CPD |
+| XCPL1, XCPL2 | pfet_01v8_lvt, W 2 L 4 | load mirror |
+| XCPAT | nfet_01v8, W 0.5 L 8, gate on VBN | tail, 0.17 uA at tt |
+| XCCP | cap_mim_m3_1, 7 um by 7 um | 0.1 pF on CPG |
+
+| Conveyor A, block runs | Before, tt | After, tt | Before, ss_cold | After, ss_cold | Before, ff_hot | After, ff_hot |
+|---|---|---|---|---|---|---|
+| Z current at zero X current, over the swing | −117.7 nA to +23.3 nA | −5.5 nA to +1.2 nA | −102.1 nA to +16.8 nA | −10.7 nA to −1.3 nA | −60.3 nA to +20.4 nA | +8.9 nA to +13.1 nA |
+| curvature of that current | −202 nA/V² | 0.4 nA/V² | −217 nA/V² | 8.1 nA/V² | −58.1 nA/V² | 0.0 nA/V² |
+| Z gain over the swing | 1.9918 to 2.0079 | 1.9944 to 1.9989 | 1.9816 to 2.0097 | 1.9890 to 1.9963 | 1.9970 to 2.0100 | 1.9973 to 2.0002 |
+| OP − CPD over the swing | −13.7 mV to +21.8 mV | −2.0 mV to −1.5 mV | −18.5 mV to +17.6 mV | −2.3 mV to −1.8 mV | −9.7 mV to +29.0 mV | −3.3 mV to −2.7 mV |
+
+The curvature is that of a quadratic fit over the swing, and the Z gain is taken between X currents of +2 uA and −2 uA. The amplifier loop, opened at the gate of XCPA2, has 73.7° to 80.0° of phase margin at 1.8 MHz to 2.1 MHz and 28.8 dB to 36.6 dB of gain at low frequency, at the three corners with Y at VMID and VMID ± 0.5 V (block runs). Follower B carries the same amplifier. The layout script places its devices in conveyor B, which grows from 50833 um² to 57148 um², and DRC and LVS of signoff/conveyor_b.toml pass.
+
+The IP figures at a37a709 are in the table below, with those of 15f0cd5 in parentheses. They come from `signoff sim` runs with `--samples 0`, conveyor B extracted and the other blocks as schematics.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| thd_dbc | −59.76 dBc (−55.36 dBc) | not run | not run |
+| ratio_error_pct | 0.89 % (0.94 %) | 0.90 % (0.92 %) | 0.78 % (0.74 %) |
+| q_error_pct | 2.70 % (2.62 %) | 1.78 % (1.79 %) | 4.10 % (4.27 %) |
+| atten_10f0_db | 40.38 dB (40.48 dB) | 40.62 dB (40.65 dB) | 42.59 dB (42.80 dB) |
+| loop pm_deg, worst loop | 61.72° (62.57°) | 61.47° (62.25°) | 70.49° (70.50°) |
+| loop pm_n1_q8_deg | 61.69° (62.53°) | 61.38° (62.15°) | 71.53° (72.17°) |
+| supply idd_ua | 99.15 uA (98.83 uA) | not run | not run |
+| wake settle_us | 4.31 us | 5.51 us | 3.93 us |
+| wake start_us, n = 8 and n = 1 | 0.94 us, 0.91 us | 0.98 us, 0.98 us | 0.93 us, 0.91 us |
+
+Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs it about 0.8°. The wake bench was not run on 15f0cd5. The selftest, sleep and system benches, the crossings, and every mismatch row were not run on this change.
+
+- **Distortion left in follower A.** The second harmonic left at −61.8 dBc is close to the −63.0 dBc of the earlier run with Z_A− ideal, which was put down to the X to Y error of follower A. In the block runs that error is 0.75 mV at VMID and 1.84 mV at VMID − 0.5 V (tt), where the NMOS input pair has lost most of its tail current (0.36 uA against 3.5 uA at VMID). The input stage was not changed.
