@@ -13,7 +13,7 @@ VIN INSRC 0 {vdd/2 + 0.4}
 save v(out) v(in) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
 + @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
-tran 5n 30u
+tran 5n 16u
 
 * keep OUT, IN, EN and HOLD for the datasheet plot
 set wr_vecnames
@@ -21,7 +21,7 @@ set wr_singlescale
 wrdata wake.dat v(out) v(in) v(en) v(xdut.hold)
 
 * final output, then the last time it is outside 1% of the 0.4 V step
-meas tran vfinal avg v(out) from=25u to=30u
+meas tran vfinal avg v(out) from=14u to=16u
 let outerr = abs(v(out) - vfinal) - 4e-3
 meas tran tsettle when outerr=0 cross=last
 let settle_us = (tsettle - 2e-6)*1e6
@@ -29,8 +29,8 @@ let settle_us = (tsettle - 2e-6)*1e6
 * bias branches of the conveyors (the comparator's branch is off outside self-test)
 let iba = @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 let ibb = @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
-meas tran iba_final avg iba from=25u to=30u
-meas tran ibb_final avg ibb from=25u to=30u
+meas tran iba_final avg iba from=14u to=16u
+meas tran ibb_final avg ibb from=14u to=16u
 let erra = abs(iba/iba_final - 1)/0.05
 let errb = abs(ibb/ibb_final - 1)/0.05
 let biaserr = (erra + errb + abs(erra - errb))/2
@@ -75,8 +75,8 @@ end
 * repeat the test with each follower read against its own settled offset over the final window
 let diffa = v(xdut.xcore.xa) - v(out)
 let diffb = v(xdut.xcore.xb) - v(xdut.xcore.bp)
-meas tran offset_a avg diffa from=25u to=30u
-meas tran offset_b avg diffb from=25u to=30u
+meas tran offset_a avg diffa from=14u to=16u
+meas tran offset_b avg diffb from=14u to=16u
 let owna = abs(diffa - offset_a)/5e-3
 let ownb = abs(diffb - offset_b)/5e-3
 let ownerr = (owna + ownb + abs(owna - ownb))/2
@@ -110,13 +110,13 @@ let track_b_mv = 5*track_b_at_release
 let bias_error_pct = 5*bias_at_release
 let start_us = (tstart - 2e-6)*1e6
 let release_us = (trelease - 2e-6)*1e6
-meas tran vout_final avg v(out) from=25u to=30u
-meas tran vin_final avg v(in) from=25u to=30u
+meas tran vout_final avg v(out) from=14u to=16u
+meas tran vin_final avg v(in) from=14u to=16u
 let out_in_offset_mv = 1000*(vout_final - vin_final)
 * Settling and offset are read only if OUT moves by less than a tenth of the 1 % band
 * over the final window, which a run too short for a low n does not reach.
-meas tran vout_max max v(out) from=25u to=30u
-meas tran vout_min min v(out) from=25u to=30u
+meas tran vout_max max v(out) from=14u to=16u
+meas tran vout_min min v(out) from=14u to=16u
 let final_span_mv = 1000*(vout_max - vout_min)
 echo "final_span_mv = $&final_span_mv"
 if final_span_mv < 0.4

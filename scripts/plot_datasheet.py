@@ -16,8 +16,8 @@ COUNTED_PERIODS = 8
 F0_STEP_HZ = 25e3
 
 # wake bench timing, as in benches/wake.sp
-FINAL_FROM_S = 25e-6
-FINAL_TO_S = 30e-6
+FINAL_FROM_S = 14e-6
+FINAL_TO_S = 16e-6
 STEP_V = 0.4
 BAND_FRACTION = 0.01
 

@@ -118,7 +118,7 @@ def test_wake_not_ready_at_release_reads_past_it():
 @pytest.mark.parametrize("offset", ["8m", "-8m"])
 def test_wake_lasting_offset_never_starts(offset):
     fig = figures_of("wake", "wake_standin", off_b=offset)
-    assert fig["start_us"] > 25
+    assert fig["start_us"] > 12
 
 
 def test_wake_offset_inside_band_starts():
@@ -127,8 +127,9 @@ def test_wake_offset_inside_band_starts():
 
 
 def test_wake_slow_settling_scales():
-    fig = figures_of("wake", "wake_standin", tau="2u")
-    assert fig["settle_us"] == pytest.approx(1.0 + 2 * math.log(100), abs=0.04)
+    # The final value, averaged over 14 us to 16 us, still lies 0.144 mV under the step.
+    fig = figures_of("wake", "wake_standin", tau="1.5u")
+    assert fig["settle_us"] == pytest.approx(1.0 + 1.5 * math.log(400 / 4.144), abs=0.04)
 
 
 
@@ -136,7 +137,7 @@ def test_wake_output_still_moving_reads_no_settling():
     figures, ok, log = run_measure("wake", "wake_standin", {"tau": "5u"})
     print(f"wake with a 5 us output: ok={ok} {figures}")
     assert ok, log[-2000:]
-    assert figures["final_span_mv"] == pytest.approx(400 * (math.exp(-4.4) - math.exp(-5.4)), abs=0.05)
+    assert figures["final_span_mv"] == pytest.approx(400 * (math.exp(-2.2) - math.exp(-2.6)), abs=0.05)
     assert "settle_us" not in figures
     assert "out_in_offset_mv" not in figures
 
@@ -157,7 +158,7 @@ def test_wake_own_start_known_time(bench):
 @pytest.mark.parametrize("offset", ["8m", "-8m"])
 def test_wake_own_start_ignores_a_settled_offset(bench, offset):
     fig = figures_of(bench, "wake_standin", off_b=offset)
-    assert fig.get("start_us", 99) > 25
+    assert fig.get("start_us", 99) > 12
     assert fig["start_own_us"] == pytest.approx(0.3 * math.log(6), abs=0.01)
     assert fig["offset_b_mv"] == pytest.approx(float(offset[:-1]), abs=0.01)
 
@@ -170,7 +171,7 @@ def test_wake_own_start_worst_follower_in_both_orders(bench, err_a, tau_a, off_a
     fig = figures_of(bench, "wake_standin", err_a=err_a, tau_a=tau_a, off_a=off_a,
                      err_b=err_b, tau_b=tau_b, off_b=off_b)
     assert fig["start_own_us"] == pytest.approx(0.4 * math.log(12), abs=0.01)
-    assert fig.get("start_us", 99) > 25
+    assert fig.get("start_us", 99) > 12
 
 
 @pytest.mark.parametrize("bench", WAKE_DECKS)

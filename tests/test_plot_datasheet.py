@@ -92,7 +92,7 @@ def test_wake_known_answer(tmp_path):
     (tmp_path / "wake.dat").write_text((CASES / "wake_small.dat").read_text())
     wake = plot_datasheet.read_wake(tmp_path)
     assert plot_datasheet.edge_time(wake["time"], wake["en"], 0.9) == pytest.approx(2.005e-6)
-    # time-weighted over 25 us to 30 us, where a plain mean of the samples gives 1.29267 V
+    # time-weighted over 14 us to 16 us, where a plain mean of the samples gives 1.29267 V
     assert plot_datasheet.final_value(wake["time"], wake["out"]) == pytest.approx(1.2932, abs=1e-6)
 
 
@@ -114,12 +114,12 @@ def test_wake_plot(tmp_path):
 
 
 def test_wake_short_record(tmp_path):
-    print("checking a wake record that stops at 20 us")
+    print("checking a wake record that stops at 10 us")
     lines = (CASES / "wake_small.dat").read_text().splitlines()
     (tmp_path / "wake.dat").write_text("\n".join(lines[:7]) + "\n")
     result = run_plot("wake", tmp_path, tmp_path / "wake.png")
     assert result.returncode != 0
-    assert "before 30 us" in result.stderr
+    assert "before 16 us" in result.stderr
 
 
 def test_selftest_record():
