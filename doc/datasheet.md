@@ -73,63 +73,68 @@ The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f
 
 ## Results
 
-Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of revision dd1d2a1. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of 20 fixed-seed samples at each corner, in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table. Every row of the table that `signoff run signoff/nepconveyorfilter.toml` judges was read again, at every corner, in the CI runs of revisions 03c0224 and f941c01 (SIGNOFF PASS in both), and each agrees with the figure below to the digits shown.
+Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER -j 1`, one bench at one corner. The wake, logic, logic_reset and flow benches ran on revision 135dff1 and every other bench on revision e626605. The circuits of both revisions are those of this revision, and so are the benches, except the wake bench, which 135dff1 cut from 30 us to 16 us. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 25.06 kHz, 202.2 kHz | 20.3 kHz, 163.7 kHz | 31.0 kHz, 248.2 kHz | | schematic, B extracted | response |
-| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.85 % | 0.63 % | 0.19 % | 2.08 %, 2.25 %, 1.27 % | schematic, B extracted | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 1.76 % | 1.01 % | 2.24 % | 4.33 %, 4.34 %, 4.78 % | schematic, B extracted | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 36.9 dB | 36.7 dB | 37.1 dB | | schematic, B extracted | response |
-| DC gain, n = 8 | | −0.12 dB | −0.07 dB | −0.05 dB | | schematic, B extracted | response |
-| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 117.8 uA | | | | schematic, B extracted | supply |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.35 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | | schematic, B extracted | response |
+| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.89 % | 0.90 % | 0.78 % | 1.94 %, 2.10 %, 1.84 % | schematic, B extracted | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.70 % | 1.78 % | 4.10 % | 5.98 %, 6.78 %, 7.12 % | schematic, B extracted | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.4 dB | 40.6 dB | 42.6 dB | 40.1 dB, 40.2 dB, 41.9 dB | schematic, B extracted | response |
+| DC gain, n = 8 | | −0.001 dB | −0.001 dB | +0.001 dB | | schematic, B extracted | response |
+| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 99.2 uA | | | 114.8 uA (tt, 85.2 uA at least) | schematic, B extracted | supply, supply_short |
+| Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 94.8 uA, 103.4 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
-| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.68 nA, 0.68 nA | 0.53 nA, 0.53 nA | 0.196 uA, 0.196 uA | | schematic, B extracted | sleep |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 6.39 us | 8.17 us | 5.26 us | | schematic, B extracted | wake |
-| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.90 us, 0.87 us | 0.89 us, 0.89 us | 0.88 us, 0.82 us | | schematic, B extracted | wake |
-| OUT against IN after settling, n = 8 | | −5.8 mV | −3.9 mV | −4.6 mV | | schematic, B extracted | wake |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 0.76 % (code 319) | 1.00 % (code 395) | 0.74 % (code 256) | | schematic, B extracted | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 0.76 %, 0.76 % | 1.25 %, 1.25 % | 0.74 %, 0.34 % | | schematic, B extracted | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 67.3° | 76.7° | 63.6° | | schematic, B extracted | loop |
-| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 67.2°, 67.3° | 75.7°, 75.6° | 63.6°, 63.6° | | schematic, B extracted | loop |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.116 dB | −0.065 dB | −0.058 dB | | schematic, B extracted | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −47.1 dBc | | | | schematic, B extracted | thd |
-| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 235 uV, 220 uV | 191 uV, 181 uV | 199 uV, 197 uV | | estimate, schematic, B extracted | noise |
-| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 63.6 dB, 64.1 dB | 65.3 dB, 65.8 dB | 65.0 dB, 65.1 dB | | estimate, schematic, B extracted | noise |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 1.15 % | 0.67 % | 1.03 % | | model, fitted to schematic with B extracted | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % | | model | model |
-| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −48.5 to −41.7 dBc (−47.9 dBc at f0/10, n = 8, against −47.1 dBc on transistors) | | | | model | model record |
-| Self-test code at n = 1 to 8 | | 2567, 1284, 854, 640, 511, 425, 364, 318 (319 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
-| Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
-| Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
-| Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
-| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
-| Area | | about 0.13 mm² | | | | estimate, conveyor B drawn | see Area |
+| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.62 nA, 0.62 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.93 us | 4.70 us (tt) | schematic, B extracted | wake, wake_short |
+| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.94 us, 0.91 us | 0.98 us, 0.98 us | 0.93 us, 0.91 us | | schematic, B extracted | wake |
+| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.93 us | 0.98 us | 0.91 us | 1.05 us (tt) | schematic, B extracted | wake, wake_short |
+| OUT against IN after settling, n = 8 | | −1.7 mV | −0.3 mV | −4.0 mV | | schematic, B extracted | wake |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.49 % (code 310) | 2.25 % (code 381) | 3.69 % (code 251) | | schematic, B extracted | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.49 %, 2.49 % | 2.25 %, 2.25 % | 3.69 %, 3.69 % | | schematic, B extracted | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 61.7° | 61.5° | 70.5° | | schematic, B extracted | loop |
+| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 61.7°, 61.7° | 61.4°, 61.4° | 71.5°, 71.5° | | schematic, B extracted | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | | schematic, B extracted | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc | | | | schematic, B extracted | thd |
+| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 186 uV, 180 uV | 163 uV, 156 uV | 155 uV, 160 uV | | estimate, schematic, B extracted | noise |
+| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.6 dB, 65.9 dB | 66.7 dB, 67.1 dB | 67.1 dB, 66.9 dB | | estimate, schematic, B extracted | noise |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % | | model, fitted to schematic with B extracted | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % | | model | model |
+| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | RECORD_THD | | | | model | model record |
+| Self-test code at n = 1 to 8 | | RECORD_CODES | | | | model, with the transistor comparator and the compiled logic | model record |
+| Logic bench, failed checks | 0 | LOGIC_FAIL | | | | logic RTL | logic |
+| Logic reset test, unknown outputs | 0 | LOGIC_UNKNOWN | | | | logic RTL | logic_reset |
+| Logic setup and hold slack, 5 % derate | ≥ 0 ns | FLOW_SLACK | | | | logic flow, routed | flow |
+| Logic routing violations (DRC, antenna, unrouted) | 0 | FLOW_VIOL | | | | logic flow, routed | flow |
+| Area | | about AREA_TOTAL mm² | | | | estimate, conveyor B drawn | see Area |
 
-The THD stretch row is not met, and it gates nothing. The THD figure is the only distortion reading on transistors, at one frequency.
+The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (114.8 uA) would sit near 119.7 uA, just inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 
-The figures were made by these runs, one bench at one corner on one core. "This revision" means `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER -j 1` on the circuits of revision dd1d2a1 with the bench decks of this revision, whose only change to those benches is that they also write data files for the plots. Where both were run, the figures of this revision equal those of revision dacfe1e, whose circuits are the same.
+The figures were made by these runs, one bench at one corner on one core unless the table says otherwise. The CPU time is that of one corner.
 
-| Bench | Corners | Run | Time a corner |
+| Bench | Corners | Run | CPU time a corner |
 |---|---|---|---|
-| response | tt, ss_cold, ff_hot | This revision, `--samples 0` | 23 s to 32 s |
-| response, 20 mismatch samples | tt, ss_cold, ff_hot | This revision, `--samples 20` | 525 s to 721 s |
-| supply | tt | This revision, `--samples 0` | 99 s |
-| sleep | tt, ss_cold, ff_hot | This revision, `--samples 0`, at both VDDD levels of the row | 146 s to 156 s |
-| wake | tt, ss_cold, ff_hot | This revision, `--samples 0`, at n = 8 and n = 1 | 227 s to 270 s |
-| noise | tt, ss_cold, ff_hot | This revision, `--samples 0` | 16 s to 20 s |
-| loop | tt, ss_cold, ff_hot | This revision, `--samples 0` | 52 s to 53 s |
-| selftest | tt, ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
-| system | tt | This revision, `--samples 0` | 571 s |
-| system | ss_cold, ff_hot | `signoff sim` of revision dacfe1e, not run again here | |
-| thd | tt | This revision, `--samples 0` | 530 s |
-| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `signoff sim signoff/nepconveyorfilter.toml BENCH --corner tt` of this revision | about 70 s for the flow on 2 cores |
+| response, with 20 mismatch samples | tt, ss_cold, ff_hot | e626605, `-j 2` | 705 s to 769 s |
+| supply | tt | e626605, `--samples 0` | 104 s |
+| supply at IBIAS 0.95 uA and 1.05 uA | tt | 135dff1, `--samples 0 --at ibias_ua=0.95,1.05 -j 2` | 222 s for both levels |
+| supply_short, 20 mismatch samples | tt | e626605, `-j 2` | 466 s |
+| sleep | tt, ss_cold, ff_hot | e626605, `--samples 0`, at both VDDD levels of the row | 164 s to 174 s |
+| wake | tt, ss_cold, ff_hot | 135dff1, `--samples 0`, at n = 8 and n = 1 | 152 s to 171 s |
+| wake_short, 20 mismatch samples | tt | e626605, `-j 2` | 1399 s |
+| selftest | tt, ss_cold, ff_hot | e626605, `--samples 0 -j 3`, at the three IN levels | 870 s to 1144 s |
+| loop | tt, ss_cold, ff_hot | e626605, `--samples 0` | 54 s to 68 s |
+| system | tt, ss_cold, ff_hot | e626605, `--samples 0` | 253 s to 286 s |
+| thd | tt | e626605, `--samples 0` | 584 s |
+| noise | tt, ss_cold, ff_hot | e626605, `--samples 0` | 19 s to 22 s |
+| model | tt, ss_cold, ff_hot | e626605, `--samples 0` | 232 s to 258 s |
+| zgain (`signoff/conveyor_b.toml`) | tt, ss_cold, ff_hot | e626605, `--samples 0` | 29 s to 34 s |
+| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | 135dff1, `--corner tt` | LOGIC_CPU |
 
-The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of 72 ns out of the 125 ns period leaves a wide margin there.
+The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of more than half the 125 ns period leaves a wide margin there.
 
-In sleep at ff_hot the gated supply VDDA_SW is not discharged. It reads 1.77 V, which suggests that the headers leak more than the sleeping blocks draw, while at tt and ss_cold it stays below 20 uV. The sleep current still reads 0.196 uA.
+In sleep, a pull-down of W 0.42 um and L 1 um in the power-down block holds the gated supply VDDA_SW at VSS while the headers are off. Without it, the header leakage at ff_hot was more than the sleeping blocks draw and VDDA_SW floated up to 1.77 V. The sleep current at ff_hot is the leakage of the headers, which now stand off the whole supply.
 
 ## Plots
 
