@@ -40,9 +40,9 @@ The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` ru
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc | | | thd |
 | Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % | model |
 | Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % | model |
-| Logic testbench failures, reset test unknown outputs | 0, 0 | LOGIC_FAIL, LOGIC_UNKNOWN | | | logic, logic_reset |
-| Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | FLOW_SLACK | | | flow |
-| Logic routing violations (DRC, antenna, unrouted) | 0 | FLOW_VIOL | | | flow |
+| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic, logic_reset |
+| Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | 72.68 ns, 0.101 ns | | | flow |
+| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | flow |
 
 The model's records, too long for CI, are in `records/` (`make records`, tt). RECORDS_SENTENCE The datasheet is `doc/datasheet.md`.
 
@@ -56,7 +56,7 @@ CROSSINGS_PARAGRAPH
 
 EN high turns the supply headers on at once and starts the chip's reference. The sequencer keeps OUT and BP held at VMID until the tenth CLK edge after EN rises (1.125 to 1.25 us), so the followers and bias are running when the filter is released. The logic's clear is asserted at once by EN low or RST_N low and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. The output then settles to the input within 10 us. EN low asserts the hold and turns the headers off at once, which leaves only leakage on VDDA.
 
-For the self-test, hold TEST high at wake. It passes straight through to the analog side from EN's rise and is captured on the third CLK edge. The logic sets n3 to 1 and turns on a weak-inversion differential pair on BP against VMID, whose current undamps the loop, so the biquad oscillates near f0 with its amplitude set by the pair. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 320.
+For the self-test, hold TEST high at wake. It passes straight through to the analog side from EN's rise and is captured on the third CLK edge. The logic sets n3 to 1 and turns on a weak-inversion differential pair on BP against VMID, whose current undamps the loop, so the biquad oscillates near f0 with its amplitude set by the pair. The comparator squares BP against VMID, the logic skips 4 periods and counts CLK over the next 8 into CODE, and DONE rises. At n = 8 a good part reads about 310 at the typical corner.
 
 ## Building and testing
 

@@ -59,17 +59,17 @@ The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a l
 
 You set N and Q before you raise EN and hold them while the filter runs. The logic passes both codes straight to the analog core, so a change while the filter runs moves f0 or Q at once, with a transient. In normal use Q is 7.
 
-When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 6.4 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
+When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 4.3 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
-The DC gain is 1 (0 dB within 0.12 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included.
+The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included.
 
 ### Self-test
 
 Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 319 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (395 at ss_cold and 256 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 318 at n = 8 against 319 on transistors.
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (381 at ss_cold and 251 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), RECORD_CODE_SENTENCE.
 
 ## Results
 
@@ -102,11 +102,11 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % | | model | model |
 | THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | RECORD_THD | | | | model | model record |
 | Self-test code at n = 1 to 8 | | RECORD_CODES | | | | model, with the transistor comparator and the compiled logic | model record |
-| Logic bench, failed checks | 0 | LOGIC_FAIL | | | | logic RTL | logic |
-| Logic reset test, unknown outputs | 0 | LOGIC_UNKNOWN | | | | logic RTL | logic_reset |
-| Logic setup and hold slack, 5 % derate | ≥ 0 ns | FLOW_SLACK | | | | logic flow, routed | flow |
-| Logic routing violations (DRC, antenna, unrouted) | 0 | FLOW_VIOL | | | | logic flow, routed | flow |
-| Area | | about AREA_TOTAL mm² | | | | estimate, conveyor B drawn | see Area |
+| Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
+| Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
+| Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
+| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
+| Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
 The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (114.8 uA) would sit near 119.7 uA, just inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
 
@@ -130,7 +130,7 @@ The figures were made by these runs, one bench at one corner on one core unless 
 | noise | tt, ss_cold, ff_hot | e626605, `--samples 0` | 19 s to 22 s |
 | model | tt, ss_cold, ff_hot | e626605, `--samples 0` | 232 s to 258 s |
 | zgain (`signoff/conveyor_b.toml`) | tt, ss_cold, ff_hot | e626605, `--samples 0` | 29 s to 34 s |
-| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | 135dff1, `--corner tt` | LOGIC_CPU |
+| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | 135dff1, `--corner tt` | 9 s, 2 s and 86 s |
 
 The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of more than half the 125 ns period leaves a wide margin there.
 
@@ -140,11 +140,11 @@ In sleep, a pull-down of W 0.42 um and L 1 um in the power-down block holds the 
 
 ![Response against n](response.png)
 
-Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). The curves come from `make plots`, which runs `signoff sim signoff/nepconveyorfilter.toml response --corner tt --samples 0` on the circuits of revision dd1d2a1 and plots the data that the response bench writes. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
+Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). `scripts/plot_datasheet.py` drew the curves from the data that the response bench wrote in the tt run of the table above (revision e626605), as `make plots` does from its own run. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
 
 ![Wake settling](wake.png)
 
-OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 25 us to 30 us as in the bench. The plot comes from the wake bench of the same `make plots` run, which reads 6.39 us of settling and 0.90 us of start-up.
+OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 14 us to 16 us as in the bench. The plot comes from the wake run at tt of the table above (revision 135dff1), which reads 4.31 us of settling and 0.94 us of start-up.
 
 ![Self-test code against n](selftest_code.png)
 
@@ -156,39 +156,39 @@ THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`reco
 
 ![Conveyor B layout](conveyor_b.png)
 
-The drawn conveyor B, 37,346 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
+The drawn conveyor B, 57,148 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
 
 ## Noise and dynamic range
 
 The noise figures are estimates from a `.noise` analysis of the filter core in ngspice. The noise bench (`benches/noise.sp`) sets the core up as the response bench does, with the codes and HOLD held at their levels after wake, and integrates the output noise from 10 Hz to the measured f0 and to 10 f0 at n = 1 and n = 8. The dynamic range is 20 log10(0.354 V / noise) for a 1 Vpp sine at OUT. They are estimates because ngspice has no periodic noise analysis, so noise that the clock could fold into the band is not included. The clocked parts are off in normal filtering (the comparator is powered only in self-test, and the logic holds its levels once the hold is released), so the analysis covers every device that filters. Flicker noise dominates, so the lower limit of 10 Hz matters.
 
-The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on the circuits of revision dd1d2a1 (schematic, conveyor B extracted).
+The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision e626605 (schematic, conveyor B extracted).
 
 | Corner | n | f0 | Noise, 10 Hz to f0 | Noise, 10 Hz to 10 f0 | Dynamic range to f0 | Dynamic range to 10 f0 |
 |---|---|---|---|---|---|---|
-| tt | 1 | 25.07 kHz | 234.5 uV | 257.7 uV | 63.6 dB | 62.7 dB |
-| tt | 8 | 202.2 kHz | 220.5 uV | 255.1 uV | 64.1 dB | 62.8 dB |
-| ss_cold | 1 | 20.33 kHz | 191.1 uV | 208.2 uV | 65.3 dB | 64.6 dB |
-| ss_cold | 8 | 163.7 kHz | 180.9 uV | 207.9 uV | 65.8 dB | 64.6 dB |
-| ff_hot | 1 | 31.03 kHz | 198.6 uV | 222.5 uV | 65.0 dB | 64.0 dB |
-| ff_hot | 8 | 248.2 kHz | 196.5 uV | 241.2 uV | 65.1 dB | 63.3 dB |
+| tt | 1 | 24.96 kHz | 185.6 uV | 206.0 uV | 65.6 dB | 64.7 dB |
+| tt | 8 | 201.5 kHz | 180.0 uV | 218.8 uV | 65.9 dB | 64.2 dB |
+| ss_cold | 1 | 20.35 kHz | 163.1 uV | 179.1 uV | 66.7 dB | 65.9 dB |
+| ss_cold | 8 | 164.3 kHz | 156.1 uV | 187.0 uV | 67.1 dB | 65.5 dB |
+| ff_hot | 1 | 30.87 kHz | 155.3 uV | 175.8 uV | 67.1 dB | 66.1 dB |
+| ff_hot | 8 | 245.9 kHz | 159.9 uV | 211.3 uV | 66.9 dB | 64.5 dB |
 
-Most of the noise is flicker noise of NMOS mirror units in the current path of conveyor B. This was read from a plain ngspice run of the noise bench's netlist at tt and n = 1, which printed the share of every device from 10 Hz to 250 kHz (20 points a decade) and is not part of the project. In that run the output noise density is about 17 uV/√Hz at 10 Hz, 2.4 uV/√Hz at 1 kHz and 1.2 uV/√Hz at 10 kHz. The two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) give 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. Longer or larger units there would lower the noise, at the cost of the mirror speed that sets Q.
+Flicker noise dominates. A plain ngspice run of the noise bench's netlist at tt and n = 1 on an earlier revision, with the follower's Miller capacitors at X and the class-AB rest current 40 % higher, printed the share of every device from 10 Hz to 250 kHz (20 points a decade). It put most of the noise in NMOS mirror units in the current path of conveyor B: the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) gave 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. That run is not part of the project and was not repeated on this revision, whose noise is about 20 % lower at tt.
 
-R1 and R2 give 0.04 % of the noise power at n = 1 (about 5 uV rms), which is what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. The bench prints that share as resistor_share_pct. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise, and every device's integrated contribution in that plain run is positive. The bench runs with the sparse solver, because KLU breaks .noise in ngspice.
+R1 and R2 give 0.06 % of the noise power at n = 1 at tt (resistor_share_pct of the noise bench), about what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise. The bench runs with the sparse solver, because KLU breaks .noise in ngspice.
 
 ## Area
 
-Only conveyor B is drawn. The rest of the area is an estimate, made as follows from the drawn sizes in the netlists of revision dd1d2a1, and it leaves out the top-level wiring, the pads and any guard rings.
+Only conveyor B is drawn. The rest of the area is an estimate, made as follows from the drawn sizes in the netlists, and it leaves out the top-level wiring, the pads and any guard rings.
 
 | Part | Area (um²) | How it was found |
 |---|---|---|
-| Conveyor B | 37,346 | Drawn. Bounding box of 141.5 um × 263.9 um, read with KLayout from the layout that `make layout` draws on this revision. The sign-off of conveyor_b in the CI run of revision dacfe1e reads the same area. |
-| Conveyor A | 37,346 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors or test pair, so this is on the high side. |
-| C1, C2, decoupling and lead-branch MIM capacitors | 32,600 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 18.7 um, 29,607 um² in all) plus 10 % for spacing and plate contacts |
-| R1, R2, the lead-branch resistor and the bias resistor | 2,100 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
-| Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed (1,595 um²), and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. |
+| Conveyor B | 57,148 | Drawn. Bounding box of 187.6 um × 304.7 um, read with KLayout from the layout that `make layout` draws on revision e626605. |
+| Conveyor A | 57,148 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
+| C1, C2, decoupling and lead-branch MIM capacitors | 35,100 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 31,909 um² in all) plus 10 % for spacing and plate contacts |
+| R1, R2, the lead-branch resistor and the bias resistor | 1,500 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
+| Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed, and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices, both taken on revision dd1d2a1. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. The sleep pull-down added since adds under 30 um². |
 | Control logic | 2,500 | Yosys synthesis of `rtl/control.sv` onto sky130_fd_sc_hd at tt (112 cells, 1,270 um² of cell area), at 50 % placement density |
-| Total | about 128,000 (0.13 mm²) | Estimate |
+| Total | about 169,000 (0.17 mm²) | Estimate |
 
 In this estimate the MIM capacitors are placed beside the circuit, not over it.

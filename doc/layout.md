@@ -44,57 +44,55 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-These figures come from the `signoff run signoff/conveyor_b.toml` of the CI run of revision dacfe1e (signoff 1.6c, verdict SIGNOFF PASS), and the net table from `make wiring` on the same layout.
+DRC and LVS come from `signoff run signoff/conveyor_b.toml --only drc,lvs` on revision e626605 (signoff 1.6c), the Z gain from `signoff sim signoff/conveyor_b.toml zgain` at each corner on the same revision, and the net table from `make wiring` on the same layout. The planted fault was caught in the CI runs of earlier revisions and is not rerun here.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 202 devices and 33 ports match |
-| Area (bounding box) | 37,346 um² |
-| Wiring capacitance | 2,217 fF |
-| Z gain ratio error, worst of n = 2 to 8 | 0.21 % to 0.54 % over tt, ss_cold and ff_hot (0.54 % at ff_hot) |
-| Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
+| LVS | 222 devices and 33 ports match |
+| Area (bounding box) | 57,148 um² (187.6 um × 304.7 um) |
+| Wiring capacitance | 2,627 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.033 %, 0.032 % and 0.098 % at tt, ss_cold and ff_hot |
+| Planted fault (one leg-4 unit wired to leg 2) | caught by LVS in CI |
 
 `make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with an older script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all). Its figures were taken on the schematic decks of that time, before the quarter mirrors, the follower and the Z mirror buffers were resized.
 
 | Net | Older script (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
-| X | 145.4 | 42.1 | 15.4 |
-| gp | 112.3 | 38.3 | 7.3 |
-| gn | 108.8 | 31.1 | 9.3 |
-| cp | 93.5 | 42.4 | 11.0 |
-| cn | 122.2 | 42.0 | 5.9 |
-| inp3 | 80.4 | 28.4 | 5.4 |
-| inn3 | 102.6 | 41.1 | 6.3 |
-| zp2 | 80.4 | 65.3 | 18.2 |
-| zn2 | 81.7 | 58.3 | 7.9 |
-| xz2_gp | 89.3 | 32.7 | 9.7 |
-| xz2_gn | 82.6 | 42.8 | 19.4 |
-| xz3_gp | 89.0 | 34.3 | 9.3 |
-| xz3_gn | 82.4 | 42.3 | 19.5 |
-| DN2 | 56.1 | 11.9 | 6.6 |
-| DP2 | 75.8 | 19.1 | 7.6 |
-| DN3 | 58.6 | 12.4 | 8.5 |
-| DP3 | 102.3 | 23.9 | 11.3 |
-| ZBP | 109.7 | 52.1 | 8.9 |
-| ZOUT | 28.9 | 6.7 | 1.5 |
+| X | 145.4 | 23.7 | 2.7 |
+| gp | 112.3 | 67.7 | 24.3 |
+| gn | 108.8 | 59.5 | 24.0 |
+| cp | 93.5 | 38.4 | 6.8 |
+| cn | 122.2 | 39.6 | 5.7 |
+| inp3 | 80.4 | 32.6 | 5.8 |
+| inn3 | 102.6 | 41.2 | 7.9 |
+| zp2 | 80.4 | 71.6 | 17.3 |
+| zn2 | 81.7 | 61.9 | 11.5 |
+| xz2_gp | 89.3 | 36.8 | 10.1 |
+| xz2_gn | 82.6 | 45.2 | 18.1 |
+| xz3_gp | 89.0 | 37.8 | 9.5 |
+| xz3_gn | 82.4 | 45.3 | 18.2 |
+| DN2 | 56.1 | 11.5 | 6.7 |
+| DP2 | 75.8 | 19.4 | 8.0 |
+| DN3 | 58.6 | 12.2 | 8.6 |
+| DP3 | 102.3 | 23.8 | 12.0 |
+| ZBP | 109.7 | 56.8 | 10.0 |
+| ZOUT | 28.9 | 18.2 | 2.4 |
 | X to gp | 28.4 | 1.2 | |
-| X to gn | 45.9 | 0.2 | |
+| X to gn | 45.9 | 1.6 | |
 
-The capacitance of X to VSS includes the bottom plates of the two Miller capacitors over the substrate. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array, which is about 108 um wide.
+The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) were taken from an extraction made before those changes (gp 38 fF, gn 31 fF, X 42 fF). Conveyor A has no gate-line capacitors of its own, and the difference on its gate lines is under 6 % of the 0.5 pF that each already carries, so the estimates stand. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
 
-The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision dacfe1e) gave these figures with conveyor B extracted.
+The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision e626605) gave these figures with conveyor B extracted.
 
 | Figure | Extracted |
 |---|---|
-| f0 ratio error | 0.85 % |
-| Q error | 1.76 % |
-| Attenuation at 10 f0, n = 8 | 36.9 dB |
-| f0 at n = 8 | 202.2 kHz |
-| Q error, 20 mismatch samples | 4.33 % worst, none over 10 % |
+| f0 ratio error | 0.89 % |
+| Q error | 2.70 % |
+| Attenuation at 10 f0, n = 8 | 40.4 dB |
+| f0 at n = 8 | 201.4 kHz |
+| Q error, 20 mismatch samples | 5.98 % worst, none over 10 % |
 
 ## Differences from the schematic
 
-The extracted Miller capacitors at X carry about 4 fF of wiring to GP and 7 fF to GN in parallel, against about 26 fF and 18 fF with the older script. Because the Miller current at X is copied into the Z outputs, that extra capacitance adds lead in the loop.
-
-The input pairs are simulated as fingers of W 1 um (NMOS) and W 2 um (PMOS). A response run with the input pairs and the wide devices drawn whole gave the same f0 at n = 8 (198.0 kHz), so the finger split is not what moves it.
+The extracted netlist carries the input pairs and every device wider than 8 um as the fingers that are drawn. On an earlier revision, a response run with the input pairs and the wide devices drawn whole gave the same f0 at n = 8, so the finger split is not what moves it. That run was not repeated on this revision.

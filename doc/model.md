@@ -75,19 +75,19 @@ The bench then runs `benches/response.sp` on the transistor filter and on the mo
 
 ## Results
 
-The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --corner CORNER` runs of this revision, with conveyor B from its extracted layout. The model filter's f0 is compared with the transistor filter's at every n.
+The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --corner CORNER` runs of revision e626605, whose circuits are those of this revision, with conveyor B from its extracted layout. The model filter's f0 is compared with the transistor filter's at every n.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 1.15 % | 0.67 % | 1.03 % |
-| f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.42 % | 0.33 % | 0.30 % |
-| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 1.78 % | 0.98 % | 2.90 % |
+| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % |
+| f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % |
+| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 2.24 % | 1.75 % | 5.87 % |
 
-The worst f0 error is at n = 1 at every corner, with the model above the transistors. The linear part of the Z current against Y (zy1) raises f0 of the model by about 0.6 %, and the output conductance of Z_B+ at OUT (zo1) by about 0.45 %. Both are in the block runs of the transistors, so the transistor filter must offset them by a term that the model does not carry. The bench takes 3.6 minutes of one core at tt, 4.2 minutes at ss_cold and 4.0 minutes at ff_hot. At ss_cold the damping output keeps the split of the wide sweep at n = 8.
+The lead branch at X of conveyor A lies in filter_core, outside the conveyor that the bench fits, so the model filter carries it as a real resistor and capacitor whose current the model conveyor copies through its X, as the follower does. With the branch inside the fitted conveyor, model_f0 read 2.44 % at tt, because the capacitance term c copies only a current in quadrature with V(x), while the branch current has an in-phase part at f0(8). The bench takes 3.9 to 4.3 minutes of one core at each corner. No corner needed the split of the wide sweep on this revision.
 
 The model's THD at f0/10 and n = 8 is in `records/thd.md`, beside the figure of the transistor thd bench from a run that the record names.
 
-With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the two low code bits of conveyor A swapped), the model bench at tt reads a model f0(n)/f0(1) error of 22.3 % against 0.42 %, while the model still follows the transistors (f0_error_pct 1.33 %). The fault entry checks the model_f0_ratio row.
+With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the two low code bits of conveyor A swapped), the model bench at tt read a model f0(n)/f0(1) error of 22.3 % against 0.42 % on an earlier revision, while the model still followed the transistors (f0_error_pct 1.33 %). That run was not repeated on this revision. The fault entry checks the model_f0_ratio_typical row in every CI run.
 
 ## Records
 
