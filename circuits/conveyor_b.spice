@@ -8,9 +8,13 @@ XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 
 * gate line compensation of follower B
 * R1 is twice R2, so follower B has twice the loop gain of follower A and needs these on top of
-* the follower's own 0.5 pF.
-XCGP GP VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
-XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+* the follower's own 0.5 pF. Each returns to VSS through a device in triode, whose zero above
+* the crossover buys phase where the transistors are fast and cold. Its resistance falls at
+* -40 C, so the zero follows the crossover up.
+XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+XRGP CGPZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
+XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+XRGN CGNZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
 
 * n2 mirror, halves kept apart
 * Each regulation loop is closed outside the cell (DN2 to SN2, DP2 to SP2), so that a loop-gain

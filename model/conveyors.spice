@@ -17,6 +17,9 @@ RSP SP VSS 1G
 .subckt conveyor_b VDDA_SW VDDA VSS Y X FB ZOUT ZBP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBN ACT SLP VMID
 + DN2 SN2 DP2 SP2 DN3 SN3 DP3 SP3
 NB VDDA_SW VSS Y X ZOUT ZBP VMID TEST N2 N1 N0 Q2 Q1 Q0 conveyor_b_fit
+* Start the operating point with both integrator nodes at half supply. The Z outputs are
+* ideal currents, and from another start the solver can settle on BP tens of volts away.
+.nodeset v(ZOUT)={vdd/2} v(ZBP)={vdd/2}
 RFB FB X 1G
 RIBN IBN VSS 1G
 RDN2 DN2 VSS 1G
