@@ -91,17 +91,17 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - At ss, 1.62 V and 125 °C with low R and C, f0 is as high as at ff_hot while the transistors are slow, so the loop's excess phase raises Q with n. Low R and C at −40 °C give the highest f0.
      - High
      - The lags were cut instead of offset. The follower's input stage runs at 1.5 times its current, a low-VT device in triode in series with each Miller capacitor moves the output stage's right-half-plane zero out of the band, and the Z mirror units stay in saturation at every corner (standard-VT PMOS units, a two-stage drive of the NMOS gate line). The lead branch at X of conveyor B had a 400 k series resistor (it has since moved to X of conveyor A, see DR18). Both temperature ends with low R and C are among the crossings.
-     - response at the nine crossings (``make crossings``, ``crossings/results.md``) with conveyor B extracted: the Q error reads 6.47 % at the crossing named here and 1.37 % to 6.47 % at all nine, and the f0 ratio error 1.72 % at worst. ``make crossings-signoff`` runs the response, selftest, loop and wake rows at all nine, outside CI.
+     - response at the ten crossings (``make crossings`` of revision 2273814, ``crossings/results.md``) with conveyor B extracted: the Q error reads 8.42 % at the crossing named here and 0.91 % to 8.42 % at all ten, and the f0 ratio error 1.91 % at worst. ``make crossings-signoff`` runs the response, selftest, loop and wake rows at all ten, outside CI.
    * - DR13
      - The test pair holds the self-test amplitude only while part of the n3 = 1 damping survives the loop's excess phase. At the crossing of DR12 none is left, BP grows until it clips, and the code reads far below the AC f0.
      - High
      - Fixed by the cut in loop delay of DR12, which leaves enough n3 = 1 damping for the test pair to hold the amplitude. At ss, 1.62 V and −40 °C with low R and C, BP settles at a 132 mV peak.
-     - selftest at the nine crossings (``make crossings``), with the BP peak of every period: 0.25 % to 1.77 % against the 5 % limit (0.31 % at the crossing of DR12), and 0.75 % to 1.26 % at the three corners (``signoff sim``, conveyor B extracted). The selftest row of ``crossings/signoff.toml`` (``make crossings-signoff``) runs at all nine crossings.
+     - selftest at the ten crossings (``make crossings`` of revision 2273814), with the BP peak of every period: 1.28 % to 3.76 % against the 5 % limit (3.44 % at the crossing of DR12), and 2.24 % to 3.71 % at the three corners (``signoff sim`` of the same revision, conveyor B extracted). The selftest row of ``crossings/signoff.toml`` (``make crossings-signoff``) runs at all ten crossings.
    * - DR14
      - The loop bench opened the n1 loops on a separate mirror and the n3 loops on a mirror fed from ideal sources at the typical copy current, never the n2 loops, and scored a loop whose gain never reached 1 as 180°.
      - High
      - Both conveyors bring the probe points of every mirror loop out as pins, tied in filter_core. The loop bench wires both conveyors as in the filter, each with its own resistor and its Z outputs held at VMID, and opens each of the eight loops in place at its own current, with the n3 mirror fed from the quarter mirror. A loop that never falls through unity gain between 10 Hz and 1 GHz prints its low-frequency gain and counts as 0°.
-     - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1, with conveyor B extracted. With the mirror units saturated every loop falls through unity gain. The worst at n = 8 reads 68.3° at tt, 76.7° at ss_cold and 65.3° at ff_hot (``signoff sim``), and 66.1° at worst over the nine crossings (``make crossings``).
+     - loop prints the margin of every loop at n = 8 and n = 1, each with n3 = 8 and n3 = 1, with conveyor B extracted. With the mirror units saturated every loop falls through unity gain. The worst at n = 8 reads 72.3° at tt, 77.5° at ss_cold and 70.4° at ff_hot (``signoff sim`` of revision 2273814), and 68.1° at worst over the ten crossings (``make crossings`` of the same revision).
    * - DR15
      - The clear of the logic was rst_n & en, released asynchronously by EN. An EN that rises within the recovery window of a CLK edge can release test_captured on that edge but not test_latched, which then holds 0, so the self-test is lost and DONE never rises. No zero-delay RTL run or d_cosim run shows it.
      - High
@@ -111,19 +111,19 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The class-AB rest current of the followers is set by a VT-difference loop and copied about 58 times into output units, their copies and the mirror legs, so the supply follows its mismatch. At tt the IP drew 117.8 uA, and 102.4 uA to 135.6 uA over the 20 fixed-seed samples of the supply bench, 10 of them over the 120 uA limit.
      - High
      - The replica devices of the class-AB bias (XRN1, XRP1) are 5 output units wide instead of 2.8, so an output unit rests at about 0.9 uA instead of 1.25 uA. The replica and bias devices keep their lengths, because longer ones made the rest current fall 13 % from tt to ff_hot and raised Q at 125 °C.
-     - supply at tt, 99.15 uA, and the project row supply_current_mismatch on the short supply bench with 20 fixed-seed samples at tt, 85.2 uA to 114.8 uA (``signoff sim`` of revision e626605, schematic with conveyor B extracted). With IBIAS 5 % off its value the supply bench reads the figures of the datasheet's IBIAS row.
+     - supply at tt, 99.15 uA, and the project row supply_current_mismatch on the short supply bench with 20 fixed-seed samples at tt, 90.9 uA to 113.0 uA (``signoff sim`` of revision 2273814, schematic with conveyor B extracted). With IBIAS 5 % off its value the supply bench reads the figures of the datasheet's IBIAS row.
    * - DR17
      - The start-up figure counts a follower as started once its X stays within 5 mV of its Y. A follower's random offset has a sigma of about 4 mV, so a part with more than 5 mV never enters the band and reads the whole run (28 us then), although it settles like any other. A 6 mV source ahead of follower A's Y showed this at n = 8 and n = 1.
      - Medium
      - The wake benches also print start_own_us, the same test with each follower's X − Y taken about its own average over the final window, and print those offsets. The locked startup row keeps start_us. The short wake bench (EN at 1 us, 14 us in all) carries the project rows startup_mismatch and settling_mismatch with 20 fixed-seed samples at tt.
-     - wake_short with its samples at tt: start_own_us 0.81 us to 1.05 us and settling 4.08 us to 4.70 us (``signoff sim`` of revision e626605). The bench's known answers include a follower with a settled 8 mV offset, which reads no start-up against its Y and 0.54 us about its own offset.
+     - wake_short with its samples at tt: start_own_us 0.82 us to 1.02 us and settling 4.09 us to 4.61 us (``signoff sim`` of revision 2273814). The bench's known answers include a follower with a settled 8 mV offset, which reads no start-up against its Y and 0.54 us about its own offset.
    * - DR18
      - OUT/IN at n = 8 stood 4 dB above the ideal second order at 10 f0 at fs, 1.62 V, −40 °C with low R and C, where the attenuation read 36.00 dB. Every current drawn from X of conveyor B passes through its output units into Z_B+, so a capacitance at X gives a zero at 1/(2π R1 C). Runs that removed one path at a time read 38.55 dB without the follower's Miller capacitors from X, 36.78 dB without the lead branch at X of conveyor B and 39.66 dB without both.
      - High
      - The follower's compensation capacitors return to VSS from its gate lines, and conveyor B adds 2 pF from each gate line of follower B. The lead branch moved to X of conveyor A (53 k and 5.3 pF in filter_core), whose Z current leads in the filter loop but stays out of the path from IN to OUT.
-     - response at tt, ss_cold and ff_hot: 40.38 dB, 40.62 dB and 42.59 dB at 10 f0, and 40.07 dB, 40.19 dB and 41.88 dB worst of the 20 samples at each corner (``signoff sim`` of revision e626605). The fs crossing is in ``crossings/`` and ``crossings/signoff.toml``, and ``make crossings`` reads the attenuation at every crossing (``crossings/results.md``).
+     - response at tt, ss_cold and ff_hot: 40.67 dB, 40.82 dB and 43.18 dB at 10 f0, and 40.17 dB, 40.56 dB and 41.71 dB worst of the 20 samples at each corner (``signoff sim`` of revision 2273814). The fs crossing is in ``crossings/`` and ``crossings/signoff.toml``. ``make crossings`` of the same revision reads 40.18 dB there and 39.91 dB at worst over the ten crossings (ff, 1.98 V, −40 °C with high R and C).
    * - DR19
      - The specification names L 0.35 um for the followers' PMOS input pair, which was drawn at L 0.7 um. A shorter pair has less gate capacitance and more transconductance, so follower B, which has twice the loop gain of follower A, can lose margin at ff_hot.
      - Low
-     - The pair is drawn at L 0.35 um with W 8 um a finger, the same 2.8 um² of gate a finger, so its offset stays. With the earlier Miller compensation follower B read 60.4° at ff_hot against 63.6° before. The gate-line compensation of DR18 replaced it.
-     - loop at tt, ss_cold and ff_hot: follower B 61.7°, 61.5° and 71.5° at n = 8, the worst loop at ff_hot 70.5° (``signoff sim`` of revision e626605, schematic with conveyor B extracted).
+     - The pair is drawn at L 0.35 um with W 8 um a finger, the same 2.8 um² of gate a finger, so its offset stays. With the earlier Miller compensation follower B read 60.4° at ff_hot against 63.6° before. The gate-line compensation of DR18 replaced it, and a first ``make crossings`` run of that found follower B at 48.0° at ff, 1.98 V, −40 °C with high R and C. Each 2 pF gate-line capacitor now returns to VSS through an nfet_01v8 in triode, whose zero follows the crossover up at −40 °C.
+     - loop at tt, ss_cold and ff_hot: follower B 88.1°, 90.3° and 93.2° at n = 8, the worst loop 72.3°, 77.5° and 70.4° (``signoff sim`` of revision 2273814, schematic with conveyor B extracted), and 68.1° at worst over the ten crossings (``make crossings`` of the same revision).

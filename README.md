@@ -17,40 +17,40 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The wake, logic, logic_reset and flow benches ran on revision 135dff1 and the others on revision e626605, whose circuits equal those of 135dff1 and of this revision. The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch rows take the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20 of its own draw, the same in every run). Limits that are not met are listed in `signoff/pending`.
+The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of revision 2273814, whose circuits and benches are those of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch rows take the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same in every run and in CI). Limits that are not met are listed in `signoff/pending`.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.89 % | 0.90 % | 0.78 % | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.70 % | 1.78 % | 4.10 % | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.4 dB | 40.6 dB | 42.6 dB | response |
-| f0 ratio error, worst of 20 mismatch samples | ≤ 3 % | 1.94 % | 2.10 % | 1.84 % | response |
-| Q error, worst of 20 mismatch samples | ≤ 10 % | 5.98 % | 6.78 % | 7.12 % | response |
-| Attenuation at 10 f0, worst of 20 mismatch samples | ≥ 36 dB | 40.1 dB | 40.2 dB | 41.9 dB | response |
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.35 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | response |
+| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.88 % | 0.90 % | 0.80 % | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.61 % | 1.72 % | 4.23 % | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.7 dB | 40.8 dB | 43.2 dB | response |
+| f0 ratio error, worst of 20 mismatch samples | ≤ 3 % | 2.20 % | 2.37 % | 1.94 % | response |
+| Q error, worst of 20 mismatch samples | ≤ 10 % | 6.19 % | 8.44 % | 7.99 % | response |
+| Attenuation at 10 f0, worst of 20 mismatch samples | ≥ 36 dB | 40.2 dB | 40.6 dB | 41.7 dB | response |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.36 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | response |
 | Analog supply current, n = 8 | ≤ 120 uA | 99.2 uA | | | supply |
-| Analog supply current, n = 8, 20 mismatch samples | ≤ 120 uA | 85.2 uA to 114.8 uA | | | supply_short |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.93 us | wake |
-| Start-up (bias within 5 %, each X within 5 mV of Y), n = 8 and n = 1 | ≤ 3 us | 0.94 us, 0.91 us | 0.98 us, 0.98 us | 0.93 us, 0.91 us | wake |
-| Start-up about each follower's own offset, and settling, 20 mismatch samples | ≤ 3 us, ≤ 10 us | 0.81 us to 1.05 us, 4.08 us to 4.70 us | | | wake_short |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.49 % (code 310) | 2.25 % (code 381) | 3.69 % (code 251) | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.49 %, 2.49 % | 2.25 %, 2.25 % | 3.69 %, 3.69 % | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 61.7° | 61.5° | 70.5° | loop |
+| Analog supply current, n = 8, 20 mismatch samples | ≤ 120 uA | 90.9 uA to 113.0 uA | | | supply_short |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | wake |
+| Start-up (bias within 5 %, each X within 5 mV of Y), n = 8 and n = 1 | ≤ 3 us | 0.88 us, 0.94 us | 0.99 us, 0.99 us | 0.97 us, 0.96 us | wake |
+| Start-up about each follower's own offset, and settling, 20 mismatch samples | ≤ 3 us, ≤ 10 us | 0.82 us to 1.02 us, 4.09 us to 4.61 us | | | wake_short |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.50 % (code 310) | 2.24 % (code 381) | 3.71 % (code 251) | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.50 %, 2.50 % | 2.24 %, 2.24 % | 3.71 %, 3.71 % | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 72.3° | 77.5° | 70.4° | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc | | | thd |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % | model |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.64 % | 1.12 % | model |
 | Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic, logic_reset |
 | Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | 72.68 ns, 0.101 ns | | | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | flow |
 
-The model's records, too long for CI, are in `records/` (`make records`, tt). RECORDS_SENTENCE The datasheet is `doc/datasheet.md`.
+The model's records, too long for CI, are in `records/` (`make records` of revision 504e0b1, whose circuits are those of this revision, tt). Its THD for 1 Vpp runs from −71.0 to −48.8 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −65.1 dBc at f0/10 and n = 8 where the transistors read −59.8 dBc in the same run. Its self-test code runs from 2568 at n = 1 to 308 at n = 8, where the transistors read 310. The datasheet is `doc/datasheet.md`.
 
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
 
-CROSSINGS_PARAGRAPH
+The block benches also run once at ten crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, and fs at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all ten crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 20 minutes. In the `make crossings` run of revision 2273814 every row is met at all ten crossings: the Q error reads 8.42 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.9 dB at least, the self-test error 3.76 %, the worst phase margin 68.1°, the start-up 1.08 us, the settling 5.56 us and the model's f0 error 1.16 %.
 
 ## Operation
 

@@ -46,7 +46,7 @@ The pins are those of the subcircuit nepconveyorfilter in `circuits/nepconveyorf
 | VDDA, VDDD | 1.62 V to 1.98 V |
 | Temperature | −40 °C to 125 °C |
 | CLK | 8 MHz |
-| IBIAS | 1 uA into the IP, switched on and off with EN, with nothing forced into the pin while EN is low |
+| IBIAS | 1 uA ± 5 % into the IP, switched on and off with EN, with nothing forced into the pin while EN is low |
 | VMID | VDDA/2 through at most 100 Ω |
 | IN | VMID ± 0.5 V (1 Vpp), from a source of 50 Ω or less |
 | OUT load | 1 pF to VSS (the ADC's sampling capacitance), with no resistive load because OUT is driven by a current output |
@@ -69,68 +69,68 @@ The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep 
 
 Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (381 at ss_cold and 251 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), RECORD_CODE_SENTENCE.
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (381 at ss_cold and 251 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 308 at n = 8 against 310 on transistors.
 
 ## Results
 
-Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER -j 1`, one bench at one corner. The wake, logic, logic_reset and flow benches ran on revision 135dff1 and every other bench on revision e626605. The circuits of both revisions are those of this revision, and so are the benches, except the wake bench, which 135dff1 cut from 30 us to 16 us. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
+Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on revision 2273814, whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.35 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | | schematic, B extracted | response |
-| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.89 % | 0.90 % | 0.78 % | 1.94 %, 2.10 %, 1.84 % | schematic, B extracted | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.70 % | 1.78 % | 4.10 % | 5.98 %, 6.78 %, 7.12 % | schematic, B extracted | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.4 dB | 40.6 dB | 42.6 dB | 40.1 dB, 40.2 dB, 41.9 dB | schematic, B extracted | response |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.36 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | | schematic, B extracted | response |
+| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.88 % | 0.90 % | 0.80 % | 2.20 %, 2.37 %, 1.94 % | schematic, B extracted | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.61 % | 1.72 % | 4.23 % | 6.19 %, 8.44 %, 7.99 % | schematic, B extracted | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.7 dB | 40.8 dB | 43.2 dB | 40.2 dB, 40.6 dB, 41.7 dB | schematic, B extracted | response |
 | DC gain, n = 8 | | −0.001 dB | −0.001 dB | +0.001 dB | | schematic, B extracted | response |
-| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 99.2 uA | | | 114.8 uA (tt, 85.2 uA at least) | schematic, B extracted | supply, supply_short |
+| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 99.2 uA | | | 113.0 uA (tt, 90.9 uA at least) | schematic, B extracted | supply, supply_short |
 | Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 94.8 uA, 103.4 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
-| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.62 nA, 0.62 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.93 us | 4.70 us (tt) | schematic, B extracted | wake, wake_short |
-| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.94 us, 0.91 us | 0.98 us, 0.98 us | 0.93 us, 0.91 us | | schematic, B extracted | wake |
-| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.93 us | 0.98 us | 0.91 us | 1.05 us (tt) | schematic, B extracted | wake, wake_short |
+| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.60 nA, 0.60 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
+| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | 4.61 us (tt) | schematic, B extracted | wake, wake_short |
+| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.88 us, 0.94 us | 0.99 us, 0.99 us | 0.97 us, 0.96 us | | schematic, B extracted | wake |
+| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.88 us | 0.99 us | 0.94 us | 1.02 us (tt) | schematic, B extracted | wake, wake_short |
 | OUT against IN after settling, n = 8 | | −1.7 mV | −0.3 mV | −4.0 mV | | schematic, B extracted | wake |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.49 % (code 310) | 2.25 % (code 381) | 3.69 % (code 251) | | schematic, B extracted | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.49 %, 2.49 % | 2.25 %, 2.25 % | 3.69 %, 3.69 % | | schematic, B extracted | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 61.7° | 61.5° | 70.5° | | schematic, B extracted | loop |
-| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 61.7°, 61.7° | 61.4°, 61.4° | 71.5°, 71.5° | | schematic, B extracted | loop |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.50 % (code 310) | 2.24 % (code 381) | 3.71 % (code 251) | | schematic, B extracted | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.50 %, 2.50 % | 2.24 %, 2.24 % | 3.71 %, 3.71 % | | schematic, B extracted | selftest |
+| Phase margin, worst loop, n = 8 | ≥ 60° | 72.3° | 77.5° | 70.4° | | schematic, B extracted | loop |
+| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 77.9°, 77.9° | 72.5°, 72.5° | | schematic, B extracted | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | | schematic, B extracted | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc | | | | schematic, B extracted | thd |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc (H2 −61.8 dBc, H3 −65.6 dBc) | | | | schematic, B extracted | thd |
 | Output noise, 10 Hz to f0, n = 1 and n = 8 | | 186 uV, 180 uV | 163 uV, 156 uV | 155 uV, 160 uV | | estimate, schematic, B extracted | noise |
 | Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.6 dB, 65.9 dB | 66.7 dB, 67.1 dB | 67.1 dB, 66.9 dB | | estimate, schematic, B extracted | noise |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % | | model, fitted to schematic with B extracted | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % | | model | model |
-| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | RECORD_THD | | | | model | model record |
-| Self-test code at n = 1 to 8 | | RECORD_CODES | | | | model, with the transistor comparator and the compiled logic | model record |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | | model, fitted to schematic with B extracted | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.64 % | 1.12 % | | model | model |
+| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −71.0 to −48.8 dBc (−65.1 dBc at f0/10, n = 8, against −59.8 dBc on transistors) | | | | model | model record |
+| Self-test code at n = 1 to 8 | | 2568, 1281, 850, 634, 505, 417, 355, 308 (310 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
 | Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
 | Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
-The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (114.8 uA) would sit near 119.7 uA, just inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
+The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (113.0 uA) would sit near 117.9 uA, inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 
-The figures were made by these runs, one bench at one corner on one core unless the table says otherwise. The CPU time is that of one corner.
+The figures were made by these runs of revision 2273814, one bench at one corner on one core unless the table says otherwise. Eight runs shared the machine's eight cores, so the CPU times are those of a loaded machine.
 
 | Bench | Corners | Run | CPU time a corner |
 |---|---|---|---|
-| response, with 20 mismatch samples | tt, ss_cold, ff_hot | e626605, `-j 2` | 705 s to 769 s |
-| supply | tt | e626605, `--samples 0` | 104 s |
-| supply at IBIAS 0.95 uA and 1.05 uA | tt | 135dff1, `--samples 0 --at ibias_ua=0.95,1.05 -j 2` | 222 s for both levels |
-| supply_short, 20 mismatch samples | tt | e626605, `-j 2` | 466 s |
-| sleep | tt, ss_cold, ff_hot | e626605, `--samples 0`, at both VDDD levels of the row | 164 s to 174 s |
-| wake | tt, ss_cold, ff_hot | 135dff1, `--samples 0`, at n = 8 and n = 1 | 152 s to 171 s |
-| wake_short, 20 mismatch samples | tt | e626605, `-j 2` | 1399 s |
-| selftest | tt, ss_cold, ff_hot | e626605, `--samples 0 -j 3`, at the three IN levels | 870 s to 1144 s |
-| loop | tt, ss_cold, ff_hot | e626605, `--samples 0` | 54 s to 68 s |
-| system | tt, ss_cold, ff_hot | e626605, `--samples 0` | 253 s to 286 s |
-| thd | tt | e626605, `--samples 0` | 584 s |
-| noise | tt, ss_cold, ff_hot | e626605, `--samples 0` | 19 s to 22 s |
-| model | tt, ss_cold, ff_hot | e626605, `--samples 0` | 232 s to 258 s |
-| zgain (`signoff/conveyor_b.toml`) | tt, ss_cold, ff_hot | e626605, `--samples 0` | 29 s to 34 s |
-| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | 135dff1, `--corner tt` | 9 s, 2 s and 86 s |
+| response, with 20 mismatch samples | tt, ss_cold, ff_hot | `-j 2` | 790 s to 864 s |
+| supply | tt | `--samples 0` | 152 s |
+| supply at IBIAS 0.95 uA and 1.05 uA | tt | `--samples 0 --at ibias_ua=0.95,1.05 -j 2` | 391 s for both levels |
+| supply_short, 20 mismatch samples | tt | `-j 2` | 528 s |
+| sleep | tt, ss_cold, ff_hot | `--samples 0`, at both VDDD levels of the row | 233 s to 286 s |
+| wake | tt, ss_cold, ff_hot | `--samples 0`, at n = 8 and n = 1 | 206 s to 253 s |
+| wake_short, 20 mismatch samples | tt | `-j 2` | 1732 s |
+| selftest | tt, ss_cold, ff_hot | `--samples 0 -j 3`, at the three IN levels | 1309 s to 1635 s |
+| loop | tt, ss_cold, ff_hot | `--samples 0` | 83 s to 93 s |
+| system | tt, ss_cold, ff_hot | `--samples 0` | 345 s to 458 s |
+| thd | tt | `--samples 0` | 916 s |
+| noise | tt, ss_cold, ff_hot | `--samples 0` | 23 s to 26 s |
+| model | tt, ss_cold, ff_hot | `--samples 0` | 278 s to 314 s |
+| zgain (`signoff/conveyor_b.toml`) | tt, ss_cold, ff_hot | `--samples 0` | 33 s to 39 s |
+| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `--corner tt` | 11 s, 2 s and 79 s |
 
 The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of more than half the 125 ns period leaves a wide margin there.
 
@@ -140,11 +140,11 @@ In sleep, a pull-down of W 0.42 um and L 1 um in the power-down block holds the 
 
 ![Response against n](response.png)
 
-Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). `scripts/plot_datasheet.py` drew the curves from the data that the response bench wrote in the tt run of the table above (revision e626605), as `make plots` does from its own run. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
+Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). `scripts/plot_datasheet.py` drew the curves from the data that the response bench wrote in the tt run of the table above, as `make plots` does from its own run. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
 
 ![Wake settling](wake.png)
 
-OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 14 us to 16 us as in the bench. The plot comes from the wake run at tt of the table above (revision 135dff1), which reads 4.31 us of settling and 0.94 us of start-up.
+OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 14 us to 16 us as in the bench. The plot comes from the wake run at tt of the table above, which reads 4.31 us of settling and 0.88 us of start-up.
 
 ![Self-test code against n](selftest_code.png)
 
@@ -152,26 +152,26 @@ Self-test code against n at tt, from the model filter in test mode with the tran
 
 ![THD against frequency](thd.png)
 
-THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`records/thd.md`, written by `make records`). At f0/10 and n = 8 the model reads −47.9 dBc and the transistors −47.1 dBc (thd bench of the same `make records` run). `make model-plots` draws it from `records/thd.csv`.
+THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`records/thd.md`, written by `make records`). At f0/10 and n = 8 the model reads −65.1 dBc and the transistors −59.8 dBc (thd bench of the same `make records` run, revision 504e0b1). The model reads about 5 dB less distortion than the transistors, and the term that it leaves out is not traced. `make model-plots` draws it from `records/thd.csv`.
 
 ![Conveyor B layout](conveyor_b.png)
 
-The drawn conveyor B, 57,148 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
+The drawn conveyor B, 57,235 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
 
 ## Noise and dynamic range
 
 The noise figures are estimates from a `.noise` analysis of the filter core in ngspice. The noise bench (`benches/noise.sp`) sets the core up as the response bench does, with the codes and HOLD held at their levels after wake, and integrates the output noise from 10 Hz to the measured f0 and to 10 f0 at n = 1 and n = 8. The dynamic range is 20 log10(0.354 V / noise) for a 1 Vpp sine at OUT. They are estimates because ngspice has no periodic noise analysis, so noise that the clock could fold into the band is not included. The clocked parts are off in normal filtering (the comparator is powered only in self-test, and the logic holds its levels once the hold is released), so the analysis covers every device that filters. Flicker noise dominates, so the lower limit of 10 Hz matters.
 
-The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision e626605 (schematic, conveyor B extracted).
+The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision 2273814 (schematic, conveyor B extracted).
 
 | Corner | n | f0 | Noise, 10 Hz to f0 | Noise, 10 Hz to 10 f0 | Dynamic range to f0 | Dynamic range to 10 f0 |
 |---|---|---|---|---|---|---|
 | tt | 1 | 24.96 kHz | 185.6 uV | 206.0 uV | 65.6 dB | 64.7 dB |
-| tt | 8 | 201.5 kHz | 180.0 uV | 218.8 uV | 65.9 dB | 64.2 dB |
-| ss_cold | 1 | 20.35 kHz | 163.1 uV | 179.1 uV | 66.7 dB | 65.9 dB |
-| ss_cold | 8 | 164.3 kHz | 156.1 uV | 187.0 uV | 67.1 dB | 65.5 dB |
+| tt | 8 | 201.4 kHz | 180.1 uV | 219.0 uV | 65.9 dB | 64.2 dB |
+| ss_cold | 1 | 20.36 kHz | 163.1 uV | 179.1 uV | 66.7 dB | 65.9 dB |
+| ss_cold | 8 | 164.3 kHz | 156.1 uV | 187.1 uV | 67.1 dB | 65.5 dB |
 | ff_hot | 1 | 30.87 kHz | 155.3 uV | 175.8 uV | 67.1 dB | 66.1 dB |
-| ff_hot | 8 | 245.9 kHz | 159.9 uV | 211.3 uV | 66.9 dB | 64.5 dB |
+| ff_hot | 8 | 245.9 kHz | 159.9 uV | 211.4 uV | 66.9 dB | 64.5 dB |
 
 Flicker noise dominates. A plain ngspice run of the noise bench's netlist at tt and n = 1 on an earlier revision, with the follower's Miller capacitors at X and the class-AB rest current 40 % higher, printed the share of every device from 10 Hz to 250 kHz (20 points a decade). It put most of the noise in NMOS mirror units in the current path of conveyor B: the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) gave 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. That run is not part of the project and was not repeated on this revision, whose noise is about 20 % lower at tt.
 
@@ -183,8 +183,8 @@ Only conveyor B is drawn. The rest of the area is an estimate, made as follows f
 
 | Part | Area (um²) | How it was found |
 |---|---|---|
-| Conveyor B | 57,148 | Drawn. Bounding box of 187.6 um × 304.7 um, read with KLayout from the layout that `make layout` draws on revision e626605. |
-| Conveyor A | 57,148 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
+| Conveyor B | 57,235 | Drawn. Bounding box of 187.4 um × 305.5 um, read with KLayout from the layout that `make layout` draws on revision 2273814. |
+| Conveyor A | 57,235 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
 | C1, C2, decoupling and lead-branch MIM capacitors | 35,100 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 31,909 um² in all) plus 10 % for spacing and plate contacts |
 | R1, R2, the lead-branch resistor and the bias resistor | 1,500 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
 | Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed, and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices, both taken on revision dd1d2a1. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. The sleep pull-down added since adds under 30 um². |

@@ -134,7 +134,7 @@ Figures in this section marked "block run" come from plain ngspice runs of the c
 
 - **Supply spread over mismatch.** The IP drew 117.8 uA at tt and 102.4 uA to 135.6 uA over the 20 fixed-seed samples of the supply bench, 10 of them over the 120 uA limit. Most of it is a fixed multiple of the class-AB rest current of the followers (58 output units' worth: in conveyor B the output units, their copies, the n2 legs, the Z_B+ leg, the n3 feeds and the n3 legs, and in conveyor A the output units, copies and n1 legs), and the rest current moves with the mismatch of the class-AB loop. XRN1 and XRP1 are now 5 output units wide instead of 2.8, so a unit rests at about 0.9 uA instead of 1.25 uA. A first cut that also made the replica and bias devices longer (XRN2 and XRP2 at L 2 um, XBP4 and XBN3 at L 8 um) for matching cut the spread a little more, but the rest current then fell by 13 % from tt to ff_hot instead of 6 %, and Q at n = 8 rose to 0.752 at ff_hot and 0.777 at ss, 1.62 V, 125 °C with low R and C (block runs). Those devices keep their old sizes. The IP now draws 98.3 uA at tt and 82.2 uA to 112.6 uA over the 20 samples (`signoff sim` of the supply bench with its samples, conveyor B extracted), and conveyor B draws 66.5 uA (zgain bench).
 - **Zero near 2.5 MHz in the response.** Every current drawn from X of conveyor B passes through its output units and is copied into Z_B+ along with the R1 current, so a capacitance C at X gives a zero at 1/(2π R1 C) in OUT/IN. At fs, 1.62 V, −40 °C with low R and C, atten_10f0_db read 36.00 dB, and OUT/IN stood 4.0 dB above the ideal second order at 10 f0. With the lead branch at X of conveyor B removed it read 36.78 dB, with the follower's Miller capacitors of conveyor B removed 38.55 dB, with both removed 39.66 dB, and with the Miller capacitors returned to the rails 38.47 dB (block runs, one change at a time). The Miller capacitors were the main path and the lead branch the second.
-- **Compensation at the gate lines.** The follower's 0.5 pF capacitors now return to VSS through the same triode devices. With R1 twice R2, follower B has twice the loop gain of follower A and read 5.4° of phase margin at tt with the follower's capacitors alone, so conveyor B adds 2 pF from each gate line to VSS (XCGP, XCGN). In a copy of the loop bench without the lead branch at X of conveyor B, which the core no longer has, follower B reads 62.8°, 63.1° and 72.1° at tt, ss_cold and ff_hot, and follower A 79.3°, 88.5° and 80.8° (block runs). The loop bench then still placed the old branch there and read 65.9° for follower B at tt and ss_cold. It now places the lead branch at X of conveyor A, as filter_core does, and reads 61.7°, 61.5° and 71.5° for follower B at tt, ss_cold and ff_hot on revision e626605.
+- **Compensation at the gate lines.** The follower's 0.5 pF capacitors now return to VSS through the same triode devices. With R1 twice R2, follower B has twice the loop gain of follower A and read 5.4° of phase margin at tt with the follower's capacitors alone, so conveyor B adds 2 pF from each gate line to VSS (XCGP, XCGN). In a copy of the loop bench without the lead branch at X of conveyor B, which the core no longer has, follower B reads 62.8°, 63.1° and 72.1° at tt, ss_cold and ff_hot, and follower A 79.3°, 88.5° and 80.8° (block runs). The loop bench then still placed the old branch there and read 65.9° for follower B at tt and ss_cold. It now places the lead branch at X of conveyor A, as filter_core does, and read 61.7°, 61.5° and 71.5° for follower B at tt, ss_cold and ff_hot on revision e626605. The margin at the cold crossings was short, and the gate-line capacitors gained a triode device each (see Model of the lead branch and CI time), after which follower B reads 88.1°, 90.3° and 93.2° (revision 2273814).
 - **Lead branch at X of conveyor A.** The lead branch moved to X of conveyor A (53 k and 5.3 pF), where its Z current leads in the filter loop but stays out of the path from IN to OUT. OUT/IN at 10 f0 now lies within about ±0.5 dB of the ideal second order at tt and at fs, 1.62 V, −40 °C with low R and C. Follower B lost the Miller lead that grew with its own lag, so Q spreads more over corners than before. At 5.6 pF the response bench read q_error_pct 7.86 % at ss, 1.62 V, 125 °C with low R and C and 7.77 % at ff, 1.98 V, −40 °C with high R and C, against 6.9 % at worst before, and f0_ratio_mismatch read 3.004 % at tt (sample 16), because the lead at n = 8 pulled f0(8) up. At 5.3 pF that sample reads 2.84 % and the ss, 1.62 V, 125 °C crossing 8.69 % (reruns of those two decks only).
 
 ## Linearity of Z_B+

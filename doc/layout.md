@@ -83,15 +83,15 @@ DRC and LVS come from `signoff run signoff/conveyor_b.toml --only drc,lvs` on re
 
 The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) were taken from an extraction made before those changes (gp 38 fF, gn 31 fF, X 42 fF). Conveyor A has no gate-line capacitors of its own, and the difference on its gate lines is under 6 % of the 0.5 pF that each already carries, so the estimates stand. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
 
-The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision e626605) gave these figures with conveyor B extracted.
+The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision 2273814) gave these figures with conveyor B extracted.
 
 | Figure | Extracted |
 |---|---|
-| f0 ratio error | 0.89 % |
-| Q error | 2.70 % |
-| Attenuation at 10 f0, n = 8 | 40.4 dB |
+| f0 ratio error | 0.88 % |
+| Q error | 2.61 % |
+| Attenuation at 10 f0, n = 8 | 40.7 dB |
 | f0 at n = 8 | 201.4 kHz |
-| Q error, 20 mismatch samples | 5.98 % worst, none over 10 % |
+| Q error, 20 mismatch samples | 6.19 % worst, none over 10 % |
 
 ## Differences from the schematic
 

@@ -75,15 +75,15 @@ The bench then runs `benches/response.sp` on the transistor filter and on the mo
 
 ## Results
 
-The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --corner CORNER` runs of revision e626605, whose circuits are those of this revision, with conveyor B from its extracted layout. The model filter's f0 is compared with the transistor filter's at every n.
+The figures below are from `signoff sim signoff/nepconveyorfilter.toml model --corner CORNER` runs of revision 2273814, whose circuits are those of this revision, with conveyor B from its extracted layout. The model filter's f0 is compared with the transistor filter's at every n.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 0.90 % | 0.78 % | 1.09 % |
-| f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.57 % | 0.62 % | 1.11 % |
-| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 2.24 % | 1.75 % | 5.87 % |
+| f0 of the model against the transistors, worst of n = 1 to 8 (f0_error_pct) | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % |
+| f0(n)/f0(1) error of the model filter, worst of n = 2 to 8 (model_ratio_error_pct) | ≤ 3 % | 0.57 % | 0.64 % | 1.12 % |
+| Q error of the model filter, worst of n = 1 to 8 (model_q_error_pct) | not judged | 2.15 % | 1.67 % | 5.99 % |
 
-The lead branch at X of conveyor A lies in filter_core, outside the conveyor that the bench fits, so the model filter carries it as a real resistor and capacitor whose current the model conveyor copies through its X, as the follower does. With the branch inside the fitted conveyor, model_f0 read 2.44 % at tt, because the capacitance term c copies only a current in quadrature with V(x), while the branch current has an in-phase part at f0(8). The bench takes 3.9 to 4.3 minutes of one core at each corner. No corner needed the split of the wide sweep on this revision.
+The lead branch at X of conveyor A lies in filter_core, outside the conveyor that the bench fits, so the model filter carries it as a real resistor and capacitor whose current the model conveyor copies through its X, as the follower does. With the branch inside the fitted conveyor, model_f0 read 2.44 % at tt, because the capacitance term c copies only a current in quadrature with V(x), while the branch current has an in-phase part at f0(8). The bench takes about 4 to 5 minutes of one core at each corner. No corner needed the split of the wide sweep on this revision.
 
 The model's THD at f0/10 and n = 8 is in `records/thd.md`, beside the figure of the transistor thd bench from a run that the record names.
 
@@ -95,4 +95,4 @@ With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the tw
 
 ## Limits of the model
 
-The terms against the voltage of Y and of each Z output are fitted at n = 8 (n3 = 8 for the damping output) and scaled with n like the gains, and the split of the halves near the crossover is taken from a narrow sweep at n = 8 only. The other codes keep the split of the wide sweep, which can read the compression of the outputs as a split, so the even-order distortion of the model is least sure at n = 1 to 7. The outputs into BP are fitted over vc ± 0.3 V and do not carry the sharp rise of their current when BP swings further, near f0. H3 of the model at f0/10 and n = 8 is about 7 dB under that of the transistors (see `records/thd.md`). A plain ngspice run of the filter with the transistor conveyor A and the earlier model of B read H3 at -61.0 dBc against -65.7 dBc with both models, so the missing term is in conveyor A, and it is not found yet. The model also leaves out the input capacitance of Y (14 fF at tt), the mismatch of the devices and the supply current.
+The terms against the voltage of Y and of each Z output are fitted at n = 8 (n3 = 8 for the damping output) and scaled with n like the gains, and the split of the halves near the crossover is taken from a narrow sweep at n = 8 only. The other codes keep the split of the wide sweep, which can read the compression of the outputs as a split, so the even-order distortion of the model is least sure at n = 1 to 7. The outputs into BP are fitted over vc ± 0.3 V and do not carry the sharp rise of their current when BP swings further, near f0. At f0/10 and n = 8 the model's H2 is about 5 dB and its H3 about 4 dB under those of the transistors (`records/thd.md`, revision 504e0b1). On an earlier revision H3 was 7 dB under. A plain ngspice run of the filter with the transistor conveyor A and the earlier model of B read H3 at -61.0 dBc against -65.7 dBc with both models, so the missing term is in conveyor A, and it is not found yet. The model also leaves out the input capacitance of Y (14 fF at tt), the mismatch of the devices and the supply current.
