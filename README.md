@@ -17,7 +17,7 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of revision 2273814, whose circuits and benches are those of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch rows take the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same in every run and in CI). Limits that are not met are listed in `signoff/pending`.
+The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of revision 2273814, whose circuits and benches are those of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch rows take the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same in every run and in CI). Limits that are not met are listed in `signoff/pending`. The CI run of revision c52e6fa ended in SIGNOFF PASS for both configurations in 2661 s on 8 cores, which is over the 30 minutes that CI should take (see the design notes).
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

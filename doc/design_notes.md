@@ -247,3 +247,4 @@ Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs
 - **CI time.** Three mismatch rows (wake_short and supply_short with 20 samples each) add about 2000 s of CPU to a CI run, which would have taken it past 30 minutes on 8 cores. The system bench now reads its one period of the tone from 15 us to 65 us instead of two periods from 50 us to 150 us (636 s of CPU at tt before). The filter has settled to far below the ±0.3 dB row by then, because its own time constant at n = 8 is about 1.1 us. The self-test command bench stops its run two periods after the count should end at the AC f0 of the same corner (73 us at 200 kHz) instead of at 100 us, because every microsecond of a run with the clock costs about 4 s of CPU.
 - **Follower B short of margin at cold crossings.** The first `make crossings` run of the gate-line compensation (revision 135dff1) read the worst loop at 47.99° at ff, 1.98 V, −40 °C with high R and C, 54.0° at fs, 1.62 V, −40 °C with low R and C and 59.8° at tt, 1.62 V, −40 °C with low R and C, each time follower B, whose crossover rose to 11.5 MHz there (8.1 MHz at tt). The three corners of CI read 61.5° at worst and did not show it. Each 2 pF gate-line capacitor of conveyor B now returns to VSS through an nfet_01v8 of W 1 um and L 2 um in triode with its gate on VDDA (7.8 k at tt, 4.8 k at ff, 1.98 V, −40 °C, 14 k at ss, 1.62 V, 125 °C). Its zero sits above the crossover and follows it, because both rise with the mobility at −40 °C. Follower B then read 74.3° and 81.7° at the two worst crossings and the worst loop 68.1° and 71.4° (`signoff sim crossings/signoff.toml loop`, block runs while designing). The Q error at those crossings moved by less than 0.2 %.
 - **Operating point of the model filter lost at one crossing.** At ff, 1.62 V, 125 °C with low R and C the model bench read f0_error_pct 1341 %, because the operating point of the model filter at n = 7 settled with BP at 26.5 V, where the ideal Z currents of the model balance again. The model wrapper of conveyor B now sets a .nodeset of half supply on ZOUT and ZBP. In a rerun of that model filter deck the operating point at n = 7 came back at BP 0.808 V and f0 215.4 kHz, against 214.1 kHz for the transistors.
+- **CI over its time.** The CI run of revision c52e6fa (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, 28 of 28 rows and 3 of 3 faults, but took 2661 s on 8 cores, against 30 minutes. The spec group took 2242 s and the faults 328 s. signoff starts the runs in the order of the rows, so the six runs of selftest_input_range, the last project row but the model rows, started 25 minutes in and ran alone for about 12 minutes. Under full load a run takes 1.5 to 1.9 times its time on an idle machine, so the eight CPUs give about five cores of throughput. Listing selftest_input_range first among the project rows and cutting the short wake bench to the 9 us after EN that its rows need are the next steps; neither has been run.
