@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import thd  # noqa: E402
 from model_bench import OSDI, ROOT, model_deck  # noqa: E402
-from selftest_bench import BenchError, VVP, parse_figures, prepare_folder, run  # noqa: E402
+from selftest_bench import COUNTED_PERIODS, BenchError, VVP, parse_figures, prepare_folder, run, run_length  # noqa: E402
 
 THD_DECK = "benches/model/thd_model.sp"
 SELFTEST_DECK = "benches/selftest_run.sp"
@@ -22,7 +22,8 @@ THD_CODES = (1, 8)
 THD_DIVIDERS = (20, 10, 5, 2, 1)
 SELFTEST_CODES = range(1, 9)
 COUNT_CLOCK_HZ = 8e6
-COUNTED_PERIODS = 8
+# The model runs keep four spare periods, for codes far from the AC f0 of the model
+SPARE_PERIODS = 4
 
 def progress(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
@@ -68,12 +69,10 @@ def thd_deck(header, cells, cards, n, tone, f0):
 
 def selftest_deck(header, cells, cards, n, f0):
     text = model_deck(SELFTEST_DECK, header, cells, cards)
-    stop = 2e-6 + 1.25e-6 + (4 + COUNTED_PERIODS + 4) / f0
     text, count = re.subn(r"^\.param t_en=2u ncode=7 ", f".param t_en=2u ncode={n - 1} ", text, flags=re.MULTILINE)
-    text, count_tran = re.subn(r"^tran 10n 100u$", f"tran 10n {stop:.6g}", text, flags=re.MULTILINE)
-    if count != 1 or count_tran != 1:
-        raise BenchError(f"{SELFTEST_DECK} has no single parameter line and tran line to set")
-    return text
+    if count != 1:
+        raise BenchError(f"{SELFTEST_DECK} has no single parameter line to set")
+    return run_length(text, f0, SPARE_PERIODS)
 
 
 def run_in(folder, name, text, ngspice):

@@ -95,13 +95,23 @@ def compose(deck_path, header_path, netlist_path):
     return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
 
 
-def run_length(deck_text, f0_ac):
-    """Stop the self-test run two periods after the count should finish at the AC f0."""
-    stop = EN_AT_S + RELEASE_S + (SKIPPED_PERIODS + COUNTED_PERIODS + SPARE_PERIODS) / f0_ac
+def run_length(deck_text, f0, spare_periods=SPARE_PERIODS):
+    """Stop the self-test run some spare periods after the count should finish at f0."""
+    stop = EN_AT_S + RELEASE_S + (SKIPPED_PERIODS + COUNTED_PERIODS + spare_periods) / f0
     text, count = re.subn(r"^tran 10n 100u$", f"tran 10n {stop:.6g}", deck_text, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{RUN_DECK} has no single tran line to set")
     return text
+
+
+def ac_f0(ac_figures):
+    """Return the AC f0 of the reference run, which must be printed and positive."""
+    if "f0_ac_hz" not in ac_figures:
+        raise BenchError("no f0_ac_hz in the output")
+    f0_ac = ac_figures["f0_ac_hz"]
+    if not f0_ac > 0:
+        raise BenchError(f"AC f0 {f0_ac:g} Hz is not positive")
+    return f0_ac
 
 
 def run(name, deck_text, folder, ngspice):
@@ -141,15 +151,12 @@ def parse_figures(log, name="ngspice"):
 
 def measure(ac_figures, run_figures):
     """Return the self-test figures from the two runs."""
-    for figures, name in ((ac_figures, "f0_ac_hz"), (run_figures, "code")):
-        if name not in figures:
-            raise BenchError(f"no {name} in the output")
-    f0_ac = ac_figures["f0_ac_hz"]
+    f0_ac = ac_f0(ac_figures)
+    if "code" not in run_figures:
+        raise BenchError("no code in the output")
     code = run_figures["code"]
     if not 0 < code < 4095:
         raise BenchError(f"code {code:g} is no valid count")
-    if not f0_ac > 0:
-        raise BenchError(f"AC f0 {f0_ac:g} Hz is not positive")
     f_osc = 64e6 / code
     result = {"f0_ac_hz": f0_ac, "code": code, "f_osc_hz": f_osc,
               "freq_error_pct": abs(f_osc / f0_ac - 1) * 100}
@@ -173,9 +180,7 @@ def main():
         # Run the AC reference and the self-test in separate processes, because the
         # co-simulation cannot run a second analysis in one ngspice process.
         ac_figures = run("selftest_ac", compose(AC_DECK, header, netlist), folder, ngspice)
-        if not ac_figures.get("f0_ac_hz", 0) > 0:
-            raise BenchError("the AC run gave no positive f0_ac_hz")
-        run_text = run_length(compose(RUN_DECK, header, netlist), ac_figures["f0_ac_hz"])
+        run_text = run_length(compose(RUN_DECK, header, netlist), ac_f0(ac_figures))
         run_figures = run("selftest_run", run_text, folder, ngspice)
         result = measure(ac_figures, run_figures)
     except (BenchError, OSError, subprocess.SubprocessError) as error:
