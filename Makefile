@@ -8,7 +8,7 @@ OPENVAF ?= openvaf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := response supply wake sleep selftest loop system thd noise
+BENCHES := response supply wake sleep selftest loop system thd noise fullscale
 
 .PHONY: all build layout layout-plot wiring sim logic logic-reset flow test unit signoff crossings crossings-signoff records plots model-plots clean
 

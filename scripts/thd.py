@@ -54,6 +54,21 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1]
 
 
+def read_fundamental(path):
+    if not os.path.isfile(path):
+        raise ThdError(f"no fundamental file {path}")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        fields = handle.read().split()
+    if len(fields) != 1:
+        raise ThdError(f"{path} holds {len(fields)} fields, expected one frequency")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise ThdError(f"{path} is not a frequency: {fields[0][:60]}")
+    progress(f"fundamental {value:.6g} Hz from {path}")
+    return value
+
+
 def clean_time(time, value):
     # Drop the repeated time points that ngspice writes at breakpoints
     keep = np.concatenate(([True], np.diff(time) > 0))
@@ -125,11 +140,16 @@ def harmonic_levels(time, value, fundamental):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fundamental", type=float, default=20e3, help="tone frequency in Hz (default 20e3)")
+    parser.add_argument("--fundamental-file", help="file in the run folder that holds the tone frequency in Hz, written by the deck")
+    parser.add_argument("--data", default=DATA_FILE, help=f"waveform file in the run folder (default {DATA_FILE})")
+    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    path = os.path.join(folder, DATA_FILE)
+    path = os.path.join(folder, args.data)
     try:
+        if args.fundamental_file:
+            args.fundamental = read_fundamental(os.path.join(folder, args.fundamental_file))
         if not (math.isfinite(args.fundamental) and args.fundamental > 0):
             raise ThdError(f"fundamental {args.fundamental} Hz is not a positive frequency")
         progress(f"reading {path}")
@@ -139,9 +159,9 @@ def main(argv=None):
     except ThdError as error:
         print(f"thd: error: {error}", file=sys.stderr)
         return 2
-    print(f"thd_dbc = {result:.3f}")
-    print(f"h2_dbc = {levels[2]:.3f}")
-    print(f"h3_dbc = {levels[3]:.3f}")
+    print(f"{args.prefix}thd_dbc = {result:.3f}")
+    print(f"{args.prefix}h2_dbc = {levels[2]:.3f}")
+    print(f"{args.prefix}h3_dbc = {levels[3]:.3f}")
     return 0
 
 

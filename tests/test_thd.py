@@ -152,3 +152,64 @@ def test_no_fundamental(tmp_path):
     result = run_thd(tmp_path)
     assert result.returncode != 0
     assert "no signal" in result.stderr
+
+
+def write_single_column_pair(path, time, value):
+    # Write one column pair, as the full-scale deck's wrdata of OUT alone
+    with open(path, "w", encoding="ascii") as handle:
+        for point, level in zip(time, value):
+            handle.write(f" {point:.10e}  {level:.10e} \n")
+
+
+def full_scale_record(folder, frequency, harmonics):
+    time = simulator_grid(4.0) * TONE / frequency
+    phase = 2 * math.pi * frequency * time
+    value = 0.9 + 0.35 * np.sin(phase)
+    for order, ratio in harmonics.items():
+        value += 0.35 * ratio * np.sin(order * phase + 0.4 * order)
+    write_single_column_pair(folder / "fullscale_out.txt", time, value)
+
+
+FULL_SCALE_ARGS = ("--data", "fullscale_out.txt", "--fundamental-file", "fullscale_f0.txt", "--prefix", "fullscale_")
+
+
+@pytest.mark.parametrize("second, third", [(0.03, 0.01), (0.01, 0.03)])
+def test_fundamental_from_file(tmp_path, second, third):
+    print(f"checking a 164.3 kHz tone read from the deck's file, H2 {second} and H3 {third}")
+    full_scale_record(tmp_path, 164.3e3, {2: second, 3: third})
+    (tmp_path / "fullscale_f0.txt").write_text("164300\n")
+    result = run_thd(tmp_path, *FULL_SCALE_ARGS)
+    assert result.returncode == 0
+    match = re.fullmatch(r"fullscale_thd_dbc = (\S+)\nfullscale_h2_dbc = (\S+)\nfullscale_h3_dbc = (\S+)",
+                         result.stdout.strip())
+    assert match, result.stdout
+    total, h2, h3 = (float(value) for value in match.groups())
+    assert h2 == pytest.approx(20 * math.log10(second), abs=0.1)
+    assert h3 == pytest.approx(20 * math.log10(third), abs=0.1)
+    assert total == pytest.approx(expected_dbc({2: second, 3: third}), abs=0.1)
+
+
+def test_fundamental_file_off_by_factor_of_two(tmp_path):
+    print("checking that a frequency file at half the tone reads no clean fundamental")
+    full_scale_record(tmp_path, 164.3e3, {2: 0.01})
+    (tmp_path / "fullscale_f0.txt").write_text("82150\n")
+    result = run_thd(tmp_path, *FULL_SCALE_ARGS)
+    assert result.returncode != 0 or float(result.stdout.split()[2]) > -1
+
+
+def test_missing_fundamental_file(tmp_path):
+    print("checking a missing frequency file")
+    full_scale_record(tmp_path, 164.3e3, {2: 0.01})
+    result = run_thd(tmp_path, *FULL_SCALE_ARGS)
+    assert result.returncode != 0
+    assert "no fundamental file" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "164300 2\n", "f0?\n"])
+def test_garbled_fundamental_file(tmp_path, text):
+    print(f"checking a frequency file holding {text!r}")
+    full_scale_record(tmp_path, 164.3e3, {2: 0.01})
+    (tmp_path / "fullscale_f0.txt").write_text(text)
+    result = run_thd(tmp_path, *FULL_SCALE_ARGS)
+    assert result.returncode != 0
+    assert "fullscale_f0.txt" in result.stderr
