@@ -9,8 +9,8 @@ Nothing is trimmed. The absolute f0 follows the kit's poly resistors and MIM cap
 The filter is a two-integrator loop of two second-generation current conveyors (CCII). Each conveyor is a rail-to-rail class-AB follower from its Y input to its X terminal, and the current that leaves X is copied into binary-weighted current mirrors (the Z outputs) with a gain set by the code.
 
 - Conveyor A has OUT on Y and reaches IN through R2 (28.1 kΩ). Its Z output sinks n/4 of the X current from the band-pass node BP.
-- Conveyor B has BP on Y and reaches VMID through R1 (56.2 kΩ). One Z output sources n/16 of its X current into OUT. A second one, through the n3 mirror, sinks n n3/16 of it from BP and sets the damping.
-- C1 (9 pF of MIM plus the 1 pF ADC load) integrates on OUT and C2 (40 pF of MIM) on BP, both to VSS.
+- Conveyor B has BP on Y and reaches VMID through R1 (28.1 kΩ). One Z output sources n/16 of its X current into OUT. A second one, through the n3 mirror, sinks n n3/16 of it from BP and sets the damping.
+- C1 (9 pF of MIM plus the 1 pF ADC load) integrates on OUT and C2 (80 pF of MIM) on BP, both to VSS.
 - A power-down block switches the analog supply through two PMOS headers and holds OUT and BP at VMID while HOLD is asserted.
 - A bias block mirrors IBIAS into every block. A comparator with hysteresis compares BP with VMID during the self-test only.
 - The control logic (SystemVerilog, on VDDD) sequences the wake, passes the codes to the analog core through level shifters and counts the self-test.
@@ -48,7 +48,7 @@ The pins are those of the subcircuit nepconveyorfilter in `circuits/nepconveyorf
 | CLK | 8 MHz |
 | IBIAS | 1 uA ± 5 % into the IP, switched on and off with EN, with nothing forced into the pin while EN is low |
 | VMID | VDDA/2 through at most 100 Ω |
-| IN | VMID ± 0.5 V (1 Vpp), from a source of 50 Ω or less |
+| IN | VMID ± 0.5 V (1 Vpp) well below f0, less near f0 (see Normal operation), from a source of 50 Ω or less |
 | OUT load | 1 pF to VSS (the ADC's sampling capacitance), with no resistive load because OUT is driven by a current output |
 
 The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a load of 2 pF lowers both by about 5 %.
@@ -63,7 +63,7 @@ When EN rises, the supply headers turn on and the chip's reference should start 
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
-The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included.
+The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings half of IN there and the Z current of conveyor A peaks at about twice the X current. With a tone at the corner's own f0 at n = 8 (fullscale bench, `--at tone_amp`), every leg into BP and OUT stays in saturation, the gain holds within 0.3 dB of the AC figure, THD stays under −40 dBc and the mean of OUT within 10 mV of IN up to 0.3 Vpp at tt and up to 0.2 Vpp at ss_cold. At ff_hot THD reads −35.8 dBc already at 0.2 Vpp, and at sf, 1.62 V, −40 °C with low R and C the gain reads −0.66 dB there. A 1 Vpp tone at f0 is therefore not within the input range at any corner (gain −0.18 dB, −2.46 dB and −0.60 dB against the AC figure, THD −37.8 dBc, −20.5 dBc and −32.3 dBc at tt, ss_cold and ff_hot).
 
 ### Self-test
 
@@ -96,6 +96,10 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 77.9°, 77.9° | 72.5°, 72.5° | | schematic, B extracted | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | | schematic, B extracted | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc (H2 −61.8 dBc, H3 −65.6 dBc) | | | | schematic, B extracted | thd |
+| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.18 dB | −2.46 dB | −0.60 dB | | schematic, B extracted | fullscale |
+| Full-scale tone: THD (1) | ≤ −40 dBc | −37.8 dBc | −20.5 dBc | −32.3 dBc | | schematic, B extracted | fullscale |
+| Full-scale tone: mean of OUT against IN (1) | ±10 mV | −0.5 mV | −163.5 mV | −3.1 mV | | schematic, B extracted | fullscale |
+| Full-scale tone: least leg headroom above VDSAT (n1 PMOS legs of conveyor A) (1) | ≥ 0 mV | −531 mV | −244 mV | −416 mV | | schematic, B extracted | fullscale |
 | Output noise, 10 Hz to f0, n = 1 and n = 8 | | 186 uV, 180 uV | 163 uV, 156 uV | 155 uV, 160 uV | | estimate, schematic, B extracted | noise |
 | Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.6 dB, 65.9 dB | 66.7 dB, 67.1 dB | 67.1 dB, 66.9 dB | | estimate, schematic, B extracted | noise |
 | Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | | model, fitted to schematic with B extracted | model |
@@ -106,7 +110,9 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
 | Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
-| Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
+| Area | | about 0.19 mm² | | | | estimate, conveyor B drawn | see Area |
+
+(1) These rows are the project's own and come from the fullscale bench on the circuits with C2 = 80 pF and R1 = 28.1 k (revision b24d6ac with the bench added and the self-test re-sized, `--samples 0`, about 40 s a corner). They are not met and stand in `signoff/pending`.
 
 The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (113.0 uA) would sit near 117.9 uA, inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
 
@@ -185,10 +191,10 @@ Only conveyor B is drawn. The rest of the area is an estimate, made as follows f
 |---|---|---|
 | Conveyor B | 57,235 | Drawn. Bounding box of 187.4 um × 305.5 um, read with KLayout from the layout that `make layout` draws on revision 2273814. |
 | Conveyor A | 57,235 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
-| C1, C2, decoupling and lead-branch MIM capacitors | 35,100 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 31,909 um² in all) plus 10 % for spacing and plate contacts |
-| R1, R2, the lead-branch resistor and the bias resistor | 1,500 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
+| C1, C2, decoupling and lead-branch MIM capacitors | 57,000 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 20 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 51,801 um² in all) plus 10 % for spacing and plate contacts |
+| R1, R2, the lead-branch resistor and the bias resistor | 1,200 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
 | Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed, and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices, both taken on revision dd1d2a1. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. The sleep pull-down added since adds under 30 um². |
 | Control logic | 2,500 | Yosys synthesis of `rtl/control.sv` onto sky130_fd_sc_hd at tt (112 cells, 1,270 um² of cell area), at 50 % placement density |
-| Total | about 169,000 (0.17 mm²) | Estimate |
+| Total | about 191,000 (0.19 mm²) | Estimate |
 
 In this estimate the MIM capacitors are placed beside the circuit, not over it.

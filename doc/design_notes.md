@@ -248,3 +248,57 @@ Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs
 - **Follower B short of margin at cold crossings.** The first `make crossings` run of the gate-line compensation (revision 135dff1) read the worst loop at 47.99° at ff, 1.98 V, −40 °C with high R and C, 54.0° at fs, 1.62 V, −40 °C with low R and C and 59.8° at tt, 1.62 V, −40 °C with low R and C, each time follower B, whose crossover rose to 11.5 MHz there (8.1 MHz at tt). The three corners of CI read 61.5° at worst and did not show it. Each 2 pF gate-line capacitor of conveyor B now returns to VSS through an nfet_01v8 of W 1 um and L 2 um in triode with its gate on VDDA (7.8 k at tt, 4.8 k at ff, 1.98 V, −40 °C, 14 k at ss, 1.62 V, 125 °C). Its zero sits above the crossover and follows it, because both rise with the mobility at −40 °C. Follower B then read 74.3° and 81.7° at the two worst crossings and the worst loop 68.1° and 71.4° (`signoff sim crossings/signoff.toml loop`, block runs while designing). The Q error at those crossings moved by less than 0.2 %.
 - **Operating point of the model filter lost at one crossing.** At ff, 1.62 V, 125 °C with low R and C the model bench read f0_error_pct 1341 %, because the operating point of the model filter at n = 7 settled with BP at 26.5 V, where the ideal Z currents of the model balance again. The model wrapper of conveyor B now sets a .nodeset of half supply on ZOUT and ZBP. In a rerun of that model filter deck the operating point at n = 7 came back at BP 0.808 V and f0 215.4 kHz, against 214.1 kHz for the transistors.
 - **CI over its time.** The CI run of revision c52e6fa (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, 28 of 28 rows and 3 of 3 faults, but took 2661 s on 8 cores, against 30 minutes. The spec group took 2242 s and the faults 328 s. signoff starts the runs in the order of the rows, so the six runs of selftest_input_range, the last project row but the model rows, started 25 minutes in and ran alone for about 12 minutes. Under full load a run takes 1.5 to 1.9 times its time on an idle machine, so the eight CPUs give about five cores of throughput. Listing selftest_input_range first among the project rows and cutting the short wake bench to the 9 us after EN that its rows need are the next steps; neither has been run.
+
+## Swing of BP at f0
+
+For this biquad |BP/IN| at f0 is 2Q sqrt(C1 R1/(C2 R2)). With C2 = 40 pF and R1 = 56.2 k it was 1.0, so a 1 Vpp tone at f0 swung BP over VMID ± 0.5 V, and at 1.62 V the Z legs into BP left saturation. Two fixes were open: halve BP's swing, or widen the compliance of every leg into BP and OUT with cascode biases that track the leg current and low-VDSAT legs. BP's swing was halved with C2 = 80 pF (twenty 4 pF units) and R1 = R2 = 28.1 k. The products C2 R1 and C2 R1 R2 set Q and f0 and are kept, and so is the X current of conveyor B, because BP and R1 fall together.
+
+The halving was taken because it also serves the planned fourth-order cascade. With ideal Qs the BP node of its high-Q section peaks at 1.07 to 1.2 times the input near the corner frequency. With BP at half the input that section stays inside the followers' range as it is, so the extra raise of its C2 and G1' by about 1.3 that the cascade would otherwise need falls away. Widening the compliance would have needed new cascode bias circuits and their current in every mirror, while the halving adds no device and no current. Its cost is 40 pF more MIM capacitance, about 20,000 um² of plate area.
+
+### Self-test re-sized
+
+R1 halved doubles the n3 = 1 damping current per volt of BP, so the self-test pair would have lost its margin over it. Each tail unit of the pair (XTUD0 to XT4D3) now runs at 0.22 uA (W 0.5 um, L 4.5 um, the same gate area as before), and the pair is twice as wide (W 16 um, L 1 um) to stay in weak inversion. The pair's gm and its tanh limit both double, so the ratio to the damping and the amplitude in volts are kept. The layout script redraws conveyor B from the netlist, and `signoff extract signoff/conveyor_b.toml conveyor_b` matches.
+
+| Self-test, n = 8 (`signoff sim ... selftest`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| freq_error_pct | 2.69 % (code 308) | 0.27 % (code 389) | 3.01 % (code 251) |
+| freq_error_pct, IN at VMID + 0.05 V and + 0.15 V | 2.69 %, 2.36 % | 0.25 %, 0.52 % | 3.01 %, 3.01 % |
+| BP amplitude at the twelfth period | 144 mV | 154 mV | 251 mV |
+
+The old sizing read 2.50 %, 2.24 % and 3.71 % on revision 2273814 (C2 = 40 pF, R1 = 56.2 k).
+
+### Full-scale tone at f0
+
+The fullscale bench (`benches/fullscale.sp`) runs the static core at n = 8 and n3 = 8 without the clock. It finds the corner's own f0(8) as the −90° point of OUT/IN in a short AC run, then applies 1 Vpp at that frequency through the bench's 50 Ω, lets four periods pass and reads the next four. It prints the gain of OUT at f0 against the AC gain at the same frequency, the mean of OUT against that of IN, and the least headroom of each group of legs. The headroom of a leg is the VDS of its cascode (output node less the mirror's diode drain, or less RNDO and RPDO for the ZOUT legs) less the VDSAT that the cascode has at the same instant. A replica device in the bench copies the gate, source and drain voltages of each cascode, so its VDSAT follows the leg current through the peaks. THD comes from `scripts/thd.py`, which reads the frequency that the deck writes. The rows are every leg in saturation, gain within 0.3 dB of the AC figure, THD at most −40 dBc and the mean within 10 mV. The goal for THD is −50 dBc.
+
+The runs below are `signoff sim` of the fullscale bench with `--samples 0`, conveyor B extracted, on the halved swing (revision b24d6ac with the bench added). The last two columns come from a configuration with those corners added.
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.62 V, 125 °C, low R and C | sf, 1.62 V, −40 °C, low R and C |
+|---|---|---|---|---|---|
+| f0(8) found by the AC run | 202.4 kHz | 165.0 kHz | 247.6 kHz | 252.1 kHz | 269.6 kHz |
+| Gain against the AC gain | −0.18 dB | −2.46 dB | −0.60 dB | −0.99 dB | −9.55 dB |
+| THD (H2, H3) | −37.7 dBc (−38.5, −46.8) | −20.4 dBc (−20.6, −35.2) | −32.3 dBc (−34.0, −38.2) | −27.5 dBc (−29.8, −31.9) | −18.0 dBc (−18.3, −30.6) |
+| Mean of OUT against IN | −0.5 mV | −163.5 mV | −3.1 mV | +55.3 mV | −276.1 mV |
+| Headroom, n1 legs of conveyor A, NMOS and PMOS | +22 mV, −531 mV | +57 mV, −244 mV | −36 mV, −416 mV | −373 mV, −703 mV | +361 mV, −101 mV |
+| Headroom, n3 legs of conveyor B, NMOS and PMOS | +248 mV, +110 mV | +273 mV, +42 mV | +289 mV, +220 mV | +87 mV, +5 mV | +548 mV, +46 mV |
+| Headroom, ZOUT legs of conveyor B, NMOS and PMOS | +279 mV, +306 mV | +120 mV, +492 mV | +288 mV, +332 mV | +141 mV, +95 mV | +134 mV, +708 mV |
+| BP peak above its mean | 249 mV | 157 mV | 265 mV | 259 mV | 84 mV |
+
+Every corner misses. The halving keeps the legs of conveyor B in saturation, but not the n1 legs of conveyor A, and those set every row.
+
+- **n1 mirror of conveyor A short at the peak current.** The halving leaves the Z current of conveyor A as it was, because that current charges the doubled C2 through the halved swing. At f0 it peaks at about twice the 22 uA X current, 35° ahead of BP, so the PMOS half sources 82 % of its peak while BP is near its top. Its units (standard VT, W 3 um, L 4 um) then need 1.5 V of VSG at tt, and the gate-line buffer takes the diode drain DP down with the gate line, from 1.27 V at rest to 0.91 V. The leg cascodes' drains on BP sit at 1.15 V, so they are in triode (leg 4 keeps only 17 mV across its cascode). At tt the legs still copy (leg 4 carries 4.006 times the diode current), and the tone reads −0.18 dB but −37.7 dBc. At ss_cold the diode chain of the PMOS half (unit 0.35 V, always-on switch 0.42 V, low-VT diode 0.80 V at 2.6 uA) leaves the follower's NMOS copy drain CN at 0.05 V. The copy is then in triode, the half's input stops at 2.66 uA against about 5 uA asked for, and the positive half of BP is cut (157 mV peak against 250 mV), which moves the mean of OUT by −164 mV. These figures come from plain ngspice runs of the bench's own deck at tt and ss_cold with the mirror nodes saved.
+- **First try on the n1 PMOS half.** In a plain ngspice run at ss_cold with the PMOS units and switches of conveyor A's Z mirror four times as wide (conveyor B left as drawn), BP reached 304 mV, but the gain read +1.11 dB against the AC figure, THD −27.3 dBc and the mean −68.5 mV, and the n1 NMOS and n3 PMOS legs fell to −79 mV and −88 mV. Wider units alone do not close it, and they change the mirror loops. This change was not kept.
+- **Distortion at f0 that does not scale with the tone.** The same bench with smaller tones (`--at tone_amp`, amplitude about VMID) reads the figures below. At ff_hot H2 stays near −36 dBc down to 0.2 Vpp, and a rerun with a five times finer time step read the same (−36.0 dBc), so it is the circuit and not the integration. An even harmonic that holds its level as the tone falls points at a gain that differs between the sourcing and sinking halves of a class-AB Z path at these currents. It was not traced further.
+
+| Tone at f0(8) | tt | ss_cold | ff_hot | ss, 1.62 V, 125 °C, low R and C | sf, 1.62 V, −40 °C, low R and C |
+|---|---|---|---|---|---|
+| 0.2 Vpp: headroom, gain, THD, mean | +149 mV, −0.01 dB, −45.4 dBc, −1.7 mV | +50 mV, −0.00 dB, −51.1 dBc, −0.5 mV | +291 mV, −0.09 dB, −35.8 dBc, −4.1 mV | +60 mV, −0.12 dB, −32.8 dBc, −0.7 mV | −22 mV, −0.66 dB, −26.5 dBc, −7.7 mV |
+| 0.3 Vpp | +76 mV, −0.04 dB, −41.5 dBc, −1.7 mV | −14 mV, +0.01 dB, −50.1 dBc, −2.2 mV | +199 mV, −0.18 dB, −33.4 dBc, −4.2 mV | −38 mV, −0.20 dB, −30.8 dBc, −0.0 mV | −53 mV, −1.72 dB, −21.8 dBc, −33.3 mV |
+| 0.5 Vpp | −56 mV, −0.10 dB, −38.3 dBc, −1.5 mV | −118 mV, −0.16 dB, −29.3 dBc, −23.0 mV | +37 mV, −0.37 dB, −32.1 dBc, −4.7 mV | not run | not run |
+| 0.7 Vpp | not run | −186 mV, −0.92 dB, −23.3 dBc, −70.1 mV | not run | not run | not run |
+
+Every row of the bench holds up to 0.3 Vpp at tt and 0.2 Vpp at ss_cold, and none holds at ff_hot or at the two added corners at 0.2 Vpp. The datasheet gives that range.
+
+### Other benches after the change
+
+`signoff sim` at tt with `--samples 0`, conveyor B extracted, after the self-test re-size, against the figures of revision 2273814 (C2 = 40 pF, R1 = 56.2 k) in parentheses. The response bench reads f0 25.02 kHz (24.96 kHz) and 202.4 kHz (201.4 kHz) at n = 1 and 8, ratio_error_pct 1.11 % (0.88 %), q_error_pct 1.23 % (2.61 %) and atten_10f0_db 41.4 dB (40.7 dB). The wake bench reads settle_us 4.35 us (4.31 us), start_us 0.75 us (0.88 us) at n = 8 and 0.83 us (0.94 us) at n = 1, and OUT − IN −1.7 mV (−1.7 mV). The system bench reads passband_gain_db −0.022 dB (−0.022 dB), the least Z-leg headroom at f0/10 183 mV on the ZOUT NMOS leg, and a header drop of 8.2 mV. The noise bench reads 186 uV and 181 uV from 10 Hz to f0 at n = 1 and 8 (186 uV, 180 uV), a dynamic range of 65.6 dB and 65.8 dB, and a resistor share of 0.09 % at n = 1 (0.06 %). The Q error fell and the f0 ratio error rose by 0.23 %, while the wake, system and noise figures moved by less than 0.15 us, 0.01 dB and 1 uV. The other corners, the mismatch rows, the loop, supply, sleep and thd benches and the crossings were not run on this change.
