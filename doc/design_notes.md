@@ -287,7 +287,7 @@ The runs below are `signoff sim` of the fullscale bench with `--samples 0`, conv
 Every corner misses. The halving keeps the legs of conveyor B in saturation, but not the n1 legs of conveyor A, and those set every row.
 
 - **n1 mirror of conveyor A short at the peak current.** The halving leaves the Z current of conveyor A as it was, because that current charges the doubled C2 through the halved swing. At f0 it peaks at about twice the 22 uA X current, 35° ahead of BP, so the PMOS half sources 82 % of its peak while BP is near its top. Its units (standard VT, W 3 um, L 4 um) then need 1.5 V of VSG at tt, and the gate-line buffer takes the diode drain DP down with the gate line, from 1.27 V at rest to 0.91 V. The leg cascodes' drains on BP sit at 1.15 V, so they are in triode (leg 4 keeps only 17 mV across its cascode). At tt the legs still copy (leg 4 carries 4.006 times the diode current), and the tone reads −0.18 dB but −37.7 dBc. At ss_cold the diode chain of the PMOS half (unit 0.35 V, always-on switch 0.42 V, low-VT diode 0.80 V at 2.6 uA) leaves the follower's NMOS copy drain CN at 0.05 V. The copy is then in triode, the half's input stops at 2.66 uA against about 5 uA asked for, and the positive half of BP is cut (157 mV peak against 250 mV), which moves the mean of OUT by −164 mV. These figures come from plain ngspice runs of the bench's own deck at tt and ss_cold with the mirror nodes saved. Note that the headroom row takes the cascode's source at the diode drain DP, as the rows ask. Once a leg cascode is in triode its own source rises above DP, so the row reads more than the leg itself lacks (leg 4 keeps 17 mV across its cascode at tt where the row reads −531 mV).
-- **First try on the n1 PMOS half.** In a plain ngspice run at ss_cold with the PMOS units and switches of conveyor A's Z mirror four times as wide (conveyor B left as drawn), BP reached 304 mV, but the gain read +1.11 dB against the AC figure, THD −27.3 dBc and the mean −68.5 mV, and the n1 NMOS and n3 PMOS legs fell to −79 mV and −88 mV. Wider units alone do not close it, and they change the mirror loops. This change was not kept.
+- **First try on the n1 PMOS half.** In a plain ngspice run at ss_cold with the PMOS units and switches of conveyor A's Z mirror four times as wide (conveyor B left as drawn), BP reached 304 mV, but the gain read +1.11 dB against the AC figure, THD −27.3 dBc and the mean −68.5 mV, and the n1 NMOS and n3 PMOS legs fell to −79 mV and −88 mV. Wider units alone do not close it, and they change the mirror loops. A second try raised DP instead, with the PMOS switches four times as wide and the gate-line buffer XPF at W 0.5 um and L 4 um (W 1 um and L 2 um in a milder variant), again in conveyor A only. At tt every leg then stays in saturation (least headroom +24 mV, gain +0.04 dB, mean +5.8 mV), but THD still reads −37.0 dBc, so the distortion at tt does not come from the legs' compliance. At ss_cold and at sf, 1.62 V, −40 °C with low R and C, BP then overshoots to 280 mV to 350 mV, the gain reads +0.73 dB to +1.70 dB and −4.9 dB to −6.0 dB, and the n3 PMOS legs of conveyor B fall to −35 mV to −134 mV. Once conveyor A can source its current, the damping path runs out at its peaks, Q rises with the swing, and BP grows further. Neither change was kept. At sf the follower's NMOS copy drain CND sits at 0.015 V at the peak and the PMOS input diode of the n1 mirror stops at 1.65 uA, the same input starvation as at ss_cold but deeper.
 - **Distortion at f0 that does not scale with the tone.** The same bench with smaller tones (`--at tone_amp`, amplitude about VMID) reads the figures below. At ff_hot H2 stays near −36 dBc down to 0.2 Vpp, and a rerun with a five times finer time step read the same (−36.0 dBc), so it is the circuit and not the integration. An even harmonic that holds its level as the tone falls points at a gain that differs between the sourcing and sinking halves of a class-AB Z path. A plain ngspice run of the deck at ff_hot with 0.2 Vpp and the leg currents of conveyor A saved shows where it starts. The X current of conveyor A carries H2 at −39.0 dBc (fed back from OUT), its Z current at −33.6 dBc, BP at −28.1 dBc, X_B at −30.1 dBc and OUT at −36.1 dBc, 6 dB under X_B as an integrator gives. So H2 is made at BP, partly in Z_A and for the larger part (about 0.3 uA of the 0.48 uA of H2 current into C2) in the damping path, while the path from X_B to OUT stays linear. The PMOS half of conveyor A's n1 mirror carries twice the signal current of its NMOS half (6.1 uA against 3.0 uA at the fundamental), so the split between the halves is far from even at 125 °C. It was not traced further.
 
 | Tone at f0(8) | tt | ss_cold | ff_hot | ss, 1.62 V, 125 °C, low R and C | sf, 1.62 V, −40 °C, low R and C |
