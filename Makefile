@@ -114,8 +114,9 @@ crossings-signoff: build layout
 	$(SIGNOFF) run crossings/signoff.toml
 
 # model records at one corner, outside CI
-# The transistor thd and selftest benches run beside the model bench, one core each, so that
-# the records name the runs of their transistor figures.
+# The transistor thd and selftest benches run beside the model bench, one core each, and the
+# short fullscale bench after the thd bench, so that the records name the runs of their
+# transistor figures.
 CORNER ?= tt
 RECORDS_JOBS ?= 3
 
@@ -127,7 +128,10 @@ records: build layout
 	$(SIGNOFF) sim signoff/nepconveyorfilter.toml selftest --corner $(CORNER) --at test_in_offset=0.1 -j 1 \
 		--out build/records/selftest_$(CORNER) & \
 	selftest=$$!; \
-	wait $$model && wait $$thd && wait $$selftest
+	wait $$thd && $(SIGNOFF) sim signoff/nepconveyorfilter.toml fullscale --corner $(CORNER) -j 1 \
+		--out build/records/fullscale_$(CORNER) && \
+	wait $$model && wait $$selftest
 	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) \
-		--thd-run build/records/thd_$(CORNER) --selftest-run build/records/selftest_$(CORNER) \
+		--thd-run build/records/thd_$(CORNER) --fullscale-run build/records/fullscale_$(CORNER) \
+		--selftest-run build/records/selftest_$(CORNER) \
 		--revision $(REVISION) --jobs $(RECORDS_JOBS)

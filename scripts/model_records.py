@@ -108,7 +108,24 @@ def source_lines(fit_run, runs, revision):
     return [" ".join(lines) + f", all at revision {revision}.", "Do not edit by hand.", ""]
 
 
-def thd_table(points, corner, fit_run, runs, revision, transistor):
+def model_point(points, divider):
+    """Return the model's THD, H2 and H3 at n = 8 and f0/divider."""
+    found = [point for point in points if point[0] == 8 and point[1] == divider]
+    fraction = "f0" if divider == 1 else f"f0/{divider}"
+    if len(found) != 1:
+        raise BenchError(f"no model point at {fraction}, n = 8")
+    return found[0][3:]
+
+
+def comparison_rows(model, transistor, prefix=""):
+    lines = []
+    for label, value, name in zip(("THD", "H2", "H3"), model, ("thd_dbc", "h2_dbc", "h3_dbc")):
+        reference = transistor[prefix + name]
+        lines.append(f"| {label} | {value:.1f} dBc | {reference:.1f} dBc | {value - reference:+.1f} dB |")
+    return lines
+
+
+def thd_table(points, corner, fit_run, runs, revision, transistor, fullscale):
     lines = source_lines(fit_run, runs, revision)
     lines += [f"# THD of the model filter across the band, {corner}", "",
               "The conveyor model was fitted by the model bench at the same corner. The input is 1 Vpp about VMID,",
@@ -117,16 +134,14 @@ def thd_table(points, corner, fit_run, runs, revision, transistor):
     for n, divider, tone, total, second, third in sorted(points, key=lambda item: (item[0], -item[1])):
         fraction = "f0" if divider == 1 else f"f0/{divider}"
         lines.append(f"| {n} | {fraction} | {tone / 1e3:.2f} kHz | {total:.1f} dBc | {second:.1f} dBc | {third:.1f} dBc |")
-    model = [point for point in points if point[0] == 8 and point[1] == 10]
-    if len(model) != 1:
-        raise BenchError("no model point at f0/10, n = 8")
-    _, _, _, total, second, third = model[0]
     lines += ["", "The transistor filter (conveyor B from its extracted layout) is read by the thd bench at 20 kHz,",
               "n = 8, from the run named above.", "",
               "| Figure, f0/10, n = 8 | Model | Transistors | Difference |", "|---|---|---|---|"]
-    for label, value, name in (("THD", total, "thd_dbc"), ("H2", second, "h2_dbc"), ("H3", third, "h3_dbc")):
-        reference = transistor[name]
-        lines.append(f"| {label} | {value:.1f} dBc | {reference:.1f} dBc | {value - reference:+.1f} dB |")
+    lines += comparison_rows(model_point(points, 10), transistor)
+    lines += ["", "At f0 the transistor filter is read by the fullscale bench, 1 Vpp at its own f0(8) on the static",
+              "core, from the run named above. Each filter takes the tone at its own f0.", "",
+              "| Figure, f0, n = 8 | Model | Transistors | Difference |", "|---|---|---|---|"]
+    lines += comparison_rows(model_point(points, 1), fullscale, "fullscale_")
     return "\n".join(lines) + "\n"
 
 
@@ -175,6 +190,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="records")
     parser.add_argument("--thd-run", required=True, help="signoff sim run folder of the thd bench at the corner")
+    parser.add_argument("--fullscale-run", required=True,
+                        help="signoff sim run folder of the fullscale bench at the corner")
     parser.add_argument("--selftest-run", required=True,
                         help="signoff sim run folder of the selftest bench at the corner")
     parser.add_argument("--revision", required=True, help="revision of the runs")
@@ -190,6 +207,8 @@ def main(argv=None):
         figures = fit_figures(run_folder)
         transistor = transistor_figures(args.thd_run, "thd", args.corner, "post.log",
                                         ("thd_dbc", "h2_dbc", "h3_dbc"))
+        fullscale = transistor_figures(args.fullscale_run, "fullscale", args.corner, "post.log",
+                                       ("fullscale_thd_dbc", "fullscale_h2_dbc", "fullscale_h3_dbc"))
         transistor_code = transistor_figures(args.selftest_run, "selftest", args.corner, "command.log",
                                              ("code",))["code"]
         header = run_folder / "header.spice"
@@ -218,10 +237,12 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     suffix = "" if args.corner == "tt" else f"_{args.corner}"
     runs = {"thd": (args.thd_run, f"signoff sim signoff/nepconveyorfilter.toml thd --corner {args.corner}"),
+            "fullscale": (args.fullscale_run,
+                          f"signoff sim signoff/nepconveyorfilter.toml fullscale --corner {args.corner}"),
             "selftest": (args.selftest_run, f"signoff sim signoff/nepconveyorfilter.toml selftest --corner "
                                             f"{args.corner} --at test_in_offset=0.1")}
     try:
-        thd_text = thd_table(points, args.corner, args.run, runs, args.revision, transistor)
+        thd_text = thd_table(points, args.corner, args.run, runs, args.revision, transistor, fullscale)
         code_text = code_table(codes, figures, args.corner, args.run, runs, args.revision, transistor_code)
     except BenchError as error:
         print(f"records: error: {error}", file=sys.stderr)
