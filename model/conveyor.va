@@ -64,6 +64,18 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
     parameter real zo1 = 0.0, zo2 = 0.0, zo3 = 0.0, zo4 = 0.0, zg1 = 0.0, zg2 = 0.0;
     parameter real do1 = 0.0, do2 = 0.0, do3 = 0.0, do4 = 0.0, dg1 = 0.0, dg2 = 0.0;
 
+    // Compliance of each half at the full-scale X current: the Z voltage about half supply
+    // where the half sourcing into the output (hi) or sinking from it (lo) has lost half its
+    // current, and the width of that edge. The defaults leave both halves in saturation.
+    parameter real vzhi = 10.0, vzlo = -10.0, wz = 0.02 from (0:inf);
+    parameter real vdhi = 10.0, vdlo = -10.0, wd = 0.02 from (0:inf);
+
+    // Largest current of each half, in amperes of X current, where it runs out of compliance:
+    // the half sourcing into the output (hi) or sinking from it (lo). The damping limits are
+    // read at n3 = 8 and follow 8/n3, because the n3 legs set them.
+    parameter real izhi = 1.0 from (0:inf), izlo = 1.0 from (0:inf);
+    parameter real idhi = 1.0 from (0:inf), idlo = 1.0 from (0:inf);
+
     // Damping output, gain dsign n n3 / ddiv, off with dsign = 0
     parameter real dsign = 0.0;
     parameter real ddiv = 16.0 from (0:inf);
@@ -104,6 +116,7 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
     real vth, b2, b1, b0, c2, c1, c0, btest, w0, w1, w2, w3, w4, w5, w6, w7;
     real n, n3, m1, ezp, ezn, kz, tz, cz, edp, edn, kd, td, cd, eup, eun, ku, tu, cu, itail;
     real vc, u, uz, ud, vpoly, vclip, ix, ixz, ixd, s, isource, isink, gd, lagz, leadz, lagd, leadd;
+    real fhi, flo, fsource, fsink, lsource, lsink;
 
     // Softplus, max(t, 0) with a rounded corner
     analog function real softplus;
@@ -111,6 +124,25 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         real t;
         begin
             softplus = max(t, 0.0) + ln(1.0 + exp(-abs(t)));
+        end
+    endfunction
+
+    // Share of a half's current left at distance t past its edge, in units of the edge width
+    // Soft limit of a half's current at its largest value
+    analog function real limited;
+        input i, imax;
+        real i, imax, r2;
+        begin
+            r2 = (i / imax) * (i / imax);
+            limited = i / pow(1.0 + r2 * r2, 0.25);
+        end
+    endfunction
+
+    analog function real kept;
+        input t;
+        real t;
+        begin
+            kept = exp(-softplus(t));
         end
     endfunction
 
@@ -195,8 +227,17 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         isource = s + 0.5 * ixz;
         isink = s - 0.5 * ixz;
         uz = V(z) - vc;
+
+        // A positive gain on isource means that half sinks from the output
+        fhi = kept((uz - vzhi) / wz);
+        flo = kept((vzlo - uz) / wz);
+        fsource = (-zsign > 0.0) ? flo : fhi;
+        fsink = (-zsign > 0.0) ? fhi : flo;
+        lsource = limited(isource, (-zsign > 0.0) ? izlo : izhi);
+        lsink = limited(isink, (-zsign > 0.0) ? izhi : izlo);
         I(z) <+ -zsign * n / zdiv * (1.0 + zg1 * uz + zg2 * uz * uz)
-                 * ((1.0 + ezp) * (isource - iq) - (1.0 + ezn) * (isink - iq) + kz * ixz * ixz * ixz);
+                 * ((1.0 + ezp) * (lsource * fsource - iq) - (1.0 + ezn) * (lsink * fsink - iq)
+                    + kz * ixz * ixz * ixz);
         I(z) <+ -zsign * n / zdiv * (zy1 * u + zy2 * u * u + zy3 * u * u * u);
         I(z) <+ -zsign * n / zdiv * uz * (zo1 + uz * (zo2 + uz * (zo3 + uz * zo4)));
         I(z) <+ (V(z) - vc) / rz;
@@ -208,8 +249,15 @@ module conveyor(vdd, vss, y, x, z, zd, vmid, test, n2, n1, n0, q2, q1, q0);
         isink = s - 0.5 * ixd;
         gd = dsign * n * n3 / ddiv;
         ud = V(zd) - vc;
+        fhi = kept((ud - vdhi) / wd);
+        flo = kept((vdlo - ud) / wd);
+        fsource = (-gd > 0.0) ? flo : fhi;
+        fsink = (-gd > 0.0) ? fhi : flo;
+        lsource = limited(isource, 8.0 / n3 * ((-gd > 0.0) ? idlo : idhi));
+        lsink = limited(isink, 8.0 / n3 * ((-gd > 0.0) ? idhi : idlo));
         I(zd) <+ -gd * (1.0 + dg1 * ud + dg2 * ud * ud)
-                 * ((1.0 + edp) * (isource - iq) - (1.0 + edn) * (isink - iq) + kd * ixd * ixd * ixd);
+                 * ((1.0 + edp) * (lsource * fsource - iq) - (1.0 + edn) * (lsink * fsink - iq)
+                    + kd * ixd * ixd * ixd);
         I(zd) <+ -gd * (dy1 * u + dy2 * u * u + dy3 * u * u * u);
         I(zd) <+ -gd * ud * (do1 + ud * (do2 + ud * (do3 + ud * do4)));
         I(zd) <+ (V(zd) - vc) / rz;

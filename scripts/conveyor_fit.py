@@ -22,6 +22,9 @@ Z_SPAN_BP = 0.3
 # X resistance taken over X currents up to this size, amperes
 RX_SPAN = 5.5e-6
 
+# Order of the soft current limit of a half, as in the model
+LIMIT_ORDER = 4
+
 # Grids of the test pair's slope voltage and offset, volts
 SLOPE_GRID = np.linspace(0.02, 0.30, 141)
 OFFSET_GRID = np.linspace(-0.04, 0.04, 81)
@@ -64,13 +67,24 @@ def column(sweep, name, path="sweep"):
     return sweep[name]
 
 
-def split_halves(current, rest):
-    """Return the sourcing and sinking halves of a class-AB output current."""
+def limited(current, largest):
+    """Return a half's current with the soft limit of the model at its largest value."""
+    return current / (1 + (current / largest) ** LIMIT_ORDER) ** (1 / LIMIT_ORDER)
+
+
+def split_halves(current, rest, limits=None):
+    """Return the sourcing and sinking halves of a class-AB output current.
+
+    limits, if given, holds the largest current of each half, in the order of the halves.
+    """
     middle = np.sqrt(0.25 * current * current + rest * rest)
-    return middle + 0.5 * current, middle - 0.5 * current
+    source, sink = middle + 0.5 * current, middle - 0.5 * current
+    if limits is not None:
+        source, sink = limited(source, limits[0]), limited(sink, limits[1])
+    return source, sink
 
 
-def fit_halves(ix, iz, gain, rest=None):
+def fit_halves(ix, iz, gain, rest=None, limits=None):
     """Fit Z = gain ((1 + ep) source - (1 + en) sink + k ix^3) + offset.
 
     gain is the nominal signed gain of the output (for example -n/4). Returns a
@@ -88,7 +102,7 @@ def fit_halves(ix, iz, gain, rest=None):
     target = iz / gain
     best = None
     for candidate in (REST_GRID if rest is None else [rest]):
-        source, sink = split_halves(ix, candidate)
+        source, sink = split_halves(ix, candidate, limits)
         basis = np.column_stack([source, -sink, ix ** 3, np.ones_like(ix) / gain])
         scale = np.abs(basis).max(axis=0)
         scale[scale == 0] = 1.0
@@ -273,19 +287,19 @@ def fit_z_voltage(vz, low, zero, high, gain, centre, span):
     return tuple(float(value) for value in static_terms) + tuple(float(value) for value in gain_terms)
 
 
-def split_halves_gain(ix, iz, gain, rest):
+def split_halves_gain(ix, iz, gain, rest, limits=None):
     """Return the gain split of the halves, ep - en, from a sweep of small X currents."""
-    halves = fit_halves(ix, iz, gain, rest)
+    halves = fit_halves(ix, iz, gain, rest, limits)
     return halves["ep"] - halves["en"]
 
 
-def fit_compression(ix, iz, gain, rest, source_error, sink_error):
+def fit_compression(ix, iz, gain, rest, source_error, sink_error, limits=None):
     """Return the cubic compression of a Z output with the gain errors of both halves held."""
     ix = np.asarray(ix, dtype=float)
     iz = np.asarray(iz, dtype=float)
     if ix.size < 5 or ix.size != iz.size or gain == 0:
         raise FitError("a Z sweep needs five or more points of X and Z current and a gain")
-    source, sink = split_halves(ix, rest)
+    source, sink = split_halves(ix, rest, limits)
     remainder = iz / gain - ((1 + source_error) * (source - rest) - (1 + sink_error) * (sink - rest))
     basis = np.column_stack([ix ** 3, np.ones_like(ix)])
     scale = np.abs(basis).max(axis=0)
@@ -293,6 +307,96 @@ def fit_compression(ix, iz, gain, rest, source_error, sink_error):
         raise FitError("the X current does not move in the sweep")
     solution, _, _, _ = np.linalg.lstsq(basis / scale, remainder, rcond=None)
     return float(solution[0] / scale[0])
+
+
+def crossing(u, ratio, level):
+    """Return the first u at which ratio falls below level, interpolated, or None."""
+    below = np.nonzero(ratio < level)[0]
+    if below.size == 0:
+        return None
+    k = int(below[0])
+    if k == 0:
+        raise FitError("a Z current is already below its level at the centre")
+    u0, u1, r0, r1 = u[k - 1], u[k], ratio[k - 1], ratio[k]
+    return float(u0 + (level - r0) * (u1 - u0) / (r1 - r0))
+
+
+def side_edge(u, ratio):
+    """Return (edge, width) of a logistic fall of ratio along u from 0, or None without a fall.
+
+    The edge is where half the current is left. Without a fall to 10 % within the sweep the
+    half stays in saturation.
+    """
+    start = crossing(u, ratio, 0.99)
+    if start is None:
+        return None
+    for level, distance in ((0.5, 0.0), (0.9, math.log(9.0))):
+        point = crossing(u, ratio, level)
+        if point is not None:
+            width = (point - start) / (math.log(99.0) - distance)
+            if not width > 0:
+                raise FitError("a compliance edge has no width")
+            return point + distance * width, width
+    return None
+
+
+def fit_current_limits(sweeps, step, gain, largest=1.0):
+    """Return the largest current of the half sourcing into the output and of the one sinking.
+
+    sweeps holds the Z current at the centre at a positive and at a negative full-scale X current
+    step. A half that delivers less than 97 % of the nominal gain there is given the limit of the
+    model that reads its current, in amperes of X current. The others get largest.
+    """
+    if not (step > 0 and gain != 0):
+        raise FitError("the full-scale X current or the Z gain is not usable")
+    hi, lo = largest, largest
+    signs = set()
+    for iz in sweeps:
+        if not math.isfinite(iz) or iz == 0:
+            raise FitError("a full-scale Z current is zero or not finite")
+        share = abs(iz) / (abs(gain) * step)
+        signs.add(iz > 0)
+        if share < 0.97:
+            limit = step / ((1 / share) ** LIMIT_ORDER - 1) ** (1 / LIMIT_ORDER)
+            if iz > 0:
+                hi = limit
+            else:
+                lo = limit
+    if len(signs) != 2:
+        raise FitError("the full-scale Z currents do not take both signs")
+    return hi, lo
+
+
+def fit_compliance(vz, sweeps, centre, default_width=0.02):
+    """Fit the compliance edges of one Z output from its currents at both signs of X current.
+
+    sweeps holds the Z current over vz at a positive and at a negative full-scale X current.
+    Returns (hi, lo, width): the Z voltages about centre where the half that sources into the
+    output (above centre) or sinks from it (below) keeps half its current, and the edge width.
+    An edge that is not reached within the sweep is returned as 10 V from centre.
+    """
+    vz = np.asarray(vz, dtype=float)
+    u = vz - centre
+    middle = int(np.argmin(np.abs(u)))
+    if vz.size < 9 or abs(u[middle]) > 1e-6:
+        raise FitError("the compliance sweep needs nine or more points and one at the centre")
+    hi, lo, widths = 10.0, -10.0, []
+    for iz in sweeps:
+        iz = np.asarray(iz, dtype=float)
+        if iz.shape != vz.shape:
+            raise FitError("the compliance sweeps differ in length")
+        if not abs(iz[middle]) > 0:
+            raise FitError("a compliance sweep carries no Z current at the centre")
+        ratio = iz / iz[middle]
+        upper = side_edge(u[middle:], ratio[middle:])
+        lower = side_edge(-u[middle::-1], ratio[middle::-1])
+        if upper is not None:
+            hi = min(hi, upper[0])
+            widths.append(upper[1])
+        if lower is not None:
+            lo = max(lo, -lower[0])
+            widths.append(lower[1])
+    return hi, lo, (min(widths) if widths else default_width)
 
 
 def model_card(name, parameters):

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor_fit as fit  # noqa: E402
@@ -35,7 +37,29 @@ def code_bits(n):
     return (n - 1) >> 2 & 1, (n - 1) >> 1 & 1, (n - 1) & 1
 
 
-def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None):
+def ordered(limits, gain):
+    """Return the (hi, lo) limits of an output in the order of the fit's halves."""
+    hi, lo = limits
+    return (lo, hi) if gain < 0 else (hi, lo)
+
+
+def current_limits(folder, prefix, figures, column_name, gain):
+    """Fit the largest current of each half of one Z output at n = 8 from the full-scale sweeps."""
+    step = figure(figures, f"{prefix}_zw_ix")
+    centre = 0.5 * figures["vdd"]
+    currents = []
+    for name in ("p", "m"):
+        path = folder / f"{prefix}_zw_{name}"
+        sweep = fit.read_sweep(path)
+        vz = fit.column(sweep, "v-sweep", path)
+        middle = int(np.argmin(np.abs(vz - centre)))
+        if abs(vz[middle] - centre) > 1e-6:
+            raise fit.FitError(f"{path} has no point at the centre")
+        currents.append(float(fit.column(sweep, column_name, path)[middle]))
+    return fit.fit_current_limits(currents, step, gain)
+
+
+def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None, limits=None):
     """Fit both halves of one Z output at every N code.
 
     With errors, the mean of the halves is set to the in-phase AC gain error of each code,
@@ -48,7 +72,7 @@ def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None):
         sweep = fit.read_sweep(path)
         ix = fit.column(sweep, "i-sweep", path) + fit.column(sweep, "i(vl)", path)
         iz = fit.column(sweep, column_name, path)
-        halves = fit.fit_halves(ix, iz, gain_of(n), rest)
+        halves = fit.fit_halves(ix, iz, gain_of(n), rest, None if limits is None else ordered(limits, gain_of(n)))
         if errors:
             split = halves["ep"] - halves["en"]
             halves["ep"] = errors[n] + split / 2
@@ -72,7 +96,18 @@ def z_voltage(folder, prefix, figures, column_name, nominal, error, span):
     return static + terms[4:]
 
 
-def small_signal_halves(folder, prefix, column_name, gain, rest, halves, error):
+def compliance(folder, prefix, figures, column_name):
+    """Fit the compliance edges of one Z output from its sweeps at the full-scale X current."""
+    sweeps = []
+    for name in ("p", "m"):
+        path = folder / f"{prefix}_zw_{name}"
+        sweep = fit.read_sweep(path)
+        sweeps.append(fit.column(sweep, column_name, path))
+        vz = fit.column(sweep, "v-sweep", path)
+    return fit.fit_compliance(vz, sweeps, 0.5 * figures["vdd"])
+
+
+def small_signal_halves(folder, prefix, column_name, gain, rest, halves, error, limits=None):
     """Refit the halves at n = 8 with their split from the fine sweep of small X currents.
 
     The coarse sweep reaches the compression of the outputs, whose asymmetry it reads as a
@@ -86,6 +121,8 @@ def small_signal_halves(folder, prefix, column_name, gain, rest, halves, error):
 
     # Keep the coarse split where the output already compresses within the fine sweep, as the
     # damping output does at ss_cold, because no split of the halves then fits with both gains positive.
+    # The split is read near the crossover, below every current limit
+    order = None if limits is None else ordered(limits, gain)
     try:
         split = fit.split_halves_gain(ix, iz, gain, rest)
     except fit.HalfSignError as error:
@@ -95,7 +132,8 @@ def small_signal_halves(folder, prefix, column_name, gain, rest, halves, error):
     sweep = fit.read_sweep(path)
     ix = fit.column(sweep, "i-sweep", path) + fit.column(sweep, "i(vl)", path)
     source_error, sink_error = error + split / 2, error - split / 2
-    cubic = fit.fit_compression(ix, fit.column(sweep, column_name, path), gain, rest, source_error, sink_error)
+    cubic = fit.fit_compression(ix, fit.column(sweep, column_name, path), gain, rest, source_error, sink_error,
+                                order)
     return dict(halves, ep=source_error, en=sink_error, k=cubic)
 
 
@@ -158,14 +196,17 @@ def fit_conveyor_a(folder, figures):
     load = figure(figures, "a_r_n8")
     gain = lambda n: -n / 4  # noqa: E731
     main_ac = paths(figures, "a_z", "a_zr", gain, load)
-    main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, None)
+    limits = current_limits(folder, "a", figures, "i(vz)", gain(8))
+    main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, None, limits=limits)
     rest = main[8]["rest"]
-    main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, rest, {n: main_ac[n][0] for n in CODES})
-    main[8] = small_signal_halves(folder, "a", "i(vz)", gain(8), rest, main[8], main_ac[8][0])
+    main = fit_halves_by_code(folder, "a_ix", "i(vz)", gain, rest, {n: main_ac[n][0] for n in CODES}, limits)
+    main[8] = small_signal_halves(folder, "a", "i(vz)", gain(8), rest, main[8], main_ac[8][0], limits)
+    parameters.update(izhi=limits[0], izlo=limits[1])
     parameters.update(iq=rest, zsign=-1.0, zdiv=4.0, dsign=0.0)
     parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "a", "iz", -2.0, main_ac[8][0])))
     parameters.update(zip(Z_VOLTAGE_TERMS["main"],
                           z_voltage(folder, "a", figures, "i(vz)", -2.0, main_ac[8][0], fit.Z_SPAN_BP)))
+    parameters.update(zip(("vzhi", "vzlo", "wz"), compliance(folder, "a", figures, "i(vz)")))
     for n in CODES:
         k = n - 1
         parameters[f"ezp{k}"] = main[n]["ep"]
@@ -183,13 +224,20 @@ def fit_conveyor_b(folder, figures, rest):
     main_ac = paths(figures, "b_o", "b_or", gains["main"], load)
     damping_ac = paths(figures, "b_d", "b_dr", gains["damping"], load)
     test_ac = paths(figures, "b_u", "b_ur", gains["test"], load)
-    main = fit_halves_by_code(folder, "b_ix", "i(vzo)", gains["main"], rest, {n: main_ac[n][0] for n in CODES})
+    main_limits = current_limits(folder, "b", figures, "i(vzo)", gains["main"](8))
+    damping_limits = current_limits(folder, "b", figures, "i(vzb)", gains["damping"](8))
+    main = fit_halves_by_code(folder, "b_ix", "i(vzo)", gains["main"], rest, {n: main_ac[n][0] for n in CODES},
+                              main_limits)
     damping = fit_halves_by_code(folder, "b_ix", "i(vzb)", gains["damping"], rest,
-                                 {n: damping_ac[n][0] for n in CODES})
-    test = fit_halves_by_code(folder, "b_tix", "i(vzb)", gains["test"], rest, {n: test_ac[n][0] for n in CODES})
-    main[8] = small_signal_halves(folder, "b", "i(vzo)", gains["main"](8), rest, main[8], main_ac[8][0])
+                                 {n: damping_ac[n][0] for n in CODES}, damping_limits)
+    # The damping limits follow 8/n3, and the test sweep runs at n3 = 1
+    test = fit_halves_by_code(folder, "b_tix", "i(vzb)", gains["test"], rest, {n: test_ac[n][0] for n in CODES},
+                              tuple(8 * limit for limit in damping_limits))
+    main[8] = small_signal_halves(folder, "b", "i(vzo)", gains["main"](8), rest, main[8], main_ac[8][0],
+                                  main_limits)
     damping[8] = small_signal_halves(folder, "b", "i(vzb)", gains["damping"](8), rest, damping[8],
-                                     damping_ac[8][0])
+                                     damping_ac[8][0], damping_limits)
+    parameters.update(izhi=main_limits[0], izlo=main_limits[1], idhi=damping_limits[0], idlo=damping_limits[1])
     parameters.update(iq=rest, zsign=1.0, zdiv=16.0, dsign=-1.0, ddiv=16.0)
     parameters.update(zip(("zy1", "zy2", "zy3"), y_current(figures, "b", "iz", 0.5, main_ac[8][0])))
     parameters.update(zip(("dy1", "dy2", "dy3"), y_current(figures, "b", "id", -4.0, damping_ac[8][0])))
@@ -197,6 +245,8 @@ def fit_conveyor_b(folder, figures, rest):
                           z_voltage(folder, "b", figures, "i(vzo)", 0.5, main_ac[8][0], fit.Z_SPAN_OUT)))
     parameters.update(zip(Z_VOLTAGE_TERMS["damping"],
                           z_voltage(folder, "b", figures, "i(vzb)", -4.0, damping_ac[8][0], fit.Z_SPAN_BP)))
+    parameters.update(zip(("vzhi", "vzlo", "wz"), compliance(folder, "b", figures, "i(vzo)")))
+    parameters.update(zip(("vdhi", "vdlo", "wd"), compliance(folder, "b", figures, "i(vzb)")))
     slopes, offsets = [], []
     for n in CODES:
         k = n - 1

@@ -376,3 +376,142 @@ def test_bench_without_its_environment_fails(tmp_path):
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+# Compliance edges at the full-scale X current
+def logistic_sweep(edge, width, side, current, points=71, span=0.7, centre=0.9):
+    vz = centre + np.linspace(-span, span, points)
+    u = (vz - centre) * side
+    return vz, current / (1 + np.exp((u - edge) / width))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compliance_known_edges(order):
+    print("fitting an edge of 0.32 V above and 0.41 V below the centre")
+    vz, sourcing = logistic_sweep(0.32, 0.03, 1, 40e-6)
+    _, sinking = logistic_sweep(0.41, 0.05, -1, -40e-6)
+    hi, lo, width = fit.fit_compliance(vz, [sourcing, sinking][::order], 0.9)
+    assert hi == pytest.approx(0.32, abs=0.005)
+    assert lo == pytest.approx(-0.41, abs=0.005)
+    assert width == pytest.approx(0.03, rel=0.15)
+
+
+def test_compliance_edge_past_half_read_from_ten_percent():
+    print("fitting an edge beyond the sweep from its 10 % point")
+    vz, sourcing = logistic_sweep(0.75, 0.04, 1, 40e-6)
+    _, sinking = logistic_sweep(2.0, 0.04, -1, -40e-6)
+    hi, lo, _ = fit.fit_compliance(vz, [sourcing, sinking], 0.9)
+    assert hi == pytest.approx(0.75, abs=0.01)
+    assert lo == -10.0
+
+
+def test_compliance_without_edges_keeps_the_defaults():
+    vz = 0.9 + np.linspace(-0.7, 0.7, 71)
+    flat = np.full_like(vz, 20e-6)
+    assert fit.fit_compliance(vz, [flat, -flat], 0.9) == (10.0, -10.0, 0.02)
+
+
+def test_compliance_without_the_centre_fails():
+    vz = 0.9 + np.linspace(-0.7, 0.7, 70)
+    flat = np.full_like(vz, 20e-6)
+    with pytest.raises(fit.FitError, match="centre"):
+        fit.fit_compliance(vz, [flat, flat], 0.9)
+
+
+def test_compliance_of_unequal_sweeps_fails():
+    vz, sourcing = logistic_sweep(0.32, 0.03, 1, 40e-6)
+    with pytest.raises(fit.FitError, match="length"):
+        fit.fit_compliance(vz, [sourcing, sourcing[:-1]], 0.9)
+
+
+def write_compliance_sweeps(folder, vz, sweeps):
+    for name, iz in zip(("p", "m"), sweeps):
+        lines = [" v-sweep i(vz) i(vl)"] + [f" {v:.10e} {z:.10e} 0.0" for v, z in zip(vz, iz)]
+        (folder / f"a_zw_{name}").write_text("\n".join(lines) + "\n")
+
+
+def test_bench_reads_the_compliance_sweeps(tmp_path):
+    print("fitting the compliance sweeps of conveyor A from their files")
+    vz, sourcing = logistic_sweep(0.30, 0.03, 1, 40e-6)
+    _, sinking = logistic_sweep(0.45, 0.03, -1, -40e-6)
+    write_compliance_sweeps(tmp_path, vz, [sourcing, sinking])
+    hi, lo, width = model_bench.compliance(tmp_path, "a", {"vdd": 1.8}, "i(vz)")
+    assert (hi, lo) == (pytest.approx(0.30, abs=0.005), pytest.approx(-0.45, abs=0.005))
+    assert width == pytest.approx(0.03, rel=0.15)
+
+
+def test_bench_without_a_compliance_sweep_fails(tmp_path):
+    vz, sourcing = logistic_sweep(0.30, 0.03, 1, 40e-6)
+    write_compliance_sweeps(tmp_path, vz, [sourcing, -sourcing])
+    (tmp_path / "a_zw_m").unlink()
+    with pytest.raises(fit.FitError, match="no sweep file"):
+        model_bench.compliance(tmp_path, "a", {"vdd": 1.8}, "i(vz)")
+
+
+# Current limits of the halves at the full-scale X current
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_limit_known_answer(order):
+    print("fitting a sourcing half limited at 9.4 uA of X current and a free sinking half")
+    largest = 9.4e-6
+    sourcing = 2.0 * fit.limited(20e-6, largest)
+    hi, lo = fit.fit_current_limits([sourcing, -0.99 * 40e-6][::order], 20e-6, -2.0)
+    assert hi == pytest.approx(largest, rel=1e-6)
+    assert lo == 1.0
+
+
+def test_current_limit_of_the_sinking_half():
+    largest = 8e-6
+    sinking = -0.5 * fit.limited(9e-6, largest)
+    hi, lo = fit.fit_current_limits([0.5 * 9e-6, sinking], 9e-6, 0.5)
+    assert hi == 1.0
+    assert lo == pytest.approx(largest, rel=1e-6)
+
+
+def test_current_limit_above_the_step_is_not_read():
+    print("checking that a limit well above the full-scale current is left out")
+    hi, lo = fit.fit_current_limits([0.5 * fit.limited(9e-6, 25e-6), -0.5 * 9e-6], 9e-6, 0.5)
+    assert (hi, lo) == (1.0, 1.0)
+
+
+def test_current_limit_needs_both_signs():
+    with pytest.raises(fit.FitError, match="both signs"):
+        fit.fit_current_limits([30e-6, 35e-6], 20e-6, -2.0)
+
+
+def test_current_limit_of_a_dead_output_fails():
+    with pytest.raises(fit.FitError, match="zero"):
+        fit.fit_current_limits([0.0, -35e-6], 20e-6, -2.0)
+
+
+def test_halves_with_limits_known_answer():
+    print("fitting the halves of a sweep whose sourcing half is limited")
+    ix = np.linspace(-20e-6, 20e-6, 9)
+    rest = 2.4e-6
+    limits = (9.4e-6, 1.0)
+    source, sink = fit.split_halves(ix, rest, limits)
+    iz = -2.0 * (1.02 * (source - rest) - 0.99 * (sink - rest))
+    result = fit.fit_halves(ix, iz, -2.0, rest, limits)
+    assert result["ep"] == pytest.approx(0.02, abs=1e-6)
+    assert result["en"] == pytest.approx(-0.01, abs=1e-6)
+    assert abs(result["k"]) < 1e-3
+
+
+def test_bench_reads_the_current_limits(tmp_path):
+    print("fitting the current limits of conveyor A from its full-scale sweeps")
+    vz = 0.9 + np.linspace(-0.7, 0.7, 71)
+    sourcing = np.full_like(vz, 2.0 * fit.limited(20e-6, 9.4e-6))
+    sinking = np.full_like(vz, -0.995 * 40e-6)
+    write_compliance_sweeps(tmp_path, vz, [sinking, sourcing])
+    hi, lo = model_bench.current_limits(tmp_path, "a", {"a_zw_ix": 20e-6, "vdd": 1.8}, "i(vz)", -2.0)
+    assert hi == pytest.approx(9.4e-6, rel=1e-6)
+    assert lo == 1.0
+    assert model_bench.ordered((hi, lo), -2.0) == (lo, hi)
+    assert model_bench.ordered((hi, lo), 0.5) == (hi, lo)
+
+
+def test_bench_current_limits_without_the_centre_fail(tmp_path):
+    vz = 0.95 + np.linspace(-0.7, 0.7, 71)
+    flat = np.full_like(vz, 40e-6)
+    write_compliance_sweeps(tmp_path, vz, [-flat, flat])
+    with pytest.raises(fit.FitError, match="centre"):
+        model_bench.current_limits(tmp_path, "a", {"a_zw_ix": 20e-6, "vdd": 1.8}, "i(vz)", -2.0)

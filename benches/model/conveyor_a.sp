@@ -55,6 +55,9 @@ let vyj = 0
 let izj = 0
 let ixj = 0
 let izx = 2u
+let izf = 20u
+let vwlo = 0
+let vwhi = 0
 let vzlo = 0
 let vzhi = 0
 let vc = 0
@@ -145,6 +148,18 @@ wrdata a_zv_p i(vz) i(vl)
 alter IX dc = -$&izx
 dc VZM $&vzlo $&vzhi 0.1
 wrdata a_zv_m i(vz) i(vl)
+
+* Z current against the Z voltage at n = 8 at the full-scale X current of a 1 Vpp tone at f0,
+* both signs, out to where each half leaves saturation
+let vwlo = vc - 0.7
+let vwhi = vc + 0.7
+echo "a_zw_ix = $&izf"
+alter IX dc = $&izf
+dc VZM $&vwlo $&vwhi 0.02
+wrdata a_zw_p i(vz) i(vl)
+alter IX dc = -$&izf
+dc VZM $&vwlo $&vwhi 0.02
+wrdata a_zw_m i(vz) i(vl)
 
 * class-AB crossover at n = 8 in fine steps of X current
 alter IX dc = 0

@@ -68,6 +68,9 @@ let idj = 0
 let ixj = 0
 let mode = 0
 let izx = 2u
+let izf = 9u
+let vwlo = 0
+let vwhi = 0
 let vzlo = 0
 let vzhi = 0
 let vc = 0
@@ -212,6 +215,18 @@ wrdata b_zv_p i(vzo) i(vzb) i(vl)
 alter IX dc = -$&izx
 dc VZZ $&vzlo $&vzhi 0.1
 wrdata b_zv_m i(vzo) i(vzb) i(vl)
+
+* Z currents against the Z voltage at n = 8, n3 = 8 at the full-scale X current of a 1 Vpp tone
+* at f0, both signs, out to where each half leaves saturation
+let vwlo = vc - 0.7
+let vwhi = vc + 0.7
+echo "b_zw_ix = $&izf"
+alter IX dc = $&izf
+dc VZZ $&vwlo $&vwhi 0.02
+wrdata b_zw_p i(vzo) i(vzb) i(vl)
+alter IX dc = -$&izf
+dc VZZ $&vwlo $&vwhi 0.02
+wrdata b_zw_m i(vzo) i(vzb) i(vl)
 
 * class-AB crossover at n = 8, n3 = 8 in fine steps of X current
 alter IX dc = 0

@@ -302,3 +302,17 @@ Every row of the bench holds up to 0.3 Vpp at tt and 0.2 Vpp at ss_cold, and non
 ### Other benches after the change
 
 `signoff sim` at tt with `--samples 0`, conveyor B extracted, after the self-test re-size, against the figures of revision 2273814 (C2 = 40 pF, R1 = 56.2 k) in parentheses. The response bench reads f0 25.02 kHz (24.96 kHz) and 202.4 kHz (201.4 kHz) at n = 1 and 8, ratio_error_pct 1.11 % (0.88 %), q_error_pct 1.23 % (2.61 %) and atten_10f0_db 41.4 dB (40.7 dB). The wake bench reads settle_us 4.35 us (4.31 us), start_us 0.75 us (0.88 us) at n = 8 and 0.83 us (0.94 us) at n = 1, and OUT − IN −1.7 mV (−1.7 mV). The system bench reads passband_gain_db −0.022 dB (−0.022 dB), the least Z-leg headroom at f0/10 183 mV on the ZOUT NMOS leg, and a header drop of 8.2 mV. The noise bench reads 186 uV and 181 uV from 10 Hz to f0 at n = 1 and 8 (186 uV, 180 uV), a dynamic range of 65.6 dB and 65.8 dB, and a resistor share of 0.09 % at n = 1 (0.06 %). The Q error fell and the f0 ratio error rose by 0.23 %, while the wake, system and noise figures moved by less than 0.15 us, 0.01 dB and 1 uV. The other corners, the mismatch rows, the loop, supply, sleep and thd benches and the crossings were not run on this change.
+
+### Compliance of the conveyor model
+
+The Verilog-A model had a polynomial in each Z output's own voltage but no edge, and its THD for 1 Vpp at f0(8) at ss_cold read −26.9 dBc (H2 −28.6 dBc) against −20.5 dBc (H2 −20.6 dBc) on the transistors. The block benches now sweep each Z output over vc ± 0.7 V at the full-scale X current of that tone (±20 uA in conveyor A, ±9 uA in conveyor B, n = 8, n3 = 8). At ss_cold they show that the outputs do not reach a voltage edge first. Every edge lies 0.64 V to 0.75 V from vc, beyond BP's swing, but the halves that source into BP run out of current at vc already. Conveyor A's sourcing half gives 18.6 uA where 40 uA is asked, and the damping output 14.8 uA where 36 uA is asked, which is the input starvation of the PMOS halves found above. The model therefore has both, a soft current limit of each half and a voltage edge (see the conveyor model document), and the wide X sweeps are fitted with the limits held. The split of the halves is still read from the fine sweep without them. The damping limits follow 8/n3, because the test sweep at n3 = 1 would not fit with the n3 = 8 limits.
+
+| Model bench and model filter at f0(8), n = 8 | tt | ss_cold |
+|---|---|---|
+| model_f0 (f0_error_pct) | 0.62 % (0.62 % before) | 0.20 % (0.51 % before) |
+| model_f0_ratio | 0.77 % (0.77 % before) | 1.01 % (0.79 % before) |
+| THD, 1 Vpp at the model's own f0(8) (H2, H3) | not run | −20.4 dBc (−20.6 dBc, −34.5 dBc), against −20.5 dBc (−20.6 dBc, −35.3 dBc) on transistors and −26.9 dBc before |
+| THD, 1 Vpp at f0/10 | not run | −46.5 dBc (−55.1 dBc before) |
+| THD, 0.2 Vpp at f0(8) | not run | −33.0 dBc, against −51.1 dBc on transistors and −41.8 dBc before |
+
+The model runs are `signoff sim ... model --samples 0` on the circuits of this branch, and the THD points are plain ngspice runs of the records' deck with those cards. The limits cost the model accuracy at small signals. At ss_cold the damping half's limit (3.7 uA of X current) sits only 1.4 times above the rest current that the model gives that half, so the soft limit already bends it at rest and adds H2 at any level. Sharper limits (eighth order) and limits on the current above rest were tried and read −21.0 dBc and −17.2 dBc at full scale and −30.1 dBc and −36.8 dBc at 0.2 Vpp, so neither was kept. The model's rest current of conveyor B's halves is conveyor A's, and a rest of its own for the damping path is the next step. At tt the limits lie above the full-scale X currents (31.6 uA against 20 uA in conveyor A, 13.3 uA and 14.7 uA against 9 uA in the damping path), and the model bench reads as before. The model bench was not run at ff_hot, and `make records` was not run.

@@ -37,6 +37,12 @@ with ep and en the gain errors of the two halves and k the compression at large 
 
 Every per-code parameter has eight values, with suffix 0 to 7 for n = 1 to 8. Each Z output also has an output resistance rz (1 GΩ) to vc, which holds the integrator nodes in the operating point.
 
+Each half also has the compliance that its legs and its mirror input reach at full scale. The current of a half is limited softly (fourth order) to its largest value, and the half is then cut by a logistic edge in the voltage of its output:
+
+    Isrc' = L(Isrc, imax) / (1 + exp((w - vhi)/wz)),   L(i, imax) = i / (1 + (i/imax)^4)^(1/4)
+
+for the half that sources into the output, and the same with (vlo - w) for the half that sinks from it. izhi and izlo are the largest currents (in amperes of X current) of the sourcing and sinking halves of the main output, vzhi and vzlo the voltages about vc where each keeps half its current, and wz the width of both edges. The damping output has idhi, idlo, vdhi, vdlo and wd, and its limits follow 8/n3 because the n3 legs set them. The defaults (1 A, ±10 V) leave a half in saturation.
+
 The Z current also moves with the voltage at Y at zero X current (the rest currents of the mirror halves follow the output devices' drain voltages). Each output adds
 
     Iy = zsign n / zdiv (zy1 u + zy2 u^2 + zy3 u^3)
@@ -63,6 +69,8 @@ The model bench (`signoff sim signoff/nepconveyorfilter.toml model --corner CORN
 | iq, split and k of each half | X current swept at each N code | least squares of Iz for each rest current on a grid; iq comes from conveyor A at n = 8 and is used for every output of both conveyors |
 | split of the halves at n = 8 | X current swept from -4 uA to +4 uA in 0.5 uA steps at n = 8 | least squares of Iz as above, with the rest current held; k is then refitted on the wide sweep with the new split held |
 | zo1 to zo4, zg1, zg2, do1 to do4, dg1, dg2 | Z voltage swept over vc ± 0.5 V at n = 8, at X currents of -2 uA, 0 and +2 uA | quartic of Iz at zero X current and quadratic of the gain between ±2 uA against its value at vc, per unit of nominal gain, over vc ± 0.5 V for Z_B+ and vc ± 0.3 V for the outputs into BP |
+| izhi, izlo, idhi, idlo | Z voltage swept over vc ± 0.7 V in 20 mV steps at n = 8 (n3 = 8), at the full-scale X current of a 1 Vpp tone at f0 (±20 uA in conveyor A, ±9 uA in conveyor B) | a half that delivers under 97 % of the nominal gain at vc gets the limit that gives its current there |
+| vzhi, vzlo, wz, vdhi, vdlo, wd | same run | the 99 %, 90 % and 50 % points of each output's current against its value at vc, outward from vc, as a logistic edge; an edge not reached within the sweep stays at ±10 V |
 | mean gain error of each code | AC at f0(n) = n × 25 kHz, far end of the load driven | in-phase part of Iz over the load current |
 | t of each code | same run | phase of Iz over the load current |
 | c of each code | AC at f0(n), Y driven | the extra phase over the load-driven run, divided by the load |
@@ -91,7 +99,7 @@ With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the tw
 
 ## Records
 
-`make records` runs three benches at tt side by side, one core each: the model bench into `build/records/tt`, the transistor thd bench into `build/records/thd_tt` and the transistor selftest bench with IN at VMID + 0.1 V into `build/records/selftest_tt`. `scripts/model_records.py` then reads the model cards and figures of the first run and writes `records/thd.md` (THD, H2 and H3 of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). Each record sets the transistor figure of the same corner (THD, H2 and H3 at f0/10 and n = 8, or the code at n = 8) beside the model's, and its first line names the three runs and their revision. The thd bench prints H2 and H3 beside THD for this. `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records take about 20 minutes of three cores and are not part of CI.
+`make records` runs three benches at tt side by side, one core each: the model bench into `build/records/tt`, the transistor thd bench into `build/records/thd_tt` and the transistor selftest bench with IN at VMID + 0.1 V into `build/records/selftest_tt`. The short fullscale bench runs after the thd bench into `build/records/fullscale_tt`, and the THD record sets its THD, H2 and H3 of 1 Vpp at the transistor filter's own f0(8) beside the model's at f0(8). `scripts/model_records.py` then reads the model cards and figures of the first run and writes `records/thd.md` (THD, H2 and H3 of the model filter from f0/20 to f0 at n = 1 and n = 8, 1 Vpp) and `records/selftest_code.md` (the self-test code at every n, from the model filter in test mode with the compiled logic through d_cosim). Each record sets the transistor figure of the same corner (THD, H2 and H3 at f0/10 and n = 8, or the code at n = 8) beside the model's, and its first line names the three runs and their revision. The thd bench prints H2 and H3 beside THD for this. `make records CORNER=ss_cold` writes the same records for another corner with the corner's name in the file name. The records take about 20 minutes of three cores and are not part of CI.
 
 ## Limits of the model
 
