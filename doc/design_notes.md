@@ -315,4 +315,4 @@ The Verilog-A model had a polynomial in each Z output's own voltage but no edge,
 | THD, 1 Vpp at f0/10 | not run | −46.5 dBc (−55.1 dBc before) |
 | THD, 0.2 Vpp at f0(8) | not run | −33.0 dBc, against −51.1 dBc on transistors and −41.8 dBc before |
 
-The model runs are `signoff sim ... model --samples 0` on the circuits of this branch, and the THD points are plain ngspice runs of the records' deck with those cards. The limits cost the model accuracy at small signals. At ss_cold the damping half's limit (3.7 uA of X current) sits only 1.4 times above the rest current that the model gives that half, so the soft limit already bends it at rest and adds H2 at any level. Sharper limits (eighth order) and limits on the current above rest were tried and read −21.0 dBc and −17.2 dBc at full scale and −30.1 dBc and −36.8 dBc at 0.2 Vpp, so neither was kept. The model's rest current of conveyor B's halves is conveyor A's, and a rest of its own for the damping path is the next step. At tt the limits lie above the full-scale X currents (31.6 uA against 20 uA in conveyor A, 13.3 uA and 14.7 uA against 9 uA in the damping path), and the model bench reads as before. The model bench was not run at ff_hot, and `make records` was not run.
+The model runs are `signoff sim ... model --samples 0` on the circuits of this branch, and the THD points are plain ngspice runs of the records' deck with those cards. The limits cost the model accuracy at small signals. At ss_cold the damping half's limit (3.7 uA of X current) sits only 1.4 times above the rest current that the model gives that half, so the soft limit already bends it at rest and adds H2 at any level. Sharper limits (eighth order) and limits on the current above rest were tried and read −21.0 dBc and −17.2 dBc at full scale and −30.1 dBc and −36.8 dBc at 0.2 Vpp, so neither was kept. The model's rest current of conveyor B's halves is conveyor A's, and a rest of its own for the damping path is the next step. At tt the limits lie above the full-scale X currents (31.6 uA against 20 uA in conveyor A, 13.3 uA and 14.7 uA against 9 uA in the damping path), and the model bench reads as before. At ff_hot the model bench reads model_f0 0.89 % and model_f0_ratio 0.83 %. `make records` was not run.
