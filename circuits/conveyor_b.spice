@@ -7,13 +7,13 @@
 XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
 
 * gate line compensation of follower B
-* R1 is twice R2, so follower B has twice the loop gain of follower A and needs these on top of
-* the follower's own 0.5 pF. Each returns to VSS through a device in triode, whose zero above
-* the crossover buys phase where the transistors are fast and cold. Its resistance falls at
-* -40 C, so the zero follows the crossover up.
-XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+* R1 equals R2, but the lead branch at X of conveyor A loads follower A above 0.6 MHz, so
+* follower B still has the higher loop gain and needs 1 pF on top of the follower's own 0.5 pF
+* to hold 60 deg at ff, 1.98 V, -40 C. Each returns to VSS through a device in triode, whose
+* zero above the crossover follows it up when cold.
+XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
 XRGP CGPZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
-XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
+XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
 XRGN CGNZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
 
 * n2 mirror, halves kept apart
