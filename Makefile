@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := response supply wake sleep selftest loop system thd noise
 
-.PHONY: all build layout layout-plot wiring sim logic logic-reset flow test unit signoff crossings crossings-signoff records plots model-plots clean
+.PHONY: all build layout layout-plot wiring sim logic logic-reset flow test unit signoff crossings crossings-signoff sweep records plots model-plots clean
 
 all: build
 
@@ -101,13 +101,21 @@ clean:
 	rm -rf build
 
 # block benches at the crossings of the specification's ranges, outside CI
-REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' || echo '-modified')
+REVISION ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!crossings/results.md' ':!sweep/results.md' || echo '-modified')
 
 CROSSINGS_JOBS ?= 2
 CROSSINGS_ONLY ?=
 
 crossings: build layout
 	$(PYTHON) scripts/crossings.py --revision $(REVISION) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_ONLY),--only $(CROSSINGS_ONLY))
+
+# response, loop and wake benches at all 40 corners of the ranges, outside CI
+# The corners come from scripts/sweep_corners.py, which writes sweep/sweep.toml.
+SWEEP_JOBS ?= 3
+
+sweep: build layout
+	$(PYTHON) scripts/sweep_corners.py
+	$(PYTHON) scripts/crossings.py sweep --revision $(REVISION) --jobs $(SWEEP_JOBS)
 
 # sign-off of the rows at the crossings, outside CI
 crossings-signoff: build layout

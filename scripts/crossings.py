@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block benches at the crossings of the specification's ranges."""
+"""Block benches at the crossings of the specification's ranges, or at every corner of the sweep."""
 
 import argparse
 import re
@@ -11,7 +11,6 @@ from pathlib import Path
 
 from selftest_bench import figure_lines
 
-CONFIG = "crossings/crossings.toml"
 LIMIT_FILES = (
     "signoff/nepconveyorfilter.limits.toml",
     "signoff/nepconveyorfilter.toml",
@@ -23,6 +22,34 @@ ROWS = (
     "model_f0", "model_f0_ratio",
 )
 BENCHES = ("selftest", "model", "response", "loop", "wake", "sleep", "zgain")
+SWEEP_ROWS = (
+    "q", "f0_ratio", "attenuation", "settling", "startup",
+    "stability", "stability_n1_q8", "stability_n1_q1",
+)
+STUDIES = {
+    "crossings": {
+        "config": "crossings/crossings.toml",
+        "out": "crossings/results.md",
+        "build": "build/crossings",
+        "rows": ROWS,
+        "benches": BENCHES,
+        "title": "Block benches at the crossings",
+        "command": "make crossings",
+        "what": "each bench at each crossing",
+        "corner": "Crossing",
+    },
+    "sweep": {
+        "config": "sweep/sweep.toml",
+        "out": "sweep/results.md",
+        "build": "build/sweep",
+        "rows": SWEEP_ROWS,
+        "benches": ("response", "loop", "wake"),
+        "title": "Response, loop and wake benches at the 40 corners",
+        "command": "make sweep",
+        "what": "each bench at each corner",
+        "corner": "Corner",
+    },
+}
 LONG_BENCHES = {"selftest": 45 * 60}
 TIMEOUT_S = 20 * 60
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -36,26 +63,27 @@ def progress(message):
     print(f"crossings: {message}", file=sys.stderr, flush=True)
 
 
-def load_rows(root):
+def load_rows(root, names=None):
     """Return {row: (bench, figure, min, max)} of the rows judged at the crossings."""
+    names = ROWS if names is None else names
     found = {}
     for name in LIMIT_FILES:
         with open(root / name, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                if spec["name"] in ROWS:
+                if spec["name"] in names:
                     bench, _, figure = spec["figure"].partition(".")
                     found[spec["name"]] = (bench, figure, spec.get("min"), spec.get("max"))
-    missing = [row for row in ROWS if row not in found]
+    missing = [row for row in names if row not in found]
     if missing:
         raise CrossingError(f"no limit for rows {', '.join(missing)}")
-    return {row: found[row] for row in ROWS}
+    return {row: found[row] for row in names}
 
 
-def load_corners(root):
-    with open(root / CONFIG, "rb") as handle:
+def load_corners(root, config=STUDIES["crossings"]["config"]):
+    with open(root / config, "rb") as handle:
         corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
     if not corners:
-        raise CrossingError(f"{CONFIG} has no corners")
+        raise CrossingError(f"{config} has no corners")
     return corners
 
 
@@ -124,10 +152,18 @@ def worst(values, low, high):
     raise CrossingError("a worst needs exactly one limit")
 
 
-def run_bench(root, corner, bench, logs):
-    """Run one bench at one crossing; return (figures, reason of failure or None)."""
-    out = f"build/crossings/{corner}/{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+def worst_corner(values, corners, low, high):
+    """Return (worst value, its corner); (None, None) if any run failed."""
+    value = worst(values, low, high)
+    if value is None:
+        return None, None
+    return value, corners[values.index(value)]
+
+
+def run_bench(root, corner, bench, logs, study=STUDIES["crossings"]):
+    """Run one bench at one corner; return (figures, reason of failure or None)."""
+    out = f"{study['build']}/{corner}/{bench}"
+    command = ["signoff", "sim", study["config"], bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", out]
     timeout = LONG_BENCHES.get(bench, TIMEOUT_S)
     progress(f"{bench} at {corner} started")
@@ -156,8 +192,8 @@ def run_bench(root, corner, bench, logs):
     return figures, None
 
 
-def read_bench(root, corner, bench, logs):
-    """Read one bench at one crossing from the last run's logs; return (figures, reason)."""
+def read_bench(root, corner, bench, logs, study=STUDIES["crossings"]):
+    """Read one bench at one corner from the last run's logs; return (figures, reason)."""
     path = logs / f"{corner}.{bench}.log"
     if not path.exists():
         return {}, "no log of an earlier run"
@@ -165,7 +201,7 @@ def read_bench(root, corner, bench, logs):
         figures = parse_summary(path.read_text(errors="replace"), bench, corner)
     except CrossingError as error:
         return {}, str(error)
-    return add_run_log_figures(figures, root / "build" / "crossings" / corner / bench, bench, corner), None
+    return add_run_log_figures(figures, root / study["build"] / corner / bench, bench, corner), None
 
 
 def cell(value, verdict, reason):
@@ -174,18 +210,18 @@ def cell(value, verdict, reason):
     return f"{value:.4g} {verdict}"
 
 
-def render(rows, corners, results, revision):
+def render(rows, corners, results, revision, study=STUDIES["crossings"]):
     """Return the results table as Markdown; results[(corner, bench)] = (figures, reason)."""
-    header = ["Crossing"]
+    header = [study["corner"]]
     for row, (bench, figure, low, high) in rows.items():
         bound = f"≤ {high:g}" if high is not None else f"≥ {low:g}"
         header.append(f"{row} ({bench}.{figure}, {bound})")
     header.append("Rows missed or failed")
     lines = [
-        "# Block benches at the crossings",
+        f"# {study['title']}",
         "",
-        f"Generated by `make crossings` from revision {revision}.",
-        "Conveyor B from its extracted layout and the other blocks from their schematics, one `signoff sim --samples 0` run of each bench at each crossing, judged "
+        f"Generated by `{study['command']}` from revision {revision}.",
+        f"Conveyor B from its extracted layout and the other blocks from their schematics, one `signoff sim --samples 0` run of {study['what']}, judged "
         "against the specification's limits.",
         "",
         "| " + " | ".join(header) + " |",
@@ -204,45 +240,52 @@ def render(rows, corners, results, revision):
                 bad.append(row)
         cells.append(", ".join(bad) if bad else "none")
         lines.append("| " + " | ".join(cells) + " |")
-    cells = ["worst"]
+    cells, where = ["worst"], ["worst at"]
     for row, (bench, figure, low, high) in rows.items():
-        value = worst(columns[row], low, high)
+        value, corner = worst_corner(columns[row], corners, low, high)
         cells.append(cell(value, judge(value, low, high), "a run failed"))
+        where.append(corner or "")
     cells.append("")
+    where.append("")
     lines.append("| " + " | ".join(cells) + " |")
+    lines.append("| " + " | ".join(where) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("study", nargs="?", choices=sorted(STUDIES), default="crossings")
     parser.add_argument("--revision", required=True)
-    parser.add_argument("--out", default="crossings/results.md")
+    parser.add_argument("--out")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", choices=BENCHES,
                         help="run these benches and read the others from the last run's logs")
     args = parser.parse_args()
-    fresh = set(BENCHES if args.only is None else args.only)
+    study = STUDIES[args.study]
+    benches = study["benches"]
+    fresh = set(benches if args.only is None else args.only)
+    out = args.out or study["out"]
 
     root = Path.cwd()
-    rows = load_rows(root)
-    corners = load_corners(root)
-    logs = root / "build" / "crossings" / "logs"
+    rows = load_rows(root, study["rows"])
+    corners = load_corners(root, study["config"])
+    logs = root / study["build"] / "logs"
     logs.mkdir(parents=True, exist_ok=True)
 
     # run the longest benches first
-    jobs = [(corner, bench) for bench in BENCHES for corner in corners]
+    jobs = [(corner, bench) for bench in benches for corner in corners]
     with ThreadPoolExecutor(args.jobs) as pool:
-        futures = {job: pool.submit(run_bench if job[1] in fresh else read_bench, root, *job, logs)
+        futures = {job: pool.submit(run_bench if job[1] in fresh else read_bench, root, *job, logs, study)
                    for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
 
-    table = render(rows, corners, results, args.revision)
+    table = render(rows, corners, results, args.revision, study)
     if args.only is not None:
-        kept = [bench for bench in BENCHES if bench not in fresh]
+        kept = [bench for bench in benches if bench not in fresh]
         table += (f"\nOnly {', '.join(sorted(fresh)) or 'no bench'} ran for this table. "
                   f"The figures of {', '.join(kept)} are read from the logs of the run before it.\n")
-    (root / args.out).write_text(table)
-    progress(f"wrote {args.out}")
+    (root / out).write_text(table)
+    progress(f"wrote {out}")
     failed = sum(1 for _, reason in results.values() if reason)
     if failed:
         progress(f"{failed} runs failed")
