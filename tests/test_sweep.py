@@ -56,6 +56,21 @@ def test_configuration_holds_what_it_names():
     assert [bench["name"] for bench in config["bench"]] == ["response", "loop", "wake"]
 
 
+def test_shared_settings_stop_at_the_first_corner():
+    text = (CASES / "sweep_shared.toml").read_text()
+    shared = sweep_corners.shared_settings(text)
+    print(shared)
+    assert shared == 'kind = "models"\n\n# Leaf blocks\n[library]\ncells = ["follower"]\n'
+    config = tomllib.loads(sweep_corners.render(text))
+    assert config["library"]["cells"] == ["follower"]
+    assert len(config["corner"]) == 40
+
+
+def test_shared_settings_without_a_corner_fail():
+    with pytest.raises(ValueError):
+        sweep_corners.shared_settings((CASES / "sweep_no_corners.toml").read_text())
+
+
 def test_committed_configuration_is_current():
     assert (ROOT / "sweep" / "sweep.toml").read_text() == sweep_corners.render()
     assert len(crossings.load_corners(ROOT, "sweep/sweep.toml")) == 40
