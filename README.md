@@ -50,7 +50,9 @@ The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
 
-The block benches also run once at ten crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, and fs at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all ten crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 20 minutes. In the `make crossings` run of revision 2273814 every row is met at all ten crossings: the Q error reads 8.42 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.9 dB at least, the self-test error 3.76 %, the worst phase margin 68.1°, the start-up 1.08 us, the settling 5.56 us and the model's f0 error 1.16 %.
+The block benches also run once at fourteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at every crossing through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by more than 20 minutes. In the `make crossings` run of revision 2273814 every row is met at the first ten crossings: the Q error reads 8.42 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.9 dB at least, the self-test error 3.76 %, the worst phase margin 68.1°, the start-up 1.08 us, the settling 5.56 us and the model's f0 error 1.16 %.
+
+`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. In its run of revision 824d803 (3260 s with three jobs) every row is met at all 40 corners: the Q error reads 8.13 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.8 dB at least, the settling 6.82 us, the start-up 2.40 us and the worst phase margin 61.6°.
 
 ## Operation
 
@@ -74,6 +76,7 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Y
 | `make plots`, `make model-plots` | Run the response and wake benches at tt and draw the datasheet's plots in `doc/`, and draw the self-test code and THD plots from the records |
 | `make crossings-signoff` | Runs `signoff` on the rows of the response, selftest, loop, wake and model benches at every crossing (`crossings/signoff.toml`), outside CI |
 | `make crossings` | Runs the response, loop, wake, sleep, selftest, model and zgain benches once at every crossing in `crossings/crossings.toml` and writes `crossings/results.md` |
+| `make sweep` | Runs the response, loop and wake benches once at all 40 combinations of process, supply end, temperature end and R and C end (`sweep/sweep.toml`, written by `scripts/sweep_corners.py`) and writes `sweep/results.md`, outside CI (`SWEEP_JOBS`, default 3) |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -92,6 +95,7 @@ The project needs ngspice with XSPICE d_cosim, Icarus Verilog, OpenVAF, Magic, Y
 | signoff/ | The sign-off configurations, the specification's locked limits and the list of open items |
 | tests/ | Tests of the project's own measurements, with their inputs in `tests/cases/` |
 | crossings/ | The corners of the crossings run and its last results |
+| sweep/ | The 40 corners of the sweep and its last results |
 | doc/ | The datasheet and its plots, the design review table, the design notes, the layout notes and picture, the model's guide (`model.md`) and the logic's guide (`logic.md`) |
 
 ## References

@@ -248,3 +248,46 @@ Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs
 - **Follower B short of margin at cold crossings.** The first `make crossings` run of the gate-line compensation (revision 135dff1) read the worst loop at 47.99° at ff, 1.98 V, −40 °C with high R and C, 54.0° at fs, 1.62 V, −40 °C with low R and C and 59.8° at tt, 1.62 V, −40 °C with low R and C, each time follower B, whose crossover rose to 11.5 MHz there (8.1 MHz at tt). The three corners of CI read 61.5° at worst and did not show it. Each 2 pF gate-line capacitor of conveyor B now returns to VSS through an nfet_01v8 of W 1 um and L 2 um in triode with its gate on VDDA (7.8 k at tt, 4.8 k at ff, 1.98 V, −40 °C, 14 k at ss, 1.62 V, 125 °C). Its zero sits above the crossover and follows it, because both rise with the mobility at −40 °C. Follower B then read 74.3° and 81.7° at the two worst crossings and the worst loop 68.1° and 71.4° (`signoff sim crossings/signoff.toml loop`, block runs while designing). The Q error at those crossings moved by less than 0.2 %.
 - **Operating point of the model filter lost at one crossing.** At ff, 1.62 V, 125 °C with low R and C the model bench read f0_error_pct 1341 %, because the operating point of the model filter at n = 7 settled with BP at 26.5 V, where the ideal Z currents of the model balance again. The model wrapper of conveyor B now sets a .nodeset of half supply on ZOUT and ZBP. In a rerun of that model filter deck the operating point at n = 7 came back at BP 0.808 V and f0 215.4 kHz, against 214.1 kHz for the transistors.
 - **CI over its time.** The CI run of revision c52e6fa (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, 28 of 28 rows and 3 of 3 faults, but took 2661 s on 8 cores, against 30 minutes. The spec group took 2242 s and the faults 328 s. signoff starts the runs in the order of the rows, so the six runs of selftest_input_range, the last project row but the model rows, started 25 minutes in and ran alone for about 12 minutes. Under full load a run takes 1.5 to 1.9 times its time on an idle machine, so the eight CPUs give about five cores of throughput. Listing selftest_input_range first among the project rows and cutting the short wake bench to the 9 us after EN that its rows need are the next steps; neither has been run.
+
+## Process skew corners
+
+The crossings held one skewed corner, and Q and start-up missed at others. At sf (slow NMOS, fast PMOS) with low R and C at 1.62 V the Q error read 22.2 % at −40 °C and 17.0 % at 125 °C, and at fs (fast NMOS, slow PMOS) with high R and C at 1.98 V and 125 °C the start-up read 4.00 us against the 3 us row (revision b24d6ac, `signoff sim sweep/sweep.toml` of the response and wake benches with `--samples 0`, conveyor B extracted). Every figure below comes from such runs unless it is called a block run. Block runs are plain ngspice operating points of the schematic of conveyor A or conveyor B alone at the corner named, with Y and the Z outputs at VMID. The in-place runs are the response deck of a `signoff sim` run at n = 8 with each Z output split from its node by a 0 V source.
+
+- **Class-AB rest current lost at slow NMOS and fast PMOS.** XFP and the replica XRP2 had their n-wells on VDDA while their sources sit near 0.9 V at sf, 1.62 V, −40 °C, and their body effect put VCP at 0.03 V. XBN3 then ran in triode at 0.47 uA instead of 1 uA, and the output units rested at 0.32 uA against 0.85 uA at tt (block run). Follower B crossed unity gain at 2.5 MHz, the Z phase of conveyor B at 200 kHz read −11.4°, and the NMOS half of the n3 mirror never reached unity loop gain at n = 1, so both stability_n1 rows read 0° (loop bench). XFP and XRP2 now sit in n-wells on their own sources, so the translinear loop holds without body effect. XRP1 is widened from W 20 um to W 32 um, which keeps the rest current at tt near 0.83 uA and the supply under 100 uA.
+- **Damping lost once the rest current was back.** Q at n = 8 then rose to 0.913 at sf, 1.62 V, −40 °C with low R and C (29 %), although every Z phase had improved. In place, the damping current at n = 8 read 134 uS against 169 uS before. The quarter mirror unit XRNQ that feeds the PMOS half of the n3 mirror in conveyor B had 0.094 V across it, because the input node INN3 sat at 0.10 V, one low-VT VSG below DP, and DP sits one XPF VGS above the unit gate line (block run). A narrower, longer XPF raises DP and INN. At W 4 um and L 1 um INN3 reads 0.17 V, the damping 162 uS and Q 6.8 %, but at fs, 1.98 V, 125 °C and n = 1 the higher DP put the n3 input unit in triode (its leg units carried 17 % more than it, block run) and Q read 9.4 %. XPF is W 5 um at L 1 um, with Q at 7.9 % and 6.8 % at those two corners. PMOS leg switches four times wider did not move Q (28.8 %).
+- **Follower B compensation sized for the old R1.** The 2 pF gate-line capacitors XCGP and XCGN were sized when R1 was twice R2. With the rest current restored and no capacitors, follower B read 32.7° at 24.9 MHz at ff, 1.98 V, −40 °C with high R and C and 31.4° at sf, 1.62 V, −40 °C with low R and C (loop bench). At sf, 1.62 V, −40 °C, 0.5 pF gave 63.4° at 12.1 MHz, 1 pF 77.2° at 8.5 MHz and 2 pF 90.7° at 5.5 MHz, with the Z phase of conveyor B at −4.7°, −5.1° and −6.0°. The capacitors are now 1 pF. Follower A is loaded by the lead branch at X of conveyor A above 0.6 MHz, which is why follower B still needs capacitors of its own.
+- **Systematic offset when hot.** The top sources XPS1 and XPS2 were IBN mirrors at 1.6 uA a square, with a VDSAT of 0.34 V at fs, 1.98 V, 125 °C, while the cascode bias left them 0.2 V to 0.25 V. There the low-VT output units rest at only 0.29 V of VSG, so GP sits within 0.3 V of VDD, XPC2 ran in triode with 0.06 V across it, and P2 stood 30 mV above P1. Both top sources were in triode at unequal VSD, which gave 2.93 mV of X to Y offset (block run) and 2.76 mV and 2.87 mV in the wake bench. The top sources now run from their own diode XBPS on VPS, fed by XBNS from VBN, at about a quarter of the density, as four units a side of the diode's own size, so they stay saturated. VPS is pulled to VSS in sleep, so its diode pulls it up at wake.
+- **Top sources starved by a width ratio.** The first cut of that bias used one W 24 um top source against a W 2 um diode. Over the corners the ratio ran from 6.2 to 8.8 instead of 12, from the narrow-width effect and the diode's larger VSD. At ss, 1.62 V, −40 °C the top sources then carried 1.87 uA against 1.81 uA from each side of the NMOS pair, the folded cascodes ran at 0.05 uA, the class-AB control lost hold of the rest current (1.98 uA a unit) and Q read 267 %. With units of the diode's own size the ratio holds within a few percent.
+- **Supply current.** The top-source diode adds 0.6 uA a follower, and the restored rest current about 2 uA. With XRP1 at W 26 um the supply bench read 102.6 uA at tt, at W 30 um 100.2 uA, and at W 32 um 98.7 uA against 99.2 uA before.
+- **Start-up at cold, slow corners.** The start-up improved at the hot fs corner, but at ss and fs, 1.62 V, −40 °C with high R and C follower A is still 29.6 mV and 29.3 mV from OUT 10 ns before the hold release, and the start-up reads 2.40 us and 2.08 us. In a block run of conveyor A at ss, 1.62 V, −40 °C with X held 0.4 V from Y through R2, as in the hold, the follower settles 0.09 mV from Y (0.28 mV before), so the error at the release is a slow wake of follower A and not a static one. With the VPS sleep clamp left out, the wake bench read 20.7 mV at the release and the same 2.40 us at ss, 1.62 V, −40 °C. It is not fixed.
+
+### Sweep of the 40 corners
+
+`make sweep` runs the response, loop and wake benches once at every combination of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, and writes `sweep/results.md`. The run of revision 824d803 took 3260 s with three jobs beside other simulations, and every row is met at all 40 corners. The sweep's worst corners by Q and start-up are now among the crossings, or are ss_cold itself, so `make crossings` and `make crossings-signoff` run every bench there.
+
+| Figure | Limit | Worst of the 40 | Corner |
+|---|---|---|---|
+| Q error, worst of n = 1 to 8 | ≤ 10 % | 8.13 % | sf, 1.62 V, 125 °C, low R and C |
+| f0(n)/f0(1) error | ≤ 3 % | 1.91 % | fs, 1.98 V, −40 °C, high R and C |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 39.79 dB | ss, 1.98 V, −40 °C, high R and C |
+| Settling, n = 8 | ≤ 10 us | 6.82 us | fs, 1.62 V, 125 °C, high R and C |
+| Start-up, n = 8 | ≤ 3 us | 2.40 us | ss, 1.62 V, −40 °C, high R and C |
+| Phase margin, worst loop (n = 8, and n = 1 with n3 = 8 and 1) | ≥ 60° | 61.58° (follower A at 26.4 MHz) | ss, 1.62 V, −40 °C, high R and C |
+
+The Q error stays above 7 % at three corners (8.13 %, 7.92 % at sf, 1.62 V, −40 °C and 7.83 % at ff, 1.62 V, 125 °C, all with low R and C), and the start-up above 2 us at two. Follower A has lost margin at ss_cold (61.6° against 77.5° before), because the restored rest current there is 0.97 uA a unit against 0.60 uA (block run with XRP1 at W 26 um), which raises its crossover.
+
+| Figure | Corner | Before (b24d6ac) | After (824d803) | Bench |
+|---|---|---|---|---|
+| Q error | sf, 1.62 V, −40 °C, low R and C | 22.2 % | 7.92 % | response |
+| Q error | sf, 1.62 V, 125 °C, low R and C | 17.0 % | 8.13 % | response |
+| Q error | ss, 1.62 V, −40 °C, low R and C | 7.62 % | 1.98 % | response |
+| Start-up | fs, 1.98 V, 125 °C, high R and C | 4.00 us | 1.59 us | wake |
+| Follower offsets A and B | fs, 1.98 V, 125 °C, high R and C | 2.76 mV, 2.87 mV | 0.68 mV, 0.69 mV | wake |
+| Worst loop | sf, 1.62 V, −40 °C, low R and C | 0° (n = 1), 81.7° (n = 8) | 73.1° | loop |
+| Worst loop | ss_cold | 77.5° (revision 2273814) | 61.6° | loop |
+
+At tt the response bench reads a Q error of 2.11 % (Q 0.692 at n = 8), the loop bench 71.8° at worst, and the supply bench 98.7 uA (revision 824d803).
+
+- **Self-test at sf, 1.62 V, −40 °C still slow.** The selftest bench (`signoff sim crossings/signoff.toml selftest`) at the two worst corners by Q reads 3.63 % (code 248) at sf, 1.62 V, 125 °C with low R and C, but at sf, 1.62 V, −40 °C with low R and C it stops with DONE never risen. A copy of its transient deck run to 100 us shows BP oscillating at a steady 111 mV peak from the release, with DONE rising at 56.8 us, after the 54.8 us that the bench allows. The count reads 261, that is 245.2 kHz against an AC f0 of 271.5 kHz, 9.7 % low against the 5 % row. The cause is not traced, and it stands in signoff/pending.
+
+Q is now low at tt and high at the sf corners, because the lead branch at X of conveyor A is passive and does not follow the NMOS speed. In place at sf, 1.62 V, −40 °C the damping is still 4 % short of its ratio to the Z_B+ gain (XRP1 at W 30 um, XPF at W 4 um), which accounts for about half of the spread between that corner and tt.
