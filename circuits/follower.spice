@@ -48,7 +48,7 @@ XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.
 XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
 
 * folded summing stage, top source bias, 0.6 uA
-* The top sources run at a quarter of the density of the IBN mirrors, so they stay saturated
+* The top sources run at about a tenth of the density of the IBN mirrors, so they stay saturated
 * with 0.15 V to 0.25 V across them. Hot, the low-VT output units put GP within 0.3 V of VDD,
 * and top sources on IBN sat in triode at unequal VSD, which gave up to 2.9 mV of offset.
 * Their current is four diode units from a VBN copy, so it tracks the NMOS tail.

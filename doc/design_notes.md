@@ -256,7 +256,7 @@ The crossings held one skewed corner, and Q and start-up missed at others. At sf
 - **Class-AB rest current lost at slow NMOS and fast PMOS.** XFP and the replica XRP2 had their n-wells on VDDA while their sources sit near 0.9 V at sf, 1.62 V, −40 °C, and their body effect put VCP at 0.03 V. XBN3 then ran in triode at 0.47 uA instead of 1 uA, and the output units rested at 0.32 uA against 0.85 uA at tt (block run). Follower B crossed unity gain at 2.5 MHz, the Z phase of conveyor B at 200 kHz read −11.4°, and the NMOS half of the n3 mirror never reached unity loop gain at n = 1, so both stability_n1 rows read 0° (loop bench). XFP and XRP2 now sit in n-wells on their own sources, so the translinear loop holds without body effect. XRP1 is widened from W 20 um to W 32 um, which keeps the rest current at tt near 0.83 uA and the supply under 100 uA.
 - **Damping lost once the rest current was back.** Q at n = 8 then rose to 0.913 at sf, 1.62 V, −40 °C with low R and C (29 %), although every Z phase had improved. In place, the damping current at n = 8 read 134 uS against 169 uS before. The quarter mirror unit XRNQ that feeds the PMOS half of the n3 mirror in conveyor B had 0.094 V across it, because the input node INN3 sat at 0.10 V, one low-VT VSG below DP, and DP sits one XPF VGS above the unit gate line (block run). A narrower, longer XPF raises DP and INN. At W 4 um and L 1 um INN3 reads 0.17 V, the damping 162 uS and Q 6.8 %, but at fs, 1.98 V, 125 °C and n = 1 the higher DP put the n3 input unit in triode (its leg units carried 17 % more than it, block run) and Q read 9.4 %. XPF is W 5 um at L 1 um, with Q at 7.9 % and 6.8 % at those two corners. PMOS leg switches four times wider did not move Q (28.8 %).
 - **Follower B compensation sized for the old R1.** The 2 pF gate-line capacitors XCGP and XCGN were sized when R1 was twice R2. With the rest current restored and no capacitors, follower B read 32.7° at 24.9 MHz at ff, 1.98 V, −40 °C with high R and C and 31.4° at sf, 1.62 V, −40 °C with low R and C (loop bench). At sf, 1.62 V, −40 °C, 0.5 pF gave 63.4° at 12.1 MHz, 1 pF 77.2° at 8.5 MHz and 2 pF 90.7° at 5.5 MHz, with the Z phase of conveyor B at −4.7°, −5.1° and −6.0°. The capacitors are now 1 pF. Follower A is loaded by the lead branch at X of conveyor A above 0.6 MHz, which is why follower B still needs capacitors of its own.
-- **Systematic offset when hot.** The top sources XPS1 and XPS2 were IBN mirrors at 1.6 uA a square, with a VDSAT of 0.34 V at fs, 1.98 V, 125 °C, while the cascode bias left them 0.2 V to 0.25 V. There the low-VT output units rest at only 0.29 V of VSG, so GP sits within 0.3 V of VDD, XPC2 ran in triode with 0.06 V across it, and P2 stood 30 mV above P1. Both top sources were in triode at unequal VSD, which gave 2.93 mV of X to Y offset (block run) and 2.76 mV and 2.87 mV in the wake bench. The top sources now run from their own diode XBPS on VPS, fed by XBNS from VBN, at about a quarter of the density, as four units a side of the diode's own size, so they stay saturated. VPS is pulled to VSS in sleep, so its diode pulls it up at wake.
+- **Systematic offset when hot.** The top sources XPS1 and XPS2 were IBN mirrors at 1.6 uA a square, with a VDSAT of 0.34 V at fs, 1.98 V, 125 °C, while the cascode bias left them 0.2 V to 0.25 V. There the low-VT output units rest at only 0.29 V of VSG, so GP sits within 0.3 V of VDD, XPC2 ran in triode with 0.06 V across it, and P2 stood 30 mV above P1. Both top sources were in triode at unequal VSD, which gave 2.93 mV of X to Y offset (block run) and 2.76 mV and 2.87 mV in the wake bench. The top sources now run from their own diode XBPS on VPS, fed by XBNS from VBN, at about a tenth of the density of the IBN mirrors, as four units a side of the diode's own size, so they stay saturated. VPS is pulled to VSS in sleep, so its diode pulls it up at wake.
 - **Top sources starved by a width ratio.** The first cut of that bias used one W 24 um top source against a W 2 um diode. Over the corners the ratio ran from 6.2 to 8.8 instead of 12, from the narrow-width effect and the diode's larger VSD. At ss, 1.62 V, −40 °C the top sources then carried 1.87 uA against 1.81 uA from each side of the NMOS pair, the folded cascodes ran at 0.05 uA, the class-AB control lost hold of the rest current (1.98 uA a unit) and Q read 267 %. With units of the diode's own size the ratio holds within a few percent.
 - **Supply current.** The top-source diode adds 0.6 uA a follower, and the restored rest current about 2 uA. With XRP1 at W 26 um the supply bench read 102.6 uA at tt, at W 30 um 100.2 uA, and at W 32 um 98.7 uA against 99.2 uA before.
 - **Start-up at cold, slow corners.** The start-up improved at the hot fs corner, but at ss and fs, 1.62 V, −40 °C with high R and C follower A is still 29.6 mV and 29.3 mV from OUT 10 ns before the hold release, and the start-up reads 2.40 us and 2.08 us. In a block run of conveyor A at ss, 1.62 V, −40 °C with X held 0.4 V from Y through R2, as in the hold, the follower settles 0.09 mV from Y (0.28 mV before), so the error at the release is a slow wake of follower A and not a static one. With the VPS sleep clamp left out, the wake bench read 20.7 mV at the release and the same 2.40 us at ss, 1.62 V, −40 °C. It is not fixed.
