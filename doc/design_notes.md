@@ -259,7 +259,7 @@ The crossings held one skewed corner, and Q and start-up missed at others. At sf
 - **Systematic offset when hot.** The top sources XPS1 and XPS2 were IBN mirrors at 1.6 uA a square, with a VDSAT of 0.34 V at fs, 1.98 V, 125 °C, while the cascode bias left them 0.2 V to 0.25 V. There the low-VT output units rest at only 0.29 V of VSG, so GP sits within 0.3 V of VDD, XPC2 ran in triode with 0.06 V across it, and P2 stood 30 mV above P1. Both top sources were in triode at unequal VSD, which gave 2.93 mV of X to Y offset (block run) and 2.76 mV and 2.87 mV in the wake bench. The top sources now run from their own diode XBPS on VPS, fed by XBNS from VBN, at about a tenth of the density of the IBN mirrors, as four units a side of the diode's own size, so they stay saturated. VPS is pulled to VSS in sleep, so its diode pulls it up at wake.
 - **Top sources starved by a width ratio.** The first cut of that bias used one W 24 um top source against a W 2 um diode. Over the corners the ratio ran from 6.2 to 8.8 instead of 12, from the narrow-width effect and the diode's larger VSD. At ss, 1.62 V, −40 °C the top sources then carried 1.87 uA against 1.81 uA from each side of the NMOS pair, the folded cascodes ran at 0.05 uA, the class-AB control lost hold of the rest current (1.98 uA a unit) and Q read 267 %. With units of the diode's own size the ratio holds within a few percent.
 - **Supply current.** The top-source diode adds 0.6 uA a follower, and the restored rest current about 2 uA. With XRP1 at W 26 um the supply bench read 102.6 uA at tt, at W 30 um 100.2 uA, and at W 32 um 98.7 uA against 99.2 uA before.
-- **Start-up at cold, slow corners.** The start-up improved at the hot fs corner, but at ss and fs, 1.62 V, −40 °C with high R and C follower A is still 29.6 mV and 29.3 mV from OUT 10 ns before the hold release, and the start-up reads 2.40 us and 2.08 us. In a block run of conveyor A at ss, 1.62 V, −40 °C with X held 0.4 V from Y through R2, as in the hold, the follower settles 0.09 mV from Y (0.28 mV before), so the error at the release is a slow wake of follower A and not a static one. With the VPS sleep clamp left out, the wake bench read 20.7 mV at the release and the same 2.40 us at ss, 1.62 V, −40 °C. It is not fixed.
+- **Start-up at cold, slow corners.** The start-up improved at the hot fs corner, but at ss and fs, 1.62 V, −40 °C with high R and C follower A is still 29.6 mV and 29.3 mV from OUT 10 ns before the hold release, and the start-up reads 2.40 us and 2.08 us. In a block run of conveyor A at ss, 1.62 V, −40 °C with X held 0.4 V from Y through R2, as in the hold, the follower settles 0.09 mV from Y (0.28 mV before), so the error at the release is a slow wake of follower A and not a static one. With the VPS sleep clamp left out, the wake bench read 20.7 mV at the release and the same 2.40 us at ss, 1.62 V, −40 °C. With five top-source units a side instead of four, so that they match the 3.6 uA NMOS tail better while it slews, the start-up read 1.09 us and 1.54 us at the two corners, but Q at sf, 1.62 V, 125 °C with low R and C rose to 18.3 %, so it was not taken. It is not fixed.
 
 ### Sweep of the 40 corners
 
