@@ -29,7 +29,8 @@ Xbias vdd vdd 0 ibias slp iba ibb vdd bias
 
 * probes, one a loop
 * Each opens its loop between the pins of a pair: s_NAME drives the loop's input gate and
-* d_NAME is the node that the loop returns to. Only the probe of the running loop has an AC of 1.
+* d_NAME is the node that the loop returns to. VP_NAME injects a voltage and II_NAME a current
+* into s_NAME, and only the probe of the running loop has an AC of 1.
 VP_FOLLOWER_A s_follower_a d_follower_a dc 0 ac 0
 VP_FOLLOWER_B s_follower_b d_follower_b dc 0 ac 0
 VP_MIRROR_N1_NMOS s_mirror_n1_nmos d_mirror_n1_nmos dc 0 ac 0
@@ -38,12 +39,28 @@ VP_MIRROR_N2_NMOS s_mirror_n2_nmos d_mirror_n2_nmos dc 0 ac 0
 VP_MIRROR_N2_PMOS s_mirror_n2_pmos d_mirror_n2_pmos dc 0 ac 0
 VP_MIRROR_N3_NMOS s_mirror_n3_nmos d_mirror_n3_nmos dc 0 ac 0
 VP_MIRROR_N3_PMOS s_mirror_n3_pmos d_mirror_n3_pmos dc 0 ac 0
+VP_COPY_A s_copy_a d_copy_a dc 0 ac 0
+VP_COPY_B s_copy_b d_copy_b dc 0 ac 0
+VP_ZOUT_NMOS s_zout_nmos d_zout_nmos dc 0 ac 0
+VP_ZOUT_PMOS s_zout_pmos d_zout_pmos dc 0 ac 0
+II_FOLLOWER_A 0 s_follower_a dc 0 ac 0
+II_FOLLOWER_B 0 s_follower_b dc 0 ac 0
+II_MIRROR_N1_NMOS 0 s_mirror_n1_nmos dc 0 ac 0
+II_MIRROR_N1_PMOS 0 s_mirror_n1_pmos dc 0 ac 0
+II_MIRROR_N2_NMOS 0 s_mirror_n2_nmos dc 0 ac 0
+II_MIRROR_N2_PMOS 0 s_mirror_n2_pmos dc 0 ac 0
+II_MIRROR_N3_NMOS 0 s_mirror_n3_nmos dc 0 ac 0
+II_MIRROR_N3_PMOS 0 s_mirror_n3_pmos dc 0 ac 0
+II_COPY_A 0 s_copy_a dc 0 ac 0
+II_COPY_B 0 s_copy_b dc 0 ac 0
+II_ZOUT_NMOS 0 s_zout_nmos dc 0 ac 0
+II_ZOUT_PMOS 0 s_zout_pmos dc 0 ac 0
 
 * conveyor A: Y held at VMID, X through R2, Z held at VMID
 VYA ya 0 {vdd/2}
 VZA za 0 {vdd/2}
 XA vdd vdd 0 ya d_follower_a s_follower_a za n2 n1 n0 nb2 nb1 nb0 iba act slp
-+ d_mirror_n1_nmos s_mirror_n1_nmos d_mirror_n1_pmos s_mirror_n1_pmos conveyor_a
++ d_mirror_n1_nmos s_mirror_n1_nmos d_mirror_n1_pmos s_mirror_n1_pmos d_copy_a s_copy_a conveyor_a
 XR2a vmid r2m 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR2b r2m d_follower_a 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 Cw_xa d_follower_a 0 10f
@@ -58,27 +75,44 @@ VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
 XB vdd vdd 0 yb d_follower_b s_follower_b zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibb act slp vmid
 + d_mirror_n2_nmos s_mirror_n2_nmos d_mirror_n2_pmos s_mirror_n2_pmos
-+ d_mirror_n3_nmos s_mirror_n3_nmos d_mirror_n3_pmos s_mirror_n3_pmos conveyor_b
++ d_mirror_n3_nmos s_mirror_n3_nmos d_mirror_n3_pmos s_mirror_n3_pmos
++ d_copy_b s_copy_b d_zout_nmos s_zout_nmos d_zout_pmos s_zout_pmos conveyor_b
 XR1a vmid r1m 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 XR1b r1m d_follower_b 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 Cw_xb d_follower_b 0 10f
+
+* KLU takes a third off each operating point, which every AC analysis repeats
+.option klu
 
 .control
 set noaskquit
 setplot const
 let vs = 0
-let pm = vector(8)
-let fu = vector(8)
-let lf = vector(8)
-let worst = vector(4)
+let vmid = 0
+let worst = 0*vector(8)
+let pm = 0
+let fu = 0
+let lf = 0
 let ncase = 0
-let k = 0
 let i = 0
 let w = 0
+let wother = 0
+let yworst = 1000 + 0*vector(2)
+compose nlows values 0 0 1 1 0 0 1 1
+compose qlows values 0 0 0 0 0 1 0 1
+compose ysteps values 2 0 2 0 1 1 1 1
+save v(vdd) v(d_follower_a) v(d_follower_b) v(ya) v(yb) i(vza) i(vzout)
++ v(s_follower_a) v(s_follower_b) v(s_mirror_n1_nmos) v(s_mirror_n1_pmos) v(s_mirror_n2_nmos)
++ v(s_mirror_n2_pmos) v(s_mirror_n3_nmos) v(s_mirror_n3_pmos) v(s_copy_a) v(s_copy_b)
++ v(s_zout_nmos) v(s_zout_pmos)
++ i(vp_follower_a) i(vp_follower_b) i(vp_mirror_n1_nmos) i(vp_mirror_n1_pmos) i(vp_mirror_n2_nmos)
++ i(vp_mirror_n2_pmos) i(vp_mirror_n3_nmos) i(vp_mirror_n3_pmos) i(vp_copy_a) i(vp_copy_b)
++ i(vp_zout_nmos) i(vp_zout_pmos)
 
 echo "loop: operating point at n = 8, n3 = 8"
 op
 let vs = v(vdd)
+let vmid = v(ya)
 let ta = 1000*(v(d_follower_a) - v(ya))
 let tb = 1000*(v(d_follower_b) - v(yb))
 echo "loop: follower tracking error at rest, A $&ta mV, B $&tb mV"
@@ -95,15 +129,23 @@ let zpa = zpa - 180*floor(zpa/180 + 0.5)
 let zpb = zpb - 180*floor(zpb/180 + 0.5)
 echo "z_phase_a_deg = $&zpa"
 echo "z_phase_b_deg = $&zpb"
+destroy $curplot
 
-* cases: n = 8 with n3 = 8 and 1, then n = 1 with n3 = 8 and 1
-while ncase lt 4
-  let nlow = floor(ncase/2)
-  let qlow = ncase - 2*floor(ncase/2)
+* cases: n = 8 and n = 1 with both Y 0.4 V above and below VMID, then n = 8 with n3 = 8 and 1
+* and n = 1 with n3 = 8 and 1, all with Y at VMID
+* Every Z output is held, so only the n3 mirror sees the Q code. The n3 = 1 cases open it alone
+* and take the other loops from the n3 = 8 case before. The Y cases move the class-AB current of
+* each follower and the leg currents, and open the loops that follow them. Their worst counts
+* in every case of the same n.
+while ncase lt 8
+  let nlow = nlows[ncase]
+  let qlow = qlows[ncase]
+  let yshift = 0.4*(ysteps[ncase] - 1)
   let vn = (1 - nlow)*vs
   let vnb = nlow*vs
   let vq = (1 - qlow)*vs
   let vqb = qlow*vs
+  let vy = vmid + yshift
   alter VN0 dc = $&vn
   alter VN1 dc = $&vn
   alter VN2 dc = $&vn
@@ -116,64 +158,104 @@ while ncase lt 4
   alter VQB0 dc = $&vqb
   alter VQB1 dc = $&vqb
   alter VQB2 dc = $&vqb
+  alter VYA dc = $&vy
+  alter VYB dc = $&vy
   let ncode = 8 - 7*nlow
   let qcode = 8 - 7*qlow
   set tag = n{$&ncode}_q{$&qcode}
+  set loops = ( follower_a follower_b copy_a copy_b zout_nmos zout_pmos mirror_n1_nmos mirror_n1_pmos mirror_n2_nmos mirror_n2_pmos mirror_n3_nmos mirror_n3_pmos )
+  if qlow gt 0
+    set loops = ( mirror_n3_nmos mirror_n3_pmos )
+  end
+  if yshift gt 0
+    set tag = n{$&ncode}_yhigh
+    set loops = ( follower_a follower_b copy_a copy_b zout_nmos zout_pmos )
+  end
+  if yshift lt 0
+    set tag = n{$&ncode}_ylow
+    set loops = ( follower_a follower_b copy_a copy_b zout_nmos zout_pmos )
+  end
 
+  let w = 1000
   let k = 0
-  foreach loop follower_a follower_b mirror_n1_nmos mirror_n1_pmos mirror_n2_nmos mirror_n2_pmos mirror_n3_nmos mirror_n3_pmos
-    alter vp_{$loop} acmag = 1
-    ac dec 40 10 1g
-    alter vp_{$loop} acmag = 0
+  foreach loop $loops
 
-* return ratio from the voltage probe, the loop's input being a gate
-    let t = -v(d_{$loop})/v(s_{$loop})
+* return ratio from a voltage and a current injection (Tian), so that the load of the loop's
+* input gate stays on the node that it senses
+    alter vp_{$loop} acmag = 1
+    ac dec 20 10 1g
+    alter vp_{$loop} acmag = 0
+    set vplot = $curplot
+    alter ii_{$loop} acmag = 1
+    ac dec 20 10 1g
+    alter ii_{$loop} acmag = 0
+    let v1 = {$vplot}.s_{$loop}
+    let i1 = {$vplot}.vp_{$loop}#branch
+    let v2 = v(s_{$loop})
+    let i2 = i(vp_{$loop})
+    let t = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+    destroy {$vplot}
     let mg = abs(t)
     let ph = 180/pi*cph(t)
     let f = real(frequency)
     let last = length(mg) - 1
-    let lf[k] = 20*log10(mg[0])
+    let lf = 20*log10(mg[0])
 
 * Scan down from the top for the last fall through unity gain, then interpolate in log f.
 * A failed meas would keep an earlier loop's value, so the crossing is found here instead.
-    let fu[k] = 0
-    let pm[k] = 0
+    let fu = 0
+    let pm = 0
     let i = last
     while i gt 0
       let im = i - 1
       if mg[im] gt 1
         if mg[i] le 1
           let x = log10(mg[im])/(log10(mg[im]) - log10(mg[i]))
-          let fu[k] = f[im]*(f[i]/f[im])^x
-          let pm[k] = 180 + ph[im] + x*(ph[i] - ph[im])
+          let fu = f[im]*(f[i]/f[im])^x
+          let pm = 180 + ph[im] + x*(ph[i] - ph[im])
           let i = 0
         end
       end
       let i = i - 1
     end
+    destroy $curplot
 
 * A loop that never falls through unity gain is a miss and counts as 0 degrees.
-    let g = pm[k]
-    let h = fu[k]
-    let l = lf[k]
-    if h gt 0
-      echo "pm_{$loop}_{$tag}_deg = $&g"
-      echo "fu_{$loop}_{$tag}_hz = $&h"
+    echo "loopgain_lf_db_{$loop}_{$tag} = $&lf"
+    if fu gt 0
+      echo "pm_{$loop}_{$tag}_deg = $&pm"
+      echo "fu_{$loop}_{$tag}_hz = $&fu"
     else
       echo "loop: $loop at $tag never falls through unity gain from 10 Hz to 1 GHz, counted as 0 deg"
-      echo "loopgain_lf_db_{$loop}_{$tag} = $&l"
     end
+    if pm lt w
+      let w = pm
+    end
+
+* keep the worst of the ten loops ahead of the n3 mirror for the n3 = 1 case after
     let k = k + 1
+    if k eq 10
+      let wother = w
+    end
   end
 
-* worst loop of the case
-  let w = pm[0]
-  let k = 1
-  while k lt 8
-    if pm[k] lt w
-      let w = pm[k]
+  if yshift gt 0
+    let yworst[nlow] = w
+  end
+  if yshift lt 0
+    if w lt yworst[nlow]
+      let yworst[nlow] = w
     end
-    let k = k + 1
+  end
+  if yshift eq 0
+    if qlow gt 0
+      if wother lt w
+        let w = wother
+      end
+    end
+    if yworst[nlow] lt w
+      let w = yworst[nlow]
+    end
   end
   let worst[ncase] = w
   echo "pm_{$tag}_deg = $&w"
@@ -181,9 +263,9 @@ while ncase lt 4
 end
 
 * worst at n = 8, the n = 1 cases printed above
-let pmall = worst[0]
-if worst[1] lt pmall
-  let pmall = worst[1]
+let pmall = worst[4]
+if worst[5] lt pmall
+  let pmall = worst[5]
 end
 echo "pm_deg = $&pmall"
 .endc

@@ -10,9 +10,10 @@ nepconveyorfilter short wake from sleep with a 0.4 V input step
 VIN INSRC 0 {vdd/2 + 0.4}
 
 .control
-save v(out) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
+save v(out) v(in) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdut.hold)
 + @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
++ i(vdda) i(vddd)
 tran 5n 14u
 
 * find EN and the final window, the last 2 us of the run
@@ -88,6 +89,19 @@ let bias_error_pct = 5*bias_at_release
 meas tran vout_max max v(out) from=$&tfrom to=$&tend
 meas tran vout_min min v(out) from=$&tfrom to=$&tend
 let final_span_mv = 1000*(vout_max - vout_min)
+
+* compare OUT with IN over the final window
+meas tran vin_final avg v(in) from=$&tfrom to=$&tend
+let out_in_mv = 1000*(vfinal - vin_final)
+let out_in_abs_mv = abs(out_in_mv)
+
+* bias branches against twice the 1 uA reference, and the supplies, over the final window
+let bias_a_pct = 100*(iba_final/2e-6 - 1)
+let bias_b_pct = 100*(ibb_final/2e-6 - 1)
+meas tran idda avg i(vdda) from=$&tfrom to=$&tend
+meas tran iddd avg i(vddd) from=$&tfrom to=$&tend
+let idd_ua = -idda*1e6
+let iddd_ua = -iddd*1e6
 echo "final_span_mv = $&final_span_mv"
 if final_span_mv < 0.4
   echo "settle_us = $&settle_us"
@@ -101,5 +115,11 @@ echo "offset_b_mv = $&offset_b_mv"
 echo "own_a_mv = $&own_a_mv"
 echo "own_b_mv = $&own_b_mv"
 echo "bias_error_pct = $&bias_error_pct"
+echo "out_in_mv = $&out_in_mv"
+echo "out_in_abs_mv = $&out_in_abs_mv"
+echo "bias_a_pct = $&bias_a_pct"
+echo "bias_b_pct = $&bias_b_pct"
+echo "idd_ua = $&idd_ua"
+echo "iddd_ua = $&iddd_ua"
 .endc
 .end

@@ -39,7 +39,7 @@ VXM xm vmid 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}
 XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test ibn act slp vmid
-+ dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 conveyor_b
++ dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 cpd cpd rndo rndo rpdo rpdo conveyor_b
 
 .control
 set noaskquit

@@ -1,9 +1,9 @@
 * Conveyor A, Z sinking n/4 of the X current
 
-.subckt conveyor_a VDDA_SW VDDA VSS Y X FB Z N2 N1 N0 NB2 NB1 NB0 IBN ACT SLP DN SN DP SP
+.subckt conveyor_a VDDA_SW VDDA VSS Y X FB Z N2 N1 N0 NB2 NB1 NB0 IBN ACT SLP DN SN DP SP CPD CPS
 
 * follower with quarter copies
-XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
+XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP CPD CPS follower
 
 * n1 mirror, both halves onto Z
 XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror

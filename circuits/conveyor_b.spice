@@ -1,10 +1,10 @@
 * Conveyor B, loop and damping outputs
 
 .subckt conveyor_b VDDA_SW VDDA VSS Y X FB ZOUT ZBP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBN ACT SLP VMID
-+ DN2 SN2 DP2 SP2 DN3 SN3 DP3 SP3
++ DN2 SN2 DP2 SP2 DN3 SN3 DP3 SP3 CPD CPS RNDO RNSO RPDO RPSO
 
 * follower with quarter copies
-XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP follower
+XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP CPD CPS follower
 
 * gate line compensation of follower B
 * R1 is twice R2, so follower B has twice the loop gain of follower A and needs these on top of
@@ -38,12 +38,14 @@ XRNOC ZOUT RNOG RNDO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.
 * ZOUT leg cascode amplifier, NMOS half
 * It holds RNDO at the input units' drain RND0, so the copy ratio stays put while ZOUT swings.
 * Pair and load are 8 um2 to 9 um2, so that their offset moves the copy less than the cascodes did.
+* RNSO and RPSO are tied to RNDO and RPDO outside, so that each loop can be broken for a
+* loop-gain run.
 XRNAT RNOT IBN VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, a quarter of the W 1 L 2 IBN copies
 XRNA1 RNOM RND0 RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard VT with body effect, so the pair sits above the cascode gate
-XRNA2 RNOG RNDO RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNA2 RNOG RNSO RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRNL1 RNOM RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNL2 RNOG RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF, keeps the crossover near 2.5 MHz, under the load mirror pole
+XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, keeps the crossover under the RNDO pole, which falls with n and sits lowest at n = 1 with Y_B high
 XRNQ RNDQ ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed of the n3 mirror, one unit
 XRNQC INN3 VCASN RNDQ VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -59,10 +61,10 @@ XRPOC ZOUT RPOG RPDO VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28
 * ZOUT leg cascode amplifier, PMOS half
 XRPAT RPOT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, a quarter of the W 1 L 2 VBN diode
 XRPA1 RPOM RPD0 RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ body effect and W/L 1 keep the pair below the cascode gate
-XRPA2 RPOG RPDO RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRPA2 RPOG RPSO RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRPL1 RPOM RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPL2 RPOG RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF
+XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.39 pF, as XCNO, the RPDO pole sits lowest at n = 1 with Y_B low and ss_cold
 XRPQ RPDQ ZN2 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feed of the n3 mirror, one unit
 XRPQC INP3 VCASP RPDQ VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -27,7 +27,7 @@ XlsT  VDDD VDDA_SW VSS TEST_MODE TEST TESTB level_shifter
 XlsC  VDDD VDDA_SW VSS CMP_EN CEN CENB level_shifter
 
 * conveyor A: Y = OUT, X through R2 to IN, Z_A- into BP
-Xconva VDDA_SW VDDA VSS OUT XA XA BP N2 N1 N0 NB2 NB1 NB0 IBA ACT SLP ADN ADN ADP ADP conveyor_a
+Xconva VDDA_SW VDDA VSS OUT XA XA BP N2 N1 N0 NB2 NB1 NB0 IBA ACT SLP ADN ADN ADP ADP ACPD ACPD conveyor_a
 XR2a IN R2M VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; two 14.05 k segments, R2 = 28.1 k
 XR2b R2M XA VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 
@@ -42,7 +42,7 @@ XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
 
 * conveyor B: Y = BP, X through R1 to VMID, Z_B+ into OUT, damping into BP
 Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBB ACT SLP VMID
-+ BDN2 BDN2 BDP2 BDP2 BDN3 BDN3 BDP3 BDP3 conveyor_b
++ BDN2 BDN2 BDP2 BDP2 BDN3 BDN3 BDP3 BDP3 BCPD BCPD BNDO BNDO BPDO BPDO conveyor_b
 XR1a VMID R1M VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; two 14.05 k segments, R1 = R2 = 28.1 k
 XR1b R1M XB VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 

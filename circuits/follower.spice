@@ -1,6 +1,6 @@
 * Class-AB rail-to-rail follower
 
-.subckt follower VDD VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP
+.subckt follower VDD VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP CPD CPS
 
 * reference diode on IBN
 XBP0 IBN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 2 um for mirror accuracy
@@ -86,9 +86,10 @@ XCNC CN VCASN CND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 * stays put. The amplifier holds CPD at OP, so the copy sees the drain voltage of the units.
 * ON moves by only about 20 mV over the swing, and an amplifier on the NMOS half did not lower
 * the distortion.
+* CPS is tied to CPD outside, so that the loop can be broken for a loop-gain run.
 XCPAT CPT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, an eighth of the W 1 L 2 VBN diode
 XCPA1 CPM OP CPT VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small gate on OP, which lies in the follower loop, W/L 1 and body effect keep the pair below CPG
-XCPA2 CPG CPD CPT VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCPA2 CPG CPS CPT VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCPL1 CPM CPM VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 4 um for load matching
 XCPL2 CPG CPM VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCCP CPG VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF, keeps the loop crossover near 2 MHz

@@ -222,6 +222,34 @@ def test_wake_short_output_still_moving_reads_no_settling():
     assert "settle_us" not in figures
 
 
+@pytest.mark.parametrize("offset, expected", [("60m", 60.0), ("-25m", -25.0)])
+def test_wake_short_out_against_in(offset, expected):
+    fig = figures_of("wake_short", "wake_standin", out_in=offset)
+    assert fig["out_in_mv"] == pytest.approx(expected, abs=0.1)
+    assert fig["out_in_abs_mv"] == pytest.approx(abs(expected), abs=0.1)
+
+
+@pytest.mark.parametrize("ia_end, ib_end, expected_a, expected_b",
+                         [("1.1u", "0.95u", 10.0, -5.0), ("0.95u", "1.1u", -5.0, 10.0)])
+def test_wake_short_bias_branches_against_nominal(ia_end, ib_end, expected_a, expected_b):
+    fig = figures_of("wake_short", "wake_standin", ia_end=ia_end, ib_end=ib_end)
+    assert fig["bias_a_pct"] == pytest.approx(expected_a, abs=0.05)
+    assert fig["bias_b_pct"] == pytest.approx(expected_b, abs=0.05)
+
+
+def test_wake_short_supply_over_the_final_window():
+    fig = figures_of("wake_short", "wake_standin", iload="117u", idload="0.5u")
+    assert fig["idd_ua"] == pytest.approx(117.0, rel=1e-3)
+    assert fig["iddd_ua"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_wake_short_fails_without_the_input():
+    figures, ok, _ = run_measure("wake_short", "wake_no_input")
+    print(f"wake_short without IN: ok={ok} {figures}")
+    assert not ok
+    assert "out_in_mv" not in figures and "out_in_abs_mv" not in figures
+
+
 # selftest: the code read at DONE, and the AC reference
 def test_selftest_known_code():
     fig = figures_of("selftest_run", "selftest_standin")
@@ -291,11 +319,23 @@ def two_pole_margin(second_pole_hz, dc_gain=1000):
 def test_loop_known_margin():
     fig = figures_of("loop", "loop_standin")
     margin = two_pole_margin(1e6)
+    for case in ("n8_q8", "n8_q1", "n1_q8", "n1_q1", "n8_yhigh", "n8_ylow", "n1_yhigh", "n1_ylow"):
+        assert fig[f"pm_{case}_deg"] == pytest.approx(margin, abs=0.2)
     assert fig["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert fig["pm_n1_q8_deg"] == pytest.approx(margin, abs=0.2)
-    assert fig["pm_n1_q1_deg"] == pytest.approx(margin, abs=0.2)
     assert fig["pm_follower_a_n8_q8_deg"] == pytest.approx(margin, abs=0.2)
+    assert fig["pm_zout_pmos_n1_ylow_deg"] == pytest.approx(margin, abs=0.2)
     assert fig["fu_follower_a_n8_q8_hz"] == pytest.approx(786e3, rel=0.01)
+    assert fig["loopgain_lf_db_copy_b_n1_q8"] == pytest.approx(60.0, abs=0.05)
+
+
+def test_loop_opens_all_twelve_loops():
+    fig = figures_of("loop", "loop_standin")
+    loops = ["follower_a", "follower_b", "copy_a", "copy_b", "zout_nmos", "zout_pmos"]
+    loops += [f"mirror_{m}_{h}" for m in ("n1", "n2", "n3") for h in ("nmos", "pmos")]
+    for loop in loops:
+        assert f"pm_{loop}_n8_q8_deg" in fig and f"pm_{loop}_n1_q8_deg" in fig
+    for loop in loops[:6]:
+        assert f"pm_{loop}_n8_yhigh_deg" in fig and f"pm_{loop}_n1_ylow_deg" in fig
 
 
 @pytest.mark.parametrize("first, last", [("0.5e6", "0.7e6"), ("0.7e6", "0.5e6")])
@@ -307,12 +347,34 @@ def test_loop_worst_in_both_orders(first, last):
     assert fig["pm_mirror_n3_pmos_n8_q1_deg"] == pytest.approx(two_pole_margin(float(last)), abs=0.2)
 
 
+@pytest.mark.parametrize("copy_pole, zout_pole", [("0.5e6", "0.7e6"), ("0.7e6", "0.5e6")])
+def test_loop_amplifier_loops_in_the_worst_in_both_orders(copy_pole, zout_pole):
+    fig = figures_of("loop", "loop_standin", p2_9=copy_pole, p2_11=zout_pole)
+    worst = two_pole_margin(0.5e6)
+    for case in ("n8_q8", "n8_q1", "n1_q8", "n1_q1"):
+        assert fig[f"pm_{case}_deg"] == pytest.approx(worst, abs=0.2)
+    assert fig["pm_copy_b_n8_q8_deg"] == pytest.approx(two_pole_margin(float(copy_pole)), abs=0.2)
+    assert fig["pm_zout_pmos_n1_q8_deg"] == pytest.approx(two_pole_margin(float(zout_pole)), abs=0.2)
+
+
 def test_loop_worst_of_each_code_case():
     fig = figures_of("loop", "loop_standin", n8_gain_0=3)
     assert fig["pm_deg"] == pytest.approx(two_pole_margin(1e6, 4000), abs=0.2)
     assert fig["pm_n8_q1_deg"] == pytest.approx(two_pole_margin(1e6, 4000), abs=0.2)
     assert fig["pm_n1_q8_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
     assert fig["pm_n1_q1_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+
+
+def test_loop_y_above_vmid_counts_in_every_case():
+    fig = figures_of("loop", "loop_standin", yhigh_gain_10=3)
+    worst = two_pole_margin(1e6, 4000)
+    assert fig["pm_zout_nmos_n1_yhigh_deg"] == pytest.approx(worst, abs=0.2)
+    assert fig["pm_zout_nmos_n1_ylow_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    assert fig["pm_zout_nmos_n8_q8_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    for case in ("n8_yhigh", "n1_yhigh", "n8_q8", "n8_q1", "n1_q8", "n1_q1"):
+        assert fig[f"pm_{case}_deg"] == pytest.approx(worst, abs=0.2)
+    assert fig["pm_n8_ylow_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+    assert fig["pm_deg"] == pytest.approx(worst, abs=0.2)
 
 
 def test_loop_below_unity_gain_is_a_miss():
@@ -322,6 +384,13 @@ def test_loop_below_unity_gain_is_a_miss():
     assert fig["loopgain_lf_db_mirror_n1_pmos_n8_q8"] == pytest.approx(-6.02, abs=0.05)
     assert "pm_mirror_n1_pmos_n8_q8_deg" not in fig
     assert fig["pm_mirror_n2_nmos_n8_q8_deg"] == pytest.approx(two_pole_margin(1e6), abs=0.2)
+
+
+def test_loop_amplifier_below_unity_gain_is_a_miss():
+    fig = figures_of("loop", "loop_standin", gain_10="0.5")
+    assert fig["pm_n1_ylow_deg"] == 0
+    assert fig["pm_n1_q1_deg"] == 0
+    assert "pm_zout_nmos_n1_q8_deg" not in fig
 
 
 def test_loop_fails_without_a_probe():

@@ -1,8 +1,11 @@
 * bench sources
 
 * 8 MHz clock through a kit buffer
+* A deck may stop the clock after clock_cycles periods (0 runs it to the end). Every clock edge
+* is a breakpoint, so a clocked microsecond costs several times an unclocked one.
+.param clock_cycles=0
 .subckt bench_clock CLK VDDD VSS
-VCLK CLKSRC VSS PULSE(0 {vddd} 20n 2n 2n 60.5n 125n)
+VCLK CLKSRC VSS PULSE(0 {vddd} 20n 2n 2n 60.5n 125n {clock_cycles})
 RCLK CLKSRC CLKIN 50
 Xbuf CLKIN VSS VSS VDDD VDDD CLK sky130_fd_sc_hd__buf_2
 .ends bench_clock

@@ -25,7 +25,7 @@ XR2b r2m xl 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 VL xl vm 0
 VZ z vzm 0
 VZM vzm 0 {vdd/2}
-XA vdd vdd 0 y x x z n2 n1 n0 nb2 nb1 nb0 iba act slp dn dn dp dp conveyor_a
+XA vdd vdd 0 y x x z n2 n1 n0 nb2 nb1 nb0 iba act slp dn dn dp dp cpd cpd conveyor_a
 
 * KLU cuts the time of each sweep point by a factor of five
 .option klu

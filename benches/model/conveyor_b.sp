@@ -34,7 +34,7 @@ VZZ vzz 0 {vdd/2}
 VZO zout vzz 0
 VZB zbp vzz 0
 XB vdd vdd 0 y x x zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0 qb2 qb1 qb0 test iba act slp vzm
-+ dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 conveyor_b
++ dn2 dn2 dp2 dp2 dn3 dn3 dp3 dp3 cpd cpd rndo rndo rpdo rpdo conveyor_b
 
 * KLU cuts the time of each sweep point by a factor of five
 .option klu
