@@ -131,12 +131,12 @@ echo "z_phase_a_deg = $&zpa"
 echo "z_phase_b_deg = $&zpb"
 destroy $curplot
 
-* cases: n = 8 and n = 1 with both Y 0.4 V above and below VMID, then n = 8 with n3 = 8 and 1
-* and n = 1 with n3 = 8 and 1, all with Y at VMID
-* Every Z output is held, so only the n3 mirror sees the Q code. The n3 = 1 cases open it alone
-* and take the other loops from the n3 = 8 case before. The Y cases move the class-AB current of
-* each follower and the leg currents, and open the loops that follow them. Their worst counts
-* in every case of the same n.
+* cases: Y 0.4 V above and below VMID at n = 8 and 1, then Y at VMID at n = 8 and 1, each with
+* n3 = 8 and 1
+* Every Z output is held, so the Q code reaches the n3 mirror alone. The n3 = 1 cases open it and
+* take the other loops from the n3 = 8 case before. The Y cases move the follower and leg
+* currents, open the loops that depend on them, and their worst counts in each later case of the
+* same n.
 while ncase lt 8
   let nlow = nlows[ncase]
   let qlow = qlows[ncase]
