@@ -45,7 +45,7 @@ XRNA1 RNOM RND0 RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 XRNA2 RNOG RNSO RNOT VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRNL1 RNOM RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNL2 RNOG RNOM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, keeps the crossover under the RNDO pole, which falls with n and sits lowest at n = 1 with Y_B high
+XCNO RNOG VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.39 pF, keeps the crossover under the RNDO pole, which falls with n and sits lowest at n = 1 with Y_B high
 XRNQ RNDQ ZP2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feed of the n3 mirror, one unit
 XRNQC INN3 VCASN RNDQ VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -64,7 +64,7 @@ XRPA1 RPOM RPD0 RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58
 XRPA2 RPOG RPSO RPOT VSS sky130_fd_pr__nfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRPL1 RPOM RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRPL2 RPOG RPOM VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.39 pF, as XCNO, the RPDO pole sits lowest at n = 1 with Y_B low and ss_cold
+XCPO RPOG VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.39 pF, as XCNO, with the RPDO pole lowest at n = 1 with Y_B low
 XRPQ RPDQ ZN2 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feed of the n3 mirror, one unit
 XRPQC INP3 VCASP RPDQ VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

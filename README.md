@@ -48,7 +48,7 @@ The model's records, too long for CI, are in `records/` (`make records` of revis
 
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
-The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens each follower and mirror loop in place at its own operating current. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. With the Z mirror units in saturation, every loop crosses unity gain at every corner.
+The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens every feedback loop in place at its own operating current: both followers, the two halves of each Z mirror, the copy cascode amplifier of each follower and the two ZOUT leg cascode amplifiers of conveyor B. It reads each return ratio from a voltage and a current injection, so the load of the sensing gate stays on its node, at n = 8 and n = 1 and with the Y inputs at VMID and 0.4 V above and below it. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. The design notes give the margin and gain of each loop.
 
 The block benches also run once at ten crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, and fs at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at all ten crossings through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by about 20 minutes. In the `make crossings` run of revision 2273814 every row is met at all ten crossings: the Q error reads 8.42 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.9 dB at least, the self-test error 3.76 %, the worst phase margin 68.1°, the start-up 1.08 us, the settling 5.56 us and the model's f0 error 1.16 %.
 
