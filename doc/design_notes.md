@@ -248,3 +248,77 @@ Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs
 - **Follower B short of margin at cold crossings.** The first `make crossings` run of the gate-line compensation (revision 135dff1) read the worst loop at 47.99° at ff, 1.98 V, −40 °C with high R and C, 54.0° at fs, 1.62 V, −40 °C with low R and C and 59.8° at tt, 1.62 V, −40 °C with low R and C, each time follower B, whose crossover rose to 11.5 MHz there (8.1 MHz at tt). The three corners of CI read 61.5° at worst and did not show it. Each 2 pF gate-line capacitor of conveyor B now returns to VSS through an nfet_01v8 of W 1 um and L 2 um in triode with its gate on VDDA (7.8 k at tt, 4.8 k at ff, 1.98 V, −40 °C, 14 k at ss, 1.62 V, 125 °C). Its zero sits above the crossover and follows it, because both rise with the mobility at −40 °C. Follower B then read 74.3° and 81.7° at the two worst crossings and the worst loop 68.1° and 71.4° (`signoff sim crossings/signoff.toml loop`, block runs while designing). The Q error at those crossings moved by less than 0.2 %.
 - **Operating point of the model filter lost at one crossing.** At ff, 1.62 V, 125 °C with low R and C the model bench read f0_error_pct 1341 %, because the operating point of the model filter at n = 7 settled with BP at 26.5 V, where the ideal Z currents of the model balance again. The model wrapper of conveyor B now sets a .nodeset of half supply on ZOUT and ZBP. In a rerun of that model filter deck the operating point at n = 7 came back at BP 0.808 V and f0 215.4 kHz, against 214.1 kHz for the transistors.
 - **CI over its time.** The CI run of revision c52e6fa (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS for both configurations, 28 of 28 rows and 3 of 3 faults, but took 2661 s on 8 cores, against 30 minutes. The spec group took 2242 s and the faults 328 s. signoff starts the runs in the order of the rows, so the six runs of selftest_input_range, the last project row but the model rows, started 25 minutes in and ran alone for about 12 minutes. Under full load a run takes 1.5 to 1.9 times its time on an idle machine, so the eight CPUs give about five cores of throughput. Listing selftest_input_range first among the project rows and cutting the short wake bench to the 9 us after EN that its rows need are the next steps; neither has been run.
+
+## Every amplifier loop opened
+
+The PMOS copy cascode amplifier of each follower and the NMOS and PMOS ZOUT leg cascode amplifiers of conveyor B now sense through their own pins, as the mirror loops do. The sensing gate sits on the pin (CPS in the follower and both conveyors, RNSO and RPSO in conveyor B) and the node it holds on the other (CPD, RNDO, RPDO). filter_core ties each pair, so the IP is the same circuit as before.
+
+The loop bench opens all twelve loops in place: both followers, the two halves of each of the three Z mirrors, both copy amplifiers and both ZOUT amplifiers. Each loop has a voltage probe between its pins and a current source into the sensing pin, and the return ratio comes from one AC run of each (Tian's method). The load of the sensing gate therefore stays on the node that it senses, which a voltage probe alone leaves out. The bench runs these cases:
+
+| Case | n | n3 | Y of both conveyors | Loops opened |
+|---|---|---|---|---|
+| n8_q8, n1_q8 | 8, 1 | 8 | VMID | all twelve |
+| n8_q1, n1_q1 | 8, 1 | 1 | VMID | the n3 mirror halves, the others taken from n3 = 8 |
+| n8_yhigh, n1_yhigh | 8, 1 | 8 | VMID + 0.4 V | followers, copy and ZOUT amplifiers |
+| n8_ylow, n1_ylow | 8, 1 | 8 | VMID − 0.4 V | followers, copy and ZOUT amplifiers |
+
+With every Z output held, the Q code reaches only the n3 mirror, so the n3 = 1 cases open it alone. The worst of the Y cases at a code counts in pm_n8_q8_deg and pm_n8_q1_deg (and so in pm_deg and the stability row) or in pm_n1_q8_deg and pm_n1_q1_deg (the project rows stability_n1_q8 and stability_n1_q1). A loop whose gain never reaches 1 between 10 Hz and 1 GHz still counts as 0°. Each loop prints its low-frequency gain as loopgain_lf_db_LOOP_CASE.
+
+- **ZOUT loops short of margin at n = 1.** The ZOUT leg carries n/16 of follower B's current in each half, so the pole at RNDO and RPDO falls with n and with the current of its half, while the amplifier's crossover stays near 1 MHz to 2.5 MHz. With 0.1 pF on each amplifier output the loop bench read the PMOS loop at 53.5° (tt) and 43.1° (ss_cold) at n = 1 with Y at VMID − 0.4 V, and the NMOS loop at 61.1° (tt) and 58.8° (ff_hot) at n = 1 with Y at VMID + 0.4 V (`signoff sim` of the loop bench on the probe pins of 3b5cce7 with the old capacitors). XCNO and XCPO are now 0.39 pF each. XCNO at 0.22 pF still read 53.7° at ss, 1.62 V, −40 °C with low R and C (`signoff sim crossings/signoff.toml loop`), and 0.39 pF reads 65.6° there (branch state 44a04fd).
+- **Voltage probe alone read high margins.** On the circuit of b24d6ac at tt, the return ratio with the gate load kept reads follower A at 77.0° against 79.0° from the voltage probe alone, follower B at 95.6° against 97.1°, and the worst mirror half (n3 PMOS, n = 8, n3 = 1) at 71.2° against 72.3°.
+- **PMOS ZOUT amplifier out of range at 125 °C.** At ff_hot and n = 1 its loop gain is 10.1 dB at VMID and 5.7 dB with Y at VMID − 0.4 V, against 29 dB to 40 dB elsewhere. The low-VT cascode XRPOC (W 32 um, L 0.5 um) carries the leg current of about 0.25 uA with its gate 60 mV above its source, so RPOG sits 0.12 V under VDDA_SW and the load of the amplifier leaves saturation. RPDO then sits 12.8 mV from RPD0 (20.8 mV with Y at VMID − 0.4 V), where the other corners and codes hold it within 0.3 mV. Not fixed: a longer or standard-VT cascode needs more gate drive and gives up the top of the OUT swing at 1.62 V that its width was chosen for.
+- **Copy cascode out of headroom at 1.62 V.** With Y 0.4 V above VMID, 14 uA leaves X through the 28.1 k resistor and the quarter copy carries 3.5 uA. The input diode stack of the n1 (n2) mirror then puts CP at 1.44 V, while CPD sits at 1.49 V, so XCPC has 40 mV across it and the amplifier has nothing left to regulate (ss, 1.62 V, 125 °C with low R and C, operating point of the loop deck). The copy loop gain falls to 6.4 dB at ss_cold, −7.0 dB at that crossing and −40.5 dB at fs, 1.62 V, −40 °C with low R and C, where the bench scores the loop as 0°. A longer pair (W 0.42 um, L 8 um) or twice the tail current moved the gain at the crossing only to −4.3 dB and −3.5 dB, so neither was kept. The copy's headroom at the top of the swing is not fixed.
+- **Follower A at the ends of its range.** The followers were never opened away from VMID before. Follower A reads 63.8° at ss_cold with Y 0.4 V above VMID (83.8° at VMID), and 56.4° at ff, 1.98 V, −40 °C with high R and C with Y 0.4 V below VMID (64.9° at VMID). Its compensation was not changed here.
+
+Worst margin of each loop over all cases, with XCNO and XCPO at 0.39 pF (`signoff sim` of the loop bench at branch state 44a04fd, conveyor B extracted):
+
+| Loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| follower a | 71.3° (n1 yhigh) | 63.8° (n8 yhigh) | 65.4° (n1 yhigh) |
+| follower b | 84.4° (n8 yhigh) | 85.7° (n1 yhigh) | 79.8° (n8 yhigh) |
+| mirror n1 nmos | 75.8° (n1 q8) | 79.8° (n1 q8) | 75.0° (n1 q8) |
+| mirror n1 pmos | 75.0° (n1 q8) | 77.6° (n1 q8) | 76.4° (n1 q8) |
+| mirror n2 nmos | 73.5° (n1 q8) | 77.9° (n1 q8) | 72.5° (n1 q8) |
+| mirror n2 pmos | 73.7° (n1 q8) | 75.4° (n1 q8) | 75.0° (n1 q8) |
+| mirror n3 nmos | 72.3° (n8 q1) | 77.4° (n8 q1) | 70.4° (n8 q1) |
+| mirror n3 pmos | 71.3° (n8 q1) | 75.3° (n8 q1) | 71.4° (n8 q1) |
+| copy a | 75.0° (n1 ylow) | 77.1° (n1 ylow) | 73.3° (n1 ylow) |
+| copy b | 75.1° (n8 ylow) | 75.8° (n8 ylow) | 74.1° (n1 ylow) |
+| zout nmos | 80.7° (n1 yhigh) | 80.3° (n1 yhigh) | 79.2° (n1 yhigh) |
+| zout pmos | 75.1° (n1 ylow) | 69.2° (n1 ylow) | 82.0° (n1 yhigh) |
+
+Low-frequency loop gain of each amplifier (same runs), and how far the amplifier holds its sensed node from the node it copies (operating point of the loop deck, sensed node minus held node):
+
+| Amplifier | Corner | n = 8: VMID, +0.4 V, −0.4 V | n = 1: VMID, +0.4 V, −0.4 V | Held difference, least to most |
+|---|---|---|---|---|
+| copy a | tt | 36.1, 32.3, 36.6 dB | 36.1, 32.3, 36.6 dB | −2.0 mV to −1.8 mV |
+| copy a | ss_cold | 28.8, 6.4, 32.8 dB | 28.8, 6.4, 32.8 dB | −6.5 mV to −2.0 mV |
+| copy a | ff_hot | 36.5, 33.6, 36.7 dB | 36.5, 33.6, 36.7 dB | −3.2 mV to −3.1 mV |
+| copy b | tt | 36.1, 32.2, 36.6 dB | 36.1, 32.2, 36.6 dB | −2.0 mV to −1.8 mV |
+| copy b | ss_cold | 28.7, 6.4, 32.8 dB | 28.7, 6.4, 32.8 dB | −6.4 mV to −2.0 mV |
+| copy b | ff_hot | 36.5, 33.7, 36.7 dB | 36.5, 33.7, 36.7 dB | −3.2 mV to −3.1 mV |
+| zout nmos | tt | 41.5, 41.6, 40.3 dB | 41.7, 41.8, 41.5 dB | 2.1 mV to 2.2 mV |
+| zout nmos | ss_cold | 42.1, 42.2, 41.8 dB | 42.3, 42.3, 42.2 dB | 1.8 mV to 1.8 mV |
+| zout nmos | ff_hot | 40.5, 40.8, 38.2 dB | 41.0, 41.2, 40.6 dB | 2.1 mV to 2.7 mV |
+| zout pmos | tt | 39.6, 36.7, 39.9 dB | 40.2, 39.9, 40.2 dB | −0.2 mV to −0.1 mV |
+| zout pmos | ss_cold | 36.7, 29.2, 38.2 dB | 38.8, 37.4, 39.3 dB | −0.3 mV to −0.2 mV |
+| zout pmos | ff_hot | 33.3, 31.3, 32.6 dB | 10.1, 32.3, 5.7 dB | −0.2 mV to 20.8 mV |
+
+Where the gain is 28 dB or more, the remaining difference is the amplifier's own systematic offset (about 2 mV to 3 mV), so the copy sees the drain voltage of its units as designed. Where the gain falls to 10 dB or less, the held node drifts by the difference that a fixed cascode would leave, divided by about 1 plus that gain, and the copy ratio moves with the unit's drain conductance: the PMOS half of Z_B+ at n = 1 and 125 °C, and the PMOS copy of both followers at the top of the swing at 1.62 V.
+
+The loop bench was also run once at each crossing of `crossings/signoff.toml` (`signoff sim crossings/signoff.toml loop`, branch state 3b5cce7, with XCNO still at 0.22 pF). The two crossings that read 0° do so because the copy loops at Y 0.4 V above VMID have no gain left (above); every other loop there keeps 63° or more.
+
+| Crossing | pm_deg (n = 8) | pm_n1_q8_deg | Worst loop, case | Worst amplifier loop, case |
+|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 67.8° | 66.9° | zout pmos, n1 ylow: 66.9° | zout pmos, n1 ylow: 66.9° |
+| ss, 1.62 V, −40 °C, low R and C (1) | 73.2° | 64.3° | zout pmos, n1 ylow: 64.3° | zout pmos, n1 ylow: 64.3° (zout nmos 65.6°) |
+| ss, 1.62 V, 125 °C, low R and C | 0.0° | 0.0° | copy a, n8 yhigh: 0.0° | copy a, n8 yhigh: 0.0° |
+| tt, 1.62 V, −40 °C, low R and C | 61.5° | 61.5° | follower a, n8 yhigh: 61.5° | zout pmos, n1 ylow: 70.9° |
+| tt, 1.62 V, 125 °C, low R and C | 71.4° | 71.4° | follower a, n8 yhigh: 71.4° | zout nmos, n1 yhigh: 71.9° |
+| ff, 1.62 V, 125 °C | 69.3° | 69.3° | follower a, n1 yhigh: 69.3° | zout nmos, n1 yhigh: 73.8° |
+| ff, 1.62 V, 125 °C, low R and C | 69.2° | 69.2° | follower a, n1 yhigh: 69.2° | zout nmos, n1 yhigh: 71.9° |
+| ff, 1.98 V, −40 °C, high R and C | 56.4° | 56.4° | follower a, n1 ylow: 56.4° | copy a, n1 ylow: 75.8° |
+| ff, 1.98 V, 125 °C, high R and C | 66.1° | 66.1° | follower a, n1 yhigh: 66.1° | zout nmos, n1 yhigh: 75.8° |
+| fs, 1.62 V, −40 °C, low R and C | 0.0° | 0.0° | copy a, n8 yhigh: 0.0° | copy a, n8 yhigh: 0.0° |
+
+(1) Rerun with XCNO at 0.39 pF, as built now. With 0.22 pF the NMOS ZOUT loop read 53.7° there at n = 1 with Y high.
