@@ -243,6 +243,19 @@ def test_wake_short_supply_over_the_final_window():
     assert fig["iddd_ua"] == pytest.approx(0.5, rel=1e-3)
 
 
+@pytest.mark.parametrize("stop, expected", [("11.9u", 90.0), ("13u", 90.0 + 100.0 / 2)])
+def test_wake_short_supply_averages_the_last_two_microseconds(stop, expected):
+    fig = figures_of("wake_short", "wake_standin", istep="100u", tstep=stop)
+    assert fig["idd_ua"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_wake_short_fails_without_the_analog_supply():
+    figures, ok, _ = run_measure("wake_short", "wake_no_analog_supply")
+    print(f"wake_short without VDDA: ok={ok} {figures}")
+    assert not ok
+    assert "idd_ua" not in figures
+
+
 def test_wake_short_fails_without_the_input():
     figures, ok, _ = run_measure("wake_short", "wake_no_input")
     print(f"wake_short without IN: ok={ok} {figures}")

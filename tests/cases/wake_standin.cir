@@ -4,10 +4,11 @@ wake measurement stand-in: exponential settling after the hold release
 * rise from EN with time constant tau_bias to ia_end and ib_end a device. Each follower keeps
 * its own offset (off_a, off_b), and follower B can drift at drift_b V/s.
 .param tau=1u err_a=20m tau_a=0.2u err_b=30m tau_b=0.3u tau_bias=0.05u off_a=0 off_b=0 drift_b=0 t_hold=3u vdd=1.8
-.param out_in=0 ia_end=1u ib_end=1u iload=90u idload=2u
+.param out_in=0 ia_end=1u ib_end=1u iload=90u idload=2u istep=0 tstep=0
 VIN in 0 {1.3 - out_in}
 VDDA vdda 0 1.8
 IA vdda 0 {iload}
+ISTEP vdda 0 PWL(0 {istep} {tstep} {istep} {tstep+1n} 0)
 VDDD vddd 0 1.8
 ID vddd 0 {idload}
 VEN en 0 PWL(0 0 2u 0 2.005u 1.8)
