@@ -81,6 +81,7 @@ let start_own_us = (tstart_own - ten)*1e6
 let release_us = (trelease - ten)*1e6
 let offset_a_mv = 1000*offset_a
 let offset_b_mv = 1000*offset_b
+let offset_max_mv = (abs(offset_a_mv) + abs(offset_b_mv) + abs(abs(offset_a_mv) - abs(offset_b_mv)))/2
 let own_a_mv = 5*own_a_at_release
 let own_b_mv = 5*own_b_at_release
 let bias_error_pct = 5*bias_at_release
@@ -112,6 +113,7 @@ echo "start_own_us = $&start_own_us"
 echo "release_us = $&release_us"
 echo "offset_a_mv = $&offset_a_mv"
 echo "offset_b_mv = $&offset_b_mv"
+echo "offset_max_mv = $&offset_max_mv"
 echo "own_a_mv = $&own_a_mv"
 echo "own_b_mv = $&own_b_mv"
 echo "bias_error_pct = $&bias_error_pct"

@@ -198,6 +198,7 @@ def test_wake_fails_without_the_x_of_follower_b(bench):
     print(f"{bench} without XB: ok={ok} {figures}")
     assert not ok
     assert "start_own_us" not in figures and "start_us" not in figures
+    assert "offset_max_mv" not in figures
 
 
 @pytest.mark.parametrize("bench", WAKE_DECKS)
@@ -227,6 +228,12 @@ def test_wake_short_out_against_in(offset, expected):
     fig = figures_of("wake_short", "wake_standin", out_in=offset)
     assert fig["out_in_mv"] == pytest.approx(expected, abs=0.1)
     assert fig["out_in_abs_mv"] == pytest.approx(abs(expected), abs=0.1)
+
+
+@pytest.mark.parametrize("off_a, off_b, expected", [("7m", "-9m", 9.0), ("-9m", "7m", 9.0), ("0", "6m", 6.0)])
+def test_wake_short_worst_follower_offset_in_both_orders(off_a, off_b, expected):
+    fig = figures_of("wake_short", "wake_standin", off_a=off_a, off_b=off_b)
+    assert fig["offset_max_mv"] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("ia_end, ib_end, expected_a, expected_b",

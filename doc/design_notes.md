@@ -322,3 +322,30 @@ The loop bench was also run once at each crossing of `crossings/signoff.toml` (`
 | fs, 1.62 V, −40 °C, low R and C | 0.0° | 0.0° | copy a, n8 yhigh: 0.0° | copy a, n8 yhigh: 0.0° |
 
 (1) Rerun with XCNO at 0.39 pF, as built now. With 0.22 pF the NMOS ZOUT loop read 53.7° there at n = 1 with Y high.
+
+## OUT against IN after the wake
+
+The short wake bench reads start-up about each follower's own settled offset and settling about OUT's own final value, so neither compares OUT with IN. It now also prints, over its final 2 us (12 us to 14 us, with IN 0.4 V above VMID and n = 8):
+
+| Figure | Meaning |
+|---|---|
+| out_in_mv, out_in_abs_mv | OUT − IN and its magnitude |
+| bias_a_pct, bias_b_pct | IBA and IBB against twice the 1 uA reference |
+| idd_ua, iddd_ua | average current from VDDA and VDDD |
+
+The project row out_in_mismatch holds out_in_abs_mv to 50 mV, and follower_offset_mismatch holds the larger settled follower offset (offset_max_mv) to 20 mV, both on the 20 fixed-seed samples at tt. In the run of this branch with XCNO and XCPO at 0.39 pF (`signoff sim signoff/nepconveyorfilter.toml wake_short --corner tt --samples 20 -j 2`) the figures spread as follows:
+
+| Figure | Least | Most | Mean | Sigma |
+|---|---|---|---|---|
+| out_in_mv | −16.7 mV | 22.0 mV | −0.2 mV | 9.1 mV |
+| offset_a_mv | −6.8 mV | 7.9 mV | 0.8 mV | 3.8 mV |
+| offset_b_mv | −7.8 mV | 7.3 mV | 0.9 mV | 3.6 mV |
+| bias_a_pct | −8.4 % | 10.0 % | 0.9 % | 5.8 % |
+| bias_b_pct | −10.5 % | 8.8 % | 0.6 % | 5.8 % |
+| idd_ua | 80.4 uA | 112.9 uA | 101.2 uA | 9.4 uA |
+| start_own_us | 0.78 us | 0.95 us | 0.84 us | 0.05 us |
+| settle_us | 3.81 us | 4.64 us | 4.32 us | 0.23 us |
+
+OUT − IN spreads more than the offset of follower A alone (sigma 9.1 mV against 3.8 mV), because the rest-current mismatch of the class-AB halves in each Z output must be balanced by an X current, which R2 and R1 turn into a voltage. The 50 mV line lies about 5.5 sigma out, and the 20 mV line on the offsets about 5 sigma. The two bias branches move together in each sample, because both mirror the same input unit of the bias block.
+
+- **Offset of follower B never reaches OUT.** The deliberate test patch tests/faults/follower_b_y_offset.patch puts 60 mV ahead of follower B's Y. It was applied to a copy of this branch at 44a04fd and the short wake run there with its 20 samples at tt (`signoff sim ... wake_short --samples 20 -j 2`, 968 s on two slots). OUT − IN moved by only +0.019 mV to +0.023 mV in every sample, so out_in_mismatch still read 22.0 mV at worst and passed, and start-up (1.04 us) and settling (4.44 us) passed as well. At DC no current flows in C1, so Z_B+ and with it the X current of conveyor B are zero, X_B sits at VMID, and an offset of follower B only moves BP. OUT is set by X_A = IN and the offset of follower A. offset_b_mv read 52.2 mV to 67.3 mV in the same run, against 7.8 mV at most without the patch, so the row follower_offset_mismatch was added to judge it. Its figure is the larger of the two printed offsets, which the patched run gives as 52.2 mV at least. The patch is not a fault of the sign-off configuration, because it reruns 20 samples, about 15 minutes on two cores.
