@@ -12,7 +12,7 @@ VIN INSRC 0 SIN({vdd/2} 0.5 {ftone})
 .control
 save v(out) v(in) v(vdda) v(xdut.xcore.vdda_sw) v(xdut.hold) v(xdut.xcore.bp)
 + v(xdut.xcore.adn) v(xdut.xcore.adp) v(xdut.xcore.bdn3) v(xdut.xcore.bdp3)
-+ v(xdut.xcore.xconvb.rndo) v(xdut.xcore.xconvb.rpdo)
++ v(xdut.xcore.bndo) v(xdut.xcore.bpdo)
 tran 10n 65u 15u
 
 * header drop at the class-AB peaks
@@ -27,8 +27,8 @@ let head_n1_nmos = 1000*vecmin(v(xdut.xcore.bp) - v(xdut.xcore.adn))
 let head_n1_pmos = 1000*vecmin(v(xdut.xcore.adp) - v(xdut.xcore.bp))
 let head_n3_nmos = 1000*vecmin(v(xdut.xcore.bp) - v(xdut.xcore.bdn3))
 let head_n3_pmos = 1000*vecmin(v(xdut.xcore.bdp3) - v(xdut.xcore.bp))
-let head_out_nmos = 1000*vecmin(v(out) - v(xdut.xcore.xconvb.rndo))
-let head_out_pmos = 1000*vecmin(v(xdut.xcore.xconvb.rpdo) - v(out))
+let head_out_nmos = 1000*vecmin(v(out) - v(xdut.xcore.bndo))
+let head_out_pmos = 1000*vecmin(v(xdut.xcore.bpdo) - v(out))
 let zleg_headroom_mv = min(min(min(head_n1_nmos, head_n1_pmos), min(head_n3_nmos, head_n3_pmos)), min(head_out_nmos, head_out_pmos))
 echo "head_n1_nmos_mv = $&head_n1_nmos"
 echo "head_n1_pmos_mv = $&head_n1_pmos"

@@ -16,9 +16,6 @@ VBP BP 0 SIN(0.9 0.1 20k)
 VADN ADN 0 0.3
 VADP ADP 0 1.5
 VBDP3 BDP3 0 {plow}
-Xconvb OUT standin_conveyor
-.ends
-.subckt standin_conveyor OUT
-VRNDO RNDO 0 0.25
-VRPDO RPDO 0 1.55
+VBNDO BNDO 0 0.25
+VBPDO BPDO 0 1.55
 .ends

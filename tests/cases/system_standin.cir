@@ -17,9 +17,6 @@ VADN ADN 0 0.3
 VADP ADP 0 1.5
 VBDN3 BDN3 0 {nlow}
 VBDP3 BDP3 0 {plow}
-Xconvb OUT standin_conveyor
-.ends
-.subckt standin_conveyor OUT
-VRNDO RNDO 0 0.25
-VRPDO RPDO 0 1.55
+VBNDO BNDO 0 0.25
+VBPDO BPDO 0 1.55
 .ends
