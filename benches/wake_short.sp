@@ -4,7 +4,7 @@ nepconveyorfilter short wake from sleep with a 0.4 V input step
 .include circuits/filter_core.spice
 .include circuits/control_logic.spice
 .include circuits/nepconveyorfilter.spice
-.param t_en=1u ncode=7 qcode=7 test_pin=0
+.param t_en=1u ncode=7 qcode=7 test_pin=0 clock_cycles=24
 .include benches/include/harness.spice
 .model control_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=100p
 VIN INSRC 0 {vdd/2 + 0.4}
@@ -14,6 +14,9 @@ save v(out) v(in) v(en) v(xdut.xcore.xa) v(xdut.xcore.bp) v(xdut.xcore.xb) v(xdu
 + @m.xdut.xcore.xbias.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmca2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xcore.xbias.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xbias.xmcb2.msky130_fd_pr__nfet_01v8[id]
 + i(vdda) i(vddd)
+
+* The clock stops at 3 us, after the hold release, because the logic does nothing more in
+* normal use. At tt every figure read as with the clock running, in half the CPU.
 tran 5n 14u
 
 * find EN and the final window, the last 2 us of the run

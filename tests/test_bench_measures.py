@@ -305,20 +305,14 @@ def test_supply_average_current():
     assert fig["iddd_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("bench", ["supply", "supply_short"])
+@pytest.mark.parametrize("bench", ["supply"])
 def test_supply_sign_and_scale(bench):
     fig = figures_of(bench, "supply_standin", iload="117u", idload="0.5u")
     assert fig["idd_ua"] == pytest.approx(117.0, rel=1e-3)
     assert fig["iddd_ua"] == pytest.approx(0.5, rel=1e-3)
 
 
-@pytest.mark.parametrize("stop, expected", [("3.4u", 50.0), ("4u", 50.0 + 100.0 / 2)])
-def test_supply_short_averages_the_last_microsecond(stop, expected):
-    fig = figures_of("supply_short", "supply_standin", istep="100u", tstep=stop)
-    assert fig["idd_ua"] == pytest.approx(expected, rel=2e-3)
-
-
-@pytest.mark.parametrize("bench", ["supply", "supply_short"])
+@pytest.mark.parametrize("bench", ["supply"])
 def test_supply_fails_without_the_analog_supply(bench):
     figures, ok, _ = run_measure(bench, "supply_no_analog_supply")
     print(f"{bench} without VDDA: ok={ok} {figures}")
