@@ -56,7 +56,7 @@ II_COPY_B 0 s_copy_b dc 0 ac 0
 II_ZOUT_NMOS 0 s_zout_nmos dc 0 ac 0
 II_ZOUT_PMOS 0 s_zout_pmos dc 0 ac 0
 
-* conveyor A: Y held at VMID, X through R2, Z held at VMID
+* conveyor A: Y set per case, X through R2, Z held at VMID
 VYA ya 0 {vdd/2}
 VZA za 0 {vdd/2}
 XA vdd vdd 0 ya d_follower_a s_follower_a za n2 n1 n0 nb2 nb1 nb0 iba act slp
@@ -69,7 +69,7 @@ Cw_xa d_follower_a 0 10f
 XRL d_follower_a xl 0 sky130_fd_pr__res_high_po W=0.35 L=53
 XCL xl 0 sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5
 
-* conveyor B: Y held at VMID, X through R1, Z outputs held at VMID
+* conveyor B: Y set per case, X through R1, Z outputs held at VMID
 VYB yb 0 {vdd/2}
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}

@@ -268,6 +268,7 @@ With every Z output held, the Q code reaches only the n3 mirror, so the n3 = 1 c
 - **Voltage probe alone read high margins.** On the circuit of b24d6ac at tt, the return ratio with the gate load kept reads follower A at 77.0° against 79.0° from the voltage probe alone, follower B at 95.6° against 97.1°, and the worst mirror half (n3 PMOS, n = 8, n3 = 1) at 71.2° against 72.3°.
 - **PMOS ZOUT amplifier out of range at 125 °C.** At ff_hot and n = 1 its loop gain is 10.1 dB at VMID and 5.7 dB with Y at VMID − 0.4 V, against 29 dB to 40 dB elsewhere. The low-VT cascode XRPOC (W 32 um, L 0.5 um) carries the leg current of about 0.25 uA with its gate 60 mV above its source, so RPOG sits 0.12 V under VDDA_SW and the load of the amplifier leaves saturation. RPDO then sits 12.8 mV from RPD0 (20.8 mV with Y at VMID − 0.4 V), where the other corners and codes hold it within 0.3 mV. Not fixed: a longer or standard-VT cascode needs more gate drive and gives up the top of the OUT swing at 1.62 V that its width was chosen for.
 - **Copy cascode out of headroom at 1.62 V.** With Y 0.4 V above VMID, 14 uA leaves X through the 28.1 k resistor and the quarter copy carries 3.5 uA. The input diode stack of the n1 (n2) mirror then puts CP at 1.44 V, while CPD sits at 1.49 V, so XCPC has 40 mV across it and the amplifier has nothing left to regulate (ss, 1.62 V, 125 °C with low R and C, operating point of the loop deck). The copy loop gain falls to 6.4 dB at ss_cold, −7.0 dB at that crossing and −40.5 dB at fs, 1.62 V, −40 °C with low R and C, where the bench scores the loop as 0°. A longer pair (W 0.42 um, L 8 um) or twice the tail current moved the gain at the crossing only to −4.3 dB and −3.5 dB, so neither was kept. The copy's headroom at the top of the swing is not fixed.
+- **System bench lost its ZOUT probes.** The system bench read the headroom of the ZOUT legs at v(xdut.xcore.xconvb.rndo) and rpdo. Once RNDO and RPDO became ports of conveyor B, the extracted cell had no inner net of that name, and the run ended in errors with no passband figure. The bench now reads the filter_core nets BNDO and BPDO, and at tt reads −0.0227 dB with 182.6 mV of ZOUT headroom (`signoff sim` of the system bench, branch state 4a70eb4).
 - **Follower A at the ends of its range.** The followers were never opened away from VMID before. Follower A reads 63.8° at ss_cold with Y 0.4 V above VMID (83.8° at VMID), and 56.4° at ff, 1.98 V, −40 °C with high R and C with Y 0.4 V below VMID (64.9° at VMID). Its compensation was not changed here.
 
 Worst margin of each loop over all cases, with XCNO and XCPO at 0.39 pF (`signoff sim` of the loop bench at branch state 44a04fd, conveyor B extracted):
