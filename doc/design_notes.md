@@ -347,6 +347,70 @@ The project row out_in_mismatch holds out_in_abs_mv to 50 mV, and follower_offse
 | start_own_us | 0.78 us | 0.95 us | 0.84 us | 0.05 us |
 | settle_us | 3.81 us | 4.64 us | 4.32 us | 0.23 us |
 
+The short wake deck with the clock stopped at 3 us (branch state 9b26ca6) read the same five rows on the same samples in 485 s on two cores, against 888 s: start-up 0.952 us, settling 4.643 us, |OUT − IN| 21.96 mV, follower offset 7.92 mV and supply 112.89 uA at worst, all met.
+
 OUT − IN spreads more than the offset of follower A alone (sigma 9.1 mV against 3.8 mV), because the rest-current mismatch of the class-AB halves in each Z output must be balanced by an X current, which R2 and R1 turn into a voltage. The 50 mV line lies about 5.5 sigma out, and the 20 mV line on the offsets about 5 sigma. The two bias branches move together in each sample, because both mirror the same input unit of the bias block.
 
 - **Offset of follower B never reaches OUT.** The deliberate test patch tests/faults/follower_b_y_offset.patch puts 60 mV ahead of follower B's Y. It was applied to a copy of this branch at 44a04fd and the short wake run there with its 20 samples at tt (`signoff sim ... wake_short --samples 20 -j 2`, 968 s on two slots). OUT − IN moved by only +0.019 mV to +0.023 mV in every sample, so out_in_mismatch still read 22.0 mV at worst and passed, and start-up (1.04 us) and settling (4.44 us) passed as well. At DC no current flows in C1, so Z_B+ and with it the X current of conveyor B are zero, X_B sits at VMID, and an offset of follower B only moves BP. OUT is set by X_A = IN and the offset of follower A. offset_b_mv read 52.2 mV to 67.3 mV in the same run, against 7.8 mV at most without the patch, so the row follower_offset_mismatch was added to judge it. Its figure is the larger of the two printed offsets, which the patched run gives as 52.2 mV at least. The patch is not a fault of the sign-off configuration, because it reruns 20 samples, about 15 minutes on two cores.
+
+## CI time
+
+signoff starts the runs in the order of the rows, and the locked rows come first in that order. The project rows now start with selftest_input_range, whose six self-test runs are the longest of the configuration, followed by the model, wake and loop rows, and end with the mismatch rows of the short wake, whose twenty short runs fill the tail. The benches are listed longest first as well.
+
+- **Clock running through runs that do not need it.** Every edge of the 8 MHz clock is a breakpoint, so a clocked microsecond costs 3 to 12 times an unclocked one (table below). The logic does nothing in normal use after the hold release, and nothing that VDDA sees in sleep. The harness clock now stops after clock_cycles periods when a deck sets it (0, the default, runs it to the end). The thd bench stops it at 5 us, after the wake at 2 us and the hold release, and the sleep bench at 2 us, after reset. The short wake bench stops it at 3 us (below). The system, wake, supply and self-test benches keep the clock running.
+- **THD record started late.** The thd run threw away its first 50 us. The filter's own time constant at n = 8 is about 1.1 us, so its wake transient has decayed far below the harmonics well before 20 us. The record of two periods now runs from 20 us to 120 us. On this branch at tt the old and new thd decks read the same figures to the printed digit (thd_dbc −59.715 dBc, h2 −61.710 dBc, h3 −65.564 dBc), in 677 s and 117 s of CPU.
+- **Sleep reading still falling at 10 us.** In one 20 us sleep run the supply read over 5 us to 6 us is still 18 % (tt) and 71 % (ss_cold) above its 10 us to 20 us average, because the leakage of the sleeping IP falls slowly at cold and typical temperature. The window therefore cannot move earlier without changing the reading, and the run keeps its length and window. With the clock stopped at 2 us the reading over 10 us to 20 us stays the same within 0.04 %:
+
+| Corner | 5 us to 6 us, clock running | 10 us to 20 us, clock running | 10 us to 20 us, clock stopped at 2 us | CPU, running and stopped |
+|---|---|---|---|---|
+| tt | 0.926 nA | 0.7845 nA | 0.7845 nA | 86 s, 15 s |
+| ss_cold | 1.088 nA | 0.6381 nA | 0.6383 nA | 76 s, 14 s |
+| ff_hot | 0.2319 uA | 0.2315 uA | 0.2315 uA | 107 s, 20 s |
+
+- **Short supply bench not settled.** On the same 20 samples at tt, supply_short (IN at VMID, averaged 2.5 us to 3.5 us after EN) read 4.4 uA to 15.5 uA above what wake_short reads over its last 2 us (IN 0.4 V above VMID, 11 us to 13 us after EN), 8.2 uA on average with a sigma of 2.5 uA, and its sample 16 read 121.03 uA against the 120 uA limit. The supply bench itself, which averages from 13 us to 23 us after EN, sides with wake_short on the same samples:
+
+| Part | supply | wake_short | supply_short |
+|---|---|---|---|
+| nominal | 99.15 uA | 99.12 uA | |
+| sample 1 | 111.75 uA | 111.68 uA | 119.74 uA |
+| sample 2 | 100.94 uA | 100.79 uA | 105.18 uA |
+
+Why supply_short has not settled 2.5 us after EN was not traced. Its readings cannot be set against those of earlier revisions sample by sample either: at b24d6ac supply_short reads 96.7 uA and 111.8 uA for samples 1 and 2, so the draw behind a sample number changes when the extracted conveyor B changes. supply_current_mismatch therefore reads wake_short.idd_ua, and the supply_short bench and its deck are gone. Over the 20 samples wake_short reads 80.4 uA to 112.9 uA (`signoff sim` with 20 samples at tt, branch state 44a04fd, and the supply bench with two samples on the same state).
+- **Clock running through the short wake.** The short wake now stops the clock at 3 us, 2 us after EN and after the hold release. At tt it read every figure as with the clock running (settling 4.27491 us against 4.27489 us, start-up, offsets, OUT − IN and supply the same to the printed digit) in 44.5 s of CPU against 95.4 s. The wake and system benches still run the clock to the end.
+
+Cost of a clocked and an unclocked microsecond (CPU of one run at tt on this branch):
+
+| Run | Clocked | Unclocked | CPU | Clocked µs | Unclocked µs |
+|---|---|---|---|---|---|
+| thd, clock to the end | 150 us | 0 | 677 s | 4.5 s | |
+| thd, clock stopped at 5 us | 5 us | 115 us | 117 s | | 0.82 s |
+| sleep, clock to the end | 20 us | 0 | 86 s | 4.3 s | |
+| sleep, clock stopped at 2 us | 2 us | 18 us | 15 s | | 0.37 s |
+| wake_short, clock to the end | 14 us | 0 | 95 s | 6.8 s | |
+| wake_short, clock stopped at 3 us | 3 us | 11 us | 45 s | | 2.2 s |
+
+The unclocked microseconds of the short wake cost more than those of the thd run because the filter is still settling through most of them.
+
+CPU of one run of each bench at tt on this branch, from `signoff sim --samples 0 -j 1` with two runs at a time while other simulations used the machine, and the runs that a CI run makes:
+
+| Bench | CPU a run | Runs in CI (spec rows, faults) |
+|---|---|---|
+| selftest | 468 s to 508 s | 9 (3 corners, and 2 IN levels at 3 corners) |
+| system | 388 s | 3 |
+| model | 295 s | 3, and 1 for a fault |
+| supply | 153 s | 1 |
+| thd | 117 s (677 s with the old deck) | 1 |
+| wake | 109 s | 6 (n = 8 and n = 1 at 3 corners) |
+| loop | 94 s to 108 s (49 s for the old bench at tt) | 3 |
+| wake_short | 45 s (95 s with the clock running) | 20 |
+| response | 46 s | 3 and 60 samples, and 3 for a fault |
+| supply_short (gone) | about 29 s a sample | none now (20 before) |
+| sleep | 19 s (89 s with the clock running) | 6 (3 corners, 2 VDDD levels) |
+| noise | 31 s | none, no row reads it |
+| flow | 85 s | 1 |
+| zgain (`signoff/conveyor_b.toml`) | 34 s | 3, with DRC and LVS (73 s for the whole configuration on two cores) |
+| logic, logic_reset | 10 s, 2 s | 1 each, and 1 logic run for a fault |
+
+The loop times are those of tt, ss_cold and ff_hot. The wake_short figure is that of the nominal part, and the supply_short figure the wall time of its 20-sample run on two cores divided by 10.
+
+The runs of the spec group add up to about 11700 s of CPU on these figures, against about 14000 s before (thd 560 s, sleep 420 s, the short wake 880 s and supply_short 580 s less, the loop bench 160 s more). Scheduled in row order on eight cores they take at least 1480 s, against 1870 s for the old runs, and the spec group of the CI run of revision c52e6fa took 1.2 times that bound (2242 s). With the same factor the spec group would take about 1770 s, the faults about 330 s and the build, the tests and the configuration of conveyor B about 100 s, so CI would take about 37 minutes on 8 cores. This estimate has not been checked by a CI run. The 24 minutes cannot be reached by ordering the rows and trimming these benches alone: the self-test runs hold about 4400 s of CPU, the response runs with their samples about 2900 s and the system runs about 1200 s, and the self-test and system runs keep the clock running.
