@@ -331,8 +331,9 @@ The short wake bench reads start-up about each follower's own settled offset and
 | Figure | Meaning |
 |---|---|
 | out_in_mv, out_in_abs_mv | OUT − IN and its magnitude |
+| offset_max_mv | the larger of the two settled follower offsets |
 | bias_a_pct, bias_b_pct | IBA and IBB against twice the 1 uA reference |
-| idd_ua, iddd_ua | average current from VDDA and VDDD |
+| idd_ua, iddd_ua | average current from VDDA and VDDD, which supply_current_mismatch reads |
 
 The project row out_in_mismatch holds out_in_abs_mv to 50 mV, and follower_offset_mismatch holds the larger settled follower offset (offset_max_mv) to 20 mV, both on the 20 fixed-seed samples at tt. In the run of this branch with XCNO and XCPO at 0.39 pF (`signoff sim signoff/nepconveyorfilter.toml wake_short --corner tt --samples 20 -j 2`) the figures spread as follows:
 
