@@ -359,3 +359,170 @@ At tt the response bench reads a Q error of 2.11 % (Q 0.692 at n = 8), the loop 
 - **Self-test at sf, 1.62 V, −40 °C still slow.** The selftest bench (`signoff sim crossings/signoff.toml selftest`) at the two worst corners by Q reads 3.63 % (code 248) at sf, 1.62 V, 125 °C with low R and C, but at sf, 1.62 V, −40 °C with low R and C it stops with DONE never risen. A copy of its transient deck run to 100 us shows BP oscillating at a steady 111 mV peak from the release, with DONE rising at 56.8 us, after the 54.8 us that the bench allows. The count reads 261, that is 245.2 kHz against an AC f0 of 271.5 kHz, 9.7 % low against the 5 % row. The cause is not traced, and it stands in signoff/pending.
 
 Q is now low at tt and high at the sf corners, because the lead branch at X of conveyor A is passive and does not follow the NMOS speed. In place at sf, 1.62 V, −40 °C the damping is still 4 % short of its ratio to the Z_B+ gain (XRP1 at W 30 um, XPF at W 4 um), which accounts for about half of the spread between that corner and tt.
+
+## Every amplifier loop opened
+
+The PMOS copy cascode amplifier of each follower and the NMOS and PMOS ZOUT leg cascode amplifiers of conveyor B now sense through their own pins, as the mirror loops do. The sensing gate sits on the pin (CPS in the follower and both conveyors, RNSO and RPSO in conveyor B) and the node it holds on the other (CPD, RNDO, RPDO). filter_core ties each pair, so the IP is the same circuit as before.
+
+The loop bench opens all twelve loops in place: both followers, the two halves of each of the three Z mirrors, both copy amplifiers and both ZOUT amplifiers. Each loop has a voltage probe between its pins and a current source into the sensing pin, and the return ratio comes from one AC run of each (Tian's method). The load of the sensing gate therefore stays on the node that it senses, which a voltage probe alone leaves out. The bench runs these cases:
+
+| Case | n | n3 | Y of both conveyors | Loops opened |
+|---|---|---|---|---|
+| n8_q8, n1_q8 | 8, 1 | 8 | VMID | all twelve |
+| n8_q1, n1_q1 | 8, 1 | 1 | VMID | the n3 mirror halves, the others taken from n3 = 8 |
+| n8_yhigh, n1_yhigh | 8, 1 | 8 | VMID + 0.4 V | followers, copy and ZOUT amplifiers |
+| n8_ylow, n1_ylow | 8, 1 | 8 | VMID − 0.4 V | followers, copy and ZOUT amplifiers |
+
+With every Z output held, the Q code reaches only the n3 mirror, so the n3 = 1 cases open it alone. The worst of the Y cases at a code counts in pm_n8_q8_deg and pm_n8_q1_deg (and so in pm_deg and the stability row) or in pm_n1_q8_deg and pm_n1_q1_deg (the project rows stability_n1_q8 and stability_n1_q1). A loop whose gain never reaches 1 between 10 Hz and 1 GHz still counts as 0°. Each loop prints its low-frequency gain as loopgain_lf_db_LOOP_CASE.
+
+- **ZOUT loops short of margin at n = 1.** The ZOUT leg carries n/16 of follower B's current in each half, so the pole at RNDO and RPDO falls with n and with the current of its half, while the amplifier's crossover stays near 1 MHz to 2.5 MHz. With 0.1 pF on each amplifier output the loop bench read the PMOS loop at 53.5° (tt) and 43.1° (ss_cold) at n = 1 with Y at VMID − 0.4 V, and the NMOS loop at 61.1° (tt) and 58.8° (ff_hot) at n = 1 with Y at VMID + 0.4 V (`signoff sim` of the loop bench on the probe pins of 3b5cce7 with the old capacitors). XCNO and XCPO are now 0.39 pF each. XCNO at 0.22 pF still read 53.7° at ss, 1.62 V, −40 °C with low R and C (`signoff sim crossings/signoff.toml loop`), and 0.39 pF reads 65.6° there (branch state 44a04fd).
+- **Voltage probe alone read high margins.** On the circuit of b24d6ac at tt, the return ratio with the gate load kept reads follower A at 77.0° against 79.0° from the voltage probe alone, follower B at 95.6° against 97.1°, and the worst mirror half (n3 PMOS, n = 8, n3 = 1) at 71.2° against 72.3°.
+- **PMOS ZOUT amplifier out of range at 125 °C.** At ff_hot and n = 1 its loop gain is 10.1 dB at VMID and 5.7 dB with Y at VMID − 0.4 V, against 29 dB to 40 dB elsewhere. The low-VT cascode XRPOC (W 32 um, L 0.5 um) carries the leg current of about 0.25 uA with its gate 60 mV above its source, so RPOG sits 0.12 V under VDDA_SW and the load of the amplifier leaves saturation. RPDO then sits 12.8 mV from RPD0 (20.8 mV with Y at VMID − 0.4 V), where the other corners and codes hold it within 0.3 mV. Not fixed: a longer or standard-VT cascode needs more gate drive and gives up the top of the OUT swing at 1.62 V that its width was chosen for.
+- **Copy cascode out of headroom at 1.62 V.** With Y 0.4 V above VMID, 14 uA leaves X through the 28.1 k resistor and the quarter copy carries 3.5 uA. The input diode stack of the n1 (n2) mirror then puts CP at 1.44 V, while CPD sits at 1.49 V, so XCPC has 40 mV across it and the amplifier has nothing left to regulate (ss, 1.62 V, 125 °C with low R and C, operating point of the loop deck). The copy loop gain falls to 6.4 dB at ss_cold, −7.0 dB at that crossing and −40.5 dB at fs, 1.62 V, −40 °C with low R and C, where the bench scores the loop as 0°. A longer pair (W 0.42 um, L 8 um) or twice the tail current moved the gain at the crossing only to −4.3 dB and −3.5 dB, so neither was kept. The copy's headroom at the top of the swing is not fixed.
+- **System bench lost its ZOUT probes.** The system bench read the headroom of the ZOUT legs at v(xdut.xcore.xconvb.rndo) and rpdo. Once RNDO and RPDO became ports of conveyor B, the extracted cell had no inner net of that name, and the run ended in errors with no passband figure. The bench now reads the filter_core nets BNDO and BPDO, and at tt reads −0.0227 dB with 182.6 mV of ZOUT headroom (`signoff sim` of the system bench, branch state 4a70eb4).
+- **Follower A at the ends of its range.** The followers were never opened away from VMID before. Follower A reads 63.8° at ss_cold with Y 0.4 V above VMID (83.8° at VMID), and 56.4° at ff, 1.98 V, −40 °C with high R and C with Y 0.4 V below VMID (64.9° at VMID). Its compensation was not changed here.
+
+Worst margin of each loop over all cases, with XCNO and XCPO at 0.39 pF (`signoff sim` of the loop bench at branch state 44a04fd, conveyor B extracted):
+
+| Loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| follower a | 71.3° (n1 yhigh) | 63.8° (n8 yhigh) | 65.4° (n1 yhigh) |
+| follower b | 84.4° (n8 yhigh) | 85.7° (n1 yhigh) | 79.8° (n8 yhigh) |
+| mirror n1 nmos | 75.8° (n1 q8) | 79.8° (n1 q8) | 75.0° (n1 q8) |
+| mirror n1 pmos | 75.0° (n1 q8) | 77.6° (n1 q8) | 76.4° (n1 q8) |
+| mirror n2 nmos | 73.5° (n1 q8) | 77.9° (n1 q8) | 72.5° (n1 q8) |
+| mirror n2 pmos | 73.7° (n1 q8) | 75.4° (n1 q8) | 75.0° (n1 q8) |
+| mirror n3 nmos | 72.3° (n8 q1) | 77.4° (n8 q1) | 70.4° (n8 q1) |
+| mirror n3 pmos | 71.3° (n8 q1) | 75.3° (n8 q1) | 71.4° (n8 q1) |
+| copy a | 75.0° (n1 ylow) | 77.1° (n1 ylow) | 73.3° (n1 ylow) |
+| copy b | 75.1° (n8 ylow) | 75.8° (n8 ylow) | 74.1° (n1 ylow) |
+| zout nmos | 80.7° (n1 yhigh) | 80.3° (n1 yhigh) | 79.2° (n1 yhigh) |
+| zout pmos | 75.1° (n1 ylow) | 69.2° (n1 ylow) | 82.0° (n1 yhigh) |
+
+Low-frequency loop gain of each amplifier (same runs), and how far the amplifier holds its sensed node from the node it copies (operating point of the loop deck, sensed node minus held node):
+
+| Amplifier | Corner | n = 8: VMID, +0.4 V, −0.4 V | n = 1: VMID, +0.4 V, −0.4 V | Held difference, least to most |
+|---|---|---|---|---|
+| copy a | tt | 36.1, 32.3, 36.6 dB | 36.1, 32.3, 36.6 dB | −2.0 mV to −1.8 mV |
+| copy a | ss_cold | 28.8, 6.4, 32.8 dB | 28.8, 6.4, 32.8 dB | −6.5 mV to −2.0 mV |
+| copy a | ff_hot | 36.5, 33.6, 36.7 dB | 36.5, 33.6, 36.7 dB | −3.2 mV to −3.1 mV |
+| copy b | tt | 36.1, 32.2, 36.6 dB | 36.1, 32.2, 36.6 dB | −2.0 mV to −1.8 mV |
+| copy b | ss_cold | 28.7, 6.4, 32.8 dB | 28.7, 6.4, 32.8 dB | −6.4 mV to −2.0 mV |
+| copy b | ff_hot | 36.5, 33.7, 36.7 dB | 36.5, 33.7, 36.7 dB | −3.2 mV to −3.1 mV |
+| zout nmos | tt | 41.5, 41.6, 40.3 dB | 41.7, 41.8, 41.5 dB | 2.1 mV to 2.2 mV |
+| zout nmos | ss_cold | 42.1, 42.2, 41.8 dB | 42.3, 42.3, 42.2 dB | 1.8 mV to 1.8 mV |
+| zout nmos | ff_hot | 40.5, 40.8, 38.2 dB | 41.0, 41.2, 40.6 dB | 2.1 mV to 2.7 mV |
+| zout pmos | tt | 39.6, 36.7, 39.9 dB | 40.2, 39.9, 40.2 dB | −0.2 mV to −0.1 mV |
+| zout pmos | ss_cold | 36.7, 29.2, 38.2 dB | 38.8, 37.4, 39.3 dB | −0.3 mV to −0.2 mV |
+| zout pmos | ff_hot | 33.3, 31.3, 32.6 dB | 10.1, 32.3, 5.7 dB | −0.2 mV to 20.8 mV |
+
+Where the gain is 28 dB or more, the remaining difference is the amplifier's own systematic offset (about 2 mV to 3 mV), so the copy sees the drain voltage of its units as designed. Where the gain falls to 10 dB or less, the held node drifts by the difference that a fixed cascode would leave, divided by about 1 plus that gain, and the copy ratio moves with the unit's drain conductance: the PMOS half of Z_B+ at n = 1 and 125 °C, and the PMOS copy of both followers at the top of the swing at 1.62 V.
+
+The loop bench was also run once at each crossing of `crossings/signoff.toml` (`signoff sim crossings/signoff.toml loop`, branch state 3b5cce7, with XCNO still at 0.22 pF). The two crossings that read 0° do so because the copy loops at Y 0.4 V above VMID have no gain left (above); every other loop there keeps 63° or more.
+
+| Crossing | pm_deg (n = 8) | pm_n1_q8_deg | Worst loop, case | Worst amplifier loop, case |
+|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 67.8° | 66.9° | zout pmos, n1 ylow: 66.9° | zout pmos, n1 ylow: 66.9° |
+| ss, 1.62 V, −40 °C, low R and C (1) | 73.2° | 64.3° | zout pmos, n1 ylow: 64.3° | zout pmos, n1 ylow: 64.3° (zout nmos 65.6°) |
+| ss, 1.62 V, 125 °C, low R and C | 0.0° | 0.0° | copy a, n8 yhigh: 0.0° | copy a, n8 yhigh: 0.0° |
+| tt, 1.62 V, −40 °C, low R and C | 61.5° | 61.5° | follower a, n8 yhigh: 61.5° | zout pmos, n1 ylow: 70.9° |
+| tt, 1.62 V, 125 °C, low R and C | 71.4° | 71.4° | follower a, n8 yhigh: 71.4° | zout nmos, n1 yhigh: 71.9° |
+| ff, 1.62 V, 125 °C | 69.3° | 69.3° | follower a, n1 yhigh: 69.3° | zout nmos, n1 yhigh: 73.8° |
+| ff, 1.62 V, 125 °C, low R and C | 69.2° | 69.2° | follower a, n1 yhigh: 69.2° | zout nmos, n1 yhigh: 71.9° |
+| ff, 1.98 V, −40 °C, high R and C | 56.4° | 56.4° | follower a, n1 ylow: 56.4° | copy a, n1 ylow: 75.8° |
+| ff, 1.98 V, 125 °C, high R and C | 66.1° | 66.1° | follower a, n1 yhigh: 66.1° | zout nmos, n1 yhigh: 75.8° |
+| fs, 1.62 V, −40 °C, low R and C | 0.0° | 0.0° | copy a, n8 yhigh: 0.0° | copy a, n8 yhigh: 0.0° |
+
+(1) Rerun with XCNO at 0.39 pF, as built now. With 0.22 pF the NMOS ZOUT loop read 53.7° there at n = 1 with Y high.
+
+## OUT against IN after the wake
+
+The short wake bench reads start-up about each follower's own settled offset and settling about OUT's own final value, so neither compares OUT with IN. It now also prints, over its final 2 us (12 us to 14 us, with IN 0.4 V above VMID and n = 8):
+
+| Figure | Meaning |
+|---|---|
+| out_in_mv, out_in_abs_mv | OUT − IN and its magnitude |
+| offset_max_mv | the larger of the two settled follower offsets |
+| bias_a_pct, bias_b_pct | IBA and IBB against twice the 1 uA reference |
+| idd_ua, iddd_ua | average current from VDDA and VDDD, which supply_current_mismatch reads |
+
+The project row out_in_mismatch holds out_in_abs_mv to 50 mV, and follower_offset_mismatch holds the larger settled follower offset (offset_max_mv) to 20 mV, both on the 20 fixed-seed samples at tt. In the run of this branch with XCNO and XCPO at 0.39 pF (`signoff sim signoff/nepconveyorfilter.toml wake_short --corner tt --samples 20 -j 2`) the figures spread as follows:
+
+| Figure | Least | Most | Mean | Sigma |
+|---|---|---|---|---|
+| out_in_mv | −16.7 mV | 22.0 mV | −0.2 mV | 9.1 mV |
+| offset_a_mv | −6.8 mV | 7.9 mV | 0.8 mV | 3.8 mV |
+| offset_b_mv | −7.8 mV | 7.3 mV | 0.9 mV | 3.6 mV |
+| bias_a_pct | −8.4 % | 10.0 % | 0.9 % | 5.8 % |
+| bias_b_pct | −10.5 % | 8.8 % | 0.6 % | 5.8 % |
+| idd_ua | 80.4 uA | 112.9 uA | 101.2 uA | 9.4 uA |
+| start_own_us | 0.78 us | 0.95 us | 0.84 us | 0.05 us |
+| settle_us | 3.81 us | 4.64 us | 4.32 us | 0.23 us |
+
+The short wake deck with the clock stopped at 3 us (branch state 9b26ca6) read the same five rows on the same samples in 485 s on two cores, against 888 s: start-up 0.952 us, settling 4.643 us, |OUT − IN| 21.96 mV, follower offset 7.92 mV and supply 112.89 uA at worst, all met.
+
+OUT − IN spreads more than the offset of follower A alone (sigma 9.1 mV against 3.8 mV), because the rest-current mismatch of the class-AB halves in each Z output must be balanced by an X current, which R2 and R1 turn into a voltage. The 50 mV line lies about 5.5 sigma out, and the 20 mV line on the offsets about 5 sigma. The two bias branches move together in each sample, because both mirror the same input unit of the bias block.
+
+- **Offset of follower B never reaches OUT.** The deliberate test patch tests/faults/follower_b_y_offset.patch puts 60 mV ahead of follower B's Y. It was applied to a copy of this branch at 44a04fd and the short wake run there with its 20 samples at tt (`signoff sim ... wake_short --samples 20 -j 2`, 968 s on two slots). OUT − IN moved by only +0.019 mV to +0.023 mV in every sample, so out_in_mismatch still read 22.0 mV at worst and passed, and start-up (1.04 us) and settling (4.44 us) passed as well. At DC no current flows in C1, so Z_B+ and with it the X current of conveyor B are zero, X_B sits at VMID, and an offset of follower B only moves BP. OUT is set by X_A = IN and the offset of follower A. offset_b_mv read 52.2 mV to 67.3 mV in the same run, against 7.8 mV at most without the patch, so the row follower_offset_mismatch was added to judge it. Its figure is the larger of the two printed offsets, which the patched run gives as 52.2 mV at least. The patch is not a fault of the sign-off configuration, because it reruns 20 samples, about 15 minutes on two cores.
+
+## CI time
+
+signoff starts the runs in the order of the rows, and the locked rows come first in that order. The project rows now start with selftest_input_range, whose six self-test runs are the longest of the configuration, followed by the model, wake and loop rows, and end with the mismatch rows of the short wake, whose twenty short runs fill the tail. The benches are listed longest first as well.
+
+- **Clock running through runs that do not need it.** Every edge of the 8 MHz clock is a breakpoint, so a clocked microsecond costs 3 to 12 times an unclocked one (table below). The logic does nothing in normal use after the hold release, and nothing that VDDA sees in sleep. The harness clock now stops after clock_cycles periods when a deck sets it (0, the default, runs it to the end). The thd bench stops it at 5 us, after the wake at 2 us and the hold release, and the sleep bench at 2 us, after reset. The short wake bench stops it at 3 us (below). The system, wake, supply and self-test benches keep the clock running.
+- **THD record started late.** The thd run threw away its first 50 us. The filter's own time constant at n = 8 is about 1.1 us, so its wake transient has decayed far below the harmonics well before 20 us. The record of two periods now runs from 20 us to 120 us. On this branch at tt the old and new thd decks read the same figures to the printed digit (thd_dbc −59.715 dBc, h2 −61.710 dBc, h3 −65.564 dBc), in 677 s and 117 s of CPU.
+- **Sleep reading still falling at 10 us.** In one 20 us sleep run the supply read over 5 us to 6 us is still 18 % (tt) and 71 % (ss_cold) above its 10 us to 20 us average, because the leakage of the sleeping IP falls slowly at cold and typical temperature. The window therefore cannot move earlier without changing the reading, and the run keeps its length and window. With the clock stopped at 2 us the reading over 10 us to 20 us stays the same within 0.04 %:
+
+| Corner | 5 us to 6 us, clock running | 10 us to 20 us, clock running | 10 us to 20 us, clock stopped at 2 us | CPU, running and stopped |
+|---|---|---|---|---|
+| tt | 0.926 nA | 0.7845 nA | 0.7845 nA | 86 s, 15 s |
+| ss_cold | 1.088 nA | 0.6381 nA | 0.6383 nA | 76 s, 14 s |
+| ff_hot | 0.2319 uA | 0.2315 uA | 0.2315 uA | 107 s, 20 s |
+
+- **Short supply bench not settled.** On the same 20 samples at tt, supply_short (IN at VMID, averaged 2.5 us to 3.5 us after EN) read 4.4 uA to 15.5 uA above what wake_short reads over its last 2 us (IN 0.4 V above VMID, 11 us to 13 us after EN), 8.2 uA on average with a sigma of 2.5 uA, and its sample 16 read 121.03 uA against the 120 uA limit. The supply bench itself, which averages from 13 us to 23 us after EN, sides with wake_short on the same samples:
+
+| Part | supply | wake_short | supply_short |
+|---|---|---|---|
+| nominal | 99.15 uA | 99.12 uA | |
+| sample 1 | 111.75 uA | 111.68 uA | 119.74 uA |
+| sample 2 | 100.94 uA | 100.79 uA | 105.18 uA |
+
+Why supply_short has not settled 2.5 us after EN was not traced. Its readings cannot be set against those of earlier revisions sample by sample either: at b24d6ac supply_short reads 96.7 uA and 111.8 uA for samples 1 and 2, so the draw behind a sample number changes when the extracted conveyor B changes. supply_current_mismatch therefore reads wake_short.idd_ua, and the supply_short bench and its deck are gone. Over the 20 samples wake_short reads 80.4 uA to 112.9 uA (`signoff sim` with 20 samples at tt, branch state 44a04fd, and the supply bench with two samples on the same state).
+- **Clock running through the short wake.** The short wake now stops the clock at 3 us, 2 us after EN and after the hold release. At tt it read every figure as with the clock running (settling 4.27491 us against 4.27489 us, start-up, offsets, OUT − IN and supply the same to the printed digit) in 44.5 s of CPU against 95.4 s. The wake and system benches still run the clock to the end.
+
+Cost of a clocked and an unclocked microsecond (CPU of one run at tt on this branch):
+
+| Run | Clocked | Unclocked | CPU | Clocked µs | Unclocked µs |
+|---|---|---|---|---|---|
+| thd, clock to the end | 150 us | 0 | 677 s | 4.5 s | |
+| thd, clock stopped at 5 us | 5 us | 115 us | 117 s | | 0.82 s |
+| sleep, clock to the end | 20 us | 0 | 86 s | 4.3 s | |
+| sleep, clock stopped at 2 us | 2 us | 18 us | 15 s | | 0.37 s |
+| wake_short, clock to the end | 14 us | 0 | 95 s | 6.8 s | |
+| wake_short, clock stopped at 3 us | 3 us | 11 us | 45 s | | 2.2 s |
+
+The unclocked microseconds of the short wake cost more than those of the thd run because the filter is still settling through most of them.
+
+CPU of one run of each bench at tt on this branch, from `signoff sim --samples 0 -j 1` with two runs at a time while other simulations used the machine, and the runs that a CI run makes:
+
+| Bench | CPU a run | Runs in CI (spec rows, faults) |
+|---|---|---|
+| selftest | 468 s to 508 s | 9 (3 corners, and 2 IN levels at 3 corners) |
+| system | 388 s | 3 |
+| model | 295 s | 3, and 1 for a fault |
+| supply | 153 s | 1 |
+| thd | 117 s (677 s with the old deck) | 1 |
+| wake | 109 s | 6 (n = 8 and n = 1 at 3 corners) |
+| loop | 94 s to 108 s (49 s for the old bench at tt) | 3 |
+| wake_short | 45 s (95 s with the clock running) | 20 |
+| response | 46 s | 3 and 60 samples, and 3 for a fault |
+| supply_short (gone) | about 29 s a sample | none now (20 before) |
+| sleep | 19 s (89 s with the clock running) | 6 (3 corners, 2 VDDD levels) |
+| noise | 31 s | none, no row reads it |
+| flow | 85 s | 1 |
+| zgain (`signoff/conveyor_b.toml`) | 34 s | 3, with DRC and LVS (73 s for the whole configuration on two cores) |
+| logic, logic_reset | 10 s, 2 s | 1 each, and 1 logic run for a fault |
+
+The loop times are those of tt, ss_cold and ff_hot. The wake_short figure is that of the nominal part, and the supply_short figure the wall time of its 20-sample run on two cores divided by 10.
+
+The runs of the spec group add up to about 11700 s of CPU on these figures, against about 14000 s before (thd 560 s, sleep 420 s, the short wake 880 s and supply_short 580 s less, the loop bench 160 s more). Scheduled in row order on eight cores they take at least 1480 s, against 1870 s for the old runs, and the spec group of the CI run of revision c52e6fa took 1.2 times that bound (2242 s). With the same factor the spec group would take about 1770 s, the faults about 330 s and the build, the tests and the configuration of conveyor B about 100 s, so CI would take about 37 minutes on 8 cores. This estimate has not been checked by a CI run. The 24 minutes cannot be reached by ordering the rows and trimming these benches alone: the self-test runs hold about 4400 s of CPU, the response runs with their samples about 2900 s and the system runs about 1200 s, and the self-test and system runs keep the clock running.
