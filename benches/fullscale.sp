@@ -29,11 +29,11 @@ EBD2 RBD2 0 xcore.bp 0 1
 EBB2 RBB2 0 VDDA 0 1
 XRB2 RBD2 RBG2 RBS2 RBB2 sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 EOG1 ROG1 0 xcore.xconvb.rnog 0 1
-EOS1 ROS1 0 xcore.xconvb.rndo 0 1
+EOS1 ROS1 0 xcore.bndo 0 1
 EOD1 ROD1 0 OUT 0 1
 XRO1 ROD1 ROG1 ROS1 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 EOG2 ROG2 0 xcore.xconvb.rpog 0 1
-EOS2 ROS2 0 xcore.xconvb.rpdo 0 1
+EOS2 ROS2 0 xcore.bpdo 0 1
 EOD2 ROD2 0 OUT 0 1
 EOB2 ROB2 0 VDDA 0 1
 XRO2 ROD2 ROG2 ROS2 ROB2 sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -68,7 +68,7 @@ let tstop = 8*period
 let tstart = 4*period
 let tmax = period/400
 save v(out) v(in) v(xcore.bp) v(xcore.adn) v(xcore.adp) v(xcore.bdn3) v(xcore.bdp3)
-+ v(xcore.xconvb.rndo) v(xcore.xconvb.rpdo)
++ v(xcore.bndo) v(xcore.bpdo)
 + @m.xra1.msky130_fd_pr__nfet_01v8[vdsat] @m.xra2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xrb1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xro1.msky130_fd_pr__nfet_01v8[vdsat] @m.xro2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -79,8 +79,8 @@ let head_n1_nmos = 1000*vecmin(v(xcore.bp) - v(xcore.adn) - abs(@m.xra1.msky130_
 let head_n1_pmos = 1000*vecmin(v(xcore.adp) - v(xcore.bp) - abs(@m.xra2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let head_n3_nmos = 1000*vecmin(v(xcore.bp) - v(xcore.bdn3) - abs(@m.xrb1.msky130_fd_pr__nfet_01v8[vdsat]))
 let head_n3_pmos = 1000*vecmin(v(xcore.bdp3) - v(xcore.bp) - abs(@m.xrb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let head_out_nmos = 1000*vecmin(v(out) - v(xcore.xconvb.rndo) - abs(@m.xro1.msky130_fd_pr__nfet_01v8[vdsat]))
-let head_out_pmos = 1000*vecmin(v(xcore.xconvb.rpdo) - v(out) - abs(@m.xro2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let head_out_nmos = 1000*vecmin(v(out) - v(xcore.bndo) - abs(@m.xro1.msky130_fd_pr__nfet_01v8[vdsat]))
+let head_out_pmos = 1000*vecmin(v(xcore.bpdo) - v(out) - abs(@m.xro2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let head_n1 = min(head_n1_nmos, head_n1_pmos)
 let head_n3 = min(head_n3_nmos, head_n3_pmos)
 let head_out = min(head_out_nmos, head_out_pmos)

@@ -19,9 +19,10 @@ LIMIT_FILES = (
 ROWS = (
     "q", "f0_ratio", "attenuation", "settling", "startup", "sleep_current",
     "selftest", "stability", "stability_n1_q8", "stability_n1_q1", "zgain_ratio",
-    "model_f0", "model_f0_ratio",
+    "model_f0", "model_f0_ratio", "fullscale_headroom", "fullscale_gain", "fullscale_thd",
+    "fullscale_mean",
 )
-BENCHES = ("selftest", "model", "response", "loop", "wake", "sleep", "zgain")
+BENCHES = ("selftest", "model", "response", "loop", "wake", "sleep", "zgain", "fullscale")
 SWEEP_ROWS = (
     "q", "f0_ratio", "attenuation", "settling", "startup",
     "stability", "stability_n1_q8", "stability_n1_q1",
