@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from benchmeasure import run_ngspice, stand_in  # noqa: E402
 from selftest_bench import BenchError, parse_figures  # noqa: E402
 
 AMPLITUDE = 0.5 / math.sqrt(2)
@@ -26,19 +27,10 @@ def bench_body():
 
 def run_bench(case="fullscale_standin", post=False, **params):
     """Run the deck on a stand-in, and the THD script after it if asked; return (figures, ok, log)."""
-    circuit = (CASES / f"{case}.cir").read_text()
-    for name, value in params.items():
-        circuit, count = re.subn(rf"(?m)^(\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", circuit)
-        assert count == 1, f"{case} has no parameter {name}"
     body = bench_body().replace(".end\n", "")
-    deck = circuit + "\n" + body + ".end\n"
+    deck = stand_in(case, params) + "\n" + body + ".end\n"
     with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        (Path(folder) / "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=300)
-        log = result.stdout + result.stderr
-        failed = result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) is not None
+        log, failed = run_ngspice(folder, deck)
         if post and not failed:
             script = subprocess.run([sys.executable, str(ROOT / "scripts" / "thd.py"), "--data", "fullscale_out.txt",
                                      "--fundamental-file", "fullscale_f0.txt", "--prefix", "fullscale_"],

@@ -9,7 +9,7 @@ LF f1 outf 0.6332574m
 CF outf 0 1n
 BOUT out 0 V = v(outf) + k3*(v(outf) - 0.9)^3 + offs
 
-* band-pass node swinging 0.25 V about mid-supply, mirror drains and cascode gates at fixed levels
+* band-pass node swinging 0.25 V about mid-supply, mirror and ZOUT leg drains and cascode gates at fixed levels
 Xcore standin_core
 .subckt standin_core
 VBP BP 0 SIN(0.9 0.25 200k)
@@ -17,6 +17,8 @@ VADN ADN 0 0.3
 VADP ADP 0 1.5
 VBDN3 BDN3 0 {nlow}
 VBDP3 BDP3 0 {plow}
+VBNDO BNDO 0 0.25
+VBPDO BPDO 0 1.55
 Xconva standin_conveyor_a
 Xconvb standin_conveyor_b
 .ends
@@ -27,9 +29,7 @@ VCN CN 0 0.85
 .subckt standin_conveyor_b
 VINP3 INP3 0 {nlow + 0.6}
 VINN3 INN3 0 {plow - 0.65}
-VRNDO RNDO 0 0.25
 VRNOG RNOG 0 0.8
-VRPDO RPDO 0 1.55
 VRPOG RPOG 0 1.0
 .ends
 

@@ -297,6 +297,8 @@ Every corner misses. The halving keeps the legs of conveyor B in saturation, but
 | 0.5 Vpp | −56 mV, −0.10 dB, −38.3 dBc, −1.5 mV | −118 mV, −0.16 dB, −29.3 dBc, −23.0 mV | +37 mV, −0.37 dB, −32.1 dBc, −4.7 mV | not run | not run |
 | 0.7 Vpp | not run | −186 mV, −0.92 dB, −23.3 dBc, −70.1 mV | not run | not run | not run |
 
+- **Third try, the whole impedance level doubled.** For a given f0 and BP swing the Z current of conveyor A is set by C2 alone (C2 times the slope of BP, plus the damping current, which scales the same way), so halving every capacitor and doubling every resistor halves the signal currents of both conveyors and keeps every node swing. In a scratch copy of the circuits of 9d26733, R1 and R2 were 56.2 k (four segments each), C2 40 pF, C1 4 pF of MIM plus the ADC's 1 pF, and the lead branch 106 k and 2.65 pF. The fullscale bench (`signoff sim --samples 0`, conveyor B extracted) then read, at tt, ss_cold and ff_hot: headroom of the n1 PMOS legs −221 mV, −306 mV and −68 mV, gain −0.09 dB, −0.27 dB and −0.32 dB, THD −41.5 dBc, −32.4 dBc and −35.6 dBc, and mean −2.3 mV, −23.0 mV and −7.1 mV. The response bench read Q 4.2 % low at n = 8 at tt (the lead branch was not trimmed again). Half the current brings the gain within its row at tt and ss_cold and THD within it at tt, but the n1 PMOS legs of conveyor A still leave saturation at every corner and ss_cold still misses THD and the mean. It also doubles the load resistance of follower A, which has no compensation for it, and makes the ADC's 1 pF a fifth of C1. It was not kept. Both the input chain of the n1 PMOS half (copy drain, switch and low-VT diode in series at 1.62 V) and the legs' own compliance need a redesign before a 1 Vpp tone at f0 holds, and the rows stay open.
+
 Every row of the bench holds up to 0.3 Vpp at tt and 0.2 Vpp at ss_cold, and none holds at ff_hot or at the two added corners at 0.2 Vpp. The datasheet gives that range.
 
 ### Other benches after the change
