@@ -77,8 +77,10 @@ XB vdd vdd 0 yb d_follower_b s_follower_b zout zbp n2 n1 n0 nb2 nb1 nb0 q2 q1 q0
 + d_mirror_n2_nmos s_mirror_n2_nmos d_mirror_n2_pmos s_mirror_n2_pmos
 + d_mirror_n3_nmos s_mirror_n3_nmos d_mirror_n3_pmos s_mirror_n3_pmos
 + d_copy_b s_copy_b d_zout_nmos s_zout_nmos d_zout_pmos s_zout_pmos conveyor_b
-XR1a vmid r1m 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
-XR1b r1m d_follower_b 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1a vmid r1m1 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1b r1m1 r1m2 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1c r1m2 r1m3 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1d r1m3 d_follower_b 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 Cw_xb d_follower_b 0 10f
 
 * KLU takes a third off each operating point, which every AC analysis repeats

@@ -45,6 +45,8 @@ foreach code 0 7
   let r2 = r2 + onoise_total_r.xcore.xr2b.rbody^2 + onoise_total_r.xcore.xr2b.rhead^2
   let r1 = onoise_total_r.xcore.xr1a.rbody^2 + onoise_total_r.xcore.xr1a.rhead^2
   let r1 = r1 + onoise_total_r.xcore.xr1b.rbody^2 + onoise_total_r.xcore.xr1b.rhead^2
+  let r1 = r1 + onoise_total_r.xcore.xr1c.rbody^2 + onoise_total_r.xcore.xr1c.rhead^2
+  let r1 = r1 + onoise_total_r.xcore.xr1d.rbody^2 + onoise_total_r.xcore.xr1d.rhead^2
   let result[3] = r1 + r2
   destroy all
 

@@ -34,7 +34,7 @@ XMB6 ibn bp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * conveyor under test, Z outputs held at VMID
 VY y 0 {vdd/2}
 VIX x xr 0
-XR1 xr xm 0 sky130_fd_pr__res_high_po W=1.41 L=121.6
+XR1 xr xm 0 sky130_fd_pr__res_high_po W=1.41 L=243.2
 VXM xm vmid 0
 VZOUT zout 0 {vdd/2}
 VZBP zbp 0 {vdd/2}

@@ -5,15 +5,6 @@
 * follower with quarter copies
 XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP CPD CPS follower
 
-* gate line compensation of follower A
-* Follower A has no capacitors of its own beyond the follower's 0.5 pF, and with its rest current
-* restored at the cold corners it crossed near 26 MHz with 55 degrees at ss_cold. A larger capacitor
-* slows conveyor A's Z path and lifts Q at sf, 1.62 V, 125 C with low R and C, where it is highest.
-XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 $ 0.25 pF, 0.5 pF put Q 10.6 % high at that corner
-XRGP CGPZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode return as in conveyor B, its zero follows the crossover up at -40 C
-XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 $ 0.25 pF
-XRGN CGNZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * n1 mirror, both halves onto Z
 XZ VDDA_SW VDDA VSS CP CN DN SN DP SP Z Z N2 N1 N0 NB2 NB1 NB0 IBN VBN ACT SLP zmirror
 

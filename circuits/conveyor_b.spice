@@ -7,13 +7,13 @@
 XF VDDA_SW VDDA VSS Y FB X CP CN GP GN VCASP VCASN VBN IBN ACT SLP CPD CPS follower
 
 * gate line compensation of follower B
-* R1 equals R2, but the lead branch at X of conveyor A loads follower A above 0.6 MHz, so
-* follower B still has the higher loop gain and needs 1 pF on top of the follower's own 0.5 pF
-* to hold 60 deg at ff, 1.98 V, -40 C. Each returns to VSS through a device in triode, whose
-* zero above the crossover follows it up when cold.
-XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
+* R1 is twice R2, so follower B has twice the loop gain of follower A and needs these on top of
+* the follower's own 0.5 pF. Each returns to VSS through a device in triode, whose zero above
+* the crossover buys phase where the transistors are fast and cold. Its resistance falls at
+* -40 C, so the zero follows the crossover up.
+XCGP GP CGPZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
 XRGP CGPZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
-XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
+XCGN GN CGNZ sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF
 XRGN CGNZ VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7.8 k at tt, 4.8 k at ff, 1.98 V, -40 C
 
 * n2 mirror, halves kept apart
@@ -79,28 +79,27 @@ XCDP3 DP3 VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 0.13 pF, with 0.08 pF inside 
 
 * test transconductor, BP against VMID, on only in test
 * The weak-inversion pair sources current into BP above VMID at about 1.7 times the n3 = 1
-* damping (about twice the damping left at f0 after the loop lags). The damping per volt of BP
-* follows 1/R1, so the tail and the pair were doubled when R1 was halved. The tail scales with n,
+* damping (about twice the damping left at f0 after the loop lags). Its tail scales with n,
 * so the tanh limit sets the amplitude near 0.15 to 0.25 V whatever the code.
-XTN1 TD1 Y TS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 16 keeps the pair in weak inversion at 0.9 uA a side
-XTN2 ZBP VMID TS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTN1 TD1 Y TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 8 keeps the pair in weak inversion at 0.7 uA a side
+XTN2 ZBP VMID TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTP1 TD1 TD1 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 2 um for mirror accuracy
 XTP2 ZBP TD1 VDDA_SW VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, one unit of 2/9 of VBN per leg of the N code
+* tail, one unit of 1/9 of VBN per leg of the N code
 XTS TS TEST TL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ test switch
 XTUS TL VDDA_SW TUS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the code switches
-XTUD0 TUS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/9 against the W 1 L 2 VBN diode, 0.22 uA, with a small gate area so VBN starts quickly
+XTUD0 TUS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/18 against the W 1 L 2 VBN diode, 0.11 uA, at a quarter of the gate area so VBN starts quickly
 XT1S TL N0 T1S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1D0 T1S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT1D0 T1S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT2S TL N1 T2S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2D0 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT2D1 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT2D0 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT2D1 T2S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT4S TL N2 T4S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT4D0 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D0 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D1 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D2 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4D3 T4S VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 
 

@@ -43,8 +43,10 @@ XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
 * conveyor B: Y = BP, X through R1 to VMID, Z_B+ into OUT, damping into BP
 Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBB ACT SLP VMID
 + BDN2 BDN2 BDP2 BDP2 BDN3 BDN3 BDP3 BDP3 BCPD BCPD BNDO BNDO BPDO BPDO conveyor_b
-XR1a VMID R1M VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; two 14.05 k segments, R1 = R2 = 28.1 k
-XR1b R1M XB VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1a VMID R1M1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8 ; four 14.05 k segments, R1 = 56.2 k
+XR1b R1M1 R1M2 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1c R1M2 R1M3 VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1d R1M3 XB VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 
 * integrating capacitors, 1 pF units, bottom plates to VSS
 XC1_1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; C1 = 9 pF, the ADC's 1 pF makes 10 pF
@@ -56,7 +58,7 @@ XC1_6 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XC1_7 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XC1_8 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XC1_9 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XC2_1 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 ; C2 = 80 pF as twenty 4 pF units, so BP swings half of IN at f0
+XC2_1 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 ; C2 = 40 pF as ten 4 pF units
 XC2_2 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XC2_3 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XC2_4 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
@@ -66,16 +68,6 @@ XC2_7 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XC2_8 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XC2_9 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 XC2_10 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_11 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_12 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_13 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_14 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_15 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_16 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_17 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_18 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_19 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-XC2_20 BP VSS sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
 
 * self-test comparator, BP against VMID
 Xcmp VDDA_SW VDDA VSS VDDD BP VMID CEN CENB CMP IBC comparator

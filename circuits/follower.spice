@@ -26,10 +26,8 @@ XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
 
 * class-AB bias for the PMOS output, replica stack at 1 uA
-* XRP2 and XFP sit in n-wells on their own sources. With the well on VDDA the body effect of both
-* put VCP at 0.03 V at sf, 1.62 V, -40 C, XBN3 fell into triode and the rest current to 0.32 uA.
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight output units wide at their L, sets about 0.83 uA a unit at rest at tt
-XRP2 VCP VCP RP RP sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
+XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
 XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
 
 * NMOS input pair, 3 uA tail
@@ -47,23 +45,9 @@ XP1B N2 Y TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.5
 XP2A N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
 XP2B N1 FB TP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.35 um, 2.8 um2 a finger as at L 0.7 um, so the offset stays
 
-* folded summing stage, top source bias, 0.6 uA
-* The top sources run at about a tenth of the density of the IBN mirrors, so they stay saturated
-* with 0.15 V to 0.25 V across them. Hot, the low-VT output units put GP within 0.3 V of VDD,
-* and top sources on IBN sat in triode at unequal VSD, which gave up to 2.9 mV of offset.
-* Their current is four diode units from a VBN copy, so it tracks the NMOS tail.
-XBNS VPS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBPS VPS VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one top source unit
-
 * folded summing stage, top sources and cascodes
-XPS1A P1 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS1B P1 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS1C P1 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS1D P1 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS2A P2 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS2B P2 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS2C P2 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPS2D P2 VPS VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPS1 P1 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPS2 P2 IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPC1 B1 VCASP P1 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 um against the DIBL that moved P2 off P1, wide so XPS1 and XPS2 keep their VSD
 XPC2 GP VCASP P2 VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -74,7 +58,7 @@ XNC1 B1 VCASN N1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XNC2 GN VCASN N2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating class-AB control
-XFP GN VCP GP GP sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
+XFP GN VCP GP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
 XFN GP VCN GN VSS sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
 
 * output devices, four units a side, cascoded like the Z legs
@@ -132,7 +116,5 @@ XSN1 VCASN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XSN2 VCN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN3 GN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN4 B1 SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VPS starts from VSS, so its diode pulls it up at wake instead of a 0.3 uA sink pulling it down.
-XSN5 VPS SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends follower

@@ -128,9 +128,9 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The pair is drawn at L 0.35 um with W 8 um a finger, the same 2.8 um² of gate a finger, so its offset stays. With the earlier Miller compensation follower B read 60.4° at ff_hot against 63.6° before. The gate-line compensation of DR18 replaced it, and a first ``make crossings`` run of that found follower B at 48.0° at ff, 1.98 V, −40 °C with high R and C. Each 2 pF gate-line capacitor now returns to VSS through an nfet_01v8 in triode, whose zero follows the crossover up at −40 °C.
      - loop at tt, ss_cold and ff_hot: follower B 88.1°, 90.3° and 93.2° at n = 8, the worst loop 72.3°, 77.5° and 70.4° (``signoff sim`` of revision 2273814, schematic with conveyor B extracted), and 68.1° at worst over the ten crossings (``make crossings`` of the same revision).
    * - DR25
-     - For this biquad \|BP/IN\| at f0 is 2Q·sqrt(C1R1/(C2R2)), which was 1.0, so 1 Vpp at f0(8) swung BP over VMID ± 0.5 V. At ss_cold the n1 PMOS legs into BP ran 259 mV short of saturation, BP clipped at VMID + 0.30 V, OUT read −5.6 dB against −3.0 dB with −20.3 dBc of THD, and the mean of OUT fell 141 mV below IN. The system and THD benches put their tone at 20 kHz and never showed it.
+     - For this biquad \|BP/IN\| at f0 is 2Q·sqrt(C1R1/(C2R2)), which is 1.0, so 1 Vpp at f0(8) swings BP over VMID ± 0.5 V. At ss_cold the n1 PMOS legs into BP ran 259 mV short of saturation, BP clipped at VMID + 0.30 V, OUT read −5.6 dB against −3.0 dB with −20.3 dBc of THD, and the mean of OUT fell 141 mV below IN. The system and THD benches put their tone at 20 kHz and never showed it.
      - High
-     - C2 = 80 pF and R1 = R2 = 28.1 k halve BP's swing and keep f0, Q and the X current of conveyor B. The Z current of conveyor A is unchanged (about 44 uA peak at n = 8), and its n1 PMOS half still runs out of input and leg compliance. Two tries on that half and a third that doubled the whole impedance level (half the currents) are in the design notes. Not fixed: the four full-scale rows stand in ``signoff/pending``, and the datasheet states the input range near f0 that holds.
+     - Not fixed. C2 = 80 pF with R1 = 28.1 k halved BP's swing but left the Z current of conveyor A (about 44 uA peak at n = 8), whose n1 PMOS half still ran out of input and leg compliance, and it raised Q at ff_hot with mismatch to 11.1 %, so it was taken out. Two tries on the n1 PMOS half and a whole impedance level doubled (half the currents) are in the design notes. The four full-scale rows stand in ``signoff/pending``, and the datasheet states the input range near f0 that holds.
      - fullscale at tt, ss_cold and ff_hot as four project rows (every leg in saturation, gain within 0.3 dB of the AC figure, THD at most −40 dBc, mean within 10 mV), and at every crossing. FULLSCALE_FIGURES
    * - DR26
      - Four cascode amplifier loops (the PMOS copy cascode of each follower, the NMOS and PMOS ZOUT leg cascodes of conveyor B) were never opened. At ff_hot, n = 1, Y_B at VMID + 0.4 V the ZOUT NMOS loop read 56.9°, and at n = 1 the PMOS ZOUT amplifier had only 6 to 10 dB of loop gain.
@@ -148,12 +148,12 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - The short wake prints OUT − IN, both follower offsets and each bias branch against its nominal current. The project rows out_in_mismatch (\|OUT − IN\| at most 50 mV) and follower_offset_mismatch (larger settled follower offset at most 20 mV) judge the 20 fixed-seed samples at tt. A 60 mV source ahead of follower B's Y (a deliberate test patch run once outside CI) moved OUT − IN by only 0.02 mV, because at DC no current flows in C1 and an offset of follower B only moves BP. It read 52.2 mV to 67.3 mV of follower offset, which the second row catches.
      - wake_short with its samples at tt: WAKE_FIGURES
    * - DR29
-     - At sf, 1.62 V, −40 °C with low R and C, Q rose with n to 0.817 (15.6 %) and the self-test never finished. XFP and the replica XRP2 had their n-wells on VDDA, and their body effect at slow NMOS and fast PMOS put VCP at 0.03 V, so the class-AB rest current fell to 0.32 uA a unit and follower B slowed.
+     - At sf, 1.62 V, −40 °C with low R and C, Q rose with n to 0.817 (15.6 %) and the self-test never finished. XFP and the replica XRP2 have their n-wells on VDDA, and their body effect at slow NMOS and fast PMOS puts VCP at 0.03 V, so the class-AB rest current falls to 0.32 uA a unit and follower B slows.
      - High
-     - XFP and XRP2 sit in n-wells on their own sources, XRP1 is W 32 um to hold the rest current at tt, the Z mirror's gate-line buffer XPF is W 5 um L 1 um so the damping feed keeps its headroom, and follower B's gate-line capacitors are 1 pF for the halved R1. The self-test at that corner still runs 9.7 % below its AC f0 and stands in ``signoff/pending``.
-     - the 40-corner sweep (``make sweep``, ``sweep/results.md``) and the crossings, which hold the sweep's worst corners. SWEEP_FIGURES
+     - Not fixed. XFP and XRP2 in n-wells on their own sources with XRP1 at W 32 um, the Z mirror's gate-line buffer XPF at W 5 um L 1 um and follower B's gate-line capacitors at 1 pF met Q (8.13 % at worst) and start-up at all 40 corners of the sweep, but once merged with the other changes they put q_mismatch at 20.6 % and f0_ratio_mismatch at 3.73 % at ss_cold, the sampled supply at 123.4 uA and the model fit out of reach, so they were taken out. The design notes give each cause and run.
+     - the 40-corner sweep (``make sweep``, ``sweep/results.md`` of revision 0c68f32, with these changes in) and the crossings, which hold the sweep's worst corners.
    * - DR30
-     - At fs, 1.98 V, 125 °C with high R and C, with no mismatch, start-up read 3.94 us against 3 us, because both followers settled 2.8 mV from their Y. The top sources of the folded summing stage ran in triode at unequal VSD.
+     - At fs, 1.98 V, 125 °C with high R and C, with no mismatch, start-up read 3.94 us against 3 us, because both followers settled 2.8 mV from their Y. The top sources of the folded summing stage run in triode at unequal VSD.
      - Medium
-     - The top sources run from their own diode (XBPS on VPS, fed by XBNS from VBN) at about a tenth of the IBN mirrors' density, as four units a side of the diode's own size, so they stay saturated. The follower offsets read 0.68 mV and 0.69 mV at that corner (wake bench, revision 824d803).
-     - wake over the 40-corner sweep and at fs, 1.98 V, 125 °C with high R and C in the crossings. STARTUP_FIGURES
+     - Not fixed. Top sources run from their own diode (XBPS on VPS) as four units a side cut the offsets to 0.68 mV and 0.69 mV and the start-up to 1.59 us there (wake bench, revision 824d803), and were taken out with the rest of the skew changes.
+     - wake over the 40-corner sweep and at fs, 1.98 V, 125 °C with high R and C in the crossings.

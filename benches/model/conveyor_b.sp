@@ -27,8 +27,10 @@ VY y 0 {vdd/2} ac 1
 VM vm 0 {vdd/2}
 VZM vzm 0 {vdd/2}
 IX x 0 0
-XR1a x r1m 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
-XR1b r1m xl 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1a x r1m1 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1b r1m1 r1m2 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1c r1m2 r1m3 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
+XR1d r1m3 xl 0 sky130_fd_pr__res_high_po W=1.41 L=59.8
 VL xl vm 0
 VZZ vzz 0 {vdd/2}
 VZO zout vzz 0

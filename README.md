@@ -5,11 +5,11 @@ nepconveyorfilter is a programmable second-order Butterworth low-pass filter for
 The filter is a two-integrator loop of two second-generation current conveyors (CCII). Each conveyor is a rail-to-rail class-AB follower from Y to X whose output current is copied, through regulated low-impedance mirrors, into binary-weighted Z arrays with a gain of n/k. The loop is derived by the signal-flow-graph method, so its characteristic polynomial is D = n1 n2 G1' G2' + n2 n3 p C1 G1' + p² C1 C2. With n1 = n2 = n, f0 scales by n while Q = sqrt(G2' C2 / (G1' C1)) / n3 holds, with n3 = 8 in normal use.
 
 ```
-          R2 28.1 k                                                   R1 28.1 k
+          R2 28.1 k                                                   R1 56.2 k
   IN ---/\/\/--- X_A [conveyor_a, Y_A = OUT]      [conveyor_b, Y_B = BP] X_B ---/\/\/--- VMID
                      Z_A- (n/4) -------------> BP <---- damping Z- (n n3/16)
                                                 OUT <-- Z_B+ (n/16)
-  OUT: C1 = 9 pF MIM + 1 pF ADC load to VSS      BP: C2 = 80 pF MIM to VSS
+  OUT: C1 = 9 pF MIM + 1 pF ADC load to VSS      BP: C2 = 40 pF MIM to VSS
   powerdown: two pfet_01v8 headers VDDA -> VDDA_SW, hold gates OUT/BP -> VMID while HOLD
   bias: IBIAS mirrored to each block   comparator: BP against VMID in self-test
   control (SystemVerilog): wake sequencer, code paths, self-test counter

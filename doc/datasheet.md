@@ -9,8 +9,8 @@ Nothing is trimmed. The absolute f0 follows the kit's poly resistors and MIM cap
 The filter is a two-integrator loop of two second-generation current conveyors (CCII). Each conveyor is a rail-to-rail class-AB follower from its Y input to its X terminal, and the current that leaves X is copied into binary-weighted current mirrors (the Z outputs) with a gain set by the code.
 
 - Conveyor A has OUT on Y and reaches IN through R2 (28.1 kΩ). Its Z output sinks n/4 of the X current from the band-pass node BP.
-- Conveyor B has BP on Y and reaches VMID through R1 (28.1 kΩ). One Z output sources n/16 of its X current into OUT. A second one, through the n3 mirror, sinks n n3/16 of it from BP and sets the damping.
-- C1 (9 pF of MIM plus the 1 pF ADC load) integrates on OUT and C2 (80 pF of MIM) on BP, both to VSS.
+- Conveyor B has BP on Y and reaches VMID through R1 (56.2 kΩ). One Z output sources n/16 of its X current into OUT. A second one, through the n3 mirror, sinks n n3/16 of it from BP and sets the damping.
+- C1 (9 pF of MIM plus the 1 pF ADC load) integrates on OUT and C2 (40 pF of MIM) on BP, both to VSS.
 - A power-down block switches the analog supply through two PMOS headers and holds OUT and BP at VMID while HOLD is asserted.
 - A bias block mirrors IBIAS into every block. A comparator with hysteresis compares BP with VMID during the self-test only.
 - The control logic (SystemVerilog, on VDDD) sequences the wake, passes the codes to the analog core through level shifters and counts the self-test.
@@ -63,7 +63,7 @@ When EN rises, the supply headers turn on and the chip's reference should start 
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
-The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings half of IN there and the Z current of conveyor A peaks at about twice the X current. With a tone at the corner's own f0 at n = 8 (fullscale bench, `--at tone_amp`), every leg into BP and OUT stays in saturation, the gain holds within 0.3 dB of the AC figure, THD stays under −40 dBc and the mean of OUT within 10 mV of IN up to 0.3 Vpp at tt and up to 0.2 Vpp at ss_cold. At ff_hot THD reads −35.8 dBc already at 0.2 Vpp, and at sf, 1.62 V, −40 °C with low R and C the gain reads −0.66 dB there. A 1 Vpp tone at f0 is therefore not within the input range at any corner (gain −0.18 dB, −2.46 dB and −0.60 dB against the AC figure, THD −37.8 dBc, −20.5 dBc and −32.3 dBc at tt, ss_cold and ff_hot).
+The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings as far as IN there and the Z current of conveyor A peaks at about twice the X current. With a tone at the corner's own f0 at n = 8 (fullscale bench, `--at tone_amp`), every leg into BP and OUT stays in saturation, the gain holds within 0.3 dB of the AC figure, THD stays under −40 dBc and the mean of OUT within 10 mV of IN up to 0.3 Vpp at tt and up to 0.2 Vpp at ss_cold. At ff_hot THD reads −35.8 dBc already at 0.2 Vpp, and at sf, 1.62 V, −40 °C with low R and C the gain reads −0.66 dB there. A 1 Vpp tone at f0 is therefore not within the input range at any corner (gain −0.18 dB, −2.46 dB and −0.60 dB against the AC figure, THD −37.8 dBc, −20.5 dBc and −32.3 dBc at tt, ss_cold and ff_hot).
 
 ### Self-test
 
@@ -110,7 +110,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
 | Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
-| Area | | about 0.19 mm² | | | | estimate, conveyor B drawn | see Area |
+| Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
 (1) These rows are the project's own and come from the fullscale bench on the circuits with C2 = 80 pF and R1 = 28.1 k (revision b24d6ac with the bench added and the self-test re-sized, `--samples 0`, about 40 s a corner). They are not met and stand in `signoff/pending`.
 
@@ -191,10 +191,10 @@ Only conveyor B is drawn. The rest of the area is an estimate, made as follows f
 |---|---|---|
 | Conveyor B | 57,235 | Drawn. Bounding box of 187.4 um × 305.5 um, read with KLayout from the layout that `make layout` draws on revision 2273814. |
 | Conveyor A | 57,235 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
-| C1, C2, decoupling and lead-branch MIM capacitors | 57,000 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 20 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 51,801 um² in all) plus 10 % for spacing and plate contacts |
-| R1, R2, the lead-branch resistor and the bias resistor | 1,200 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
+| C1, C2, decoupling and lead-branch MIM capacitors | 35,100 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 31,909 um² in all) plus 10 % for spacing and plate contacts |
+| R1, R2, the lead-branch resistor and the bias resistor | 1,500 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
 | Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed, and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices, both taken on revision dd1d2a1. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. The sleep pull-down added since adds under 30 um². |
 | Control logic | 2,500 | Yosys synthesis of `rtl/control.sv` onto sky130_fd_sc_hd at tt (112 cells, 1,270 um² of cell area), at 50 % placement density |
-| Total | about 191,000 (0.19 mm²) | Estimate |
+| Total | about 169,000 (0.17 mm²) | Estimate |
 
 In this estimate the MIM capacitors are placed beside the circuit, not over it.

@@ -251,6 +251,8 @@ Follower B sets the loop margin at tt and ss_cold, and the amplifier on OP costs
 
 ## Swing of BP at f0
 
+The halving described here was taken out again once the three changes of this round were run together, because it raised Q at ff_hot with mismatch past the limit (see the last section). The figures below are those of the halved swing.
+
 For this biquad |BP/IN| at f0 is 2Q sqrt(C1 R1/(C2 R2)). With C2 = 40 pF and R1 = 56.2 k it was 1.0, so a 1 Vpp tone at f0 swung BP over VMID ± 0.5 V, and at 1.62 V the Z legs into BP left saturation. Two fixes were open: halve BP's swing, or widen the compliance of every leg into BP and OUT with cascode biases that track the leg current and low-VDSAT legs. BP's swing was halved with C2 = 80 pF (twenty 4 pF units) and R1 = R2 = 28.1 k. The products C2 R1 and C2 R1 R2 set Q and f0 and are kept, and so is the X current of conveyor B, because BP and R1 fall together.
 
 The halving was taken because it also serves the planned fourth-order cascade. With ideal Qs the BP node of its high-Q section peaks at 1.07 to 1.2 times the input near the corner frequency. With BP at half the input that section stays inside the followers' range as it is, so the extra raise of its C2 and G1' by about 1.3 that the cascade would otherwise need falls away. Widening the compliance would have needed new cascode bias circuits and their current in every mirror, while the halving adds no device and no current. Its cost is 40 pF more MIM capacitance, about 20,000 um² of plate area.
@@ -528,3 +530,14 @@ CPU of one run of each bench at tt on this branch, from `signoff sim --samples 0
 The loop times are those of tt, ss_cold and ff_hot. The wake_short figure is that of the nominal part, and the supply_short figure the wall time of its 20-sample run on two cores divided by 10.
 
 The runs of the spec group add up to about 11700 s of CPU on these figures, against about 14000 s before (thd 560 s, sleep 420 s, the short wake 880 s and supply_short 580 s less, the loop bench 160 s more). Scheduled in row order on eight cores they take at least 1480 s, against 1870 s for the old runs, and the spec group of the CI run of revision c52e6fa took 1.2 times that bound (2242 s). With the same factor the spec group would take about 1770 s, the faults about 330 s and the build, the tests and the configuration of conveyor B about 100 s, so CI would take about 37 minutes on 8 cores. This estimate has not been checked by a CI run. The 24 minutes cannot be reached by ordering the rows and trimming these benches alone: the self-test runs hold about 4400 s of CPU, the response runs with their samples about 2900 s and the system runs about 1200 s, and the self-test and system runs keep the clock running.
+
+## The three changes together, and what was kept
+
+The swing, skew and loop changes were each designed and run on their own circuits. Together they missed rows that each had met, so the skew changes and the halved swing were taken out again, and the circuits are now those of the loop changes on the passives of revision 2273814.
+
+- **Follower A short of margin.** The 40-corner sweep of the merged revision 0c68f32 (`make sweep`, conveyor B extracted, 1658 s on eight jobs, `sweep/results.md`) read follower A at 55.1° at ss_cold and at 52.9° to 57.6° at six more corners at −40 °C, because the restored rest current raised its crossover and the loop bench now opens it with Y 0.4 V above and below VMID. Gate-line capacitors on follower A, returned through triode devices as in conveyor B, held it (67.0° at ss_cold with 0.25 pF), but raised Q at sf, 1.62 V, 125 °C with low R and C from 8.10 % to 9.35 % (0.25 pF), 9.83 % (0.35 pF), 10.57 % (0.5 pF) and 13.0 % (1 pF), from `signoff sim sweep/sweep.toml` runs of the loop and response benches at those corners.
+- **Mismatch rows of the merged circuits.** With those 0.25 pF capacitors, `signoff sim` of the sign-off benches with their own samples read q_mismatch at 20.6 % (ss_cold, sample 1, Q at n = 8 rising to 0.853) and 13.3 % (sample 7), f0_ratio_mismatch at 3.73 % (ss_cold, sample 14) and supply_current_mismatch at 123.4 uA (tt, sample 6), and the model bench stopped at tt because the fit found a class-AB half with a negative Z gain (source 4.21, sink −0.754). Each of these follows the class-AB rest current and the Z mirror's gate-line buffer that the skew changes had moved.
+- **Q at ff_hot with the halved swing.** Without the skew changes but with C2 = 80 pF and R1 = 28.1 k, the response bench read Q 7.75 % at ff_hot and 11.1 % at worst over the 20 samples there (sample 7), against 4.23 % and 7.99 % on revision 2273814. Halving R1 halved follower B's loop gain, and its crossover fell from 10.5 MHz to 4.7 MHz at tt. A larger lead capacitor at X of conveyor A brought Q back (6.0 pF: 9.47 % at worst at ff_hot; 6.8 pF: 7.84 %), but raised the f0 ratio error at tt to 1.86 % (6.0 pF) and 2.31 % (6.4 pF) nominal, where sample 14 had read 2.06 % above nominal, so f0_ratio_mismatch would fail there.
+
+The sweep table in `sweep/results.md` is that of revision 0c68f32 and does not describe the circuits as they now stand. The full-scale rows, which the halving did not meet either, stand in `signoff/pending` with the figures of the passives as they are now.
+
