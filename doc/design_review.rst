@@ -131,22 +131,22 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - For this biquad \|BP/IN\| at f0 is 2Q·sqrt(C1R1/(C2R2)), which is 1.0, so 1 Vpp at f0(8) swings BP over VMID ± 0.5 V. At ss_cold the n1 PMOS legs into BP ran 259 mV short of saturation, BP clipped at VMID + 0.30 V, OUT read −5.6 dB against −3.0 dB with −20.3 dBc of THD, and the mean of OUT fell 141 mV below IN. The system and THD benches put their tone at 20 kHz and never showed it.
      - High
      - Not fixed. C2 = 80 pF with R1 = 28.1 k halved BP's swing but left the Z current of conveyor A (about 44 uA peak at n = 8), whose n1 PMOS half still ran out of input and leg compliance, and it raised Q at ff_hot with mismatch to 11.1 %, so it was taken out. Two tries on the n1 PMOS half and a whole impedance level doubled (half the currents) are in the design notes. The four full-scale rows stand in ``signoff/pending``, and the datasheet states the input range near f0 that holds.
-     - fullscale at tt, ss_cold and ff_hot as four project rows (every leg in saturation, gain within 0.3 dB of the AC figure, THD at most −40 dBc, mean within 10 mV), and at every crossing. FULLSCALE_FIGURES
+     - fullscale at tt, ss_cold and ff_hot as four project rows (every leg in saturation, gain within 0.3 dB of the AC figure, THD at most −40 dBc, mean within 10 mV), and at every crossing. In the CI run of revision 85bcd80 the legs into BP read −929 mV, −520 mV and −822 mV of headroom at tt, ss_cold and ff_hot, the gain −0.27 dB, −2.50 dB and −0.64 dB against the AC figure, THD −42.0 dBc, −20.3 dBc and −38.2 dBc, and the mean −3.1 mV, −141.4 mV and −6.4 mV.
    * - DR26
      - Four cascode amplifier loops (the PMOS copy cascode of each follower, the NMOS and PMOS ZOUT leg cascodes of conveyor B) were never opened. At ff_hot, n = 1, Y_B at VMID + 0.4 V the ZOUT NMOS loop read 56.9°, and at n = 1 the PMOS ZOUT amplifier had only 6 to 10 dB of loop gain.
      - High
      - Each sensing node is a pair of pins, tied in filter_core. The loop bench opens all twelve loops in place with the sensing gate's load kept (a voltage and a current injection, Tian's method), at n = 8 and n = 1 and with Y at VMID and VMID ± 0.4 V. The ZOUT amplifier capacitors are 0.39 pF. The loop gain of each amplifier at n = 1 and n = 8 is tabled in the design notes. Two cases are not fixed: the PMOS ZOUT amplifier keeps only 5.7 dB to 10 dB of gain at ff_hot and n = 1, and the copy amplifiers lose their cascode's headroom at 1.62 V with Y 0.4 V above VMID, where two crossings read 0°.
-     - loop at the three corners in every ``signoff run`` (rows stability, stability_n1_q8 and stability_n1_q1 take the worst of all twelve loops and of the Y cases), in the 40-corner sweep and at the crossings. LOOP_FIGURES
+     - loop at the three corners in every ``signoff run`` (rows stability, stability_n1_q8 and stability_n1_q1 take the worst of all twelve loops and of the Y cases), in the 40-corner sweep and at the crossings. In the CI run of revision 85bcd80 the worst loop reads 66.98°, 63.84° and 65.40° at tt, ss_cold and ff_hot at n = 8 (follower A, Y 0.4 V above VMID, at ss_cold), and 63.84° at n = 1.
    * - DR27
      - CI took 27 min 16 s to 44 min against 30 minutes before the cascade adds its rows. thd ran 645 s with the clock running for 150 us, the six sleep runs ran the clock for 20 us, and the longest runs (selftest_input_range) started last.
      - Medium
      - Rows and benches are listed longest first. The bench clock stops once the logic has done its part in the thd (5 us), sleep (2 us) and short wake (3 us) benches, whose figures read the same within 0.04 %. The THD record starts at 20 us. The sampled supply is read from the short wake, because supply_short had not settled (it read 4.4 uA to 15.5 uA above the short wake on the same samples, while the supply bench agrees with the short wake within 0.15 uA). A clocked microsecond costs 4.3 s to 6.8 s of CPU against 0.37 s to 2.2 s unclocked. The CPU time of each bench is tabled in the design notes.
-     - .ci/run on a clean clone. CI_FIGURES
+     - .ci/run on a clean clone. The CI run of revision 85bcd80 on a clean clone with nothing else running took 1538 s on 8 cores (the spec group 1047 s, the faults 402 s), against the 24-minute goal.
    * - DR28
      - Nothing compared OUT with IN after the wake, so a sample that wakes into a wrong but steady state passed start-up and settling.
      - Medium
      - The short wake prints OUT − IN, both follower offsets and each bias branch against its nominal current. The project rows out_in_mismatch (\|OUT − IN\| at most 50 mV) and follower_offset_mismatch (larger settled follower offset at most 20 mV) judge the 20 fixed-seed samples at tt. A 60 mV source ahead of follower B's Y (a deliberate test patch run once outside CI) moved OUT − IN by only 0.02 mV, because at DC no current flows in C1 and an offset of follower B only moves BP. It read 52.2 mV to 67.3 mV of follower offset, which the second row catches.
-     - wake_short with its samples at tt: WAKE_FIGURES
+     - wake_short with its samples at tt: \|OUT − IN\| 21.96 mV at worst, the larger follower offset 7.92 mV at worst, start-up about the own offsets 0.96 us and settling 4.58 us at worst, and the supply 80.4 uA to 112.9 uA (CI run of revision 85bcd80).
    * - DR29
      - At sf, 1.62 V, −40 °C with low R and C, Q rose with n to 0.817 (15.6 %) and the self-test never finished. XFP and the replica XRP2 have their n-wells on VDDA, and their body effect at slow NMOS and fast PMOS puts VCP at 0.03 V, so the class-AB rest current falls to 0.32 uA a unit and follower B slows.
      - High

@@ -17,42 +17,55 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below come from `signoff sim CONFIGURATION BENCH --corner CORNER` runs of revision 2273814, whose circuits and benches are those of this revision, one bench at one corner, with conveyor B simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch rows take the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same in every run and in CI). Limits that are not met are listed in `signoff/pending`. The CI run of revision c52e6fa ended in SIGNOFF PASS for both configurations in 2661 s on 8 cores, which is over the 30 minutes that CI should take (see the design notes).
+The figures below are those of the CI run of revision 85bcd80 (`.ci/run` on a clean clone with an empty HOME and nothing else running, 1538 s on 8 cores), whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), and the mismatch rows take the 20 fixed-seed samples that `signoff` draws at each corner that the row names. The run ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose four full-scale rows are not met and stand in `signoff/pending`. The table is the run's own summary (`build/signoff/nepconveyorfilter/spec/table.md`).
 
-| Figure | Specification's limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
-| f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.88 % | 0.90 % | 0.80 % | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.61 % | 1.72 % | 4.23 % | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.7 dB | 40.8 dB | 43.2 dB | response |
-| f0 ratio error, worst of 20 mismatch samples | ≤ 3 % | 2.20 % | 2.37 % | 1.94 % | response |
-| Q error, worst of 20 mismatch samples | ≤ 10 % | 6.19 % | 8.44 % | 7.99 % | response |
-| Attenuation at 10 f0, worst of 20 mismatch samples | ≥ 36 dB | 40.2 dB | 40.6 dB | 41.7 dB | response |
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.36 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | response |
-| Analog supply current, n = 8 | ≤ 120 uA | 99.2 uA | | | supply |
-| Analog supply current, n = 8, 20 mismatch samples | ≤ 120 uA | 90.9 uA to 113.0 uA | | | supply_short |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | wake |
-| Start-up (bias within 5 %, each X within 5 mV of Y), n = 8 and n = 1 | ≤ 3 us | 0.88 us, 0.94 us | 0.99 us, 0.99 us | 0.97 us, 0.96 us | wake |
-| Start-up about each follower's own offset, and settling, 20 mismatch samples | ≤ 3 us, ≤ 10 us | 0.82 us to 1.02 us, 4.09 us to 4.61 us | | | wake_short |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.50 % (code 310) | 2.24 % (code 381) | 3.71 % (code 251) | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.50 %, 2.50 % | 2.24 %, 2.24 % | 3.71 %, 3.71 % | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 72.3° | 77.5° | 70.4° | loop |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc | | | thd |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.64 % | 1.12 % | model |
-| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | logic, logic_reset |
-| Logic worst setup slack (slow) and hold slack (fast), 5 % derate | ≥ 0 ns | 72.68 ns, 0.101 ns | | | flow |
-| Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | flow |
+| f0(n)/f0(1) against n, worst of n = 2 to 8 | at most 3 % | 0.90282 % | ss_cold | 0.81752 to 0.90282 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, fixed-seed mismatch | at most 3 % | 2.2009 % | tt sample 14 | 0.38086 to 2.2009 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8 | at most 10 % | 4.2146 % | ff_hot | 1.7451 to 4.2146 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8, fixed-seed mismatch | at most 10 % | 6.2541 % | tt sample 10 | 0.63852 to 6.2541 % | met on the schematic |
+| Attenuation at ten times the measured f0, n = 8 | at least 36 dB | 40.675 dB | tt | 40.675 to 43.238 dB | met on the schematic |
+| Analog supply current, active, n = 8 | at most 120 uA | 99.152 uA | tt | 99.152 to 99.152 uA | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8 | at most 10 us | 4.9887 us | ss_cold | 3.8935 to 4.9887 us | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y | at most 3 us | 0.97525 us | ss_cold | 0.86055 to 0.97525 us | met on the schematic |
+| Analog supply current in power-down, logic supply at both ends | at most 1 uA | 0.23155 uA | ff_hot vddd=1.98 | 0.00063725 to 0.23155 uA | met on the schematic |
+| Self-test oscillation against the AC-measured f0, n = 8 | at most 5 % | 3.7335 % | ff_hot | 2.228 to 3.7335 % | met on the schematic |
+| Phase margin, worst of every feedback loop (both followers and each regulated mirror), n = 8 | at least 60 deg | 63.837 deg | ss_cold | 63.837 to 66.984 deg | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8 | at least -0.3, at most 0.3 dB | -0.034641 dB | ss_cold | -0.034641 to -0.013655 dB | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8, typical corner | at least -0.3, at most 0.3 dB | -0.022198 dB | tt | -0.022198 to -0.022198 dB | met on the schematic |
+| THD, 1 Vpp at f0/10, n = 8 | at most -55 dBc | -59.759 dBc | tt | -59.759 to -59.759 dBc | met on the schematic (stretch) |
+| Verilog-A model f0 against the transistors, worst of n = 1 to 8 | at most 2 % | 1.0942 % | ff_hot | 0.13558 to 1.0942 % | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 | tt | 0 to 0 | met |
+| Outputs left unknown after reset | at most 0 | 0 | tt | 0 to 0 | met |
+| Worst setup slack, slow corner, 5% derate | at least 0 ns | 72.679 ns | tt | 72.679 to 72.679 ns | met |
+| Worst hold slack, fast corner, 5% derate | at least 0 ns | 0.1014 ns | tt | 0.1014 to 0.1014 ns | met |
+| DRC, antenna and unrouted violations of the routed logic | at most 0 | 0 | tt | 0 to 0 | met |
+| Self-test frequency error with IN at both ends of VMID + 0.1 V +/- 0.05 V | at most 5 % | 4.1484 % | ff_hot test_in_offset=0.05 | 2.228 to 4.1484 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter, its conveyors fitted at the same corner, worst of n = 2 to 8 | at most 3 % | 1.1232 % | ff_hot | 0.58724 to 1.1232 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter at the typical corner, worst of n = 2 to 8 | at most 3 % | 0.58724 % | tt | 0.58724 to 0.58724 % | met on the schematic |
+| Start-up as in the startup row, woken at n = 1, where the n3 mirror runs at its lowest current | at most 3 us | 0.97144 us | ss_cold ncode=0 | 0.92759 to 0.97144 us | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 8, where the n3 mirror runs at one eighth of its current | at least 60 deg | 63.841 deg | ss_cold | 63.841 to 67.024 deg | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 1 | at least 60 deg | 63.841 deg | ss_cold | 63.841 to 67.024 deg | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y about its own settled offset, fixed-seed mismatch | at most 3 us | 0.96249 us | tt sample 18 | 0.81243 to 0.96249 us | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8, fixed-seed mismatch | at most 10 us | 4.5836 us | tt sample 11 | 3.8326 to 4.5836 us | met on the schematic |
+| \|OUT - IN\| at the end of the short wake, n = 8, IN 0.4 V above VMID, fixed-seed mismatch | at most 50 mV | 21.956 mV | tt sample 20 | 0.284 to 21.956 mV | met on the schematic |
+| Larger of the two followers' settled X - Y offsets at the end of the short wake, fixed-seed mismatch | at most 20 mV | 7.9221 mV | tt sample 14 | 1.271 to 7.9221 mV | met on the schematic |
+| Analog supply current, active, n = 8, over the last 2 us of the short wake, fixed-seed mismatch | at most 120 uA | 112.9 uA | tt sample 17 | 80.377 to 112.9 uA | met on the schematic |
+| Least headroom over saturation of every Z leg into BP and OUT, 1 Vpp at the corner's own f0, n = 8 | at least 0 mV | -928.62 mV | tt | -928.62 to -519.99 mV | missed on the schematic |
+| Gain of 1 Vpp at the corner's own f0 against the AC gain there, n = 8 | at least -0.3, at most 0.3 dB | -2.4981 dB | ss_cold | -2.4981 to -0.27172 dB | missed on the schematic |
+| THD of OUT, 1 Vpp at the corner's own f0, n = 8 | at most -40 dBc | -20.268 dBc | ss_cold | -42.037 to -20.268 dBc | missed on the schematic |
+| Mean of OUT against the mean of IN, 1 Vpp at the corner's own f0, n = 8 | at least -10, at most 10 mV | -141.37 mV | ss_cold | -141.37 to -3.0857 mV | missed on the schematic |
 
-The model's records, too long for CI, are in `records/` (`make records` of revision 504e0b1, whose circuits are those of this revision, tt). Its THD for 1 Vpp runs from −71.0 to −48.8 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −65.1 dBc at f0/10 and n = 8 where the transistors read −59.8 dBc in the same run. Its self-test code runs from 2568 at n = 1 to 308 at n = 8, where the transistors read 310. The datasheet is `doc/datasheet.md`.
+The model's records, too long for CI, are in `records/` (`make records` of revision 504e0b1, tt). They were not made again on this revision, whose model has current limits and voltage edges on its Z outputs. Its THD for 1 Vpp runs from −71.0 to −48.8 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −65.1 dBc at f0/10 and n = 8 where the transistors read −59.8 dBc in the same run. Its self-test code runs from 2568 at n = 1 to 308 at n = 8, where the transistors read 310. The datasheet is `doc/datasheet.md`.
 
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens every feedback loop in place at its own operating current: both followers, the two halves of each Z mirror, the copy cascode amplifier of each follower and the two ZOUT leg cascode amplifiers of conveyor B. It reads each return ratio from a voltage and a current injection, so the load of the sensing gate stays on its node, at n = 8 and n = 1 and with the Y inputs at VMID and 0.4 V above and below it. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. The design notes give the margin and gain of each loop.
 
-The block benches also run once at fourteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the response, selftest, loop, wake and model rows at every crossing through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by more than 20 minutes. In the `make crossings` run of revision 2273814 every row is met at the first ten crossings: the Q error reads 8.42 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.9 dB at least, the self-test error 3.76 %, the worst phase margin 68.1°, the start-up 1.08 us, the settling 5.56 us and the model's f0 error 1.16 %.
+The block benches also run once at fourteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is still the run of revision 2273814 at the first ten crossings, and neither target was run on this revision. The rows that are known to miss at the crossings (Q and the self-test at sf, 1.62 V, −40 °C with low R and C, start-up at fs, 1.98 V, 125 °C with high R and C, the copy amplifier loops at 1.62 V, and the full-scale rows) are listed in `signoff/pending`.
 
-`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. In its run of revision 824d803 (3260 s with three jobs) every row is met at all 40 corners: the Q error reads 8.13 % at worst, the f0 ratio error 1.91 %, the attenuation at 10 f0 39.8 dB at least, the settling 6.82 us, the start-up 2.40 us and the worst phase margin 61.6°.
+`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision 0c68f32 (1658 s with eight jobs), whose skew changes and halved BP swing were taken out afterwards (see the design notes), so it does not describe the circuits of this revision. The sweep was not run on this revision.
 
 ## Operation
 

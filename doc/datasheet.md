@@ -63,7 +63,7 @@ When EN rises, the supply headers turn on and the chip's reference should start 
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
-The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings as far as IN there and the Z current of conveyor A peaks at about twice the X current. With a tone at the corner's own f0 at n = 8 (fullscale bench, `--at tone_amp`), every leg into BP and OUT stays in saturation, the gain holds within 0.3 dB of the AC figure, THD stays under −40 dBc and the mean of OUT within 10 mV of IN up to 0.3 Vpp at tt and up to 0.2 Vpp at ss_cold. At ff_hot THD reads −35.8 dBc already at 0.2 Vpp, and at sf, 1.62 V, −40 °C with low R and C the gain reads −0.66 dB there. A 1 Vpp tone at f0 is therefore not within the input range at any corner (gain −0.18 dB, −2.46 dB and −0.60 dB against the AC figure, THD −37.8 dBc, −20.5 dBc and −32.3 dBc at tt, ss_cold and ff_hot).
+The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings as far as IN there and the Z current of conveyor A peaks at about twice the X current. With 1 Vpp at the corner's own f0 at n = 8 (fullscale bench), the gain holds within 0.3 dB of the AC figure, THD under −40 dBc and the mean of OUT within 10 mV of IN at tt only (−0.27 dB, −42.0 dBc, −3.1 mV), and the legs into BP leave saturation at every corner. At ss_cold the tone reads −2.50 dB, −20.3 dBc and −141 mV, and at ff_hot −0.64 dB and −38.2 dBc. Smaller tones at f0 were measured only on a variant with half the BP swing (design notes), so the range near f0 on these passives is not given here, and a 1 Vpp tone at f0 is not within it at 1.62 V.
 
 ### Self-test
 
@@ -73,7 +73,7 @@ The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f
 
 ## Results
 
-Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on revision 2273814, whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
+Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on revision 2273814, except the full-scale rows. The circuits of this revision differ from 2273814 by the probe pins of the cascode amplifiers and the 0.39 pF capacitors of the ZOUT amplifiers, and the CI run of revision 85bcd80 reads the figures that the README gives (for example Q 4.21 % at worst, 6.25 % over the samples, and the worst loop 63.8° at ss_cold with all twelve loops opened). Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|
@@ -96,10 +96,10 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 77.9°, 77.9° | 72.5°, 72.5° | | schematic, B extracted | loop |
 | Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | | schematic, B extracted | system |
 | THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc (H2 −61.8 dBc, H3 −65.6 dBc) | | | | schematic, B extracted | thd |
-| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.18 dB | −2.46 dB | −0.60 dB | | schematic, B extracted | fullscale |
-| Full-scale tone: THD (1) | ≤ −40 dBc | −37.8 dBc | −20.5 dBc | −32.3 dBc | | schematic, B extracted | fullscale |
-| Full-scale tone: mean of OUT against IN (1) | ±10 mV | −0.5 mV | −163.5 mV | −3.1 mV | | schematic, B extracted | fullscale |
-| Full-scale tone: least leg headroom above VDSAT (n1 PMOS legs of conveyor A) (1) | ≥ 0 mV | −531 mV | −244 mV | −416 mV | | schematic, B extracted | fullscale |
+| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.27 dB | −2.50 dB | −0.64 dB | | schematic, B extracted | fullscale |
+| Full-scale tone: THD (1) | ≤ −40 dBc | −42.0 dBc | −20.3 dBc | −38.2 dBc | | schematic, B extracted | fullscale |
+| Full-scale tone: mean of OUT against IN (1) | ±10 mV | −3.1 mV | −141.4 mV | −6.4 mV | | schematic, B extracted | fullscale |
+| Full-scale tone: least leg headroom above VDSAT, legs into BP (1) | ≥ 0 mV | −929 mV | −520 mV | −822 mV | | schematic, B extracted | fullscale |
 | Output noise, 10 Hz to f0, n = 1 and n = 8 | | 186 uV, 180 uV | 163 uV, 156 uV | 155 uV, 160 uV | | estimate, schematic, B extracted | noise |
 | Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.6 dB, 65.9 dB | 66.7 dB, 67.1 dB | 67.1 dB, 66.9 dB | | estimate, schematic, B extracted | noise |
 | Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | | model, fitted to schematic with B extracted | model |
@@ -112,7 +112,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
-(1) These rows are the project's own and come from the fullscale bench on the circuits with C2 = 80 pF and R1 = 28.1 k (revision b24d6ac with the bench added and the self-test re-sized, `--samples 0`, about 40 s a corner). They are not met and stand in `signoff/pending`.
+(1) These rows are the project's own and come from the fullscale bench in the CI run of revision 85bcd80 (`signoff run`, conveyor B extracted). The gain, THD and mean rows are met at tt only and the headroom row at no corner, and all four stand in `signoff/pending`.
 
 The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (113.0 uA) would sit near 117.9 uA, inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
 

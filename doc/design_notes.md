@@ -323,6 +323,8 @@ The model runs are `signoff sim ... model --samples 0` on the circuits of this b
 
 ## Process skew corners
 
+The changes described here met every row of the sweep on their own circuits but were taken out once they were run together with the other changes of this round, because the mismatch, supply and model rows then missed (see the last section). The circuits are again those of revision 2273814 in these places, and DR29 and DR30 are open.
+
 The crossings held one skewed corner, and Q and start-up missed at others. At sf (slow NMOS, fast PMOS) with low R and C at 1.62 V the Q error read 22.2 % at −40 °C and 17.0 % at 125 °C, and at fs (fast NMOS, slow PMOS) with high R and C at 1.98 V and 125 °C the start-up read 4.00 us against the 3 us row (revision b24d6ac, `signoff sim sweep/sweep.toml` of the response and wake benches with `--samples 0`, conveyor B extracted). Every figure below comes from such runs unless it is called a block run. Block runs are plain ngspice operating points of the schematic of conveyor A or conveyor B alone at the corner named, with Y and the Z outputs at VMID. The in-place runs are the response deck of a `signoff sim` run at n = 8 with each Z output split from its node by a 0 V source.
 
 - **Class-AB rest current lost at slow NMOS and fast PMOS.** XFP and the replica XRP2 had their n-wells on VDDA while their sources sit near 0.9 V at sf, 1.62 V, −40 °C, and their body effect put VCP at 0.03 V. XBN3 then ran in triode at 0.47 uA instead of 1 uA, and the output units rested at 0.32 uA against 0.85 uA at tt (block run). Follower B crossed unity gain at 2.5 MHz, the Z phase of conveyor B at 200 kHz read −11.4°, and the NMOS half of the n3 mirror never reached unity loop gain at n = 1, so both stability_n1 rows read 0° (loop bench). XFP and XRP2 now sit in n-wells on their own sources, so the translinear loop holds without body effect. XRP1 is widened from W 20 um to W 32 um, which keeps the rest current at tt near 0.83 uA and the supply under 100 uA.
@@ -365,6 +367,8 @@ At tt the response bench reads a Q error of 2.11 % (Q 0.692 at n = 8), the loop 
 Q is now low at tt and high at the sf corners, because the lead branch at X of conveyor A is passive and does not follow the NMOS speed. In place at sf, 1.62 V, −40 °C the damping is still 4 % short of its ratio to the Z_B+ gain (XRP1 at W 30 um, XPF at W 4 um), which accounts for about half of the spread between that corner and tt.
 
 ## Every amplifier loop opened
+
+The figures in this section come from the loop changes on C2 = 80 pF and R1 = 28.1 k. On the passives of revision 2273814, which the circuits have again, the loop bench reads the figures of the sign-off report.
 
 The PMOS copy cascode amplifier of each follower and the NMOS and PMOS ZOUT leg cascode amplifiers of conveyor B now sense through their own pins, as the mirror loops do. The sensing gate sits on the pin (CPS in the follower and both conveyors, RNSO and RPSO in conveyor B) and the node it holds on the other (CPD, RNDO, RPDO). filter_core ties each pair, so the IP is the same circuit as before.
 
@@ -541,3 +545,5 @@ The swing, skew and loop changes were each designed and run on their own circuit
 
 The sweep table in `sweep/results.md` is that of revision 0c68f32 and does not describe the circuits as they now stand. The full-scale rows, which the halving did not meet either, stand in `signoff/pending` with the figures of the passives as they are now.
 
+
+The CI run of revision 85bcd80 (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose only open rows are the four full-scale rows, and took 1538 s on 8 cores: 342 tests, the spec group in 1047 s and the three faults in 402 s. That is under the 30 minutes that CI should take but over the 24-minute goal that would leave room for the cascade's rows.
