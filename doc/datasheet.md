@@ -51,6 +51,8 @@ The pins are those of the subcircuit nepconveyorfilter in `circuits/nepconveyorf
 | IN | VMID ± 0.5 V (1 Vpp) well below f0, less near f0 (see Normal operation), from a source of 50 Ω or less |
 | OUT load | 1 pF to VSS (the ADC's sampling capacitance), with no resistive load because OUT is driven by a current output |
 
+Keep VDDD up whenever VDDA is up. Without VDDD the enable level shifter has no defined state and can turn the supply headers on.
+
 The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a load of 2 pF lowers both by about 5 %.
 
 ## Functional description
@@ -59,7 +61,7 @@ The OUT load is part of C1. Both f0 and Q scale as 1/sqrt(9 pF + C_load), so a l
 
 You set N and Q before you raise EN and hold them while the filter runs. The logic passes both codes straight to the analog core, so a change while the filter runs moves f0 or Q at once, with a transient. In normal use Q is 7.
 
-When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a 0.4 V input step 4.3 us after EN at the typical corner and within 10 us at every corner (see Results). The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
+When EN rises, the supply headers turn on and the chip's reference should start at the same time. The logic keeps HOLD asserted until the tenth CLK edge after EN rises (1.125 to 1.25 us), with OUT and BP tied to VMID while the bias and the followers settle. The logic's clear is asserted at once and released through a two-flop synchroniser on CLK, so EN may rise at any phase of CLK. It then releases the hold, and OUT follows IN through the filter. At n = 8, OUT is within 1 % of a step 0.4 V above VMID 4.3 us after EN at the typical corner and within 10 us at every corner (see Results). A step below VMID settles later, because OUT first moves the wrong way after the hold is released. The filter's own part of that time scales as 1/f0, so at a lower n you must allow longer.
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
@@ -86,7 +88,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 94.8 uA, 103.4 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
 | Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.60 nA, 0.60 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
-| Settling from EN to 1 % of a 0.4 V step, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | 4.61 us (tt) | schematic, B extracted | wake, wake_short |
+| Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | 4.61 us (tt) | schematic, B extracted | wake, wake_short |
 | Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.88 us, 0.94 us | 0.99 us, 0.99 us | 0.97 us, 0.96 us | | schematic, B extracted | wake |
 | Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.88 us | 0.99 us | 0.94 us | 1.02 us (tt) | schematic, B extracted | wake, wake_short |
 | OUT against IN after settling, n = 8 | | −1.7 mV | −0.3 mV | −4.0 mV | | schematic, B extracted | wake |
@@ -114,7 +116,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 
 (1) These rows are the project's own and come from the fullscale bench in the CI run of revision 85bcd80 (`signoff run`, conveyor B extracted). The gain, THD and mean rows are met at tt only and the headroom row at no corner, and all four stand in `signoff/pending`.
 
-The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the worst of the 20 mismatch samples (113.0 uA) would sit near 117.9 uA, inside the 120 uA limit. The supply rows hold for IBIAS up to about 5 % above 1 uA. f0, Q and the self-test do not depend on IBIAS to first order.
+The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 103.4 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 
