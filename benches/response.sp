@@ -3,8 +3,10 @@ nepconveyorfilter response against code
 .include circuits/conveyor_a.spice
 .include circuits/filter_core.spice
 .param ncode=7 qcode=7 test_pin=0
+* DC level of IN against VMID (a row sets in_offset=-0.4 or 0.4)
+.param in_offset=0
 .include benches/include/core_static.spice
-VIN INSRC 0 dc {vdd/2} ac 1
+VIN INSRC 0 dc {vdd/2+in_offset} ac 1
 
 .control
 set units=degrees
