@@ -17,26 +17,46 @@ XBN1 VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=
 XBP3 VCASP VCASP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.27 V across the output and quarter-mirror units
 XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* class-AB bias for the NMOS output, replica stack at 1 uA
+* class-AB bias for the NMOS output, replica stack at 0.9 uA
 * The replicas are wider than the output units, so they run at a lower density and set the
-* units below the replica current. Longer replica and bias devices moved the rest current
-* more with temperature, and Q rose at 125 C.
-XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
-XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFN, same density
-XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
+* units below the replica current. The rest current times the branch current through XFP and
+* XFN is about fixed, so that branch (XPS2 less half the NMOS tail) must not move with
+* temperature (see XNT). Both loops are set to carry about equal shares of the branch, so that
+* neither replica stack alone sets the rest current.
+XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 4 um against channel-length modulation, VCN leaves it at least 0.32 V at 1.62 V -40 C
+XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt like XFN for 0.12 V more VSD at XBP4, a third of XFN's W for equal shares in XFN and XFP
+XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 output units wide at their L, sets about 0.85 uA a unit at rest
 
-* class-AB bias for the PMOS output, replica stack at 1 uA
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 output units wide at their L, sets about 0.9 uA a unit at rest
-XRP2 VCP VCP RP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFP, same density
-XBN3 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, its mismatch moves the rest current
+* class-AB bias for the PMOS output, replica stack at 0.9 uA
+* XRP2 and XFP sit in wells on their sources. Without the body effect the stack is 0.1 V to
+* 0.2 V lower, and VCP keeps XBN3 saturated at 1.62 V -40 C (it fell to 24 mV at sf).
+* XBN3 has its own low-density diode XBN5, so it saturates near 0.1 V and, at L 4 um, its
+* current moves little with VCP, which follows the supply.
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=18 L=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 4.5 output units wide at their L, sets about 0.85 uA a unit at rest
+XRP2 VCP VCP RP RP sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two thirds of XFP's W, body on its source like XFP
+XBP5 VBR IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XBP4, about 0.9 uA into XBN5
+XBN5 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for XBN3 alone, same size as XBN3
+XBN3 VCP VBR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 1 at 0.9 uA saturates near 0.1 V, L 4 um against channel-length modulation, 16 um2 for matching
 
 * NMOS input pair, 3 uA tail
-XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The tail is three copies of the W 1 L 2 diode XBN0. One W 3 device sat in another width bin,
+* and its ratio to XBN0 fell 14 % from -40 C to 125 C, which moved the branch through XFP and
+* XFN by 50 % and the rest current with it.
+XNT TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of three XBN0 copies
+XNT2 TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of three XBN0 copies
+XNT3 TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of three XBN0 copies
 * Each side is two fingers, interdigitated ABBA in the layout.
 XN1A P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
 XN1B P2 Y TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
 XN2A P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
 XN2B P1 FB TN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the area for half the random offset, W/L kept for the loop bandwidth
+
+* tail steering below the NMOS pair's input range
+* Once Y falls below VBN the NMOS pair starves, and XSW1 and XSW2 take its tail current from
+* P1 and P2 in its place. The class-AB control then carries its mid-supply current, so the rest
+* current holds. Without them it fell to 40 % with Y 0.4 V below VMID at ss_cold, and f0(8) with it.
+XSW1 P1 VBN TN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, their split sets the offset with Y low
+XSW2 P2 VBN TN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2, their split sets the offset with Y low
 
 * PMOS input pair, 3 uA tail
 XPT TP IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -58,8 +78,8 @@ XNC1 B1 VCASN N1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 XNC2 GN VCASN N2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating class-AB control
-XFP GN VCP GP VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
-XFN GP VCN GN VSS sky130_fd_pr__nfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 1 um, its VT sets the rest current
+XFP GN VCP GP GP sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body on GP against the body effect, L 2 um because at L 1 um the supply moved the rest current through GP-GN, wide for a low VSG
+XFN GP VCN GN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt for headroom at VCN, L 2 um as XFP
 
 * output devices, four units a side, cascoded like the Z legs
 * The units and their quarter copies are at L 2 um because the copy ratio sets kA and kB, and so Q.
@@ -114,6 +134,7 @@ XSP3 GP ACT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XSN0 VBN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN1 VCASN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN2 VCN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN5 VBR SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN3 GN SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSN4 B1 SLP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. A review of the built first cut, with one crossing of the ranges simulated, added DR12 to DR15. Runs of the finished IP outside CI, on parts with mismatch and at a further crossing, added DR16 to DR19. A review of the IP after those repairs, with a full-scale tone at f0, every amplifier loop opened and the responses swept over 40 corners, added DR25 to DR30. The findings DR20 to DR24 concern the fourth-order cascade, which is not built yet. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by working concrete failing cases through it with the ideal equations and the PDK's model files. Each finding changed the plan, and the table gives the fix and the bench that covers it. A second reading of the plan and the specification added the cases R1 to R4, which had not been simulated when they were raised. A review of the built first cut, with one crossing of the ranges simulated, added DR12 to DR15. Runs of the finished IP outside CI, on parts with mismatch and at a further crossing, added DR16 to DR19. A review of the IP after those repairs, with a full-scale tone at f0, every amplifier loop opened and the responses swept over 40 corners, added DR25 to DR30, and runs with IN away from VMID added DR31. The findings DR20 to DR24 concern the fourth-order cascade, which is not built yet. The figures named here come from the schematic, in ``signoff run`` of this revision unless the entry says otherwise. The same benches run at ss_cold and ff_hot, and with 20 fixed-seed mismatch samples where a row asks for them, in every ``signoff run``. Their figures are in the sign-off report, and every row that misses at some corner is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,8 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
      - Medium
      - Not fixed. Top sources run from their own diode (XBPS on VPS) as four units a side cut the offsets to 0.68 mV and 0.69 mV and the start-up to 1.59 us there (wake bench, revision 824d803), and were taken out with the rest of the skew changes.
      - wake over the 40-corner sweep and at fs, 1.98 V, 125 °C with high R and C in the crossings.
+   * - DR31
+     - f0 ratio 3.11 % at ss_cold, IN 0.4 V below VMID, 3.01 % over mismatch at ss, 1.98 V, −40 °C.
+     - High
+     - Starved NMOS tail drawn from P1 and P2, class-AB rest current held.
+     - response at VMID ± 0.4 V, two crossings.

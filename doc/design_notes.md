@@ -547,3 +547,24 @@ The sweep table in `sweep/results.md` is that of revision 0c68f32 and does not d
 
 
 The CI run of revision 85bcd80 (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose only open rows are the four full-scale rows, and took 1538 s on 8 cores: 342 tests, the spec group in 1047 s and the three faults in 402 s. That is under the 30 minutes that CI should take but over the 24-minute goal that would leave room for the cascade's rows.
+
+## Input level and the class-AB rest current
+
+f0(n)/f0(1) at n = 8 rests on the lead branch at X of conveyor A cancelling the conveyors' lags at 200 kHz, and those lags follow the class-AB rest current of the followers, because each follower loop crosses over in proportion to the transconductance of its output units. Three cases put the f0 ratio over 3 %: IN at VMID − 0.4 V at ss_cold (3.11 %), IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C (3.81 %), and mismatch at ss, 1.98 V, −40 °C with high R and C (1.73 % nominal, 3.01 % at worst of 30 samples). Unless named otherwise, every figure here is from `signoff sim` of the response or loop bench with `--samples 0`, conveyor B extracted, and the operating points are whole-core runs of the response deck.
+
+- **Class-AB control fed by the NMOS pair's current.** The current through XFP and XFN is XPS2's less half the NMOS tail, and the rest current of the output units falls as that current rises. Below about Y = VBN the NMOS pair of follower A starves, its tail node falls to 1 mV, and at ss_cold with Y = 0.41 V the branch current rose from 0.14 uA to 0.50 uA (XFN) while a unit's rest current fell from 0.56 uA to 0.23 uA. Four runs at ss_cold with both NMOS tails switched off showed which part matters: off alone 1.87 % and Q 14.1 %, off with the top sources halved (branch restored) 0.95 % and 6.2 %, off with the PMOS tail doubled (gm restored) 1.59 % and 9.8 %, both 0.72 % and 3.3 %, against 0.90 % and 1.7 % as built. The branch current matters more than the input gm.
+- **Tail steered into the PMOS tail.** A switch XSW on VBN at TN, whose current a PMOS mirror fed 1:1 into the PMOS tail and an NMOS mirror drew in halves from P1 and P2, held both. It read 0.38 % at ss_cold with IN at VMID − 0.4 V, but follower A then had 20.0° at ss_cold with Y 0.4 V below VMID in the loop bench (loop gain 78.6 dB, crossing at 68 MHz), because the doubled PMOS pair meets the 14 uA that the bench draws through the NMOS units there. Not kept.
+- **Tail steered into P1 and P2 alone.** XSW1 and XSW2 (W 4 um L 4 um, gates on VBN) take the starved tail from P1 and P2, so the class-AB branch holds while the input gm falls to that of the PMOS pair. That read 0.35 % at ss_cold with IN at VMID − 0.4 V, and 57.9° for follower A with Y low. Half of the tail steered and half dumped gave 63.6° but 1.58 %. Follower A now has 0.1 pF gate-line capacitors with triode returns, like conveyor B, which give 72.0° there with full steering.
+- **Rest current over supply, temperature and process.** With IN at VMID a unit rested at 0.31 uA (sf, 1.62 V, −40 °C) to 1.40 uA (fs, 1.98 V, −40 °C), and between 1.62 V and 1.98 V at ss, −40 °C it went from 0.56 uA to 1.09 uA, which is the ss, 1.98 V, −40 °C case above. Three causes. The PMOS replica stack had no headroom at 1.62 V and −40 °C, because XRP2 and XFP carried the body effect of their sources, and VCP sat at 57 mV (ss) and 24 mV (sf) with XBN3 in triode. The NMOS tail at W 3 um fell in another model width bin than the W 1 um VBN diode, and their ratio fell 14 % from −40 °C to 125 °C, which moved the class-AB branch by 50 %. XFP at L 1 um saw GP − GN, which follows the supply. XRP2 and XFP now sit in wells on their sources at L 2 um, XFN and XRN2 are low-VT at L 2 um, XBN3 has a diode of its own (XBN5, fed by XBP5), the tail is three copies of the VBN diode, and XRN1 and XRP1 are 4.5 units wide. A unit now rests at 0.71 uA to 0.99 uA over the same 20 combinations (0.83 uA at tt), and XBN3 keeps at least 37 mV over its VDSAT at ss, sf and fs, 1.62 V, −40 °C.
+
+| Case | Before | After |
+|---|---|---|
+| ss_cold, IN at VMID − 0.4 V | 3.11 %, Q 8.0 % | 0.47 %, Q 0.79 % |
+| ss, 1.62 V, 125 °C, high R and C, IN at VMID − 0.5 V | 3.81 %, Q 7.2 % | 1.87 %, Q 3.3 % |
+| ss, 1.98 V, −40 °C, high R and C, nominal | 1.73 %, Q 6.9 % | 1.11 %, Q 4.5 % |
+| the same, 30 samples (sweep configuration) | 0.56 % to 3.01 %, Q up to 9.9 % | 0.52 % to 2.59 %, Q up to 7.2 % |
+| the same, 60 samples (crossings row) | | 0.46 % to 2.72 % |
+| tt, 20 samples | 2.20 %, Q up to 6.25 % | 0.48 % to 1.60 %, Q up to 4.33 % |
+| worst loop at tt, ss_cold and ff_hot | 66.98°, 63.84°, 65.40° | 71.73°, 75.34°, 68.13° |
+
+The "Before" column is revision 267e2dc. The lead still does the cancelling, so the f0 ratio is still highest where the followers are fastest (1.11 % nominal at ss, 1.98 V, −40 °C against 0.40 % at tt), but the spread of the rest current that moved it is about a third of what it was.
