@@ -568,3 +568,5 @@ f0(n)/f0(1) at n = 8 rests on the lead branch at X of conveyor A cancelling the 
 | worst loop at tt, ss_cold and ff_hot | 66.98°, 63.84°, 65.40° | 71.73°, 75.34°, 68.13° |
 
 The "Before" column is revision 267e2dc. The lead still does the cancelling, so the f0 ratio is still highest where the followers are fastest (1.11 % nominal at ss, 1.98 V, −40 °C against 0.40 % at tt), but the spread of the rest current that moved it is about a third of what it was.
+
+- **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD, against −0.27 dB and −42.0 dBc before. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
