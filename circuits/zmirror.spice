@@ -56,7 +56,10 @@ XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3 $ 0.08 pF, for 63 deg at n = 
 
 * PMOS gate line buffer, 2 uA
 XPFB GP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard VT, so its VGS tracks the standard-VT units and leaves them 0.27 to 0.64 V
+* XPF sets DP, and with it the input node INN, one VGS above GP. At W 16 um and L 0.5 um INN
+* sat at 0.10 V at sf, 1.62 V, -40 C once the followers' rest current held there, the quarter
+* mirror feeding the n3 mirror in conveyor B ran out of VDS, and Q rose to 29 %.
+XPF VDD SP GP VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard VT, so its VGS tracks the standard-VT units; W 5 um balances Q between sf cold and the hot low-RC corners
 
 * PMOS leg U
 XPLUD0 EPU GP VDD VDDA sky130_fd_pr__pfet_01v8 W=3 L=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
