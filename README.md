@@ -63,9 +63,9 @@ The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens every feedback loop in place at its own operating current: both followers, the two halves of each Z mirror, the copy cascode amplifier of each follower and the two ZOUT leg cascode amplifiers of conveyor B. It reads each return ratio from a voltage and a current injection, so the load of the sensing gate stays on its node, at n = 8 and n = 1 and with the Y inputs at VMID and 0.4 V above and below it. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. The design notes give the margin and gain of each loop.
 
-The block benches also run once at fourteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`. Both stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is still the run of revision 2273814 at the first ten crossings, and neither target was run on this revision. The rows that are known to miss at the crossings (Q and the self-test at sf, 1.62 V, −40 °C with low R and C, start-up at fs, 1.98 V, 125 °C with high R and C, the copy amplifier loops at 1.62 V, and the full-scale rows) are listed in `signoff/pending`.
+The block benches also run once at sixteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`, with two more rows on the f0 ratio: IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C, and 60 fixed-seed mismatch samples at ss, 1.98 V, −40 °C with high R and C. Both targets stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is still the run of revision 2273814 at the first ten crossings, and neither target was run on this revision. The two f0 ratio rows were run on their own with `signoff sim crossings/signoff.toml response` on revision 62d0a76: 1.90 % with IN at VMID − 0.5 V, and 0.45 % to 3.28 % over the 60 samples, two of them over 3 %, which stands in `signoff/pending`. The rows that are known to miss at the crossings are listed in `signoff/pending`.
 
-`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision 0c68f32 (1658 s with eight jobs), whose skew changes and halved BP swing were taken out afterwards (see the design notes), so it does not describe the circuits of this revision. The sweep was not run on this revision.
+`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision 62d0a76, whose circuits are those of this revision. Every Q, f0 ratio, attenuation and settling figure is met at the 40 corners (Q 9.72 % and the f0 ratio 2.12 % at worst). Start-up misses at fs, 1.62 V, 125 °C with high R and C (3.89 us), and the stability rows at nine corners where a cascode amplifier has no loop gain, and both stand in `signoff/pending`.
 
 ## Operation
 

@@ -543,7 +543,7 @@ The swing, skew and loop changes were each designed and run on their own circuit
 - **Mismatch rows of the merged circuits.** With those 0.25 pF capacitors, `signoff sim` of the sign-off benches with their own samples read q_mismatch at 20.6 % (ss_cold, sample 1, Q at n = 8 rising to 0.853) and 13.3 % (sample 7), f0_ratio_mismatch at 3.73 % (ss_cold, sample 14) and supply_current_mismatch at 123.4 uA (tt, sample 6), and the model bench stopped at tt because the fit found a class-AB half with a negative Z gain (source 4.21, sink −0.754). Each of these follows the class-AB rest current and the Z mirror's gate-line buffer that the skew changes had moved.
 - **Q at ff_hot with the halved swing.** Without the skew changes but with C2 = 80 pF and R1 = 28.1 k, the response bench read Q 7.75 % at ff_hot and 11.1 % at worst over the 20 samples there (sample 7), against 4.23 % and 7.99 % on revision 2273814. Halving R1 halved follower B's loop gain, and its crossover fell from 10.5 MHz to 4.7 MHz at tt. A larger lead capacitor at X of conveyor A brought Q back (6.0 pF: 9.47 % at worst at ff_hot; 6.8 pF: 7.84 %), but raised the f0 ratio error at tt to 1.86 % (6.0 pF) and 2.31 % (6.4 pF) nominal, where sample 14 had read 2.06 % above nominal, so f0_ratio_mismatch would fail there.
 
-The sweep table in `sweep/results.md` is that of revision 0c68f32 and does not describe the circuits as they now stand. The full-scale rows, which the halving did not meet either, stand in `signoff/pending` with the figures of the passives as they are now.
+The sweep table in `sweep/results.md` is now that of revision 62d0a76 (see the last section). The full-scale rows, which the halving did not meet either, stand in `signoff/pending` with the figures of the passives as they are now.
 
 
 The CI run of revision 85bcd80 (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose only open rows are the four full-scale rows, and took 1538 s on 8 cores: 342 tests, the spec group in 1047 s and the three faults in 402 s. That is under the 30 minutes that CI should take but over the 24-minute goal that would leave room for the cascade's rows.
@@ -557,16 +557,20 @@ f0(n)/f0(1) at n = 8 rests on the lead branch at X of conveyor A cancelling the 
 - **Tail steered into P1 and P2 alone.** XSW1 and XSW2 (W 4 um L 4 um, gates on VBN) take the starved tail from P1 and P2, so the class-AB branch holds while the input gm falls to that of the PMOS pair. That read 0.35 % at ss_cold with IN at VMID − 0.4 V, and 57.9° for follower A with Y low. Half of the tail steered and half dumped gave 63.6° but 1.58 %. Follower A now has 0.1 pF gate-line capacitors with triode returns, like conveyor B, which give 72.0° there with full steering.
 - **Rest current over supply, temperature and process.** With IN at VMID a unit rested at 0.31 uA (sf, 1.62 V, −40 °C) to 1.40 uA (fs, 1.98 V, −40 °C), and between 1.62 V and 1.98 V at ss, −40 °C it went from 0.56 uA to 1.09 uA, which is the ss, 1.98 V, −40 °C case above. Three causes. The PMOS replica stack had no headroom at 1.62 V and −40 °C, because XRP2 and XFP carried the body effect of their sources, and VCP sat at 57 mV (ss) and 24 mV (sf) with XBN3 in triode. The NMOS tail at W 3 um fell in another model width bin than the W 1 um VBN diode, and their ratio fell 14 % from −40 °C to 125 °C, which moved the class-AB branch by 50 %. XFP at L 1 um saw GP − GN, which follows the supply. XRP2 and XFP now sit in wells on their sources at L 2 um, XFN and XRN2 are low-VT at L 2 um, XBN3 has a diode of its own (XBN5, fed by XBP5), the tail is three copies of the VBN diode, and XRN1 and XRP1 are 4.5 units wide. A unit now rests at 0.71 uA to 0.99 uA over the same 20 combinations (0.83 uA at tt), and XBN3 keeps at least 37 mV over its VDSAT at ss, sf and fs, 1.62 V, −40 °C.
 
-| Case | Before | After |
-|---|---|---|
-| ss_cold, IN at VMID − 0.4 V | 3.11 %, Q 8.0 % | 0.47 %, Q 0.79 % |
-| ss, 1.62 V, 125 °C, high R and C, IN at VMID − 0.5 V | 3.81 %, Q 7.2 % | 1.87 %, Q 3.3 % |
-| ss, 1.98 V, −40 °C, high R and C, nominal | 1.73 %, Q 6.9 % | 1.11 %, Q 4.5 % |
-| the same, 30 samples (sweep configuration) | 0.56 % to 3.01 %, Q up to 9.9 % | 0.52 % to 2.59 %, Q up to 7.2 % |
-| the same, 60 samples (crossings row) | | 0.46 % to 2.72 % |
-| tt, 20 samples | 2.20 %, Q up to 6.25 % | 0.48 % to 1.60 %, Q up to 4.33 % |
-| worst loop at tt, ss_cold and ff_hot | 66.98°, 63.84°, 65.40° | 71.73°, 75.34°, 68.13° |
+| Case | Revision 267e2dc | Revision 538effa | With XPF at W 5 um |
+|---|---|---|---|
+| ss_cold, IN at VMID − 0.4 V | 3.11 %, Q 8.0 % | 0.47 %, Q 0.79 % | 0.33 %, Q 0.62 % |
+| ss, 1.62 V, 125 °C, high R and C, IN at VMID − 0.5 V | 3.81 %, Q 7.2 % | 1.87 %, Q 3.3 % | 1.90 %, Q 3.2 % |
+| ss, 1.98 V, −40 °C, high R and C, nominal | 1.73 %, Q 6.9 % | 1.11 %, Q 4.5 % | 1.11 %, Q 4.6 % |
+| the same, 30 samples (sweep configuration) | 0.56 % to 3.01 %, Q up to 9.9 % | 0.52 % to 2.59 %, Q up to 7.2 % | not run |
+| the same, 60 samples (crossings row) | not run | 0.46 % to 2.72 % | 0.45 % to 3.28 %, 2 over 3 % |
+| tt, 20 samples | up to 2.20 %, Q up to 6.25 % | 0.48 % to 1.60 %, Q up to 4.33 % | 0.36 % to 2.24 %, Q up to 5.94 % |
+| worst loop at tt, ss_cold and ff_hot | 66.98°, 63.84°, 65.40° | 71.73°, 75.34°, 68.13° | 69.88°, 71.59°, 67.01° |
 
-The "Before" column is revision 267e2dc. The lead still does the cancelling, so the f0 ratio is still highest where the followers are fastest (1.11 % nominal at ss, 1.98 V, −40 °C against 0.40 % at tt), but the spread of the rest current that moved it is about a third of what it was.
+The tt samples and the loops of revision 267e2dc are from its CI run (the same circuits as revision 85bcd80). The lead still does the cancelling, so the f0 ratio is still highest where the followers are fastest (1.11 % nominal at ss, 1.98 V, −40 °C against 0.40 % at tt), but the spread of the rest current that moved it is about a third of what it was.
+
+- **Damping lost at sf, 1.62 V, −40 °C.** Once the rest current held there, the 40-corner sweep of revision 538effa read Q 29.1 % with low R and C and 19.4 % with high R and C (15.6 % and 4.59 % on revision 267e2dc). XPF, the PMOS gate-line buffer of each Z mirror, sets DP and with it INN one VGS above GP, and at W 16 um L 0.5 um INN of the n3 mirror sat near 0.10 V, so the quarter mirror that feeds it ran out of VDS and the damping fell. At W 5 um L 1 um the two read 9.67 % and 3.39 %.
+- **f0 ratio spread with XPF at W 5 um.** The narrower buffer widened the spread over mismatch. The 60 samples at ss, 1.98 V, −40 °C with high R and C read 0.45 % to 3.28 % (two over 3 %) against 0.46 % to 2.72 % before it, and the 20 samples at tt 2.24 % against 1.60 %. XPF at W 8 um L 1 um put Q at sf, 1.62 V, −40 °C with low R and C back at 16.2 % and the f0 ratio at sf, 1.62 V, −40 °C with high R and C at 2.62 %, so W 5 um stays and the crossings row stands in `signoff/pending`. The f0 ratio now runs from 0.21 % to 2.12 % over the 40 corners, highest where the followers are fastest, so the fixed lead still leaves too little room for the mismatch at the cold corners.
+- **Q margin at the hot low-R-and-C corners at 1.62 V.** At fs, 1.62 V, 125 °C with low R and C Q reads 9.72 % against 5.13 % on revision 267e2dc, and at ss, 1.62 V, 125 °C with low R and C 9.30 % against 8.34 %. Before the XPF change, copies with the steering and follower A's capacitors on the old bias read 5.78 % there, and copies with the new bias and the capacitors but no steering 10.1 %, at the same rest current (0.85 uA a unit), so the new bias makes the followers slower at that corner by some other path. Halving XFP and XRP2 left it at 10.1 %. It is not traced, and these corners have no mismatch margin left.
 
 - **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD, against −0.27 dB and −42.0 dBc before. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
