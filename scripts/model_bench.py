@@ -72,7 +72,20 @@ def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None, 
         sweep = fit.read_sweep(path)
         ix = fit.column(sweep, "i-sweep", path) + fit.column(sweep, "i(vl)", path)
         iz = fit.column(sweep, column_name, path)
-        halves = fit.fit_halves(ix, iz, gain_of(n), rest, None if limits is None else ordered(limits, gain_of(n)))
+        order = None if limits is None else ordered(limits, gain_of(n))
+        try:
+            halves = fit.fit_halves(ix, iz, gain_of(n), rest, order)
+        except fit.HalfSignError as error:
+            # Hold the halves equal where the shared rest current leaves no split with both gains
+            # positive, as the damping output of conveyor B at n = 1 does at tt
+            if not errors:
+                raise
+            progress(f"{prefix} {column_name} at n = {n} holds its halves equal: {error}")
+            cubic = fit.fit_compression(ix, iz, gain_of(n), rest, errors[n], errors[n], order)
+            source, sink = fit.split_halves(ix, rest, order)
+            held = gain_of(n) * (1 + errors[n]) * (source - sink) + gain_of(n) * cubic * ix ** 3
+            halves = {"ep": errors[n], "en": errors[n], "k": cubic, "offset": 0.0, "rest": rest,
+                      "residual": float(np.sqrt(np.mean((held - iz) ** 2)))}
         if errors:
             split = halves["ep"] - halves["en"]
             halves["ep"] = errors[n] + split / 2

@@ -515,3 +515,45 @@ def test_bench_current_limits_without_the_centre_fail(tmp_path):
     write_compliance_sweeps(tmp_path, vz, [-flat, flat])
     with pytest.raises(fit.FitError, match="centre"):
         model_bench.current_limits(tmp_path, "a", {"a_zw_ix": 20e-6, "vdd": 1.8}, "i(vz)", -2.0)
+
+
+# Halves held equal where the shared rest current gives no valid split
+def write_code_sweeps(folder, prefix, column_name, ix, iz_of):
+    for n in model_bench.CODES:
+        lines = [f" i-sweep v(x) i(vl) {column_name}"] + [f" {x:.10e} 0.9 0.0 {z:.10e}" for x, z in zip(ix, iz_of(n))]
+        (folder / f"{prefix}_n{n}").write_text("\n".join(lines) + "\n")
+
+
+def test_bench_holds_the_halves_equal_without_a_valid_split(tmp_path):
+    print("fitting the halves of every code with a rest current far from the sweep's own")
+    wide = np.linspace(-20e-6, 20e-6, 9)
+    gain_of = lambda n: -8 * n / 16  # noqa: E731
+    write_code_sweeps(tmp_path, "b_ix", "i(vzb)", wide,
+                      lambda n: synthetic_z(wide, gain_of(n), 1.0, -1.5, 2.4e-6))
+    errors = {n: -0.013 * (1 + n / 8) for n in model_bench.CODES}
+    halves = model_bench.fit_halves_by_code(tmp_path, "b_ix", "i(vzb)", gain_of, 2.4e-6, errors)
+    for n in model_bench.CODES:
+        assert halves[n]["ep"] == pytest.approx(errors[n], abs=1e-12)
+        assert halves[n]["en"] == pytest.approx(errors[n], abs=1e-12)
+        assert halves[n]["residual"] > 0
+
+
+def test_bench_keeps_a_valid_split_of_every_code(tmp_path):
+    wide = np.linspace(-20e-6, 20e-6, 9)
+    gain_of = lambda n: -8 * n / 16  # noqa: E731
+    write_code_sweeps(tmp_path, "b_ix", "i(vzb)", wide,
+                      lambda n: synthetic_z(wide, gain_of(n), 0.03, -0.01, 2.4e-6))
+    errors = {n: 0.0 for n in model_bench.CODES}
+    halves = model_bench.fit_halves_by_code(tmp_path, "b_ix", "i(vzb)", gain_of, 2.4e-6, errors)
+    for n in model_bench.CODES:
+        assert halves[n]["ep"] - halves[n]["en"] == pytest.approx(0.04, abs=1e-6)
+        assert halves[n]["ep"] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_bench_without_ac_errors_fails_on_an_invalid_split(tmp_path):
+    wide = np.linspace(-20e-6, 20e-6, 9)
+    gain_of = lambda n: -8 * n / 16  # noqa: E731
+    write_code_sweeps(tmp_path, "b_ix", "i(vzb)", wide,
+                      lambda n: synthetic_z(wide, gain_of(n), 1.0, -1.5, 2.4e-6))
+    with pytest.raises(fit.HalfSignError):
+        model_bench.fit_halves_by_code(tmp_path, "b_ix", "i(vzb)", gain_of, 2.4e-6)

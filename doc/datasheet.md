@@ -85,7 +85,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.7 dB | 40.8 dB | 43.2 dB | 40.2 dB, 40.6 dB, 41.7 dB | schematic, B extracted | response |
 | DC gain, n = 8 | | −0.001 dB | −0.001 dB | +0.001 dB | | schematic, B extracted | response |
 | Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 99.2 uA | | | 113.0 uA (tt, 90.9 uA at least) | schematic, B extracted | supply, supply_short |
-| Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 94.8 uA, 103.4 uA | | | | schematic, B extracted | supply |
+| Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 93.5 uA, 102.6 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
 | Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.60 nA, 0.60 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
 | Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | 4.61 us (tt) | schematic, B extracted | wake, wake_short |
@@ -116,7 +116,7 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 
 (1) These rows are the project's own and come from the fullscale bench in the CI run of revision 85bcd80 (`signoff run`, conveyor B extracted). The gain, THD and mean rows are met at tt only and the headroom row at no corner, and all four stand in `signoff/pending`.
 
-The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 103.4 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
+The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 102.6 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 

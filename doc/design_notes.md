@@ -573,4 +573,5 @@ The tt samples and the loops of revision 267e2dc are from its CI run (the same c
 - **f0 ratio spread with XPF at W 5 um.** The narrower buffer widened the spread over mismatch. The 60 samples at ss, 1.98 V, −40 °C with high R and C read 0.45 % to 3.28 % (two over 3 %) against 0.46 % to 2.72 % before it, and the 20 samples at tt 2.24 % against 1.60 %. XPF at W 8 um L 1 um put Q at sf, 1.62 V, −40 °C with low R and C back at 16.2 % and the f0 ratio at sf, 1.62 V, −40 °C with high R and C at 2.62 %, so W 5 um stays and the crossings row stands in `signoff/pending`. The f0 ratio now runs from 0.21 % to 2.12 % over the 40 corners, highest where the followers are fastest, so the fixed lead still leaves too little room for the mismatch at the cold corners.
 - **Q margin at the hot low-R-and-C corners at 1.62 V.** At fs, 1.62 V, 125 °C with low R and C Q reads 9.72 % against 5.13 % on revision 267e2dc, and at ss, 1.62 V, 125 °C with low R and C 9.30 % against 8.34 %. Before the XPF change, copies with the steering and follower A's capacitors on the old bias read 5.78 % there, and copies with the new bias and the capacitors but no steering 10.1 %, at the same rest current (0.85 uA a unit), so the new bias makes the followers slower at that corner by some other path. Halving XFP and XRP2 left it at 10.1 %. It is not traced, and these corners have no mismatch margin left.
 
+- **Model fit without a valid split.** With XPF at W 5 um the model bench stopped at tt in CI: the rest current fitted on conveyor A came out at the top of its grid (9.79 uA), and with it no split of the damping output's halves in conveyor B had both gains positive at any n (source 5.84, sink −1.38 at n = 1). Where the AC gain error of a code is known, the bench now holds that code's halves equal at that error, fits only the compression, and says so in its log.
 - **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD, against −0.27 dB and −42.0 dBc before. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
