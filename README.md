@@ -17,45 +17,47 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below are those of the CI run of revision 85bcd80 (`.ci/run` on a clean clone with an empty HOME and nothing else running, 1538 s on 8 cores), whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), and the mismatch rows take the 20 fixed-seed samples that `signoff` draws at each corner that the row names. The run ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose four full-scale rows are not met and stand in `signoff/pending`. The table is the run's own summary (`build/signoff/nepconveyorfilter/spec/table.md`).
+The figures below are those of the CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME and nothing else running, 1966 s on 8 cores), whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), and the mismatch rows take the 20 fixed-seed samples that `signoff` draws at each corner that the row names. The run ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose four full-scale rows are not met and stand in `signoff/pending`. The table is the run's own summary (`build/signoff/nepconveyorfilter/spec/table.md`).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
-| f0(n)/f0(1) against n, worst of n = 2 to 8 | at most 3 % | 0.90282 % | ss_cold | 0.81752 to 0.90282 % | met on the schematic |
-| f0(n)/f0(1) against n, worst of n = 2 to 8, fixed-seed mismatch | at most 3 % | 2.2009 % | tt sample 14 | 0.38086 to 2.2009 % | met on the schematic |
-| Q against 0.707, worst of n = 1 to 8 | at most 10 % | 4.2146 % | ff_hot | 1.7451 to 4.2146 % | met on the schematic |
-| Q against 0.707, worst of n = 1 to 8, fixed-seed mismatch | at most 10 % | 6.2541 % | tt sample 10 | 0.63852 to 6.2541 % | met on the schematic |
-| Attenuation at ten times the measured f0, n = 8 | at least 36 dB | 40.675 dB | tt | 40.675 to 43.238 dB | met on the schematic |
-| Analog supply current, active, n = 8 | at most 120 uA | 99.152 uA | tt | 99.152 to 99.152 uA | met on the schematic |
-| Enable to output within 1% of its 0.4 V step, n = 8 | at most 10 us | 4.9887 us | ss_cold | 3.8935 to 4.9887 us | met on the schematic |
-| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y | at most 3 us | 0.97525 us | ss_cold | 0.86055 to 0.97525 us | met on the schematic |
-| Analog supply current in power-down, logic supply at both ends | at most 1 uA | 0.23155 uA | ff_hot vddd=1.98 | 0.00063725 to 0.23155 uA | met on the schematic |
-| Self-test oscillation against the AC-measured f0, n = 8 | at most 5 % | 3.7335 % | ff_hot | 2.228 to 3.7335 % | met on the schematic |
-| Phase margin, worst of every feedback loop (both followers and each regulated mirror), n = 8 | at least 60 deg | 63.837 deg | ss_cold | 63.837 to 66.984 deg | met on the schematic |
-| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8 | at least -0.3, at most 0.3 dB | -0.034641 dB | ss_cold | -0.034641 to -0.013655 dB | met on the schematic |
-| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8, typical corner | at least -0.3, at most 0.3 dB | -0.022198 dB | tt | -0.022198 to -0.022198 dB | met on the schematic |
-| THD, 1 Vpp at f0/10, n = 8 | at most -55 dBc | -59.759 dBc | tt | -59.759 to -59.759 dBc | met on the schematic (stretch) |
-| Verilog-A model f0 against the transistors, worst of n = 1 to 8 | at most 2 % | 1.0942 % | ff_hot | 0.13558 to 1.0942 % | met on the schematic |
-| Failed checks of the self-checking logic bench | at most 0 | 0 | tt | 0 to 0 | met |
-| Outputs left unknown after reset | at most 0 | 0 | tt | 0 to 0 | met |
-| Worst setup slack, slow corner, 5% derate | at least 0 ns | 72.679 ns | tt | 72.679 to 72.679 ns | met |
-| Worst hold slack, fast corner, 5% derate | at least 0 ns | 0.1014 ns | tt | 0.1014 to 0.1014 ns | met |
-| DRC, antenna and unrouted violations of the routed logic | at most 0 | 0 | tt | 0 to 0 | met |
-| Self-test frequency error with IN at both ends of VMID + 0.1 V +/- 0.05 V | at most 5 % | 4.1484 % | ff_hot test_in_offset=0.05 | 2.228 to 4.1484 % | met on the schematic |
-| f0(n)/f0(1) against n of the model filter, its conveyors fitted at the same corner, worst of n = 2 to 8 | at most 3 % | 1.1232 % | ff_hot | 0.58724 to 1.1232 % | met on the schematic |
-| f0(n)/f0(1) against n of the model filter at the typical corner, worst of n = 2 to 8 | at most 3 % | 0.58724 % | tt | 0.58724 to 0.58724 % | met on the schematic |
-| Start-up as in the startup row, woken at n = 1, where the n3 mirror runs at its lowest current | at most 3 us | 0.97144 us | ss_cold ncode=0 | 0.92759 to 0.97144 us | met on the schematic |
-| Phase margin, worst loop, n = 1 with n3 = 8, where the n3 mirror runs at one eighth of its current | at least 60 deg | 63.841 deg | ss_cold | 63.841 to 67.024 deg | met on the schematic |
-| Phase margin, worst loop, n = 1 with n3 = 1 | at least 60 deg | 63.841 deg | ss_cold | 63.841 to 67.024 deg | met on the schematic |
-| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y about its own settled offset, fixed-seed mismatch | at most 3 us | 0.96249 us | tt sample 18 | 0.81243 to 0.96249 us | met on the schematic |
-| Enable to output within 1% of its 0.4 V step, n = 8, fixed-seed mismatch | at most 10 us | 4.5836 us | tt sample 11 | 3.8326 to 4.5836 us | met on the schematic |
-| \|OUT - IN\| at the end of the short wake, n = 8, IN 0.4 V above VMID, fixed-seed mismatch | at most 50 mV | 21.956 mV | tt sample 20 | 0.284 to 21.956 mV | met on the schematic |
-| Larger of the two followers' settled X - Y offsets at the end of the short wake, fixed-seed mismatch | at most 20 mV | 7.9221 mV | tt sample 14 | 1.271 to 7.9221 mV | met on the schematic |
-| Analog supply current, active, n = 8, over the last 2 us of the short wake, fixed-seed mismatch | at most 120 uA | 112.9 uA | tt sample 17 | 80.377 to 112.9 uA | met on the schematic |
-| Least headroom over saturation of every Z leg into BP and OUT, 1 Vpp at the corner's own f0, n = 8 | at least 0 mV | -928.62 mV | tt | -928.62 to -519.99 mV | missed on the schematic |
-| Gain of 1 Vpp at the corner's own f0 against the AC gain there, n = 8 | at least -0.3, at most 0.3 dB | -2.4981 dB | ss_cold | -2.4981 to -0.27172 dB | missed on the schematic |
-| THD of OUT, 1 Vpp at the corner's own f0, n = 8 | at most -40 dBc | -20.268 dBc | ss_cold | -42.037 to -20.268 dBc | missed on the schematic |
-| Mean of OUT against the mean of IN, 1 Vpp at the corner's own f0, n = 8 | at least -10, at most 10 mV | -141.37 mV | ss_cold | -141.37 to -3.0857 mV | missed on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8 | at most 3 % | 0.83735 % | ss_cold | 0.40371 to 0.83735 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, fixed-seed mismatch | at most 3 % | 2.2433 % | tt sample 12 | 0.3629 to 2.2433 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8 | at most 10 % | 2.1069 % | ff_hot | 1.1079 to 2.1069 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8, fixed-seed mismatch | at most 10 % | 5.9417 % | tt sample 15 | 0.6618 to 5.9417 % | met on the schematic |
+| Attenuation at ten times the measured f0, n = 8 | at least 36 dB | 40.459 dB | ss_cold | 40.459 to 42.153 dB | met on the schematic |
+| Analog supply current, active, n = 8 | at most 120 uA | 98.066 uA | tt | 98.066 uA | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8 | at most 10 us | 5.6291 us | ss_cold | 3.7285 to 5.6291 us | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y | at most 3 us | 1.0134 us | ss_cold | 0.98536 to 1.0134 us | met on the schematic |
+| Analog supply current in power-down, logic supply at both ends | at most 1 uA | 0.25087 uA | ff_hot vddd=1.62 | 0.00061351 to 0.25087 uA | met on the schematic |
+| Self-test oscillation against the AC-measured f0, n = 8 | at most 5 % | 4.0133 % | ff_hot | 2.2953 to 4.0133 % | met on the schematic |
+| Phase margin, worst of every feedback loop (both followers and each regulated mirror), n = 8 | at least 60 deg | 67.005 deg | ff_hot | 67.005 to 71.586 deg | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8 | at least -0.3, at most 0.3 dB | -0.037389 dB | ss_cold | -0.037389 to -0.011189 dB | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8, typical corner | at least -0.3, at most 0.3 dB | -0.021968 dB | tt | -0.021968 dB | met on the schematic |
+| THD, 1 Vpp at f0/10, n = 8 | at most -55 dBc | -64.399 dBc | tt | -64.399 dBc | met on the schematic (stretch) |
+| Verilog-A model f0 against the transistors, worst of n = 1 to 8 | at most 2 % | 1.1491 % | ff_hot | 0.83584 to 1.1491 % | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 | tt | 0 | met |
+| Outputs left unknown after reset | at most 0 | 0 | tt | 0 | met |
+| Worst setup slack, slow corner, 5% derate | at least 0 ns | 72.679 ns | tt | 72.679 ns | met |
+| Worst hold slack, fast corner, 5% derate | at least 0 ns | 0.1014 ns | tt | 0.1014 ns | met |
+| DRC, antenna and unrouted violations of the routed logic | at most 0 | 0 | tt | 0 | met |
+| Self-test frequency error with IN at both ends of VMID + 0.1 V +/- 0.05 V | at most 5 % | 4.0133 % | ff_hot test_in_offset=0.05 | 2.2953 to 4.0133 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter, its conveyors fitted at the same corner, worst of n = 2 to 8 | at most 3 % | 0.83515 % | ff_hot | 0.49074 to 0.83515 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter at the typical corner, worst of n = 2 to 8 | at most 3 % | 0.59991 % | tt | 0.59991 % | met on the schematic |
+| Start-up as in the startup row, woken at n = 1, where the n3 mirror runs at its lowest current | at most 3 us | 1.0116 us | ss_cold ncode=0 | 0.97747 to 1.0116 us | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 8, where the n3 mirror runs at one eighth of its current | at least 60 deg | 70.082 deg | ff_hot | 70.082 to 73.804 deg | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 1 | at least 60 deg | 70.082 deg | ff_hot | 70.082 to 73.804 deg | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y about its own settled offset, fixed-seed mismatch | at most 3 us | 1.0727 us | tt sample 18 | 0.93482 to 1.0727 us | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8, fixed-seed mismatch | at most 10 us | 4.2413 us | tt sample 3 | 3.3416 to 4.2413 us | met on the schematic |
+| \|OUT - IN\| at the end of the short wake, n = 8, IN 0.4 V above VMID, fixed-seed mismatch | at most 50 mV | 23.634 mV | tt sample 19 | 0.09 to 23.634 mV | met on the schematic |
+| Larger of the two followers' settled X - Y offsets at the end of the short wake, fixed-seed mismatch | at most 20 mV | 13.532 mV | tt sample 9 | 2.3932 to 13.532 mV | met on the schematic |
+| Analog supply current, active, n = 8, over the last 2 us of the short wake, fixed-seed mismatch | at most 120 uA | 107.41 uA | tt sample 2 | 88.8 to 107.41 uA | met on the schematic |
+| Least headroom over saturation of every Z leg into BP and OUT, 1 Vpp at the corner's own f0, n = 8 | at least 0 mV | -799.43 mV | tt | -799.43 to -574.8 mV | missed on the schematic |
+| Gain of 1 Vpp at the corner's own f0 against the AC gain there, n = 8 | at least -0.3, at most 0.3 dB | -1.649 dB | ss_cold | -1.649 to -0.32563 dB | missed on the schematic |
+| THD of OUT, 1 Vpp at the corner's own f0, n = 8 | at most -40 dBc | -21.74 dBc | ss_cold | -41.848 to -21.74 dBc | missed on the schematic |
+| Mean of OUT against the mean of IN, 1 Vpp at the corner's own f0, n = 8 | at least -10, at most 10 mV | -119.31 mV | ss_cold | -119.31 to 0.32099 mV | missed on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID - 0.4 V | at most 3 % | 1.1685 % | ff_hot in_offset=-0.4 | 0.32782 to 1.1685 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID + 0.4 V | at most 3 % | 0.7402 % | ff_hot in_offset=0.4 | 0.38374 to 0.7402 % | met on the schematic |
 
 The model's records, too long for CI, are in `records/` (`make records` of revision 504e0b1, tt). They were not made again on this revision, whose model has current limits and voltage edges on its Z outputs. Its THD for 1 Vpp runs from −71.0 to −48.8 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −65.1 dBc at f0/10 and n = 8 where the transistors read −59.8 dBc in the same run. Its self-test code runs from 2568 at n = 1 to 308 at n = 8, where the transistors read 310. The datasheet is `doc/datasheet.md`.
 

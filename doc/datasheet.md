@@ -65,47 +65,48 @@ When EN rises, the supply headers turn on and the chip's reference should start 
 
 When EN falls, HOLD is asserted and the headers turn off at once. The analog supply current then falls to leakage, and OUT and BP stay at VMID. While RST_N is low, the logic keeps HOLD asserted and the headers off, as in sleep, whatever EN is.
 
-The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings as far as IN there and the Z current of conveyor A peaks at about twice the X current. With 1 Vpp at the corner's own f0 at n = 8 (fullscale bench), the gain holds within 0.3 dB of the AC figure, THD under −40 dBc and the mean of OUT within 10 mV of IN at tt only (−0.27 dB, −42.0 dBc, −3.1 mV), and the legs into BP leave saturation at every corner. At ss_cold the tone reads −2.50 dB, −20.3 dBc and −141 mV, and at ff_hot −0.64 dB and −38.2 dBc. Smaller tones at f0 were measured only on a variant with half the BP swing (design notes), so the range near f0 on these passives is not given here, and a 1 Vpp tone at f0 is not within it at 1.62 V.
+The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep IN within VMID ± 0.5 V. That is the 1 Vpp swing at which the system bench holds the passband gain within its limit at every corner, 1.62 V included. Near f0 the range is smaller, because BP swings as far as IN there and the Z current of conveyor A peaks at about twice the X current. With 1 Vpp at the corner's own f0 at n = 8 (fullscale bench), the legs into BP leave saturation at every corner. THD stays under −40 dBc and the mean of OUT within 10 mV of IN at tt and ff_hot (−40.8 dBc and +0.3 mV at tt), but the gain falls 0.33 dB below the AC figure at tt and 0.48 dB at ff_hot, and at ss_cold the tone reads −1.65 dB, −21.7 dBc and −119 mV. Smaller tones at f0 were measured only on a variant with half the BP swing (design notes), so the range near f0 on these passives is not given here, and a 1 Vpp tone at f0 is not within it at 1.62 V.
 
 ### Self-test
 
 Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (381 at ss_cold and 251 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 308 at n = 8 against 310 on transistors.
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (382 at ss_cold and 252 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 308 at n = 8 against 310 on transistors.
 
 ## Results
 
-Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER`, one bench at one corner, on revision 2273814, except the full-scale rows. The circuits of this revision differ from 2273814 by the probe pins of the cascode amplifiers and the 0.39 pF capacitors of the ZOUT amplifiers, and the CI run of revision 85bcd80 reads the figures that the README gives (for example Q 4.21 % at worst, 6.25 % over the samples, and the worst loop 63.8° at ss_cold with all twelve loops opened). Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at each corner (seeds 1 to 20, the same draw in every run and in CI), in the order tt, ss_cold, ff_hot. The runs that made each figure are listed after the table.
+Every figure below comes from the CI run of revision 93ff79d (`signoff run signoff/nepconveyorfilter.toml` in `.ci/run` on a clean clone), except the IBIAS and noise rows, which come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` on revision 538effa (the same circuits but for the Z mirror's XPF buffer), and the model records. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at tt (seeds 1 to 20, the same draw in every run and in CI). The runs that made each figure are listed after the table.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.96 kHz, 201.4 kHz | 20.36 kHz, 164.3 kHz | 30.87 kHz, 245.9 kHz | | schematic, B extracted | response |
-| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.88 % | 0.90 % | 0.80 % | 2.20 %, 2.37 %, 1.94 % | schematic, B extracted | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.61 % | 1.72 % | 4.23 % | 6.19 %, 8.44 %, 7.99 % | schematic, B extracted | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.7 dB | 40.8 dB | 43.2 dB | 40.2 dB, 40.6 dB, 41.7 dB | schematic, B extracted | response |
-| DC gain, n = 8 | | −0.001 dB | −0.001 dB | +0.001 dB | | schematic, B extracted | response |
-| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 99.2 uA | | | 113.0 uA (tt, 90.9 uA at least) | schematic, B extracted | supply, supply_short |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.94 kHz, 200.3 kHz | 20.30 kHz, 163.8 kHz | 30.65 kHz, 244.2 kHz | | schematic, B extracted | response |
+| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.40 % | 0.84 % | 0.75 % | 2.24 % (tt) | schematic, B extracted | response |
+| The same with IN at VMID − 0.4 V and VMID + 0.4 V | ≤ 3 % | 0.81 %, 0.40 % | 0.33 %, 0.38 % | 1.17 %, 0.74 % | | schematic, B extracted | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 1.11 % | 1.61 % | 2.11 % | 5.94 % (tt) | schematic, B extracted | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 41.0 dB | 40.5 dB | 42.2 dB | | schematic, B extracted | response |
+| DC gain, n = 8 | | −0.000 dB | +0.001 dB | +0.001 dB | | schematic, B extracted | response |
+| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 98.1 uA | | | 107.4 uA (tt, 88.8 uA at least) | schematic, B extracted | supply, wake_short |
 | Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 93.5 uA, 102.6 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
-| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.60 nA, 0.60 nA | 0.232 uA, 0.232 uA | | schematic, B extracted | sleep |
-| Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 4.31 us | 5.51 us | 3.94 us | 4.61 us (tt) | schematic, B extracted | wake, wake_short |
-| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 0.88 us, 0.94 us | 0.99 us, 0.99 us | 0.97 us, 0.96 us | | schematic, B extracted | wake |
-| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.88 us | 0.99 us | 0.94 us | 1.02 us (tt) | schematic, B extracted | wake, wake_short |
-| OUT against IN after settling, n = 8 | | −1.7 mV | −0.3 mV | −4.0 mV | | schematic, B extracted | wake |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.50 % (code 310) | 2.24 % (code 381) | 3.71 % (code 251) | | schematic, B extracted | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.50 %, 2.50 % | 2.24 %, 2.24 % | 3.71 %, 3.71 % | | schematic, B extracted | selftest |
-| Phase margin, worst loop, n = 8 | ≥ 60° | 72.3° | 77.5° | 70.4° | | schematic, B extracted | loop |
-| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 77.9°, 77.9° | 72.5°, 72.5° | | schematic, B extracted | loop |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.034 dB | −0.014 dB | | schematic, B extracted | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −59.8 dBc (H2 −61.8 dBc, H3 −65.6 dBc) | | | | schematic, B extracted | thd |
-| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.27 dB | −2.50 dB | −0.64 dB | | schematic, B extracted | fullscale |
-| Full-scale tone: THD (1) | ≤ −40 dBc | −42.0 dBc | −20.3 dBc | −38.2 dBc | | schematic, B extracted | fullscale |
-| Full-scale tone: mean of OUT against IN (1) | ±10 mV | −3.1 mV | −141.4 mV | −6.4 mV | | schematic, B extracted | fullscale |
-| Full-scale tone: least leg headroom above VDSAT, legs into BP (1) | ≥ 0 mV | −929 mV | −520 mV | −822 mV | | schematic, B extracted | fullscale |
-| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 186 uV, 180 uV | 163 uV, 156 uV | 155 uV, 160 uV | | estimate, schematic, B extracted | noise |
-| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.6 dB, 65.9 dB | 66.7 dB, 67.1 dB | 67.1 dB, 66.9 dB | | estimate, schematic, B extracted | noise |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.78 % | 1.08 % | | model, fitted to schematic with B extracted | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.57 % | 0.64 % | 1.12 % | | model | model |
+| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.61 nA, 0.61 nA | 0.251 uA, 0.251 uA | | schematic, B extracted | sleep |
+| Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 3.92 us | 5.63 us | 3.73 us | 4.24 us (tt) | schematic, B extracted | wake, wake_short |
+| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 1.00 us, 0.98 us | 1.01 us, 1.01 us | 0.99 us, 0.98 us | | schematic, B extracted | wake |
+| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.99 us | 1.01 us | 0.96 us | 1.07 us (tt) | schematic, B extracted | wake, wake_short |
+| OUT against IN after settling, n = 8 | | −1.7 mV | +0.1 mV | −4.4 mV | 23.6 mV (tt, largest magnitude) | schematic, B extracted | wake, wake_short |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 3.06 % (code 310) | 2.30 % (code 382) | 4.01 % (code 252) | | schematic, B extracted | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 3.06 %, 3.06 % | 2.30 %, 2.30 % | 4.01 %, 4.01 % | | schematic, B extracted | selftest |
+| Phase margin, worst loop, n = 8, Y at VMID and VMID ± 0.4 V | ≥ 60° | 69.9° | 71.6° | 67.0° | | schematic, B extracted | loop |
+| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 73.8°, 73.8° | 70.1°, 70.1° | | schematic, B extracted | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.037 dB | −0.011 dB | | schematic, B extracted | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −64.4 dBc (H2 −64.9 dBc, H3 −78.7 dBc) | | | | schematic, B extracted | thd |
+| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.33 dB | −1.65 dB | −0.48 dB | | schematic, B extracted | fullscale |
+| Full-scale tone: THD (1) | ≤ −40 dBc | −40.8 dBc | −21.7 dBc | −41.8 dBc | | schematic, B extracted | fullscale |
+| Full-scale tone: mean of OUT against IN (1) | ±10 mV | +0.3 mV | −119.3 mV | −5.0 mV | | schematic, B extracted | fullscale |
+| Full-scale tone: least leg headroom above VDSAT, legs into BP (1) | ≥ 0 mV | −799 mV | −575 mV | −654 mV | | schematic, B extracted | fullscale |
+| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 181 uV, 177 uV | 183 uV, 175 uV | 182 uV, 181 uV | | estimate, schematic, B extracted | noise |
+| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.8 dB, 66.0 dB | 65.7 dB, 66.1 dB | 65.8 dB, 65.8 dB | | estimate, schematic, B extracted | noise |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.84 % | 1.15 % | | model, fitted to schematic with B extracted | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.60 % | 0.49 % | 0.84 % | | model | model |
 | THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −71.0 to −48.8 dBc (−65.1 dBc at f0/10, n = 8, against −59.8 dBc on transistors) | | | | model | model record |
 | Self-test code at n = 1 to 8 | | 2568, 1281, 850, 634, 505, 417, 355, 308 (310 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
 | Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
@@ -114,31 +115,13 @@ Every transistor figure below comes from `signoff sim signoff/nepconveyorfilter.
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
-(1) These rows are the project's own and come from the fullscale bench in the CI run of revision 85bcd80 (`signoff run`, conveyor B extracted). The gain, THD and mean rows are met at tt only and the headroom row at no corner, and all four stand in `signoff/pending`.
+(1) These rows are the project's own, from the fullscale bench. The mean row is met at tt and ff_hot, THD at tt and ff_hot, the gain row at no corner (−0.33 dB at tt) and the headroom row at no corner, and all four stand in `signoff/pending`.
 
 The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 102.6 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 
-The figures were made by these runs of revision 2273814, one bench at one corner on one core unless the table says otherwise. Eight runs shared the machine's eight cores, so the CPU times are those of a loaded machine.
-
-| Bench | Corners | Run | CPU time a corner |
-|---|---|---|---|
-| response, with 20 mismatch samples | tt, ss_cold, ff_hot | `-j 2` | 790 s to 864 s |
-| supply | tt | `--samples 0` | 152 s |
-| supply at IBIAS 0.95 uA and 1.05 uA | tt | `--samples 0 --at ibias_ua=0.95,1.05 -j 2` | 391 s for both levels |
-| supply_short, 20 mismatch samples | tt | `-j 2` | 528 s |
-| sleep | tt, ss_cold, ff_hot | `--samples 0`, at both VDDD levels of the row | 233 s to 286 s |
-| wake | tt, ss_cold, ff_hot | `--samples 0`, at n = 8 and n = 1 | 206 s to 253 s |
-| wake_short, 20 mismatch samples | tt | `-j 2` | 1732 s |
-| selftest | tt, ss_cold, ff_hot | `--samples 0 -j 3`, at the three IN levels | 1309 s to 1635 s |
-| loop | tt, ss_cold, ff_hot | `--samples 0` | 83 s to 93 s |
-| system | tt, ss_cold, ff_hot | `--samples 0` | 345 s to 458 s |
-| thd | tt | `--samples 0` | 916 s |
-| noise | tt, ss_cold, ff_hot | `--samples 0` | 23 s to 26 s |
-| model | tt, ss_cold, ff_hot | `--samples 0` | 278 s to 314 s |
-| zgain (`signoff/conveyor_b.toml`) | tt, ss_cold, ff_hot | `--samples 0` | 33 s to 39 s |
-| logic, logic_reset, flow | none (RTL and the flow's own Liberty corners) | `--corner tt` | 11 s, 2 s and 79 s |
+The table's figures come from the CI run of revision 93ff79d, which runs every bench of `signoff/nepconveyorfilter.toml` at its corners and the 20 samples of its mismatch rows, and `signoff/conveyor_b.toml` for conveyor B alone (1966 s on 8 cores for the whole CI run). The IBIAS rows come from `signoff sim signoff/nepconveyorfilter.toml supply --corner tt --samples 0 --at ibias_ua=0.95,1.05` and the noise rows from the noise bench at the three corners with `--samples 0`, both on revision 538effa. The design notes give the CPU time of each bench.
 
 The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of more than half the 125 ns period leaves a wide margin there.
 
@@ -170,16 +153,16 @@ The drawn conveyor B, 57,235 um² in its bounding box, drawn by `layout/conveyor
 
 The noise figures are estimates from a `.noise` analysis of the filter core in ngspice. The noise bench (`benches/noise.sp`) sets the core up as the response bench does, with the codes and HOLD held at their levels after wake, and integrates the output noise from 10 Hz to the measured f0 and to 10 f0 at n = 1 and n = 8. The dynamic range is 20 log10(0.354 V / noise) for a 1 Vpp sine at OUT. They are estimates because ngspice has no periodic noise analysis, so noise that the clock could fold into the band is not included. The clocked parts are off in normal filtering (the comparator is powered only in self-test, and the logic holds its levels once the hold is released), so the analysis covers every device that filters. Flicker noise dominates, so the lower limit of 10 Hz matters.
 
-The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision 2273814 (schematic, conveyor B extracted).
+The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision 538effa (schematic, conveyor B extracted).
 
 | Corner | n | f0 | Noise, 10 Hz to f0 | Noise, 10 Hz to 10 f0 | Dynamic range to f0 | Dynamic range to 10 f0 |
 |---|---|---|---|---|---|---|
-| tt | 1 | 24.96 kHz | 185.6 uV | 206.0 uV | 65.6 dB | 64.7 dB |
-| tt | 8 | 201.4 kHz | 180.1 uV | 219.0 uV | 65.9 dB | 64.2 dB |
-| ss_cold | 1 | 20.36 kHz | 163.1 uV | 179.1 uV | 66.7 dB | 65.9 dB |
-| ss_cold | 8 | 164.3 kHz | 156.1 uV | 187.1 uV | 67.1 dB | 65.5 dB |
-| ff_hot | 1 | 30.87 kHz | 155.3 uV | 175.8 uV | 67.1 dB | 66.1 dB |
-| ff_hot | 8 | 245.9 kHz | 159.9 uV | 211.4 uV | 66.9 dB | 64.5 dB |
+| tt | 1 | 24.94 kHz | 180.8 uV | 200.9 uV | 65.8 dB | 64.9 dB |
+| tt | 8 | 200.3 kHz | 177.2 uV | 216.5 uV | 66.0 dB | 64.3 dB |
+| ss_cold | 1 | 20.29 kHz | 182.5 uV | 199.5 uV | 65.7 dB | 65.0 dB |
+| ss_cold | 8 | 164.0 kHz | 174.8 uV | 207.4 uV | 66.1 dB | 64.6 dB |
+| ff_hot | 1 | 30.66 kHz | 181.9 uV | 204.5 uV | 65.8 dB | 64.8 dB |
+| ff_hot | 8 | 244.2 kHz | 180.7 uV | 233.5 uV | 65.8 dB | 63.6 dB |
 
 Flicker noise dominates. A plain ngspice run of the noise bench's netlist at tt and n = 1 on an earlier revision, with the follower's Miller capacitors at X and the class-AB rest current 40 % higher, printed the share of every device from 10 Hz to 250 kHz (20 points a decade). It put most of the noise in NMOS mirror units in the current path of conveyor B: the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) gave 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. That run is not part of the project and was not repeated on this revision, whose noise is about 20 % lower at tt.
 

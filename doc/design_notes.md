@@ -574,4 +574,6 @@ The tt samples and the loops of revision 267e2dc are from its CI run (the same c
 - **Q margin at the hot low-R-and-C corners at 1.62 V.** At fs, 1.62 V, 125 °C with low R and C Q reads 9.72 % against 5.13 % on revision 267e2dc, and at ss, 1.62 V, 125 °C with low R and C 9.30 % against 8.34 %. Before the XPF change, copies with the steering and follower A's capacitors on the old bias read 5.78 % there, and copies with the new bias and the capacitors but no steering 10.1 %, at the same rest current (0.85 uA a unit), so the new bias makes the followers slower at that corner by some other path. Halving XFP and XRP2 left it at 10.1 %. It is not traced, and these corners have no mismatch margin left.
 
 - **Model fit without a valid split.** With XPF at W 5 um the model bench stopped at tt in CI: the rest current fitted on conveyor A came out at the top of its grid (9.79 uA), and with it no split of the damping output's halves in conveyor B had both gains positive at any n (source 5.84, sink −1.38 at n = 1). Where the AC gain error of a code is known, the bench now holds that code's halves equal at that error, fits only the compression, and says so in its log.
-- **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD, against −0.27 dB and −42.0 dBc before. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
+- **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD on revision 538effa, against −0.27 dB and −42.0 dBc before, and −0.33 dB and −40.8 dBc in the CI run of revision 93ff79d. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
+
+The CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter (the four full-scale rows) and took 1966 s on 8 cores, with 345 tests, the spec group in 1360 s and the three faults in 499 s. That is over the 30 minutes that CI should take. The two rows with IN 0.4 V from VMID add six response runs (about 280 s of CPU), and the faults took 97 s longer than in the run of revision 85bcd80. No bench was shortened for it.
