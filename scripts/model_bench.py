@@ -77,7 +77,7 @@ def fit_halves_by_code(folder, prefix, column_name, gain_of, rest, errors=None, 
             halves = fit.fit_halves(ix, iz, gain_of(n), rest, order)
         except fit.HalfSignError as error:
             # Hold the halves equal where the shared rest current leaves no split with both gains
-            # positive, as the damping output of conveyor B at n = 1 does at tt
+            # positive, as the damping output of conveyor B does at every n at tt
             if not errors:
                 raise
             progress(f"{prefix} {column_name} at n = {n} holds its halves equal: {error}")
