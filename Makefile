@@ -124,7 +124,8 @@ crossings-signoff: build layout
 # model records at one corner, outside CI
 # The transistor thd and selftest benches run beside the model bench, one core each, and the
 # short fullscale bench after the thd bench, so that the records name the runs of their
-# transistor figures.
+# transistor figures. A run whose rows miss (the pending full-scale rows) ends with status 1 and
+# still holds its figures, so the runs go on and model_records.py fails on any figure missing.
 CORNER ?= tt
 RECORDS_JOBS ?= 3
 
@@ -136,9 +137,12 @@ records: build layout
 	$(SIGNOFF) sim signoff/nepconveyorfilter.toml selftest --corner $(CORNER) --at test_in_offset=0.1 -j 1 \
 		--out build/records/selftest_$(CORNER) & \
 	selftest=$$!; \
-	wait $$thd && $(SIGNOFF) sim signoff/nepconveyorfilter.toml fullscale --corner $(CORNER) -j 1 \
-		--out build/records/fullscale_$(CORNER) && \
-	wait $$model && wait $$selftest
+	wait $$thd; echo "records: thd run ended with status $$?"; \
+	$(SIGNOFF) sim signoff/nepconveyorfilter.toml fullscale --corner $(CORNER) -j 1 \
+		--out build/records/fullscale_$(CORNER); \
+	echo "records: fullscale run ended with status $$?"; \
+	wait $$model; echo "records: model run ended with status $$?"; \
+	wait $$selftest; echo "records: selftest run ended with status $$?"
 	$(PYTHON) scripts/model_records.py --run build/records/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) \
 		--thd-run build/records/thd_$(CORNER) --fullscale-run build/records/fullscale_$(CORNER) \
 		--selftest-run build/records/selftest_$(CORNER) \

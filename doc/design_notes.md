@@ -574,6 +574,20 @@ The tt samples and the loops of revision 267e2dc are from its CI run (the same c
 - **Q margin at the hot low-R-and-C corners at 1.62 V.** At fs, 1.62 V, 125 °C with low R and C Q reads 9.72 % against 5.13 % on revision 267e2dc, and at ss, 1.62 V, 125 °C with low R and C 9.30 % against 8.34 %. Before the XPF change, copies with the steering and follower A's capacitors on the old bias read 5.78 % there, and copies with the new bias and the capacitors but no steering 10.1 %, at the same rest current (0.85 uA a unit), so the new bias makes the followers slower at that corner by some other path. Halving XFP and XRP2 left it at 10.1 %. It is not traced, and these corners have no mismatch margin left.
 
 - **Model fit without a valid split.** With XPF at W 5 um the model bench stopped at tt in CI: the rest current fitted on conveyor A came out at the top of its grid (9.79 uA), and with it no split of the damping output's halves in conveyor B had both gains positive at any n (source 5.84, sink −1.38 at n = 1). Where the AC gain error of a code is known, the bench now holds that code's halves equal at that error, fits only the compression, and says so in its log.
-- **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD on revision 538effa, against −0.27 dB and −42.0 dBc before, and −0.33 dB and −40.8 dBc in the CI run of revision 93ff79d. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
+- **Full scale at tt.** With 1 Vpp at f0(8), where the legs into BP already run up to 0.9 V out of saturation (DR25), the fullscale bench at tt read a gain of −0.33 dB against the AC figure and −39.6 dBc of THD on revision 538effa, against −0.27 dB and −42.0 dBc before, and −0.33 dB and −40.8 dBc in the CI run of revision 93ff79d. The steering alone gave −0.31 dB and −40.3 dBc, and the class-AB bias alone −0.30 dB and −39.7 dBc (copies of the core, one run each). At ff_hot THD improved from −38.2 dBc to −41.8 dBc. The rest current was then moved in copies of revision e9bced7 by the width of both replica diodes (XRN1 and XRP1, 9 um and 18 um as built), with the fullscale bench at tt and the response bench at four crossings at 1.62 V and one at 1.98 V (`signoff sim`, `--samples 0`, conveyor B extracted, one run each):
+
+| XRN1 and XRP1 | Gain error at tt (AC, 1 Vpp) | Q, ss, 1.62 V, 125 °C, low R and C | Q, fs, 1.62 V, 125 °C, low R and C | Q, sf, 1.62 V, −40 °C, low R and C | f0 ratio, ss, 1.98 V, −40 °C, high R and C |
+|---|---|---|---|---|---|
+| 12 um, 24 um (rest lower) | −0.45 dB (−2.93, −3.38 dB) | 12.76 % | 8.80 % | 6.99 % | 0.82 % |
+| 9 um, 18 um (as built) | −0.33 dB (−3.09, −3.41 dB) | 9.30 % | 9.72 % | 9.67 % | 1.11 % |
+| 8 um, 16 um | −0.30 dB (−3.14, −3.43 dB) | 8.18 % | 10.26 % | 16.47 % | 1.24 % |
+| 7 um, 14 um (rest higher) | −0.25 dB (−3.19, −3.45 dB) | 7.31 % | 12.81 % | 25.17 % | 1.33 % |
+
+The gain of the 1 Vpp tone itself moves by less than 0.07 dB over the four. The error follows the AC gain, which falls as the faster followers lag less at small signal. Every width that brings the error within 0.3 dB at tt puts Q at sf, 1.62 V, −40 °C with low R and C over 10 %, and a lower rest current, which helps there and at ss, 1.98 V, −40 °C, puts Q at ss, 1.62 V, 125 °C over 10 %. Removing follower A's gate-line capacitors gave −0.32 dB, and −0.33 dB with the wire loads below. The widths stay as built, and the full-scale gain at tt stands at −0.33 dB. These rows wait on the repair of conveyor A's n1 PMOS half and stand in `signoff/pending`.
 
 The CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter (the four full-scale rows) and took 1966 s on 8 cores, with 345 tests, the spec group in 1360 s and the three faults in 499 s. That is over the 30 minutes that CI should take. The two rows with IN 0.4 V from VMID add six response runs (about 280 s of CPU), and the faults took 97 s longer than in the run of revision 85bcd80. No bench was shortened for it.
+
+## Wire loads of conveyor A
+
+Conveyor A is not drawn, so its follower and Z mirror carry wire loads taken from the same nets of the drawn conveyor B. Those figures came from an older extraction, made before conveyor B gained its gate-line capacitors and before the class-AB bias rework widened XFP and XRP2. `make wiring` on the layout of revision e9bced7 reads 87 fF on gp and 83 fF on gn against the 38 fF and 31 fF that conveyor A carried, and 50 fF and 61 fF on cn and the Z node against 42 fF and 52 fF. With the extracted totals in conveyor A and its 0.1 pF gate-line capacitors kept, Q read 10.28 % at fs, 1.62 V, 125 °C with low R and C and 10.13 % at sf, 1.62 V, −40 °C with low R and C, both over the limit (9.72 % and 9.67 % before), and 9.90 % at ss, 1.62 V, 125 °C with low R and C. Halving the capacitors gave 10.06 %, 9.95 % and 9.64 %. Without them Q read 9.82 %, 9.77 % and 9.36 %, and follower A kept at least 70.3° at all 20 corners at −40 °C in the loop bench, with Y 0.4 V above and below VMID (71.1° at ss_cold, where it had read 58° before the capacitors were added on the old wire loads). The gate-line wiring now does what the capacitors did, so they were taken out. Each figure is from `signoff sim` of the response or loop bench with `--samples 0`, conveyor B extracted, on copies of revision e9bced7.
+

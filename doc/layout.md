@@ -44,44 +44,44 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-DRC and LVS come from `signoff run signoff/conveyor_b.toml --only drc,lvs` on revision 2273814 (signoff 1.6c), the Z gain from `signoff sim signoff/conveyor_b.toml zgain` at each corner on the same revision, and the net table from `make wiring` on the same layout. The planted fault was caught in the CI runs of earlier revisions and is not rerun here.
+DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run signoff/conveyor_b.toml` in the CI run of revision 93ff79d, and the net table from `make wiring` on the layout of revision e9bced7, which draws the same circuits.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 224 devices and 33 ports match |
-| Area (bounding box) | 57,235 um² (187.4 um × 305.5 um) |
-| Wiring capacitance | 2,750 fF |
-| Z gain ratio error, worst of n = 2 to 8 | 0.033 %, 0.032 % and 0.098 % at tt, ss_cold and ff_hot |
-| Planted fault (one leg-4 unit wired to leg 2) | caught by LVS in CI |
+| LVS | 231 devices and 39 ports match |
+| Area (bounding box) | 59,751 um² (190.2 um × 314.1 um) |
+| Wiring capacitance | 2,854 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.020 %, 0.040 % and 0.201 % at tt, ss_cold and ff_hot |
+| Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
 `make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with an older script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all). Its figures were taken on the schematic decks of that time, before the quarter mirrors, the follower and the Z mirror buffers were resized.
 
 | Net | Older script (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
-| X | 145.4 | 22.5 | 3.4 |
-| gp | 112.3 | 70.5 | 25.9 |
-| gn | 108.8 | 53.1 | 13.9 |
-| cp | 93.5 | 38.4 | 7.8 |
-| cn | 122.2 | 39.0 | 6.0 |
-| inp3 | 80.4 | 32.0 | 6.8 |
-| inn3 | 102.6 | 40.0 | 7.4 |
-| zp2 | 80.4 | 74.8 | 19.3 |
-| zn2 | 81.7 | 64.6 | 10.5 |
-| xz2_gp | 89.3 | 35.1 | 8.2 |
-| xz2_gn | 82.6 | 45.0 | 19.0 |
-| xz3_gp | 89.0 | 40.3 | 8.8 |
-| xz3_gn | 82.4 | 44.7 | 18.7 |
-| DN2 | 56.1 | 11.5 | 6.7 |
-| DP2 | 75.8 | 19.4 | 7.5 |
-| DN3 | 58.6 | 12.2 | 8.8 |
-| DP3 | 102.3 | 24.8 | 10.7 |
-| ZBP | 109.7 | 58.7 | 9.7 |
-| ZOUT | 28.9 | 18.8 | 2.8 |
+| X | 145.4 | 21.4 | 4.9 |
+| gp | 112.3 | 87.4 | 26.4 |
+| gn | 108.8 | 83.4 | 19.4 |
+| cp | 93.5 | 41.7 | 8.8 |
+| cn | 122.2 | 49.7 | 5.2 |
+| inp3 | 80.4 | 36.6 | 5.7 |
+| inn3 | 102.6 | 41.9 | 8.0 |
+| zp2 | 80.4 | 74.1 | 19.7 |
+| zn2 | 81.7 | 66.9 | 10.2 |
+| xz2_gp | 89.3 | 37.2 | 12.6 |
+| xz2_gn | 82.6 | 41.5 | 19.4 |
+| xz3_gp | 89.0 | 38.8 | 13.0 |
+| xz3_gn | 82.4 | 41.2 | 19.1 |
+| DN2 | 56.1 | 10.6 | 6.9 |
+| DP2 | 75.8 | 19.1 | 7.1 |
+| DN3 | 58.6 | 12.2 | 8.7 |
+| DP3 | 102.3 | 23.5 | 11.6 |
+| ZBP | 109.7 | 61.2 | 8.6 |
+| ZOUT | 28.9 | 19.2 | 2.6 |
 | X to gp | 28.4 | 0.3 | |
 | X to gn | 45.9 | 0.3 | |
 
-The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) were taken from an extraction made before those changes (gp 38 fF, gn 31 fF, X 42 fF). Conveyor A has no gate-line capacitors of its own, and the difference on its gate lines is under 6 % of the 0.5 pF that each already carries, so the estimates stand. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
+The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) are the totals of this table for the same nets (gp 87 fF, gn 83 fF, X 21 fF, cp 42 fF, cn 50 fF, ZBP 61 fF for Z, DN2 and DP2 for DN and DP), taken whole because conveyor A is not drawn. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
 
 The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision 2273814) gave these figures with conveyor B extracted.
 
