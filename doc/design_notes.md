@@ -591,3 +591,15 @@ The CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME an
 
 Conveyor A is not drawn, so its follower and Z mirror carry wire loads taken from the same nets of the drawn conveyor B. Those figures came from an older extraction, made before conveyor B gained its gate-line capacitors and before the class-AB bias rework widened XFP and XRP2. `make wiring` on the layout of revision e9bced7 reads 87 fF on gp and 83 fF on gn against the 38 fF and 31 fF that conveyor A carried, and 50 fF and 61 fF on cn and the Z node against 42 fF and 52 fF. With the extracted totals in conveyor A and its 0.1 pF gate-line capacitors kept, Q read 10.28 % at fs, 1.62 V, 125 °C with low R and C and 10.13 % at sf, 1.62 V, −40 °C with low R and C, both over the limit (9.72 % and 9.67 % before), and 9.90 % at ss, 1.62 V, 125 °C with low R and C. Halving the capacitors gave 10.06 %, 9.95 % and 9.64 %. Without them Q read 9.82 %, 9.77 % and 9.36 %, and follower A kept at least 70.3° at all 20 corners at −40 °C in the loop bench, with Y 0.4 V above and below VMID (71.1° at ss_cold, where it had read 58° before the capacitors were added on the old wire loads). The gate-line wiring now does what the capacitors did, so they were taken out. Each figure is from `signoff sim` of the response or loop bench with `--samples 0`, conveyor B extracted, on copies of revision e9bced7.
 
+## Q over mismatch at low R and C and 1.62 V
+
+The crossings at 1.62 V with low R and C carry the highest nominal Q error of the 40 corners (9.4 % to 9.8 %), because f0(8) rises to 240 to 270 kHz there and the conveyors' lag grows with it, while the lead branch gives the same phase at f0 at every corner. Over mismatch Q at n = 8 spreads by about 2.5 % (one sigma) there, against about 1.6 % on revision 267e2dc. `signoff sim sweep/sweep.toml response --samples 20` (conveyor B extracted) read:
+
+| Crossing, low R and C | Revision 847969e | Revision 267e2dc |
+|---|---|---|
+| fs, 1.62 V, 125 °C | Q 7.22 % to 15.45 % (14 of 20 over 10 %), f0 ratio up to 1.48 % | Q 2.73 % to 7.81 % (none over), f0 ratio up to 1.52 % |
+| ss, 1.62 V, 125 °C | Q 6.43 % to 14.42 % (9 over), f0 ratio up to 2.41 % | Q 3.98 % to 11.99 % (6 over), f0 ratio up to 2.98 % |
+| sf, 1.62 V, −40 °C | Q 5.95 % to 28.74 % (12 over), f0 ratio up to 5.30 % (2 over 3 %) | not run (15.6 % nominal) |
+
+Two rows of `crossings/signoff.toml` (q_mismatch_lowrc and f0_ratio_mismatch_lowrc, 20 samples at each of the three crossings) hold these cases, and both stand in `signoff/pending`. At fs, 1.62 V, 125 °C the loop bench reads z_phase_a_deg +2.56° and z_phase_b_deg −6.96° against +3.13° and −6.29° on revision 267e2dc, so both conveyors lag more there, with the rest current of a unit the same (0.85 uA against 0.85 uA in an operating point of the response deck at n = 8). Smaller floating class-AB devices (XFP and XRP2 at L 1 um and half the area, XFN and XRN2 likewise, alone and together) read 9.98 %, 11.09 % and 11.48 % there, so their gate capacitance is not the cause.
+
