@@ -67,7 +67,7 @@ Cw_xa d_follower_a 0 10f
 
 * lead branch at X of conveyor A, as in filter_core
 XRL d_follower_a xl 0 sky130_fd_pr__res_high_po W=0.35 L=53
-XCL xl 0 sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5
+XCL xl 0 sky130_fd_pr__cap_mim_m3_1 W=48.85 L=48.85
 
 * conveyor B: Y set per case, X through R1, Z outputs held at VMID
 VYB yb 0 {vdd/2}

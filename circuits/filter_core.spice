@@ -38,7 +38,7 @@ XR2b R2M XA VSS sky130_fd_pr__res_high_po W=1.41 L=59.8
 * scales as 1/(R C), so the lead at f0 is the same at every corner. The series resistor keeps
 * follower A's load resistive above about 0.6 MHz.
 XRL XA XL VSS sky130_fd_pr__res_high_po W=0.35 L=53 ; about 53 k
-XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 ; 5.3 pF
+XCL XL VSS sky130_fd_pr__cap_mim_m3_1 W=48.85 L=48.85 ; 4.8 pF
 
 * conveyor B: Y = BP, X through R1 to VMID, Z_B+ into OUT, damping into BP
 Xconvb VDDA_SW VDDA VSS BP XB XB OUT BP N2 N1 N0 NB2 NB1 NB0 Q2 Q1 Q0 QB2 QB1 QB0 TEST IBB ACT SLP VMID

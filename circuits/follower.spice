@@ -25,14 +25,14 @@ XBN2 VCASP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 p
 * neither replica stack alone sets the rest current.
 XBP4 VCN IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 4 um against channel-length modulation, VCN leaves it at least 0.32 V at 1.62 V -40 C
 XRN2 VCN VCN RN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt like XFN for 0.12 V more VSD at XBP4, a third of XFN's W for equal shares in XFN and XFP
-XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 output units wide at their L, sets about 0.85 uA a unit at rest
+XRN1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 output units wide at their L, sets about 1 uA a unit at rest at tt
 
 * class-AB bias for the PMOS output, replica stack at 0.9 uA
 * XRP2 and XFP sit in wells on their sources. Without the body effect the stack is 0.1 V to
 * 0.2 V lower, and VCP keeps XBN3 saturated at 1.62 V -40 C (it fell to 24 mV at sf).
 * XBN3 has its own low-density diode XBN5, so it saturates near 0.1 V and, at L 4 um, its
 * current moves little with VCP, which follows the supply.
-XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=18 L=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 4.5 output units wide at their L, sets about 0.85 uA a unit at rest
+XRP1 RP RP VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=14 L=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 3.5 output units wide at their L, sets about 1 uA a unit at rest at tt
 XRP2 VCP VCP RP RP sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two thirds of XFP's W, body on its source like XFP
 XBP5 VBR IBN VDD VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XBP4, about 0.9 uA into XBN5
 XBN5 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for XBN3 alone, same size as XBN3
