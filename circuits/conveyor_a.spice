@@ -18,12 +18,12 @@ XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 0.22 pF, the saturated un
 * Each figure is the total extracted capacitance of the same net in conveyor B (make wiring),
 * with Z taken as ZBP and DN and DP as DN2 and DP2. The gate-line wiring alone keeps follower A
 * stable with Y 0.4 V below VMID, so it has no gate-line capacitors, which raised Q at low R and C.
-CwGP GP VSS 87f
-CwGN GN VSS 83f
-CwX X VSS 21f
-CwCP CP VSS 42f
-CwCN CN VSS 50f
+CwGP GP VSS 105f
+CwGN GN VSS 84f
+CwX X VSS 23f
+CwCP CP VSS 47f
+CwCN CN VSS 45f
 CwZ Z VSS 61f
 CwDN DN VSS 11f
-CwDP DP VSS 19f
+CwDP DP VSS 33f
 .ends conveyor_a

@@ -147,7 +147,7 @@ THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`reco
 
 ![Conveyor B layout](conveyor_b.png)
 
-The drawn conveyor B, 59,751 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
+The drawn conveyor B, 58,600 um² in its bounding box, drawn by `layout/conveyor_b.tcl` and pictured by `make layout-plot`. The layout notes (`doc/layout.md`) describe it.
 
 ## Noise and dynamic range
 
@@ -174,12 +174,12 @@ Only conveyor B is drawn. The rest of the area is an estimate, made as follows f
 
 | Part | Area (um²) | How it was found |
 |---|---|---|
-| Conveyor B | 59,751 | Drawn. Bounding box of 190.2 um × 314.1 um, read with KLayout from the layout that `make layout` draws on revision e9bced7. |
-| Conveyor A | 59,751 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
-| C1, C2, decoupling and lead-branch MIM capacitors | 35,100 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 51.5 um, 31,909 um² in all) plus 10 % for spacing and plate contacts |
+| Conveyor B | 58,600 | Drawn. Bounding box of 188.0 um × 311.7 um, read with KLayout from the layout that `make layout` draws on revision 6a07ef4. |
+| Conveyor A | 58,600 | Taken as equal to conveyor B. Conveyor A has no n3 mirror, quarter mirrors, test pair or gate-line capacitors, so this is on the high side. |
+| C1, C2, decoupling and lead-branch MIM capacitors | 34,800 | Plate areas in `circuits/filter_core.spice` (9 of 22.2 um square, 10 of 44.6 um, 5 of 31.4 um and one of 48.85 um, 31,643 um² in all) plus 10 % for spacing and plate contacts |
 | R1, R2, the lead-branch resistor and the bias resistor | 1,500 | Drawn W and L of each res_high_po, plus 1.3 um of spacing beside each strip and 2.2 um of head at each end |
 | Bias, comparator, power-down and 10 level shifters | 15,800 | Each transistor finger taken as (W + 1 um) × (L + 1 um), summed, and multiplied by 9.9, the ratio of conveyor B's drawn area less its MIM capacitors to the same sum over its own devices, both taken on revision dd1d2a1. The power-down block takes 11,200 um² of this, 7,800 um² of it in its two headers of W 240 um. The sleep pull-down added since adds under 30 um². |
 | Control logic | 2,500 | Yosys synthesis of `rtl/control.sv` onto sky130_fd_sc_hd at tt (112 cells, 1,270 um² of cell area), at 50 % placement density |
-| Total | about 174,000 (0.17 mm²) | Estimate |
+| Total | about 172,000 (0.17 mm²) | Estimate |
 
 In this estimate the MIM capacitors are placed beside the circuit, not over it.

@@ -603,3 +603,35 @@ The crossings at 1.62 V with low R and C carry the highest nominal Q error of th
 
 Two rows of `crossings/signoff.toml` (q_mismatch_lowrc and f0_ratio_mismatch_lowrc, 20 samples at each of the three crossings) hold these cases, and both stand in `signoff/pending`. At fs, 1.62 V, 125 °C the loop bench reads z_phase_a_deg +2.56° and z_phase_b_deg −6.96° against +3.13° and −6.29° on revision 267e2dc, so both conveyors lag more there, with the rest current of a unit the same (0.85 uA against 0.85 uA in an operating point of the response deck at n = 8). Smaller floating class-AB devices (XFP and XRP2 at L 1 um and half the area, XFN and XRN2 likewise, alone and together) read 9.98 %, 11.09 % and 11.48 % there, so their gate capacitance is not the cause.
 
+## Damping of the n3 mirror at 1.62 V
+
+At sf, 1.62 V, −40 °C and at fs, 1.62 V, 125 °C, both with low R and C, Q rose faster than n at n = 6 to 8, and a DC loss of damping did most of it, not phase. The n3 mirror's input current grows with n (1.4 uA to 1.7 uA at n = 8), and its two input nodes ran out of room for the quarter mirrors that feed them. At sf the PMOS input diode XPC0 (low VT, its well on VDDA) carried 0.7 V of body effect from DP, which raised its threshold to 0.87 V and put INN3 at 0.109 V, with 9 mV across the feed cascode XRNQC. At fs the NMOS diode XNC0 carried the body effect of DN3 at 0.60 V and put INP3 at 1.29 V, with XRPQC and XRPC0 in triode. In the loop-bench circuit the damping gain at 50 kHz and n = 8 was 7.7 % short of eight times that of n = 1 at sf and 1.7 % short at fs. At ss, 1.62 V, 125 °C with low R and C the feeds keep their room and Q rises about in proportion to n, from the conveyors' lag. Schematic copies of the deck with 0.3 V more room for one feed cascode at a time confirmed each cause (Q at n = 8 from 0.790 to 0.719 at sf with XRNQC, from 0.766 to 0.735 at fs with XRPQC).
+
+The Z mirror's NMOS diode and leg cascodes are now low-VT, and its PMOS diode and leg cascodes sit in wells on their own sources. Both changes apply to every Z mirror. In conveyor A's n1 mirror the well ties also made conveyor A lead more (z_phase_a_deg +4.7° to +5.25° at tt), which moved the f0 ratio at ss, 1.98 V, −40 °C with high R and C from 1.11 % to 1.32 %. The lead capacitor at X of conveyor A was trimmed from 5.3 pF to 4.8 pF to give that back, and the followers' rest current was raised from about 0.83 uA to 0.99 uA a unit at tt (XRN1 W 7 um, XRP1 W 14 um), which speeds the conveyors where the transistors are slow and hot. The table gives `signoff sim` of the response bench with `--samples 0`, conveyor B extracted (copies of revision 847969e, the last column revision 6a07ef4), as f0 ratio error and Q error.
+
+| Corner | Revision 847969e | Z mirror change | and 4.8 pF | and rest current raised |
+|---|---|---|---|---|
+| fs, 1.62 V, 125 °C, low R and C | 0.55 %, 9.82 % | 0.20 %, 4.50 % | 0.40 %, 5.77 % | 0.31 %, 5.14 % |
+| ss, 1.62 V, 125 °C, low R and C | 1.42 %, 9.36 % | 0.99 %, 7.11 % | 1.28 %, 8.45 % | 0.92 %, 6.09 % |
+| sf, 1.62 V, −40 °C, low R and C | 1.60 %, 9.77 % | 0.43 %, 0.75 % | 0.62 %, 2.03 % | 0.58 %, 0.83 % |
+| ss, 1.98 V, −40 °C, high R and C | 1.11 %, 4.53 % | 1.32 %, 5.55 % | 0.81 %, 4.31 % | 1.00 %, 5.18 % |
+| sf, 1.62 V, −40 °C, high R and C | 2.12 %, 3.43 % | 1.22 %, 4.15 % | 0.73 %, 2.90 % | 0.85 %, 3.33 % |
+| tt, 1.98 V, −40 °C, high R and C | not run | 1.50 %, 6.40 % | 0.98 %, 5.17 % | 1.15 %, 5.98 % |
+| tt, 1.62 V, 125 °C, low R and C | not run | 0.90 %, 5.26 % | 1.16 %, 6.56 % | 0.91 %, 4.40 % |
+
+With the rest current raised, the fullscale bench at tt reads a gain error of −0.29 dB (−3.20 dB AC, −3.49 dB with 1 Vpp) and −41.6 dBc of THD, and the supply bench 107.0 uA at tt (98.1 uA before). Over the 20 fixed-seed samples of the short wake at tt the supply runs from 99.95 uA to 118.19 uA against the 120 uA limit, because the rest current of the output units and quarter copies is copied into every Z mirror. A rest current between the two (XRN1 W 8 um, XRP1 W 16 um) read Q 7.13 % at ss, 1.62 V, 125 °C with low R and C and −0.33 dB at tt.
+
+Runs on the well ties alone showed a larger XCDP (0.16 pF) moving along the same trade between ss, 1.62 V, 125 °C with low R and C and ss, 1.98 V, −40 °C with high R and C, and the feed cascodes taken out pulled Q at n = 1 down to 0.675 through drain-voltage mismatch, so neither was kept.
+
+### Leads inside the Z mirrors
+
+A lead that follows the lag was tried in a copy of revision 847969e. Probes on the Z paths in the loop deck at 200 kHz and n = 8 (conveyor B from its schematic) put the lag mostly in the Z mirrors' input diodes: −3.1° in the n1 mirror of conveyor A and −2.3° in the n2 mirror of conveyor B at tt, −1.5° in follower B, −1.1° in the quarter mirror and ZOUT leg, and about 0.9° in follower A, with the quarter copies of each follower cancelling within 0.1°. The lead branch at X of conveyor A gave about +8.9°. A MIM capacitor on the cascode source of each mirror leg, weighted like the legs, draws a current that passes through the cascode into Z in phase with the input signal, so each leg leads by C/gm of the same input diode, the same law as its lag. The zmirror cell brought its leg cascode sources out as pins, conveyors A and B hung 0.45 pF a unit on the n1 and n2 mirrors and 0.25 pF a unit on the n3 mirror, the lead branch at X of conveyor A kept 53 k with 0.5 pF for follower A's load (39.5° with Y 0.4 V below VMID at ss_cold without it, 68.4° with it), and XPF was W 2.5 um.
+
+| Response bench, `--samples 0` | tt | ss, 1.98 V, −40 °C, high R and C | sf, 1.62 V, −40 °C, high R and C | fs, 1.62 V, 125 °C, low R and C | ss, 1.62 V, 125 °C, low R and C | sf, 1.62 V, −40 °C, low R and C |
+|---|---|---|---|---|---|---|
+| Revision 847969e, f0 ratio and Q error | 0.40 %, 1.06 % | 1.11 %, 4.53 % | 2.12 %, 3.43 % | 0.55 %, 9.82 % | 1.42 %, 9.36 % | 1.60 %, 9.77 % |
+| Leads in the mirrors | 0.10 %, 0.61 % | 0.43 %, 0.99 % | 0.57 %, 3.29 % | 0.55 %, 8.55 % | 1.15 %, 6.05 % | 0.21 %, 5.96 % |
+
+The loop bench then read z_phase_a_deg +0.94° and z_phase_b_deg −1.70° at tt, every loop kept at least 67.2° at tt, ss_cold and ff_hot, and the supply read 98.1 uA. The f0 ratio over the corners fell to a third, but the hot low-R-and-C corners still lag, because follower B and conveyor B's quarter mirror slow down there more than the mirror leads grow, and attenuation at 10 f0 fell to 36.6 dB at worst (more lead gave 3.9 % Q at ss, 1.62 V, 125 °C but 35.6 dB). The capacitors add about 9,100 um² of MIM. Neither the mismatch rows, the model bench (whose fit stopped once before with a lead inside conveyor A), the fullscale, self-test and wake benches nor the 40 corners were run on it, so it was not merged. It is the direction for the z_phase_budget item in `signoff/pending`.
+
+The same leads on top of revision 6a07ef4 (the Z mirror change, 4.8 pF replaced by the 0.5 pF branch, XPF at W 5 um) read Q at most 4.58 % at the six corners, but the f0 ratio 3.51 % at sf, 1.62 V, −40 °C with high R and C and attenuation 35.95 dB at ss, 1.62 V, 125 °C with low R and C, and with the rest current of revision 847969e 35.65 dB there. The mirror leads need their own sizing against the Z mirror change and a roll-off above f0 before they can replace the lead branch.

@@ -44,7 +44,7 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run signoff/conveyor_b.toml` in the CI run of revision 93ff79d, and the net table from `make wiring` on the layout of revision e9bced7, which draws the same circuits.
+DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run signoff/conveyor_b.toml` in the CI run of revision 93ff79d, and the net table from `make wiring` on the layout of revision 6a07ef4.
 
 | Check | Result |
 |---|---|
@@ -59,29 +59,29 @@ DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run
 
 | Net | Older script (fF) | Now (fF) | Now, to VSS (fF) |
 |---|---|---|---|
-| X | 145.4 | 21.4 | 4.9 |
-| gp | 112.3 | 87.4 | 26.4 |
-| gn | 108.8 | 83.4 | 19.4 |
-| cp | 93.5 | 41.7 | 8.8 |
-| cn | 122.2 | 49.7 | 5.2 |
-| inp3 | 80.4 | 36.6 | 5.7 |
-| inn3 | 102.6 | 41.9 | 8.0 |
-| zp2 | 80.4 | 74.1 | 19.7 |
-| zn2 | 81.7 | 66.9 | 10.2 |
-| xz2_gp | 89.3 | 37.2 | 12.6 |
-| xz2_gn | 82.6 | 41.5 | 19.4 |
-| xz3_gp | 89.0 | 38.8 | 13.0 |
-| xz3_gn | 82.4 | 41.2 | 19.1 |
-| DN2 | 56.1 | 10.6 | 6.9 |
-| DP2 | 75.8 | 19.1 | 7.1 |
-| DN3 | 58.6 | 12.2 | 8.7 |
-| DP3 | 102.3 | 23.5 | 11.6 |
-| ZBP | 109.7 | 61.2 | 8.6 |
+| X | 145.4 | 22.6 | 4.8 |
+| gp | 112.3 | 105.4 | 31.1 |
+| gn | 108.8 | 84.4 | 19.5 |
+| cp | 93.5 | 47.2 | 5.6 |
+| cn | 122.2 | 45.2 | 9.7 |
+| inp3 | 80.4 | 35.3 | 5.1 |
+| inn3 | 102.6 | 37.1 | 12.0 |
+| zp2 | 80.4 | 68.3 | 19.5 |
+| zn2 | 81.7 | 65.0 | 9.6 |
+| xz2_gp | 89.3 | 37.3 | 10.7 |
+| xz2_gn | 82.6 | 44.4 | 18.9 |
+| xz3_gp | 89.0 | 39.5 | 9.5 |
+| xz3_gn | 82.4 | 44.2 | 18.6 |
+| DN2 | 56.1 | 11.3 | 6.6 |
+| DP2 | 75.8 | 32.6 | 15.5 |
+| DN3 | 58.6 | 12.2 | 8.8 |
+| DP3 | 102.3 | 32.5 | 20.6 |
+| ZBP | 109.7 | 60.8 | 7.6 |
 | ZOUT | 28.9 | 19.2 | 2.6 |
 | X to gp | 28.4 | 0.3 | |
 | X to gn | 45.9 | 0.3 | |
 
-The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) are the totals of this table for the same nets (gp 87 fF, gn 83 fF, X 21 fF, cp 42 fF, cn 50 fF, ZBP 61 fF for Z, DN2 and DP2 for DN and DP), taken whole because conveyor A is not drawn. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
+The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) are the totals of this table for the same nets (gp 105 fF, gn 84 fF, X 23 fF, cp 47 fF, cn 45 fF, ZBP 61 fF for Z, DN2 and DP2 for DN and DP), taken whole because conveyor A is not drawn. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
 
 The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision 2273814) gave these figures with conveyor B extracted.
 
