@@ -589,7 +589,7 @@ The CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME an
 
 ## Wire loads of conveyor A
 
-Conveyor A is not drawn, so its follower and Z mirror carry wire loads taken from the same nets of the drawn conveyor B. Those figures came from an older extraction, made before conveyor B gained its gate-line capacitors and before the class-AB bias rework widened XFP and XRP2. `make wiring` on the layout of revision e9bced7 reads 87 fF on gp and 83 fF on gn against the 38 fF and 31 fF that conveyor A carried, and 50 fF and 61 fF on cn and the Z node against 42 fF and 52 fF. With the extracted totals in conveyor A and its 0.1 pF gate-line capacitors kept, Q read 10.28 % at fs, 1.62 V, 125 °C with low R and C and 10.13 % at sf, 1.62 V, −40 °C with low R and C, both over the limit (9.72 % and 9.67 % before), and 9.90 % at ss, 1.62 V, 125 °C with low R and C. Halving the capacitors gave 10.06 %, 9.95 % and 9.64 %. Without them Q read 9.82 %, 9.77 % and 9.36 %, and follower A kept at least 70.3° at all 20 corners at −40 °C in the loop bench, with Y 0.4 V above and below VMID (71.1° at ss_cold, where it had read 58° before the capacitors were added on the old wire loads). The gate-line wiring now does what the capacitors did, so they were taken out. Each figure is from `signoff sim` of the response or loop bench with `--samples 0`, conveyor B extracted, on copies of revision e9bced7.
+Conveyor A is not drawn, so its follower and Z mirror carry wire loads taken from the same nets of the drawn conveyor B. Those figures came from an older extraction, made before conveyor B gained its gate-line capacitors and before the class-AB bias rework widened XFP and XRP2. `make wiring` on the layout of revision e9bced7 reads 87 fF on gp and 83 fF on gn against the 38 fF and 31 fF that conveyor A carried, and 50 fF and 61 fF on cn and the Z node against 42 fF and 52 fF. With the extracted totals in conveyor A and its 0.1 pF gate-line capacitors kept, Q read 10.28 % at fs, 1.62 V, 125 °C with low R and C and 10.13 % at sf, 1.62 V, −40 °C with low R and C, both over the limit (9.72 % and 9.67 % before), and 9.90 % at ss, 1.62 V, 125 °C with low R and C. Halving the capacitors gave 10.06 %, 9.95 % and 9.64 %. Without them Q read 9.82 %, 9.77 % and 9.36 %, and follower A kept at least 70.3° at all 20 corners at −40 °C in the loop bench, with Y 0.4 V above and below VMID (71.1° at ss_cold, where it had read 58° before the capacitors were added on the old wire loads). The gate-line wiring now does what the capacitors did, so they were taken out. Each figure is from `signoff sim` of the response or loop bench with `--samples 0`, conveyor B extracted, on copies of revision e9bced7. The Z mirror change of the next section moved the drawn nets again (gp 105 fF, DP2 33 fF, cp 47 fF, cn 45 fF in `make wiring` of revision 6a07ef4), and conveyor A carries those figures from revision b8eda26 on. Every figure of the README and the datasheet is from runs with them.
 
 ## Q over mismatch at low R and C and 1.62 V
 
