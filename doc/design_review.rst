@@ -150,12 +150,12 @@ The plan was reviewed before any circuit existed, by working concrete failing ca
    * - DR29
      - At sf, 1.62 V, −40 °C with low R and C, Q rose with n to 0.817 (15.6 %) and the self-test never finished. XFP and the replica XRP2 have their n-wells on VDDA, and their body effect at slow NMOS and fast PMOS puts VCP at 0.03 V, so the class-AB rest current falls to 0.32 uA a unit and follower B slows.
      - High
-     - Partly fixed. The skew changes were taken out again (design notes). The class-AB bias of DR31, with XFP and XRP2 in wells on their sources, and the Z mirror's XPF at W 5 um L 1 um bring Q there to 9.67 % (make sweep of revision 62d0a76). The self-test there was not rerun.
-     - the 40-corner sweep (``make sweep``, ``sweep/results.md`` of revision 62d0a76) and the crossings, which hold the sweep's worst corners.
+     - Fixed for Q. The class-AB bias of DR31 holds the rest current, and the Z mirror's input diodes and leg cascodes (low-VT NMOS, PMOS in wells on their sources) keep the n3 mirror's feeds in saturation. Q there reads 1.02 % (make sweep of revision b8eda26) and at most 9.44 % over 20 mismatch samples. The self-test there was not rerun.
+     - the 40-corner sweep (``make sweep``, ``sweep/results.md`` of revision b8eda26) and the crossings, which hold the sweep's worst corners.
    * - DR30
      - At fs, 1.98 V, 125 °C with high R and C, with no mismatch, start-up read 3.94 us against 3 us, because both followers settled 2.8 mV from their Y. The top sources of the folded summing stage run in triode at unequal VSD.
      - Medium
-     - Partly fixed. With the class-AB bias of DR31 the start-up there reads 1.55 us, but at fs, 1.62 V, 125 °C with high R and C it reads 3.89 us, with both followers 2.6 mV and 2.8 mV from Y (make sweep of revision 62d0a76). The top-source bias that fixed it was taken out with the skew changes.
+     - Partly fixed. With the class-AB bias of DR31 the start-up there reads 1.14 us, but at fs, 1.62 V, 125 °C with low R and C it reads 3.02 us, with both followers 2.0 mV and 2.2 mV from Y (make sweep of revision b8eda26). The top-source bias that fixed it was taken out with the skew changes.
      - wake over the 40-corner sweep and at fs, 1.98 V, 125 °C with high R and C in the crossings.
    * - DR31
      - f0 ratio 3.11 % at ss_cold, IN 0.4 V below VMID, 3.01 % over mismatch at ss, 1.98 V, −40 °C.

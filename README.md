@@ -17,57 +17,57 @@ The filter is a two-integrator loop of two second-generation current conveyors (
 
 ## Results
 
-The figures below are those of the CI run of revision 93ff79d (`.ci/run` on a clean clone with an empty HOME and nothing else running, 1966 s on 8 cores), whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), and the mismatch rows take the 20 fixed-seed samples that `signoff` draws at each corner that the row names. The run ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose four full-scale rows are not met and stand in `signoff/pending`. The table is the run's own summary (`build/signoff/nepconveyorfilter/spec/table.md`).
+The figures below are those of the CI run of revision 2cc067e (`.ci/run` on a clean clone with an empty HOME and nothing else running, 2410 s on 8 cores), whose circuits and benches are those of this revision. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic (transistor netlists with junction areas and estimated wire loads). The model rows come from the Verilog-A conveyor model that the model bench fits at the same corner. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C), and the mismatch rows take the 20 fixed-seed samples that `signoff` draws at each corner that the row names. The run ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter, whose four full-scale rows are not met and stand in `signoff/pending`. The table is the run's own summary (`build/signoff/nepconveyorfilter/spec/table.md`).
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
-| f0(n)/f0(1) against n, worst of n = 2 to 8 | at most 3 % | 0.83735 % | ss_cold | 0.40371 to 0.83735 % | met on the schematic |
-| f0(n)/f0(1) against n, worst of n = 2 to 8, fixed-seed mismatch | at most 3 % | 2.2433 % | tt sample 12 | 0.3629 to 2.2433 % | met on the schematic |
-| Q against 0.707, worst of n = 1 to 8 | at most 10 % | 2.1069 % | ff_hot | 1.1079 to 2.1069 % | met on the schematic |
-| Q against 0.707, worst of n = 1 to 8, fixed-seed mismatch | at most 10 % | 5.9417 % | tt sample 15 | 0.6618 to 5.9417 % | met on the schematic |
-| Attenuation at ten times the measured f0, n = 8 | at least 36 dB | 40.459 dB | ss_cold | 40.459 to 42.153 dB | met on the schematic |
-| Analog supply current, active, n = 8 | at most 120 uA | 98.066 uA | tt | 98.066 uA | met on the schematic |
-| Enable to output within 1% of its 0.4 V step, n = 8 | at most 10 us | 5.6291 us | ss_cold | 3.7285 to 5.6291 us | met on the schematic |
-| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y | at most 3 us | 1.0134 us | ss_cold | 0.98536 to 1.0134 us | met on the schematic |
-| Analog supply current in power-down, logic supply at both ends | at most 1 uA | 0.25087 uA | ff_hot vddd=1.62 | 0.00061351 to 0.25087 uA | met on the schematic |
-| Self-test oscillation against the AC-measured f0, n = 8 | at most 5 % | 4.0133 % | ff_hot | 2.2953 to 4.0133 % | met on the schematic |
-| Phase margin, worst of every feedback loop (both followers and each regulated mirror), n = 8 | at least 60 deg | 67.005 deg | ff_hot | 67.005 to 71.586 deg | met on the schematic |
-| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8 | at least -0.3, at most 0.3 dB | -0.037389 dB | ss_cold | -0.037389 to -0.011189 dB | met on the schematic |
-| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8, typical corner | at least -0.3, at most 0.3 dB | -0.021968 dB | tt | -0.021968 dB | met on the schematic |
-| THD, 1 Vpp at f0/10, n = 8 | at most -55 dBc | -64.399 dBc | tt | -64.399 dBc | met on the schematic (stretch) |
-| Verilog-A model f0 against the transistors, worst of n = 1 to 8 | at most 2 % | 1.1491 % | ff_hot | 0.83584 to 1.1491 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8 | at most 3 % | 0.80808 % | ss_cold | 0.37027 to 0.80808 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, fixed-seed mismatch | at most 3 % | 1.5296 % | tt sample 8 | 0.34081 to 1.5296 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8 | at most 10 % | 2.024 % | ss_cold | 0.79922 to 2.024 % | met on the schematic |
+| Q against 0.707, worst of n = 1 to 8, fixed-seed mismatch | at most 10 % | 8.1485 % | tt sample 1 | 0.64577 to 8.1485 % | met on the schematic |
+| Attenuation at ten times the measured f0, n = 8 | at least 36 dB | 40.086 dB | ss_cold | 40.086 to 41.256 dB | met on the schematic |
+| Analog supply current, active, n = 8 | at most 120 uA | 107.02 uA | tt | 107.02 uA | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8 | at most 10 us | 5.8986 us | ss_cold | 3.5724 to 5.8986 us | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y | at most 3 us | 1.0675 us | ss_cold | 1.0076 to 1.0675 us | met on the schematic |
+| Analog supply current in power-down, logic supply at both ends | at most 1 uA | 0.24047 uA | ff_hot vddd=1.98 | 0.00049902 to 0.24047 uA | met on the schematic |
+| Self-test oscillation against the AC-measured f0, n = 8 | at most 5 % | 3.4498 % | ff_hot | 2.0108 to 3.4498 % | met on the schematic |
+| Phase margin, worst of every feedback loop (both followers and each regulated mirror), n = 8 | at least 60 deg | 62.623 deg | ff_hot | 62.623 to 69.36 deg | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8 | at least -0.3, at most 0.3 dB | -0.034259 dB | ss_cold | -0.034259 to -0.01176 dB | met on the schematic |
+| Whole IP with its logic, woken from sleep, gain at f0/10, n = 8, typical corner | at least -0.3, at most 0.3 dB | -0.020135 dB | tt | -0.020135 dB | met on the schematic |
+| THD, 1 Vpp at f0/10, n = 8 | at most -55 dBc | -65.93 dBc | tt | -65.93 dBc | met on the schematic (stretch) |
+| Verilog-A model f0 against the transistors, worst of n = 1 to 8 | at most 2 % | 1.1368 % | ff_hot | 0.91252 to 1.1368 % | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | tt | 0 | met |
 | Outputs left unknown after reset | at most 0 | 0 | tt | 0 | met |
 | Worst setup slack, slow corner, 5% derate | at least 0 ns | 72.679 ns | tt | 72.679 ns | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 ns | 0.1014 ns | tt | 0.1014 ns | met |
 | DRC, antenna and unrouted violations of the routed logic | at most 0 | 0 | tt | 0 | met |
-| Self-test frequency error with IN at both ends of VMID + 0.1 V +/- 0.05 V | at most 5 % | 4.0133 % | ff_hot test_in_offset=0.05 | 2.2953 to 4.0133 % | met on the schematic |
-| f0(n)/f0(1) against n of the model filter, its conveyors fitted at the same corner, worst of n = 2 to 8 | at most 3 % | 0.83515 % | ff_hot | 0.49074 to 0.83515 % | met on the schematic |
-| f0(n)/f0(1) against n of the model filter at the typical corner, worst of n = 2 to 8 | at most 3 % | 0.59991 % | tt | 0.59991 % | met on the schematic |
-| Start-up as in the startup row, woken at n = 1, where the n3 mirror runs at its lowest current | at most 3 us | 1.0116 us | ss_cold ncode=0 | 0.97747 to 1.0116 us | met on the schematic |
-| Phase margin, worst loop, n = 1 with n3 = 8, where the n3 mirror runs at one eighth of its current | at least 60 deg | 70.082 deg | ff_hot | 70.082 to 73.804 deg | met on the schematic |
-| Phase margin, worst loop, n = 1 with n3 = 1 | at least 60 deg | 70.082 deg | ff_hot | 70.082 to 73.804 deg | met on the schematic |
-| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y about its own settled offset, fixed-seed mismatch | at most 3 us | 1.0727 us | tt sample 18 | 0.93482 to 1.0727 us | met on the schematic |
-| Enable to output within 1% of its 0.4 V step, n = 8, fixed-seed mismatch | at most 10 us | 4.2413 us | tt sample 3 | 3.3416 to 4.2413 us | met on the schematic |
-| \|OUT - IN\| at the end of the short wake, n = 8, IN 0.4 V above VMID, fixed-seed mismatch | at most 50 mV | 23.634 mV | tt sample 19 | 0.09 to 23.634 mV | met on the schematic |
-| Larger of the two followers' settled X - Y offsets at the end of the short wake, fixed-seed mismatch | at most 20 mV | 13.532 mV | tt sample 9 | 2.3932 to 13.532 mV | met on the schematic |
-| Analog supply current, active, n = 8, over the last 2 us of the short wake, fixed-seed mismatch | at most 120 uA | 107.41 uA | tt sample 2 | 88.8 to 107.41 uA | met on the schematic |
-| Least headroom over saturation of every Z leg into BP and OUT, 1 Vpp at the corner's own f0, n = 8 | at least 0 mV | -799.43 mV | tt | -799.43 to -574.8 mV | missed on the schematic |
-| Gain of 1 Vpp at the corner's own f0 against the AC gain there, n = 8 | at least -0.3, at most 0.3 dB | -1.649 dB | ss_cold | -1.649 to -0.32563 dB | missed on the schematic |
-| THD of OUT, 1 Vpp at the corner's own f0, n = 8 | at most -40 dBc | -21.74 dBc | ss_cold | -41.848 to -21.74 dBc | missed on the schematic |
-| Mean of OUT against the mean of IN, 1 Vpp at the corner's own f0, n = 8 | at least -10, at most 10 mV | -119.31 mV | ss_cold | -119.31 to 0.32099 mV | missed on the schematic |
-| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID - 0.4 V | at most 3 % | 1.1685 % | ff_hot in_offset=-0.4 | 0.32782 to 1.1685 % | met on the schematic |
-| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID + 0.4 V | at most 3 % | 0.7402 % | ff_hot in_offset=0.4 | 0.38374 to 0.7402 % | met on the schematic |
+| Self-test frequency error with IN at both ends of VMID + 0.1 V +/- 0.05 V | at most 5 % | 3.4498 % | ff_hot test_in_offset=0.05 | 2.0108 to 3.4498 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter, its conveyors fitted at the same corner, worst of n = 2 to 8 | at most 3 % | 0.64904 % | ff_hot | 0.45475 to 0.64904 % | met on the schematic |
+| f0(n)/f0(1) against n of the model filter at the typical corner, worst of n = 2 to 8 | at most 3 % | 0.45475 % | tt | 0.45475 % | met on the schematic |
+| Start-up as in the startup row, woken at n = 1, where the n3 mirror runs at its lowest current | at most 3 us | 1.0615 us | ss_cold ncode=0 | 1.0073 to 1.0615 us | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 8, where the n3 mirror runs at one eighth of its current | at least 60 deg | 63.874 deg | ff_hot | 63.874 to 67.116 deg | met on the schematic |
+| Phase margin, worst loop, n = 1 with n3 = 1 | at least 60 deg | 63.874 deg | ff_hot | 63.874 to 67.116 deg | met on the schematic |
+| Enable to every bias branch within 5% of its final current and each follower X within 5 mV of its Y about its own settled offset, fixed-seed mismatch | at most 3 us | 1.1286 us | tt sample 18 | 0.93585 to 1.1286 us | met on the schematic |
+| Enable to output within 1% of its 0.4 V step, n = 8, fixed-seed mismatch | at most 10 us | 4.7366 us | tt sample 20 | 3.3984 to 4.7366 us | met on the schematic |
+| \|OUT - IN\| at the end of the short wake, n = 8, IN 0.4 V above VMID, fixed-seed mismatch | at most 50 mV | 39.887 mV | tt sample 19 | 0.178 to 39.887 mV | met on the schematic |
+| Larger of the two followers' settled X - Y offsets at the end of the short wake, fixed-seed mismatch | at most 20 mV | 10.904 mV | tt sample 7 | 1.1462 to 10.904 mV | met on the schematic |
+| Analog supply current, active, n = 8, over the last 2 us of the short wake, fixed-seed mismatch | at most 120 uA | 118.19 uA | tt sample 17 | 99.953 to 118.19 uA | met on the schematic |
+| Least headroom over saturation of every Z leg into BP and OUT, 1 Vpp at the corner's own f0, n = 8 | at least 0 mV | -766.26 mV | ss_cold | -766.26 to -555.09 mV | missed on the schematic |
+| Gain of 1 Vpp at the corner's own f0 against the AC gain there, n = 8 | at least -0.3, at most 0.3 dB | -0.46405 dB | ss_cold | -0.46405 to -0.29419 dB | missed on the schematic |
+| THD of OUT, 1 Vpp at the corner's own f0, n = 8 | at most -40 dBc | -29.223 dBc | ss_cold | -43.695 to -29.223 dBc | missed on the schematic |
+| Mean of OUT against the mean of IN, 1 Vpp at the corner's own f0, n = 8 | at least -10, at most 10 mV | -27.322 mV | ss_cold | -27.322 to -3.207 mV | missed on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID - 0.4 V | at most 3 % | 1.0169 % | ff_hot in_offset=-0.4 | 0.34136 to 1.0169 % | met on the schematic |
+| f0(n)/f0(1) against n, worst of n = 2 to 8, IN at VMID + 0.4 V | at most 3 % | 0.67072 % | ff_hot in_offset=0.4 | 0.34243 to 0.67072 % | met on the schematic |
 
-The model's records, too long for CI, are in `records/` (`make records` of revision 504e0b1, tt). They were not made again on this revision, whose model has current limits and voltage edges on its Z outputs. Its THD for 1 Vpp runs from −71.0 to −48.8 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −65.1 dBc at f0/10 and n = 8 where the transistors read −59.8 dBc in the same run. Its self-test code runs from 2568 at n = 1 to 308 at n = 8, where the transistors read 310. The datasheet is `doc/datasheet.md`.
+The model's records, too long for CI, are in `records/` (`make records` of revision 2cc067e, tt). Its THD for 1 Vpp runs from −64.4 to −32.2 dBc between f0/20 and f0 at n = 1 and n = 8, and reads −56.1 dBc at f0/10 and n = 8 where the transistors read −65.9 dBc in the same run, so the model overstates the second harmonic and its curve is pessimistic. Its self-test code runs from 2572 at n = 1 to 310 at n = 8, where the transistors read 313. The datasheet is `doc/datasheet.md`.
 
 The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone are judged in the same runs and in every CI run, and their figures are in the sign-off report (`build/signoff/NAME/report.json`).
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens every feedback loop in place at its own operating current: both followers, the two halves of each Z mirror, the copy cascode amplifier of each follower and the two ZOUT leg cascode amplifiers of conveyor B. It reads each return ratio from a voltage and a current injection, so the load of the sensing gate stays on its node, at n = 8 and n = 1 and with the Y inputs at VMID and 0.4 V above and below it. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. The design notes give the margin and gain of each loop.
 
-The block benches also run once at sixteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`, with two more rows on the f0 ratio: IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C, and 60 fixed-seed mismatch samples at ss, 1.98 V, −40 °C with high R and C. Both targets stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is still the run of revision 2273814 at the first ten crossings, and neither target was run on this revision. The two f0 ratio rows were run on their own with `signoff sim crossings/signoff.toml response` on revision 62d0a76: 1.90 % with IN at VMID − 0.5 V, and 0.45 % to 3.28 % over the 60 samples, two of them over 3 %, which stands in `signoff/pending`. The rows that are known to miss at the crossings are listed in `signoff/pending`.
+The block benches also run once at sixteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`, with more rows over mismatch and the input level: 60 fixed-seed samples of the f0 ratio at ss, 1.98 V, −40 °C with high R and C, 20 samples of Q and of the f0 ratio at each of the three crossings with low R and C at 1.62 V, and IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C. Both targets stay outside CI, which they would lengthen by more than 20 minutes. CROSSINGS_SENTENCE The mismatch rows were run on their own with `signoff sim crossings/signoff.toml response --samples N` on revision b8eda26, whose circuits are those of this revision: the f0 ratio reads 0.43 % to 2.22 % over the 60 samples, and over the 20 samples Q reads 0.65 % to 9.44 % at sf, 1.62 V, −40 °C, 3.04 % to 7.69 % at fs, 1.62 V, 125 °C and 3.97 % to 9.37 % at ss, 1.62 V, 125 °C, with the f0 ratio at most 2.23 %. The row with IN at VMID − 0.5 V reads 1.76 % at ss, 1.62 V, 125 °C with high R and C in the same kind of run. The rows that are known to miss at the crossings are listed in `signoff/pending`.
 
-`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision 62d0a76, whose circuits are those of this revision. Every Q, f0 ratio, attenuation and settling figure is met at the 40 corners (Q 9.72 % and the f0 ratio 2.12 % at worst). Start-up misses at fs, 1.62 V, 125 °C with high R and C (3.89 us), and the stability rows at nine corners where a cascode amplifier has no loop gain, and both stand in `signoff/pending`.
+`make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision b8eda26, whose circuits are those of this revision. Every Q, f0 ratio, attenuation and settling figure is met at the 40 corners (Q 6.61 % and the f0 ratio 1.24 % at worst). Start-up misses at fs, 1.62 V, 125 °C with low R and C (3.02 us), and the stability rows at eight corners where a cascode amplifier has no loop gain, and both stand in `signoff/pending`.
 
 ## Operation
 

@@ -71,57 +71,57 @@ The DC gain is 1 (0 dB within 0.01 dB), so OUT follows the DC level of IN. Keep 
 
 Hold TEST high when EN rises. TEST passes straight through to the analog core from EN's rise, and the logic captures it on the third CLK edge after EN. It sets n3 to 1 and turns on a weak-inversion differential pair on BP. The pair undamps the loop, so the filter oscillates near f0 with an amplitude that the pair's own limit sets, well inside the followers' range. The comparator squares BP against VMID. After the hold release the logic skips 4 periods and counts CLK over the next 8 into CODE, then raises DONE.
 
-The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 310 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (382 at ss_cold and 252 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 308 at n = 8 against 310 on transistors.
+The oscillation frequency is f_osc = 64 MHz / CODE, which you compare with the f0 that you expect for the code you set. The nominal code is 2560/n, and a good part read 313 at n = 8 at the typical corner. Because f0 is not trimmed, CODE follows the corner (385 at ss_cold and 254 at ff_hot for n = 8). A count that reaches 4095 stops there with DONE high, which means that the oscillation did not start or is too slow to count. Only n = 8 is judged on transistors. The code at every n comes from the model (`records/selftest_code.md`), which reads 308 at n = 8 against 310 on transistors.
 
 ## Results
 
-Every figure below comes from the CI run of revision 93ff79d (`signoff run signoff/nepconveyorfilter.toml` in `.ci/run` on a clean clone), except the IBIAS and noise rows, which come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` on revision 538effa (the same circuits but for the Z mirror's XPF buffer), and the model records. Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at tt (seeds 1 to 20, the same draw in every run and in CI). The runs that made each figure are listed after the table.
+Every figure below comes from the CI run of revision 2cc067e (`signoff run signoff/nepconveyorfilter.toml` in `.ci/run` on a clean clone), except the IBIAS and noise rows, which come from `signoff sim signoff/nepconveyorfilter.toml BENCH --corner CORNER` on revision b8eda26 (the same circuits), and the model records (`make records` on revision 2cc067e). Conveyor B is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The column "From" marks this as "schematic, B extracted". The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The mismatch column gives the worst of the 20 fixed-seed samples that `signoff` draws at tt (seeds 1 to 20, the same draw in every run and in CI). The runs that made each figure are listed after the table.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Mismatch, worst of 20 | From | Bench |
 |---|---|---|---|---|---|---|---|
-| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.94 kHz, 200.3 kHz | 20.30 kHz, 163.8 kHz | 30.65 kHz, 244.2 kHz | | schematic, B extracted | response |
-| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.40 % | 0.84 % | 0.75 % | 2.24 % (tt) | schematic, B extracted | response |
-| The same with IN at VMID − 0.4 V and VMID + 0.4 V | ≤ 3 % | 0.81 %, 0.40 % | 0.33 %, 0.38 % | 1.17 %, 0.74 % | | schematic, B extracted | response |
-| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 1.11 % | 1.61 % | 2.11 % | 5.94 % (tt) | schematic, B extracted | response |
-| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 41.0 dB | 40.5 dB | 42.2 dB | | schematic, B extracted | response |
-| DC gain, n = 8 | | −0.000 dB | +0.001 dB | +0.001 dB | | schematic, B extracted | response |
-| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 98.1 uA | | | 107.4 uA (tt, 88.8 uA at least) | schematic, B extracted | supply, wake_short |
-| Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 93.5 uA, 102.6 uA | | | | schematic, B extracted | supply |
+| f0 at n = 1 and n = 8 (not trimmed) | 25 kHz, 200 kHz nominal | 24.84 kHz, 199.5 kHz | 20.21 kHz, 163.0 kHz | 30.56 kHz, 243.6 kHz | | schematic, B extracted | response |
+| f0(n)/f0(1) error against n, worst of n = 2 to 8 | ≤ 3 % | 0.37 % | 0.81 % | 0.67 % | 1.53 % (tt) | schematic, B extracted | response |
+| The same with IN at VMID − 0.4 V and VMID + 0.4 V | ≤ 3 % | 0.68 %, 0.34 % | 0.34 %, 0.38 % | 1.02 %, 0.67 % | | schematic, B extracted | response |
+| Q error against 0.707, worst of n = 1 to 8 | ≤ 10 % | 2.01 % | 2.02 % | 0.80 % | 8.15 % (tt) | schematic, B extracted | response |
+| Attenuation at 10 f0, n = 8 | ≥ 36 dB | 40.5 dB | 40.1 dB | 41.3 dB | | schematic, B extracted | response |
+| DC gain, n = 8 | | −0.001 dB | +0.000 dB | +0.000 dB | | schematic, B extracted | response |
+| Analog supply current, active, n = 8 | ≤ 120 uA (tt) | 107.0 uA | | | 118.2 uA (tt, 100.0 uA at least) | schematic, B extracted | supply, wake_short |
+| Analog supply current, active, n = 8, IBIAS 0.95 uA and 1.05 uA | | 102.2 uA, 111.8 uA | | | | schematic, B extracted | supply |
 | Logic supply current, active, n = 8 | | 0.10 uA | | | | schematic, B extracted | supply |
-| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.81 nA, 0.81 nA | 0.61 nA, 0.61 nA | 0.251 uA, 0.251 uA | | schematic, B extracted | sleep |
-| Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 3.92 us | 5.63 us | 3.73 us | 4.24 us (tt) | schematic, B extracted | wake, wake_short |
-| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 1.00 us, 0.98 us | 1.01 us, 1.01 us | 0.99 us, 0.98 us | | schematic, B extracted | wake |
-| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 0.99 us | 1.01 us | 0.96 us | 1.07 us (tt) | schematic, B extracted | wake, wake_short |
-| OUT against IN after settling, n = 8 | | −1.7 mV | +0.1 mV | −4.4 mV | 23.6 mV (tt, largest magnitude) | schematic, B extracted | wake, wake_short |
-| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 3.06 % (code 310) | 2.30 % (code 382) | 4.01 % (code 252) | | schematic, B extracted | selftest |
-| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 3.06 %, 3.06 % | 2.30 %, 2.30 % | 4.01 %, 4.01 % | | schematic, B extracted | selftest |
-| Phase margin, worst loop, n = 8, Y at VMID and VMID ± 0.4 V | ≥ 60° | 69.9° | 71.6° | 67.0° | | schematic, B extracted | loop |
-| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 73.5°, 73.5° | 73.8°, 73.8° | 70.1°, 70.1° | | schematic, B extracted | loop |
-| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.022 dB | −0.037 dB | −0.011 dB | | schematic, B extracted | system |
-| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −64.4 dBc (H2 −64.9 dBc, H3 −78.7 dBc) | | | | schematic, B extracted | thd |
-| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.33 dB | −1.65 dB | −0.48 dB | | schematic, B extracted | fullscale |
-| Full-scale tone: THD (1) | ≤ −40 dBc | −40.8 dBc | −21.7 dBc | −41.8 dBc | | schematic, B extracted | fullscale |
-| Full-scale tone: mean of OUT against IN (1) | ±10 mV | +0.3 mV | −119.3 mV | −5.0 mV | | schematic, B extracted | fullscale |
-| Full-scale tone: least leg headroom above VDSAT, legs into BP (1) | ≥ 0 mV | −799 mV | −575 mV | −654 mV | | schematic, B extracted | fullscale |
-| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 181 uV, 177 uV | 183 uV, 175 uV | 182 uV, 181 uV | | estimate, schematic, B extracted | noise |
-| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 65.8 dB, 66.0 dB | 65.7 dB, 66.1 dB | 65.8 dB, 65.8 dB | | estimate, schematic, B extracted | noise |
-| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.90 % | 0.84 % | 1.15 % | | model, fitted to schematic with B extracted | model |
-| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.60 % | 0.49 % | 0.84 % | | model | model |
-| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −71.0 to −48.8 dBc (−65.1 dBc at f0/10, n = 8, against −59.8 dBc on transistors) | | | | model | model record |
-| Self-test code at n = 1 to 8 | | 2568, 1281, 850, 634, 505, 417, 355, 308 (310 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
+| Analog supply current in sleep, VDDD at 1.62 V and 1.98 V | ≤ 1 uA | 0.74 nA, 0.74 nA | 0.50 nA, 0.50 nA | 0.240 uA, 0.240 uA | | schematic, B extracted | sleep |
+| Settling from EN to 1 % of a step 0.4 V above VMID, n = 8 | ≤ 10 us | 3.67 us | 5.90 us | 3.57 us | 4.74 us (tt) | schematic, B extracted | wake, wake_short |
+| Start-up (bias within 5 %, each X within 5 mV of its Y), n = 8 and n = 1 | ≤ 3 us | 1.03 us, 1.01 us | 1.07 us, 1.06 us | 1.01 us, 1.01 us | | schematic, B extracted | wake |
+| Start-up with each X about its own settled offset, n = 8 | ≤ 3 us | 1.03 us | 1.07 us | 0.98 us | 1.13 us (tt) | schematic, B extracted | wake, wake_short |
+| OUT against IN after settling, n = 8 | | −2.6 mV | +0.1 mV | −5.7 mV | 39.9 mV (tt, largest magnitude) | schematic, B extracted | wake, wake_short |
+| Self-test frequency against the AC f0, n = 8 | ≤ 5 % | 2.50 % (code 313) | 2.01 % (code 385) | 3.45 % (code 254) | | schematic, B extracted | selftest |
+| Self-test with IN at VMID + 0.05 V and + 0.15 V | ≤ 5 % | 2.50 %, 2.50 % | 2.01 %, 2.01 % | 3.45 %, 3.45 % | | schematic, B extracted | selftest |
+| Phase margin, worst loop, n = 8, Y at VMID and VMID ± 0.4 V | ≥ 60° | 66.0° | 69.4° | 62.6° | | schematic, B extracted | loop |
+| Phase margin, worst loop, n = 1 with n3 = 8 and with n3 = 1 | ≥ 60° | 66.3°, 66.3° | 67.1°, 67.1° | 63.9°, 63.9° | | schematic, B extracted | loop |
+| Passband gain at f0/10, 1 Vpp, woken by the sequencer, n = 8 | ±0.3 dB | −0.020 dB | −0.034 dB | −0.012 dB | | schematic, B extracted | system |
+| THD, 1 Vpp at f0/10, n = 8 (stretch) | ≤ −55 dBc | −65.9 dBc (H2 −66.6 dBc, H3 −80.5 dBc) | | | | schematic, B extracted | thd |
+| Full-scale tone, 1 Vpp at the corner's own f0, n = 8: gain against the AC gain (1) | ±0.3 dB | −0.29 dB | −0.46 dB | −0.41 dB | | schematic, B extracted | fullscale |
+| Full-scale tone: THD (1) | ≤ −40 dBc | −41.5 dBc | −29.2 dBc | −43.7 dBc | | schematic, B extracted | fullscale |
+| Full-scale tone: mean of OUT against IN (1) | ±10 mV | −3.2 mV | −27.3 mV | −8.2 mV | | schematic, B extracted | fullscale |
+| Full-scale tone: least leg headroom above VDSAT, legs into BP (1) | ≥ 0 mV | −705 mV | −766 mV | −555 mV | | schematic, B extracted | fullscale |
+| Output noise, 10 Hz to f0, n = 1 and n = 8 | | 204 uV, 196 uV | 208 uV, 196 uV | 203 uV, 197 uV | | estimate, schematic, B extracted | noise |
+| Dynamic range for 1 Vpp, 10 Hz to f0, n = 1 and n = 8 | | 64.8 dB, 65.1 dB | 64.6 dB, 65.1 dB | 64.8 dB, 65.1 dB | | estimate, schematic, B extracted | noise |
+| Model f0 against the transistors, worst of n = 1 to 8 | ≤ 2 % | 0.91 % | 0.95 % | 1.14 % | | model, fitted to schematic with B extracted | model |
+| Model f0(n)/f0(1) error, worst of n = 2 to 8 | ≤ 3 % | 0.45 % | 0.52 % | 0.65 % | | model | model |
+| THD, 1 Vpp, f0/20 to f0, n = 1 and n = 8 | | −64.4 to −32.2 dBc (−56.1 dBc at f0/10, n = 8, against −65.9 dBc on transistors) | | | | model | model record |
+| Self-test code at n = 1 to 8 | | 2572, 1282, 852, 636, 507, 419, 357, 310 (313 on transistors at n = 8) | | | | model, with the transistor comparator and the compiled logic | model record |
 | Logic bench, failed checks | 0 | 0 (of 235,607 checks) | | | | logic RTL | logic |
 | Logic reset test, unknown outputs | 0 | 0 | | | | logic RTL | logic_reset |
 | Logic setup and hold slack, 5 % derate | ≥ 0 ns | setup 72.68 ns (slow), hold 0.101 ns (fast) | | | | logic flow, routed | flow |
 | Logic routing violations (DRC, antenna, unrouted) | 0 | 0 | | | | logic flow, routed | flow |
 | Area | | about 0.17 mm² | | | | estimate, conveyor B drawn | see Area |
 
-(1) These rows are the project's own, from the fullscale bench. The mean row is met at tt and ff_hot, THD at tt and ff_hot, the gain row at no corner (−0.33 dB at tt) and the headroom row at no corner, and all four stand in `signoff/pending`.
+(1) These rows are the project's own, from the fullscale bench. The mean, THD and gain rows are met at tt, the mean and THD rows also at ff_hot, and the headroom row at no corner, and all four stand in `signoff/pending`.
 
-The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 102.6 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
+The figures assume IBIAS within ±5 % of 1 uA. The supply current follows IBIAS almost in proportion, because every bias branch and the class-AB rest current are mirrored from it, so with IBIAS 5 % high the nominal part draws 111.8 uA. The current spreads widely over mismatch, and a part in the upper tail of that spread can draw more than 120 uA, more so with IBIAS high. f0, Q and the self-test do not depend on IBIAS to first order.
 
 ### Runs
 
-The table's figures come from the CI run of revision 93ff79d, which runs every bench of `signoff/nepconveyorfilter.toml` at its corners and the 20 samples of its mismatch rows, and `signoff/conveyor_b.toml` for conveyor B alone (1966 s on 8 cores for the whole CI run). The IBIAS rows come from `signoff sim signoff/nepconveyorfilter.toml supply --corner tt --samples 0 --at ibias_ua=0.95,1.05` and the noise rows from the noise bench at the three corners with `--samples 0`, both on revision 538effa. The design notes give the CPU time of each bench.
+The table's figures come from the CI run of revision 2cc067e, which runs every bench of `signoff/nepconveyorfilter.toml` at its corners and the 20 samples of its mismatch rows, and `signoff/conveyor_b.toml` for conveyor B alone (2410 s on 8 cores for the whole CI run). The IBIAS rows come from `signoff sim signoff/nepconveyorfilter.toml supply --corner tt --samples 0 --at ibias_ua=0.95,1.05` and the noise rows from the noise bench at the three corners with `--samples 0`, both on revision b8eda26. The design notes give the CPU time of each bench.
 
 The flow times the logic at the kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) sky130_fd_sc_hd Liberty corners, with a 5 % derate on early and late delays. The kit has no standard-cell Liberty at 125 °C, so the logic is not timed at the top of the temperature range. Its slack of more than half the 125 ns period leaves a wide margin there.
 
@@ -143,7 +143,7 @@ Self-test code against n at tt, from the model filter in test mode with the tran
 
 ![THD against frequency](thd.png)
 
-THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`records/thd.md`, written by `make records`). At f0/10 and n = 8 the model reads −65.1 dBc and the transistors −59.8 dBc (thd bench of the same `make records` run, revision 504e0b1). The model reads about 5 dB less distortion than the transistors, and the term that it leaves out is not traced. `make model-plots` draws it from `records/thd.csv`.
+THD of the model filter for 1 Vpp from f0/20 to f0 at n = 1 and n = 8, tt (`records/thd.md`, written by `make records` on revision 2cc067e). At f0/10 and n = 8 the model reads −56.1 dBc and the transistors −65.9 dBc (thd bench of the same run), and at f0 −32.9 dBc against −41.5 dBc (fullscale bench). The model overstates the second harmonic by 10 dB to 12 dB, so this curve is pessimistic. The term that raises it was not traced. `make model-plots` draws it from `records/thd.csv`.
 
 ![Conveyor B layout](conveyor_b.png)
 
@@ -153,20 +153,20 @@ The drawn conveyor B, 58,600 um² in its bounding box, drawn by `layout/conveyor
 
 The noise figures are estimates from a `.noise` analysis of the filter core in ngspice. The noise bench (`benches/noise.sp`) sets the core up as the response bench does, with the codes and HOLD held at their levels after wake, and integrates the output noise from 10 Hz to the measured f0 and to 10 f0 at n = 1 and n = 8. The dynamic range is 20 log10(0.354 V / noise) for a 1 Vpp sine at OUT. They are estimates because ngspice has no periodic noise analysis, so noise that the clock could fold into the band is not included. The clocked parts are off in normal filtering (the comparator is powered only in self-test, and the logic holds its levels once the hold is released), so the analysis covers every device that filters. Flicker noise dominates, so the lower limit of 10 Hz matters.
 
-The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision 538effa (schematic, conveyor B extracted).
+The table gives the figures of `signoff sim signoff/nepconveyorfilter.toml noise --corner CORNER --samples 0` on revision b8eda26 (schematic, conveyor B extracted).
 
 | Corner | n | f0 | Noise, 10 Hz to f0 | Noise, 10 Hz to 10 f0 | Dynamic range to f0 | Dynamic range to 10 f0 |
 |---|---|---|---|---|---|---|
-| tt | 1 | 24.94 kHz | 180.8 uV | 200.9 uV | 65.8 dB | 64.9 dB |
-| tt | 8 | 200.3 kHz | 177.2 uV | 216.5 uV | 66.0 dB | 64.3 dB |
-| ss_cold | 1 | 20.29 kHz | 182.5 uV | 199.5 uV | 65.7 dB | 65.0 dB |
-| ss_cold | 8 | 164.0 kHz | 174.8 uV | 207.4 uV | 66.1 dB | 64.6 dB |
-| ff_hot | 1 | 30.66 kHz | 181.9 uV | 204.5 uV | 65.8 dB | 64.8 dB |
-| ff_hot | 8 | 244.2 kHz | 180.7 uV | 233.5 uV | 65.8 dB | 63.6 dB |
+| tt | 1 | 24.85 kHz | 204.3 uV | 225.8 uV | 64.8 dB | 63.9 dB |
+| tt | 8 | 199.5 kHz | 195.9 uV | 235.3 uV | 65.1 dB | 63.5 dB |
+| ss_cold | 1 | 20.21 kHz | 208.2 uV | 226.7 uV | 64.6 dB | 63.9 dB |
+| ss_cold | 8 | 163.0 kHz | 195.9 uV | 228.9 uV | 65.1 dB | 63.8 dB |
+| ff_hot | 1 | 30.56 kHz | 202.6 uV | 226.7 uV | 64.8 dB | 63.9 dB |
+| ff_hot | 8 | 243.6 kHz | 197.5 uV | 249.4 uV | 65.1 dB | 63.0 dB |
 
-Flicker noise dominates. A plain ngspice run of the noise bench's netlist at tt and n = 1 on an earlier revision, with the follower's Miller capacitors at X and the class-AB rest current 40 % higher, printed the share of every device from 10 Hz to 250 kHz (20 points a decade). It put most of the noise in NMOS mirror units in the current path of conveyor B: the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) gave 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. That run is not part of the project and was not repeated on this revision, whose noise is about 20 % lower at tt.
+Flicker noise dominates. A plain ngspice run of the noise bench's netlist at tt and n = 1 on an earlier revision, with the follower's Miller capacitors at X and the class-AB rest current 40 % higher, printed the share of every device from 10 Hz to 250 kHz (20 points a decade). It put most of the noise in NMOS mirror units in the current path of conveyor B: the two quarter-mirror units that feed ZOUT and the n3 mirror (XRNO and XRNQ) gave 21 % and 17 % of the noise power, a leg unit of the n3 mirror's NMOS half 21 %, and the NMOS copy unit XCN0 of follower A 11 %. That run is not part of the project and was not repeated on this revision.
 
-R1 and R2 give 0.06 % of the noise power at n = 1 at tt (resistor_share_pct of the noise bench), about what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise. The bench runs with the sparse solver, because KLU breaks .noise in ngspice.
+R1 and R2 give 0.05 % of the noise power at n = 1 at tt (resistor_share_pct of the noise bench), about what their thermal noise predicts (R2 alone gives 3.6 uV over the filter's noise bandwidth of 1.11 f0), so the kit's poly resistors are noisy in this analysis. No device in the netlist is an nfet_g5v0d10v5, whose fully-on model gives negative thermal noise. The bench runs with the sparse solver, because KLU breaks .noise in ngspice.
 
 ## Area
 

@@ -635,3 +635,7 @@ A lead that follows the lag was tried in a copy of revision 847969e. Probes on t
 The loop bench then read z_phase_a_deg +0.94° and z_phase_b_deg −1.70° at tt, every loop kept at least 67.2° at tt, ss_cold and ff_hot, and the supply read 98.1 uA. The f0 ratio over the corners fell to a third, but the hot low-R-and-C corners still lag, because follower B and conveyor B's quarter mirror slow down there more than the mirror leads grow, and attenuation at 10 f0 fell to 36.6 dB at worst (more lead gave 3.9 % Q at ss, 1.62 V, 125 °C but 35.6 dB). The capacitors add about 9,100 um² of MIM. Neither the mismatch rows, the model bench (whose fit stopped once before with a lead inside conveyor A), the fullscale, self-test and wake benches nor the 40 corners were run on it, so it was not merged. It is the direction for the z_phase_budget item in `signoff/pending`.
 
 The same leads on top of revision 6a07ef4 (the Z mirror change, 4.8 pF replaced by the 0.5 pF branch, XPF at W 5 um) read Q at most 4.58 % at the six corners, but the f0 ratio 3.51 % at sf, 1.62 V, −40 °C with high R and C and attenuation 35.95 dB at ss, 1.62 V, 125 °C with low R and C, and with the rest current of revision 847969e 35.65 dB there. The mirror leads need their own sizing against the Z mirror change and a roll-off above f0 before they can replace the lead branch.
+
+### CI run
+
+The CI run of revision 2cc067e (`.ci/run` on a clean clone with an empty HOME and nothing else running) ended in SIGNOFF PASS for conveyor_b and SIGNOFF OPEN for nepconveyorfilter (the four full-scale rows, of which the gain, THD and mean rows are now met at tt) and took 2410 s on 8 cores, with 345 tests, the spec group in 1792 s and the three faults in 511 s. The spec group took 432 s longer than in the run of revision 93ff79d. Which benches took the extra time was not measured. It is over the 30 minutes that CI should take. `make records` of revision 2cc067e went through only after the recipe stopped ending at the fullscale run, whose rows miss and end it with status 1. Its THD record reads 10 dB to 12 dB more second harmonic in the model than in the transistors (`doc/model.md`).

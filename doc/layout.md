@@ -44,15 +44,15 @@ In the Z mirror arrays the unit leg U is at the centre, the legs of 2 and 4 are 
 
 ## Results
 
-DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run signoff/conveyor_b.toml` in the CI run of revision 93ff79d, and the net table from `make wiring` on the layout of revision 6a07ef4.
+DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run signoff/conveyor_b.toml` in the CI run of revision 2cc067e, and the net table from `make wiring` on the layout of revision 6a07ef4, which is the same layout.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 231 devices and 39 ports match |
-| Area (bounding box) | 59,751 um² (190.2 um × 314.1 um) |
-| Wiring capacitance | 2,854 fF |
-| Z gain ratio error, worst of n = 2 to 8 | 0.020 %, 0.040 % and 0.201 % at tt, ss_cold and ff_hot |
+| Area (bounding box) | 58,600 um² (188.0 um × 311.7 um) |
+| Wiring capacitance | 2,955 fF |
+| Z gain ratio error, worst of n = 2 to 8 | 0.033 %, 0.062 % and 0.133 % at tt, ss_cold and ff_hot |
 | Planted fault (one leg-4 unit wired to leg 2) | caught by LVS |
 
 `make wiring` extracts the layout and prints the wiring capacitance of each signal net, to VSS and to every other net (`scripts/wiring_table.py`). The table below compares it with an older script, which routed every net shared by two channels to a metal2 trunk on the left edge of the cell and kept the capacitors in one row at the bottom (68,108 um² and 3,135 fF in all). Its figures were taken on the schematic decks of that time, before the quarter mirrors, the follower and the Z mirror buffers were resized.
@@ -83,15 +83,15 @@ DRC, LVS, the Z gain at each corner and the planted fault come from `signoff run
 
 The gate lines gp and gn run to the compensation capacitors of the follower and to the 2 pF gate-line capacitors that conveyor B adds, so they carry more wiring than before. X no longer meets a capacitor, since the compensation capacitors return to VSS. The wire load estimates of conveyor A (`circuits/conveyor_a.spice`) are the totals of this table for the same nets (gp 105 fF, gn 84 fF, X 23 fF, cp 47 fF, cn 45 fF, ZBP 61 fF for Z, DN2 and DP2 for DN and DP), taken whole because conveyor A is not drawn. The Z mirror gate lines (xz2_gn and the others) are long because each one runs along its common-centroid array.
 
-The filter's response bench at tt (`signoff sim signoff/nepconveyorfilter.toml response --corner tt`, revision 2273814) gave these figures with conveyor B extracted.
+The filter's response bench at tt in the CI run of revision 2cc067e gave these figures with conveyor B extracted.
 
 | Figure | Extracted |
 |---|---|
-| f0 ratio error | 0.88 % |
-| Q error | 2.61 % |
-| Attenuation at 10 f0, n = 8 | 40.7 dB |
-| f0 at n = 8 | 201.4 kHz |
-| Q error, 20 mismatch samples | 6.19 % worst, none over 10 % |
+| f0 ratio error | 0.37 % |
+| Q error | 2.01 % |
+| Attenuation at 10 f0, n = 8 | 40.5 dB |
+| f0 at n = 8 | 199.5 kHz |
+| Q error, 20 mismatch samples | 8.15 % worst, none over 10 % |
 
 ## Differences from the schematic
 

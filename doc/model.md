@@ -103,4 +103,4 @@ With the patch `tests/faults/conveyor_a_code_bits_swapped.patch` applied (the tw
 
 ## Limits of the model
 
-The terms against the voltage of Y and of each Z output are fitted at n = 8 (n3 = 8 for the damping output) and scaled with n like the gains, and the split of the halves near the crossover is taken from a narrow sweep at n = 8 only. The other codes keep the split of the wide sweep, which can read the compression of the outputs as a split, so the even-order distortion of the model is least sure at n = 1 to 7. The outputs into BP are fitted over vc ± 0.3 V and do not carry the sharp rise of their current when BP swings further, near f0. At f0/10 and n = 8 the model's H2 is about 5 dB and its H3 about 4 dB under those of the transistors (`records/thd.md`, revision 504e0b1). On an earlier revision H3 was 7 dB under. A plain ngspice run of the filter with the transistor conveyor A and the earlier model of B read H3 at -61.0 dBc against -65.7 dBc with both models, so the missing term is in conveyor A, and it is not found yet. The current limits of the halves are read at n = 8 only, and at ss_cold the damping half's limit sits close enough to the rest current that the model gives it to bend it at rest, so the model reads more distortion than the transistors at small levels there (−33.0 dBc against −51.1 dBc for 0.2 Vpp at f0(8)). The model also leaves out the input capacitance of Y (14 fF at tt), the mismatch of the devices and the supply current.
+The terms against the voltage of Y and of each Z output are fitted at n = 8 (n3 = 8 for the damping output) and scaled with n like the gains, and the split of the halves near the crossover is taken from a narrow sweep at n = 8 only. The other codes keep the split of the wide sweep, which can read the compression of the outputs as a split, so the even-order distortion of the model is least sure at n = 1 to 7. The outputs into BP are fitted over vc ± 0.3 V and do not carry the sharp rise of their current when BP swings further, near f0. At f0/10 and n = 8 the model's H2 is 10.5 dB over and its H3 3.9 dB under those of the transistors (`records/thd.md`, revision 2cc067e), where revision 504e0b1 read H2 about 5 dB and H3 about 4 dB under. On this revision the fit puts the rest current of conveyor A at the top of its grid (9.79 uA), and conveyor B's damping output has no valid split of its halves at any n, so the model holds them equal. Which term raises H2 was not traced. On an earlier revision H3 was 7 dB under. A plain ngspice run of the filter with the transistor conveyor A and the earlier model of B read H3 at -61.0 dBc against -65.7 dBc with both models, so the missing term is in conveyor A, and it is not found yet. The current limits of the halves are read at n = 8 only, and at ss_cold the damping half's limit sits close enough to the rest current that the model gives it to bend it at rest, so the model reads more distortion than the transistors at small levels there (−33.0 dBc against −51.1 dBc for 0.2 Vpp at f0(8)). The model also leaves out the input capacitance of Y (14 fF at tt), the mismatch of the devices and the supply current.
