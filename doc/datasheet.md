@@ -131,11 +131,11 @@ In sleep, a pull-down of W 0.42 um and L 1 um in the power-down block holds the 
 
 ![Response against n](response.png)
 
-Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). `scripts/plot_datasheet.py` drew the curves from the data that the response bench wrote in the tt run of the table above, as `make plots` does from its own run. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
+Magnitude of OUT/IN against frequency for n = 1 to 8 at tt (schematic, conveyor B extracted). `scripts/plot_datasheet.py` drew the curves from the data that the response bench wrote in the tt run of `make plots` on revision 2cc067e, the circuits of the table above. The floor near −70 dB above a few MHz is feedthrough from IN through the followers and mirrors.
 
 ![Wake settling](wake.png)
 
-OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 14 us to 16 us as in the bench. The plot comes from the wake run at tt of the table above, which reads 4.31 us of settling and 0.88 us of start-up.
+OUT, IN, EN and HOLD after EN rises with IN 0.4 V above VMID, n = 8 at tt (schematic, conveyor B extracted). The band is ±1 % of the step (±4 mV) around the final value, averaged from 14 us to 16 us as in the bench. The plot comes from the wake run at tt of `make plots` on revision 2cc067e, which reads 3.67 us of settling and 1.03 us of start-up, as the table does.
 
 ![Self-test code against n](selftest_code.png)
 
