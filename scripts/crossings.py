@@ -150,7 +150,10 @@ def worst(values, low, high):
         return max(values)
     if low is not None and high is None:
         return min(values)
-    raise CrossingError("a worst needs exactly one limit")
+    if low is not None and high is not None:
+        # a two-sided row: the value with the least room to either limit
+        return min(values, key=lambda value: min(value - low, high - value))
+    raise CrossingError("a worst needs a limit")
 
 
 def worst_corner(values, corners, low, high):

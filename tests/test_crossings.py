@@ -67,6 +67,21 @@ def test_worst_of_a_min_row_in_both_orders(values):
     assert crossings.worst(values, 60, None) == 58.0
 
 
+@pytest.mark.parametrize("values", [[-0.29, -0.46, 0.1], [0.1, -0.46, -0.29]])
+def test_worst_of_a_two_sided_row_in_both_orders(values):
+    assert crossings.worst(values, -0.3, 0.3) == -0.46
+
+
+@pytest.mark.parametrize("values", [[-3.2, 27.3], [27.3, -3.2]])
+def test_worst_of_a_two_sided_row_takes_the_high_side(values):
+    assert crossings.worst(values, -10, 10) == 27.3
+
+
+def test_worst_without_a_limit_is_an_error():
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst([1.0, 2.0], None, None)
+
+
 def test_worst_with_a_failed_run_is_a_failure():
     assert crossings.worst([4.95, None], None, 10) is None
     assert crossings.worst([], None, 10) is None

@@ -65,7 +65,7 @@ The sleep current, the phase margins at n = 1 and the Z gain of conveyor B alone
 
 The loop bench wires both conveyors as in the filter, with the lead branch at X of conveyor A, and opens every feedback loop in place at its own operating current: both followers, the two halves of each Z mirror, the copy cascode amplifier of each follower and the two ZOUT leg cascode amplifiers of conveyor B. It reads each return ratio from a voltage and a current injection, so the load of the sensing gate stays on its node, at n = 8 and n = 1 and with the Y inputs at VMID and 0.4 V above and below it. A loop whose gain never reaches 1 between 10 Hz and 1 GHz has no regulation and counts as 0°. The design notes give the margin and gain of each loop.
 
-The block benches also run once at sixteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`, with more rows over mismatch and the input level: 60 fixed-seed samples of the f0 ratio at ss, 1.98 V, −40 °C with high R and C, 20 samples of Q and of the f0 ratio at each of the three crossings with low R and C at 1.62 V, and IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C. Both targets stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is still the run of revision 2273814 at the first ten crossings, and neither target was run whole on this revision. The mismatch rows were run on their own with `signoff sim crossings/signoff.toml response --samples N` on revision b8eda26, whose circuits are those of this revision: the f0 ratio reads 0.43 % to 2.22 % over the 60 samples, and over the 20 samples Q reads 0.65 % to 9.44 % at sf, 1.62 V, −40 °C, 3.04 % to 7.69 % at fs, 1.62 V, 125 °C and 3.97 % to 9.37 % at ss, 1.62 V, 125 °C, with the f0 ratio at most 2.23 %. The row with IN at VMID − 0.5 V reads 1.76 % at ss, 1.62 V, 125 °C with high R and C in the same kind of run. The rows that are known to miss at the crossings are listed in `signoff/pending`.
+The block benches also run once at sixteen crossings of the supply, temperature, transistor and passive ranges (for example ss at 1.62 V and 125 °C with low R and C, fs at 1.62 V and −40 °C with low R and C, and sf at 1.62 V and −40 °C with low R and C). `make crossings` writes the table of its last run to `crossings/results.md`, and `make crossings-signoff` runs the rows of the response, selftest, loop, wake, model and fullscale benches at every crossing through `signoff run crossings/signoff.toml`, with more rows over mismatch and the input level: 60 fixed-seed samples of the f0 ratio at ss, 1.98 V, −40 °C with high R and C, 20 samples of Q and of the f0 ratio at each of the three crossings with low R and C at 1.62 V, and IN at VMID − 0.5 V at ss, 1.62 V, 125 °C with high R and C. Both targets stay outside CI, which they would lengthen by more than 20 minutes. `crossings/results.md` is the run of revision b8eda26 at all sixteen crossings, whose circuits are those of this revision (its table was written again from that run's logs after the script learned to take the worst of a row with two limits): every row is met there but the full-scale rows, the stability rows where a cascode amplifier has no loop gain, and the model rows at sf, 1.62 V, −40 °C with low R and C, where the model's fit stops. `make crossings-signoff` was not run whole on this revision. The mismatch rows were run on their own with `signoff sim crossings/signoff.toml response --samples N` on revision b8eda26, whose circuits are those of this revision: the f0 ratio reads 0.43 % to 2.22 % over the 60 samples, and over the 20 samples Q reads 0.65 % to 9.44 % at sf, 1.62 V, −40 °C, 3.04 % to 7.69 % at fs, 1.62 V, 125 °C and 3.97 % to 9.37 % at ss, 1.62 V, 125 °C, with the f0 ratio at most 2.23 %. The row with IN at VMID − 0.5 V reads 1.76 % at ss, 1.62 V, 125 °C with high R and C in the same kind of run. The rows that are known to miss at the crossings are listed in `signoff/pending`.
 
 `make sweep` runs the response, loop and wake benches once at all 40 combinations of process (tt, ss, ff, sf, fs), supply end, temperature end and R and C end, outside CI, and writes `sweep/results.md` with the worst of each figure and its corner. Its committed table is the run of revision b8eda26, whose circuits are those of this revision. Every Q, f0 ratio, attenuation and settling figure is met at the 40 corners (Q 6.61 % and the f0 ratio 1.24 % at worst). Start-up misses at fs, 1.62 V, 125 °C with low R and C (3.02 us), and the stability rows at eight corners where a cascode amplifier has no loop gain, and both stand in `signoff/pending`.
 
