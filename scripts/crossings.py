@@ -2,6 +2,7 @@
 """Block benches at the crossings of the specification's ranges, or at every corner of the sweep."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -143,17 +144,17 @@ def judge(value, low, high):
 
 
 def worst(values, low, high):
-    """Return the value furthest to the failing side of the limit, None if any run failed."""
+    """Return the value with the least room to its limits, None if any run failed."""
+    if low is None and high is None:
+        raise CrossingError("a worst needs a limit")
     if not values or any(value is None for value in values):
         return None
-    if high is not None and low is None:
-        return max(values)
-    if low is not None and high is None:
-        return min(values)
-    if low is not None and high is not None:
-        # a two-sided row: the value with the least room to either limit
-        return min(values, key=lambda value: min(value - low, high - value))
-    raise CrossingError("a worst needs a limit")
+
+    def room(value):
+        return min(value - low if low is not None else math.inf,
+                   high - value if high is not None else math.inf)
+
+    return min(values, key=room)
 
 
 def worst_corner(values, corners, low, high):
